@@ -1,0 +1,61 @@
+"""farad-window command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import FlowError
+
+
+def run_netlists(args):
+    from .cells import pick_cells
+    from .kit import open_kit
+    from .netlists import write_netlists
+
+    kit = open_kit(args.kit)
+    write_netlists(kit, pick_cells(args.cell), Path(args.out))
+
+
+def run_characterise(args):
+    from .characterise import characterise
+    from .cells import pick_cells, pick_corners
+    from .kit import open_kit
+
+    kit = open_kit(args.kit)
+    characterise(kit, pick_cells(args.cell), pick_corners(args.corner),
+                 netlists=Path(args.netlists), work=Path(args.work), lib_out=Path(args.lib),
+                 verilog_out=Path(args.verilog), jobs=args.jobs, rounds=args.rounds)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="farad-window", description=__doc__)
+    parser.add_argument("--kit", help="kit folder under $PDK_ROOT (default: $PDK, else sky130A)")
+    steps = parser.add_subparsers(dest="step", required=True, metavar="STEP")
+
+    step = steps.add_parser("netlists", help="write build/netlists/CELL.sp from the kit")
+    step.add_argument("--cell", action="append", help="one cell (repeatable); default all")
+    step.add_argument("--out", default="build/netlists")
+    step.set_defaults(run=run_netlists)
+
+    step = steps.add_parser("characterise", help="ngspice characterisation into NLDM Liberty")
+    step.add_argument("--cell", action="append", help="one cell (repeatable); default all")
+    step.add_argument("--corner", action="append", help="tt, ss or ff (repeatable); default all")
+    step.add_argument("--netlists", default="build/netlists")
+    step.add_argument("--work", default="build/char", help="run folders, one per cell and corner")
+    step.add_argument("--lib", default="build/lib", help="Liberty out, one folder per corner")
+    step.add_argument("--verilog", default="build/verilog")
+    step.add_argument("--jobs", type=int, default=0, help="ngspice processes at once (default: cores)")
+    step.add_argument("--rounds", type=int, default=4, help="index refinement rounds at most")
+    step.set_defaults(run=run_characterise)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except FlowError as error:
+        print(f"farad-window {args.step}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
