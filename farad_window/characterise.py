@@ -1,5 +1,6 @@
 """NLDM characterisation in ngspice"""
 
+import os
 import shutil
 import string
 import time
@@ -29,7 +30,7 @@ T0_S = 1e-10
 class Job:
     cell: Cell
     corner: str
-    folder: Path
+    folder: Path                                  # run folders go below it, one per round
     slews: list
     loads: list
     results: dict = field(default_factory=dict)   # (slew ns, load pF) -> per arc measurements
@@ -101,7 +102,7 @@ def point_lines(points, vectors) -> str:
     return "\n".join(lines)
 
 
-def write_deck(kit: Kit, job: Job, netlist: Path, points) -> Path:
+def write_deck(kit: Kit, job: Job, netlist: Path, points, folder: Path) -> Path:
     """Write the sweep deck for one cell and corner into its run folder."""
     if not DECK.is_file():
         raise FlowError(f"deck template {DECK} not found; run from the farad-window checkout")
@@ -119,10 +120,10 @@ def write_deck(kit: Kit, job: Job, netlist: Path, points) -> Path:
         cell=job.cell.name, corner=job.corner, models=kit.models, process=corner["process"],
         netlist=netlist.resolve(), temp=corner["temp"], vdd=corner["vdd"],
         duts=dut_lines(job.cell, ports), points=point_lines(points, vectors))
-    if job.folder.exists():
-        shutil.rmtree(job.folder)
-    job.folder.mkdir(parents=True)
-    deck = job.folder / "sweep.sp"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = folder / "sweep.sp"
     deck.write_text(text)
     return deck
 
@@ -165,9 +166,8 @@ def simulate(kit: Kit, job: Job, netlists: Path, round_number: int):
     points = wanted_points(job)
     if not points:
         return
-    job.folder = job.folder.parent / f"round{round_number}"
     netlist = netlists / f"{job.cell.name}.sp"
-    deck = write_deck(kit, job, netlist, points)
+    deck = write_deck(kit, job, netlist, points, job.folder / f"round{round_number}")
     print(f"characterise: {job.key} round {round_number}: {len(points)} points "
           f"in {deck.parent}", flush=True)
     took = run_deck(deck, kit.spinit)
@@ -193,6 +193,23 @@ def judge_job(job: Job):
     return misses
 
 
+def run_job(kit: Kit, job: Job, netlists: Path, rounds: int):
+    """Simulate, judge and refine one cell at one corner for at most rounds processes."""
+    for round_number in range(1, rounds + 1):
+        simulate(kit, job, netlists, round_number)
+        job.misses = judge_job(job)
+        if not job.misses:
+            job.done = True
+            print(f"characterise: {job.key}: index {len(job.slews)}x{len(job.loads)} "
+                  f"within {TARGET_SHARE:.0%} of the bound at every check point", flush=True)
+            return
+        if round_number < rounds:
+            print(f"characterise: {job.key}: {len(job.misses)} check points past "
+                  f"{TARGET_SHARE:.0%} of the bound, worst {worst(job.misses).describe()}; "
+                  f"refining", flush=True)
+            job.slews, job.loads = refine(job.slews, job.loads, job.misses)
+
+
 def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: Path,
                  verilog_out: Path, jobs: int = 0, rounds: int = 4):
     """Characterise cells at corners, refine each index, and write Liberty and Verilog."""
@@ -202,31 +219,16 @@ def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: 
 
     if rounds < 1:
         raise FlowError("rounds must be at least 1")
-    workers = jobs or __import__("os").cpu_count() or 1
+    workers = jobs or len(os.sched_getaffinity(0)) or 1
     areas = cell_areas(kit, cells)
-    todo = [Job(cell, corner, work / corner / cell.name / "round0",
-                list(cell.slews_ns), list(cell.loads_pf))
+    todo = [Job(cell, corner, work / corner / cell.name, list(cell.slews_ns), list(cell.loads_pf))
             for corner in corners for cell in cells]
+    # Start the costliest runs first: more arcs and longer windows for heavier loads
+    order = sorted(todo, key=lambda job: -len(job.cell.arcs) * max(job.loads))
     start = time.monotonic()
-    for round_number in range(1, rounds + 1):
-        active = [job for job in todo if not job.done]
-        if not active:
-            break
-        with ThreadPoolExecutor(max_workers=workers) as pool:
-            for future in [pool.submit(simulate, kit, job, netlists, round_number)
-                           for job in active]:
-                future.result()
-        for job in active:
-            job.misses = judge_job(job)
-            if not job.misses:
-                job.done = True
-                print(f"characterise: {job.key}: index {len(job.slews)}x{len(job.loads)} "
-                      f"within {TARGET_SHARE:.0%} of the bound at every check point", flush=True)
-            elif round_number < rounds:
-                print(f"characterise: {job.key}: {len(job.misses)} check points past "
-                      f"{TARGET_SHARE:.0%} of the bound, worst {worst(job.misses).describe()}; "
-                      f"refining", flush=True)
-                job.slews, job.loads = refine(job.slews, job.loads, job.misses)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for future in [pool.submit(run_job, kit, job, netlists, rounds) for job in order]:
+            future.result()
 
     print("characterise: ngspice processes and wall time per cell and corner", flush=True)
     for job in todo:

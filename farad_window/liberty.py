@@ -40,7 +40,7 @@ def table_lines(job, k, table, indent):
     slews, loads = job.slews, job.loads
     rows = [", ".join(ns(job.results[(s, l)][k][table]) for l in loads) for s in slews]
     pad = " " * indent
-    lines = [f"{pad}{table} (delay_{len(slews)}x{len(loads)}) {{",
+    lines = [f"{pad}{table} ({template_name(job)}) {{",
              f'{pad}  index_1 ("{", ".join(number(s) for s in slews)}");',
              f'{pad}  index_2 ("{", ".join(number(l) for l in loads)}");',
              f"{pad}  values ( \\"]
@@ -89,13 +89,19 @@ def cell_lines(job, area):
     return lines
 
 
+def template_name(job):
+    return f"delay_{job.cell.name}"
+
+
 def templates(jobs):
-    shapes = sorted({(len(job.slews), len(job.loads)) for job in jobs})
+    """One template per cell, carrying the cell's index; ABC's reader needs the index there."""
     lines = []
-    for rows, columns in shapes:
-        lines += [f"  lu_table_template (delay_{rows}x{columns}) {{",
+    for job in sorted(jobs, key=lambda job: job.cell.name):
+        lines += [f"  lu_table_template ({template_name(job)}) {{",
                   "    variable_1 : input_net_transition;",
                   "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{", ".join(number(s) for s in job.slews)}");',
+                  f'    index_2 ("{", ".join(number(l) for l in job.loads)}");',
                   "  }"]
     return lines
 

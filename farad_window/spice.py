@@ -43,26 +43,33 @@ def parse_value(text: str, where: str) -> float:
     return float(text)
 
 
+def strip_comment(text: str) -> str:
+    return text.split(";", 1)[0].split("$ ", 1)[0]
+
+
 def logical_lines(path: Path):
-    """Yield (line number, text) with '+' continuations joined and comments dropped."""
+    """Yield (line number, text) with '+' continuations joined and comments dropped.
+
+    As in ngspice, comment and blank lines between a statement and its
+    continuation lines do not end the statement.
+    """
     try:
         raw = path.read_text().splitlines()
     except OSError as error:
         raise FlowError(f"cannot read netlist {path}: {error.strerror}") from error
     start, text = 0, None
     for number, line in enumerate(raw, 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
         if line.startswith("+"):
             if text is None:
                 raise FlowError(f"{path}:{number}: continuation line with nothing to continue")
-            text += " " + line[1:]
+            text += " " + strip_comment(line[1:])
             continue
         if text is not None:
             yield start, text
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            text = None
-            continue
-        start, text = number, line.split(";", 1)[0].split("$ ", 1)[0]
+        start, text = number, strip_comment(line)
     if text is not None:
         yield start, text
 
