@@ -227,8 +227,14 @@ def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: 
     order = sorted(todo, key=lambda job: -len(job.cell.arcs) * max(job.loads))
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for future in [pool.submit(run_job, kit, job, netlists, rounds) for job in order]:
-            future.result()
+        futures = [pool.submit(run_job, kit, job, netlists, rounds) for job in order]
+        try:
+            for future in futures:
+                future.result()
+        except BaseException:
+            # Drop the runs not started yet; the ones under way finish first
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
 
     print("characterise: ngspice processes and wall time per cell and corner", flush=True)
     for job in todo:

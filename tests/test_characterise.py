@@ -76,3 +76,18 @@ def test_stop_time_is_off_the_step_grid():
     t1, tstop, step = timing(1.5, 0.0005)
     assert abs(tstop / step - round(tstop / step)) > 0.1
     assert tstop > t1
+
+
+def test_cell_that_misses_is_left_out(kit, netlists, tmp_path, capsys):
+    # Give the inverter a 2 x 2 index over a wide range and one round, which cannot meet the bound
+    from farad_window.characterise import characterise
+    coarse = dataclasses.replace(CELLS["pinv_dec_0"], slews_ns=(0.005, 1.5), loads_pf=(0.0005, 0.5))
+    characterise(kit, [coarse], ["tt"], netlists, tmp_path / "char", tmp_path / "lib",
+                 tmp_path / "verilog", jobs=1, rounds=1)
+    out = capsys.readouterr().out
+    print(out)
+    library = (tmp_path / "lib/sram_drivers_tt.lib").read_text()
+    assert "cell (pinv_dec_0)" not in library
+    assert "sram:liberty:pinv_dec_0/tt/present  left out:" in out
+    assert "pinv_dec_0/tt/present" in (tmp_path / "lib/misses.txt").read_text()
+    assert not (tmp_path / "verilog/pinv_dec_0.v").exists()

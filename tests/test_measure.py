@@ -77,6 +77,17 @@ def test_edge_not_settled_fails(out_rising):
     assert "not settled" in str(caught.value)
 
 
+@pytest.mark.parametrize("out_rising", [True, False], ids=["rise", "fall"])
+def test_settle_limit_edges(out_rising):
+    # Stop just before and just after the output comes within 2% of its rail (3.912 tau)
+    limit = -math.log(0.02) * TAU
+    time, vin, vout = step_response(out_rising, 1.01 * limit)
+    edge(time, vin, vout, VDD, not out_rising, out_rising, -TAU, 1.01 * limit, "just settled")
+    with pytest.raises(FlowError, match="not settled"):
+        edge(time, vin, vout, VDD, not out_rising, out_rising, -TAU, 0.99 * limit, "just short")
+    print(f"measure: settle limit at {limit * 1e12:.1f} ps holds on both sides")
+
+
 def pulse(peak):
     """Return a triangular current pulse from 1 ns to 3 ns; its charge is peak times 1 ns."""
     time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])

@@ -80,8 +80,26 @@ These figures come from the build and sign-off run of this release on an 8-core 
 | rebuilt (committed `lib/` and `verilog/` against the build) | pass |
 | mapping (Yosys maps a 2-to-4 predecode to each library) | project test, pass |
 
+The same build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
+
+| cell | corner | processes | ngspice time (s) | index (slews x loads) |
+|---|---|---|---|---|
+| `pinv_dec_0` | tt | 3 | 108.4 | 13 x 13 |
+| `pinv_dec_0` | ss | 2 | 80.4 | 13 x 11 |
+| `pinv_dec_0` | ff | 2 | 78.4 | 12 x 11 |
+| `openram_dp_nand2_dec` | tt | 3 | 147.9 | 15 x 10 |
+| `openram_dp_nand2_dec` | ss | 2 | 114.0 | 14 x 9 |
+| `openram_dp_nand2_dec` | ff | 3 | 148.6 | 15 x 11 |
+| `wordline_driver` | tt | 1 | 104.2 | 8 x 7 |
+| `wordline_driver` | ss | 2 | 115.0 | 9 x 7 |
+| `wordline_driver` | ff | 1 | 103.9 | 8 x 7 |
+
+Refinement added points on both axes. The NAND at tt, for example, went from 8 to 15 slews, with 0.975, 1.15 and 1.325 ns added between 0.8 and 1.5 ns.
+
 ## Sign-off and the pending list
 
 `signoff/sram.toml` configures `signoff` as kind `models` on kit `sky130`, with the three corners, the three cells, their netlists from `build/netlists/` and their Verilog views. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the design that is not built or not met yet, a key and its reason a line; `python -m farad_window.pending` prints it and fails when a row would hold an accuracy check open.
+
+One planted fault goes with this release. `tests/faults/leaf_port_order.patch` makes `netlists` instantiate the leaf cell folder's copy of the NAND, so the composite driver is miswired, and sign-off's logic check must fail on `wordline_driver`. The two faults of the solver and `capmatrix` come with those parts.
 
 The committed libraries in `lib/` and views in `verilog/` are small samples written by `farad-window characterise`; sign-off compares them with a fresh build.
