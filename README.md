@@ -78,9 +78,12 @@ These figures come from the build and sign-off run of this release on an 8-core 
 | arcs (delay, slew and pin capacitance against fresh ngspice runs, on and between grid points) | pass, 147 items |
 | reference (kit median) | not applicable: the kit ships no table for these cells at any corner |
 | rebuilt (committed `lib/` and `verilog/` against the build) | pass |
+| faults (`leaf_port_order` planted in a copy) | pass: caught by logic on `wordline_driver` |
 | mapping (Yosys maps a 2-to-4 predecode to each library) | project test, pass; ABC's classic `map` is used because its default `&nf` mapper crashed on these libraries, which have no buffer cell |
 
-The same build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
+`.ci/run` on a clean clone, pinned to 2 cores with an empty `HOME`, took 718 s: 36 s of tests, 612 s of characterisation and about 20 s of sign-off, the rest set-up.
+
+The 8-core build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
 
 | cell | corner | processes | ngspice time (s) | index (slews x loads) |
 |---|---|---|---|---|
