@@ -50,8 +50,8 @@ def strip_comment(text: str) -> str:
 def logical_lines(path: Path):
     """Yield (line number, text) with '+' continuations joined and comments dropped.
 
-    As in ngspice, comment and blank lines between a statement and its
-    continuation lines do not end the statement.
+    Comment and blank lines between a statement and its continuation lines
+    are passed over and do not end the statement.
     """
     try:
         raw = path.read_text().splitlines()
