@@ -27,6 +27,31 @@ def run_characterise(args):
                  verilog_out=Path(args.verilog), jobs=args.jobs, rounds=args.rounds)
 
 
+def run_plan(args):
+    from .kit import open_kit
+    from .windows import plan
+
+    study = Path(args.study)
+    plan(open_kit(args.kit), study, Path(args.run or f"build/runs/{study.stem}"))
+
+
+def run_cut(args):
+    from .kit import open_kit
+    from .windows import cut
+
+    cut(open_kit(args.kit), Path(args.run))
+
+
+def run_extract(args):
+    from .kit import open_kit
+    from .magic import extract_run
+    from .windows import summary_lines
+
+    records = extract_run(Path(args.run), open_kit(args.kit), jobs=args.jobs)
+    for line in summary_lines(Path(args.run), records):
+        print(line)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="farad-window", description=__doc__)
     parser.add_argument("--kit", help="kit folder under $PDK_ROOT (default: $PDK, else sky130A)")
@@ -35,7 +60,7 @@ def main(argv=None):
     step = steps.add_parser("netlists", help="write build/netlists/CELL.sp from the kit")
     step.add_argument("--cell", action="append", help="one cell (repeatable); default all")
     step.add_argument("--out", default="build/netlists")
-    step.set_defaults(run=run_netlists)
+    step.set_defaults(action=run_netlists)
 
     step = steps.add_parser("characterise", help="ngspice characterisation into NLDM Liberty")
     step.add_argument("--cell", action="append", help="one cell (repeatable); default all")
@@ -46,11 +71,25 @@ def main(argv=None):
     step.add_argument("--verilog", default="build/verilog")
     step.add_argument("--jobs", type=int, default=0, help="ngspice processes at once (default: cores)")
     step.add_argument("--rounds", type=int, default=4, help="index refinement rounds at most")
-    step.set_defaults(run=run_characterise)
+    step.set_defaults(action=run_characterise)
+
+    step = steps.add_parser("plan", help="write RUN/windows.json: the tiles and windows of a study")
+    step.add_argument("study", help="study file, such as studies/ci.toml")
+    step.add_argument("--run", help="run folder (default: build/runs/STUDY)")
+    step.set_defaults(action=run_plan)
+
+    step = steps.add_parser("cut", help="clip each window from the macro into RUN/win/")
+    step.add_argument("run", help="run folder that holds windows.json")
+    step.set_defaults(action=run_cut)
+
+    step = steps.add_parser("extract", help="extract each window with Magic into RUN/magic/")
+    step.add_argument("run", help="run folder that holds win/")
+    step.add_argument("--jobs", type=int, default=0, help="Magic processes at once (default: cores)")
+    step.set_defaults(action=run_extract)
 
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        args.action(args)
     except FlowError as error:
         print(f"farad-window {args.step}: error: {error}", file=sys.stderr)
         return 1

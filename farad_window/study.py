@@ -1,0 +1,85 @@
+"""Study files and run folders"""
+
+import hashlib
+import json
+import os
+import tomllib
+from pathlib import Path
+
+from . import FlowError
+
+REGIONS = ("array", "decoder", "column", "control")
+CLASSES = ("large", "medium", "small")
+
+
+def read_study(path: Path) -> dict:
+    """Read a study file and check its keys; stop on anything it cannot use."""
+    path = Path(path)
+    try:
+        study = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise FlowError(f"cannot read study {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"study {path}: {error}") from error
+
+    known = {"name", "seed", "tiles", "limits", "window"}
+    unknown = sorted(set(study) - known)
+    if unknown:
+        raise FlowError(f"study {path}: unknown key {', '.join(unknown)}")
+    study.setdefault("name", path.stem)
+    if not isinstance(study.get("seed"), int):
+        raise FlowError(f"study {path}: seed must be an integer")
+
+    # Check the sampled tiles and the count limits
+    for table, allowed, what in (("tiles", REGIONS, "region"), ("limits", CLASSES, "size class")):
+        for key, count in study.get(table, {}).items():
+            if key not in allowed:
+                raise FlowError(f"study {path}: unknown {what} {key} (known: {', '.join(allowed)})")
+            if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+                raise FlowError(f"study {path}: {table}.{key} must be a count")
+
+    # Check the fixed windows
+    for number, window in enumerate(study.get("window", []), 1):
+        if set(window) != {"tile", "size", "slot"}:
+            raise FlowError(f"study {path}: window {number} needs exactly tile, size and slot")
+        if window["size"] not in CLASSES:
+            raise FlowError(f"study {path}: window {number} has unknown size class {window['size']}")
+    if not study.get("tiles") and not study.get("window"):
+        raise FlowError(f"study {path}: selects no tiles and no windows")
+    return study
+
+
+def digest(*parts) -> str:
+    """Return a sha256 over bytes, paths (their contents) and JSON-able values."""
+    hasher = hashlib.sha256()
+    for part in parts:
+        if isinstance(part, Path):
+            hasher.update(part.read_bytes())
+        elif isinstance(part, bytes):
+            hasher.update(part)
+        else:
+            hasher.update(json.dumps(part, sort_keys=True).encode())
+        hasher.update(b"\0")
+    return "sha256:" + hasher.hexdigest()
+
+
+def write_atomic(path: Path, data) -> None:
+    """Write a file under a temporary name and rename it, so a crash leaves no half file."""
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.part")
+    if isinstance(data, bytes):
+        temporary.write_bytes(data)
+    else:
+        temporary.write_text(data)
+    os.replace(temporary, path)
+
+
+def read_windows(run: Path) -> dict:
+    """Read a run folder's windows.json."""
+    path = Path(run) / "windows.json"
+    if not path.is_file():
+        raise FlowError(f"{path} not found; run 'farad-window plan' first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}: {error}") from error

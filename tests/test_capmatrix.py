@@ -1,0 +1,68 @@
+"""Maxwell matrix bookkeeping"""
+
+import numpy as np
+import pytest
+
+from farad_window import FlowError
+from farad_window.capmatrix import CapMatrix
+
+FF = 1e-15
+
+
+def three():
+    """Three conductors with unequal ground capacitances and couplings."""
+    ground = {"wl": 4.0 * FF, "bl": 2.5 * FF, "gnd": 1.0 * FF}
+    coupling = {("wl", "bl"): 0.7 * FF, ("gnd", "wl"): 1.9 * FF, ("bl", "gnd"): 0.2 * FF}
+    return ground, coupling
+
+
+def test_hand_made_matrix():
+    ground, coupling = three()
+    matrix = CapMatrix.from_parts(["wl", "bl", "gnd"], ground, coupling)
+    expected = np.array([[6.6, -0.7, -1.9], [-0.7, 3.4, -0.2], [-1.9, -0.2, 3.1]]) * FF
+    print(f"matrix (fF):\n{matrix.matrix / FF}")
+    assert np.allclose(matrix.matrix, expected, rtol=0, atol=1e-9 * FF)
+
+
+def test_ground_plus_couplings_is_total():
+    ground, coupling = three()
+    matrix = CapMatrix.from_parts(["wl", "bl", "gnd"], ground, coupling)
+    for name in matrix.names:
+        total = matrix.ground(name) + sum(matrix.couplings(name).values())
+        print(f"{name}: ground {matrix.ground(name) / FF:.2f} fF, total {matrix.total(name) / FF:.2f} fF")
+        assert total == pytest.approx(matrix.total(name), rel=1e-12)
+        assert matrix.ground(name) == pytest.approx(ground[name], rel=1e-12)
+
+
+def test_couplings_read_the_same_in_both_orders():
+    ground, coupling = three()
+    matrix = CapMatrix.from_parts(["gnd", "bl", "wl"], ground, coupling)
+    assert matrix.coupling("wl", "gnd") == pytest.approx(1.9 * FF)
+    assert matrix.coupling("gnd", "wl") == pytest.approx(1.9 * FF)
+    assert matrix.coupling("bl", "wl") != matrix.coupling("bl", "gnd")
+    assert matrix.couplings("bl") == pytest.approx({"wl": 0.7 * FF, "gnd": 0.2 * FF})
+
+
+def test_pair_given_twice_adds_up():
+    matrix = CapMatrix.from_parts(["a", "b"], {}, {("a", "b"): 1 * FF, ("b", "a"): 2 * FF})
+    assert matrix.coupling("a", "b") == pytest.approx(3 * FF)
+    assert matrix.total("a") == pytest.approx(3 * FF)
+
+
+@pytest.mark.parametrize("ground, coupling, message", [
+    ({"x": 1e-15}, {}, "unknown conductor x"),
+    ({}, {("a", "x"): 1e-15}, "unknown conductor x"),
+    ({}, {("a", "a"): 1e-15}, "itself"),
+])
+def test_bad_parts_fail(ground, coupling, message):
+    with pytest.raises(FlowError, match=message):
+        CapMatrix.from_parts(["a", "b"], ground, coupling)
+
+
+def test_bad_matrix_fails():
+    with pytest.raises(FlowError, match="expected 2 x 2"):
+        CapMatrix(["a", "b"], np.zeros((3, 3)))
+    with pytest.raises(FlowError, match="twice"):
+        CapMatrix(["a", "a"], np.zeros((2, 2)))
+    with pytest.raises(FlowError, match="not finite"):
+        CapMatrix(["a", "b"], np.array([[1.0, np.nan], [np.nan, 1.0]]))
