@@ -31,7 +31,7 @@ This table keeps every finding of the first design review, which was made before
      - One array tile costs about 13 core-hours, and an interrupted study restarted ``label`` from zero.
      - major
      - The study file limits the work by counts. ``extract`` and ``label`` keep one result per window and skip finished windows.
-     - not built yet: windows, Magic extraction and resume (issue 3); stands on signoff/pending as farad-window:review:R4
+     - ``tests/test_windows.py::test_cut_resumes_with_identical_files`` and ``tests/test_magic.py`` (an interrupted extract resumes with identical files); ``label`` and the study command are not built yet (issues 4 and 9), so the row stays on signoff/pending as farad-window:review:R4
    * - R5
      - Loading the combined models takes about 10 s in every ngspice process (10.6 s for one inverter run). One process per point would spend about 265 core-minutes on a 7 by 7 grid over 12 arcs and three corners.
      - major
@@ -41,7 +41,7 @@ This table keeps every finding of the first design review, which was made before
      - Opening at the minimum width erases every minimum-width wire, all mcon and via cuts and the bit cell's 0.14 µm core li1. A 20 µm array window lost 22% of its li1, most of it far from any edge.
      - critical
      - Only material that the clip created and that breaks the width rule within one width of the edge is removed, checked at the width less 1 dbu and with the core rules inside areaid.ce. Cuts are never opened, and a cut that the edge crosses is dropped.
-     - not built yet: windows and cut (issue 3); stands on signoff/pending as farad-window:review:R6
+     - ``tests/test_windows.py``: a strip of exactly the minimum width stays, one 1 dbu narrower goes, the li1 core rule, a via inside is kept and one the edge crosses is dropped, and the CI array windows keep every shape farther than one minimum width from their edges. The review's own test, that an interior array window loses no area, fails on both CI array windows (0.34 and 0.68 µm² of edge slivers in the CI run), so it stays in as a strict expected failure and on signoff/pending as farad-window:review:R6
    * - R7
      - Magic's ``extresist`` crashes on ``openram_dp_cell`` with its datatype-16 labels, and a strip cut through the array leaves devices with missing terminals, so every word-line and bit-line extraction fails.
      - critical

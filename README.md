@@ -1,6 +1,6 @@
 # farad-window
 
-farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. This first release builds the timing end's drivers: the macro's word-line driver and its two stages, as transistor netlists from the kit and as NLDM Liberty and Verilog characterised in ngspice at three corners. Everything else stands on `signoff/pending`.
+farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists from the kit and as NLDM Liberty and Verilog characterised in ngspice at three corners. At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout and extracted with Magic. Everything else stands on `signoff/pending`.
 
 ## What you need
 
@@ -9,8 +9,8 @@ farad-window tells you how far Magic's capacitance extraction can be trusted on 
 | ngspice | characterisation, and sign-off's fresh runs | ngspice-45 |
 | Yosys | the mapping test, and sign-off's Liberty read | 0.69 |
 | OpenSTA (`sta`) | sign-off's Liberty read | 3.1.0 |
-| KLayout (Python module `klayout`) | cell areas from the macro GDS | 0.30 |
-| Magic | window and net extraction (later steps) | 8.3.629 |
+| KLayout (Python module `klayout`) | cell areas, the macro's connectivity and the window cut | 0.30 |
+| Magic | window extraction, and net extraction in a later step | 8.3.629 |
 | `signoff` | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off | 1.6c |
 
 The kit must lie under `$PDK_ROOT` (`sky130A` and `sky130_fd_bd_sram`). Python packages come from PyPI into `.venv`: NumPy, spicelib (raw files), klayout and pytest. Every package that the project asked for was served.
@@ -22,7 +22,7 @@ The kit must lie under `$PDK_ROOT` (`sky130A` and `sky130_fd_bd_sram`). Python p
 ./test.sh       # set-up and the project tests
 ```
 
-Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch` and `git` where they are missing. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, a fresh build, the sign-off and prints `signoff/pending`.
+Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch` and `git` where they are missing. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts and extracts the CI windows, makes a fresh build, runs the sign-off and prints `signoff/pending`.
 
 You can run the steps alone with the front end, which is installed in `.venv/bin/farad-window`:
 
@@ -30,8 +30,89 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 |---|---|
 | `farad-window netlists [--cell NAME]` | `build/netlists/CELL.sp`, one subcircuit per cell |
 | `farad-window characterise [--cell NAME] [--corner tt]` | `build/lib/sram_drivers_CORNER.lib`, `build/verilog/CELL.v`, run folders in `build/char/` |
+| `farad-window plan STUDY [--run RUN]` | `RUN/windows.json`, the tiles and windows of a study (`RUN` defaults to `build/runs/STUDY`) |
+| `farad-window cut RUN` | `RUN/win/ID.gds` and `RUN/win/ID.json` for each window, and `RUN/macro.l2n`, the macro's connectivity |
+| `farad-window extract RUN [--jobs N]` | `RUN/magic/ID.spice`, `ID.csv` and `ID.json` for each window, and a table of the windows |
 
-Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/`.
+Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/` and the Magic script in `magic/`.
+
+## Windows
+
+The study measures Magic on square windows cut from the macro. The usable area is the macro's bounding box less 10% on each side, which is 383.824 by 318 µm from (47.978, 39.75) µm. It is tiled with 30 µm tiles that start at the first 5 nm grid point inside it, (47.98, 39.75) µm, which gives 12 by 10 tiles. Magic moves any shape that lies off the 5 nm grid, so a window that started at 47.978 µm would be extracted with other shapes than the solver sees. Each tile takes the region whose cell holds its centre:
+
+| region | cells of the macro | tiles |
+|---|---|---|
+| `array` | `bitcell_array` | 56 |
+| `decoder` | `port_address`, `port_address_0` (word-line drivers and decoders) | 34 |
+| `column` | `port_data`, `port_data_0` (precharge, column mux, sense amplifiers, write drivers) | 7 |
+| `control` | everything else (control logic, data flip-flops, routing, the array's dummy rows) | 23 |
+
+Inside a tile the windows touch without overlapping:
+
+| size class | side (µm) | stack | slots and their origins in the tile (µm) |
+|---|---|---|---|
+| `large` | 20.0 | li1 to met5 | 1 (0, 0) |
+| `medium` | 10.0 | li1 to met5 | 1 (20, 0), 2 (20, 10), 3 (0, 20), 4 (10, 20) |
+| `small` | 4.5 | li1 to met4 | 1 (20, 20), 2 (24.5, 20), 3 (20, 24.5), 4 (24.5, 24.5) |
+
+A window is named after its tile and slot, so `t06_05_s1` is the first small window of the tile in column 6 and row 5.
+
+### Study files
+
+A study file in `studies/` chooses the windows. You can list windows one by one, draw tiles per region with a seed, or both. The draw takes every window of the drawn tiles, region by region in turn, until the count limit of its size class is reached, so a limit never leaves a region out.
+
+| key | meaning |
+|---|---|
+| `name` | the study's name (default: the file's name) |
+| `seed` | the seed of the tile draw, an integer |
+| `[tiles]` | tiles to draw per region, such as `array = 4` |
+| `[limits]` | windows at most per size class, such as `small = 40` |
+| `[[window]]` | one window: `tile = [6, 5]`, `size = "small"`, `slot = 1` |
+
+An unknown key, region or size class, a missing seed, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array and one over a sense amplifier.
+
+### Cut
+
+`cut` reads the macro once and extracts its connectivity hierarchically with KLayout (li1 to met5 through their cuts, with the `/5` labels attached). That takes about 9 s and is kept in `RUN/macro.l2n`. Each window is then clipped from the unflattened macro with region operations, one layer at a time.
+
+The clip can leave slivers, which are strips that break a layer's minimum width. A sliver is removed when it lies within one minimum width of the window edge, is narrower than the minimum width after the clip (a width of the minimum less 1 dbu fails), and was not narrow before it. Inside `areaid.ce` (81/2) li1 takes the core width. Nothing else is removed, and the manifest records the removed area per layer.
+
+| layer | minimum width (µm) | in `areaid.ce` (µm) | cut | kept when |
+|---|---|---|---|---|
+| li1 | 0.17 | 0.14 | mcon | wholly inside the window and landed on li1 and met1 |
+| met1 | 0.14 | | via | likewise on met1 and met2 |
+| met2 | 0.14 | | via2 | likewise on met2 and met3 |
+| met3 | 0.30 | | via3 | likewise on met3 and met4 |
+| met4 | 0.30 | | via4 | likewise on met4 and met5 |
+| met5 | 1.60 | | | |
+
+The conductors are the connected pieces of the clipped stack. Each takes the name of its macro net. Where the net carries no label at the level where it is whole, the shallowest label on it inside a subcircuit is taken, and of several at that depth the longest, so a word line of the bank is called `wl_0_62` after the bit-cell array's label rather than `wl_62` after one port's driver. A net with no label anywhere is called `n` and its index, with the leaf instance's index where it lies inside one (`n6_6708` is node 6 of one bit cell). A net that falls into several pieces gives `NAME_1`, `NAME_2` and so on, in order of each piece's lowest layer, then the bottom and then the left edge of its bounding box. Two nets that would share a name get `_n` and their index added. `/`, `[` and `]` become `_`. Each conductor is labelled once, inside it, on the `/5` datatype of its lowest layer, so Magic names it the same way.
+
+`win/ID.gds` is a flat GDS in window coordinates, with the window at (0, 0) and written without time stamps. `win/ID.json` holds the window, the removed area per layer, the cuts kept and dropped per cut layer, and for each conductor its name, macro net (`bank/$1969/@32` is net 1969 of the bank in the bank's instance 32), where its name came from, layers, main layer (the one with the largest area), bounding box, area per layer and its shapes as trapezoids in µm.
+
+### Extract
+
+`extract` runs Magic on each window alone, in its own folder `RUN/magic/work/ID/`, with the kit's `sky130A.magicrc`: `gds read`, `load`, `extract all` with coupling and without resistance, then `ext2spice` in ngspice format with `cthresh 0` and `hierarchy off`. Magic's substrate node is `VSUBS`, which is ground. `magic/ID.csv` gives for each conductor its total, its capacitance to `VSUBS` and each coupling in fF, and its header gives Magic's version, the extract style and the input digest. The totals come through `farad_window.capmatrix`, so a total is the ground capacitance plus the sum of the couplings.
+
+The step stops, naming the window and Magic's log with its last lines, when Magic exits non-zero, prints an error, snaps the window to its grid or writes no netlist, when a netlist line does not parse, and when Magic's nodes differ from the cut's conductors. A conductor that Magic does not report, or a node that is no conductor, means that Magic joined or split pieces differently from the cut. No window is ever given a zero.
+
+### Resume
+
+`cut` and `extract` keep one result per window and skip a window whose result was made from the same inputs, so you can stop a run and start it again. `cut` hashes the macro GDS and the window, and `extract` hashes the window's GDS, the kit's `sky130A.magicrc` and `sky130A.tech`, Magic's version and the script. Results are written under a temporary name and renamed, the table last, so a stopped run leaves nothing that looks finished.
+
+### CI windows
+
+These figures come from `farad-window plan studies/ci.toml`, `cut` and `extract` on an 8-core machine:
+
+| window | region | origin (µm) | conductors | removed area, li1 / met1 / met2 / met3 (µm²) | cuts kept / dropped | Magic (s) |
+|---|---|---|---|---|---|---|
+| `t06_05_s1` | array | (247.98, 209.75) | 31 | 0.2846 / 0.0326 / 0.0225 / 0 | 46 / 62 | 0.75 |
+| `t04_07_s4` | array | (192.48, 274.25) | 35 | 0.2693 / 0.0429 / 0.3717 / 0 | 44 / 88 | 0.66 |
+| `t04_00_s1` | column | (187.98, 59.75) | 12 | 0.0736 / 0.0192 / 0.0182 / 0.6350 | 0 / 3 | 0.81 |
+
+No met4 lies in these windows. The largest couplings in `t06_05_s1` are those of the port-1 word lines `wl_1_63` and `wl_1_64` to `vssd1_1`, 1.127 fF each.
+
+Both array windows lose area to slivers, all of it within one minimum width of their edges. The design review asked that an interior array window lose none, so that test fails and stands on `signoff/pending` (`farad-window:review:R6`).
 
 ## Cells
 
