@@ -248,6 +248,16 @@ def test_tile_grid_and_ci_windows(ci_run):
     assert first["conductors"] == ["li1", "met1", "met2", "met3", "met4"]
 
 
+def test_default_study_reaches_every_region(kit, tmp_path):
+    windows = plan(kit, Path("studies/default.toml"), tmp_path)["windows"]
+    study = read_study(Path("studies/default.toml"))
+    for size in ("large", "medium", "small"):
+        chosen = [w for w in windows if w["size"] == size]
+        print(f"default study: {len(chosen)} {size} windows")
+        assert 0 < len(chosen) <= study["limits"][size]
+        assert {w["region"] for w in chosen} == {"array", "decoder", "column", "control"}
+
+
 def tiles(counts):
     grid = []
     for region, count in counts.items():
