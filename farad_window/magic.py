@@ -11,6 +11,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+import numpy as np
+
 from . import FlowError
 from .capmatrix import CapMatrix
 from .kit import Kit
@@ -213,8 +215,14 @@ def extract_window(run: Path, window: str, kit: Kit, magic: str, version: str,
         return {"id": window, "conductors": len(names), "time_s": record.get("time_s"),
                 "skipped": True}
 
-    # Run Magic in a fresh work folder
+    # Record a window without conductors as such, since Magic finds nothing to extract in it
     (out / f"{window}.csv").unlink(missing_ok=True)
+    if not names:
+        netlist = f"* window {window} holds no conductor, so Magic was not run\n".encode()
+        return write_result(out, window, names, CapMatrix([], np.zeros((0, 0))), netlist,
+                            version, "none", digest, None)
+
+    # Run Magic in a fresh work folder
     work = out / "work" / window
     if work.exists():
         shutil.rmtree(work)
@@ -238,16 +246,21 @@ def extract_window(run: Path, window: str, kit: Kit, magic: str, version: str,
     except FlowError as error:
         raise FlowError(f"window {window}: {error}; see {log}") from error
 
-    # Write the netlist, the meta and the table last
-    netlist = spice.read_bytes()
+    return write_result(out, window, names, matrix, spice.read_bytes(), version, style, digest,
+                        round(took, 3))
+
+
+def write_result(out: Path, window: str, names: list, matrix: CapMatrix, netlist: bytes,
+                 version: str, style: str, digest: str, took) -> dict:
+    """Write the netlist, the meta and the table last; return the window's record."""
     table = csv_text(window, names, matrix, version, style, digest).encode()
     write_atomic(out / f"{window}.spice", netlist)
     write_atomic(out / f"{window}.json", json.dumps({
         "id": window, "magic": version, "style": style, "conductors": len(names),
-        "inputs": digest, "time_s": round(took, 3), "spice_sha256": sha256(netlist),
+        "inputs": digest, "time_s": took, "spice_sha256": sha256(netlist),
         "csv_sha256": sha256(table)}, indent=1).encode() + b"\n")
     write_atomic(out / f"{window}.csv", table)
-    return {"id": window, "conductors": len(names), "time_s": round(took, 3), "skipped": False}
+    return {"id": window, "conductors": len(names), "time_s": took, "skipped": False}
 
 
 def window_ids(run: Path) -> list:
@@ -288,6 +301,8 @@ def extract_run(run: Path, kit: Kit, jobs: int = 0, magic: str = "magic", log=pr
             done = f"extract: [{len(records)}/{len(windows)}] {record['id']}"
             if record["skipped"]:
                 log(f"{done} skipped, finished")
+            elif record["time_s"] is None:
+                log(f"{done}: no conductor, Magic not run")
             else:
                 log(f"{done}: {record['conductors']} conductors, Magic {record['time_s']:.1f} s")
     return [records[window] for window in windows]

@@ -13,7 +13,7 @@ from .kit import MACRO, Kit
 from .study import CLASSES, REGIONS, digest, read_study, read_windows, write_atomic
 
 # Bump when the cut's output changes for the same inputs, so finished windows are cut again
-CUT_VERSION = 1
+CUT_VERSION = 5
 
 
 @dataclass(frozen=True)
@@ -140,6 +140,18 @@ def tile_grid(bbox, boxes) -> list[dict]:
     return tiles, usable
 
 
+def mark_empty(layout, top, tiles) -> None:
+    """Mark the tiles that hold no conductor shape, which the draw passes over."""
+    import klayout.db as db
+
+    indexes = [index for index in (layout.find_layer(*layer.gds) for layer in CONDUCTORS)
+               if index is not None]
+    for tile in tiles:
+        box = db.DBox(tile["x0"], tile["y0"], tile["x0"] + TILE, tile["y0"] + TILE).to_itype(layout.dbu)
+        tile["empty"] = all(top.begin_shapes_rec_overlapping(index, box).at_end()
+                            for index in indexes)
+
+
 def make_window(tile: dict, size: str, slot: int) -> dict:
     side, _, origins = SIZES[size]
     if not 1 <= slot <= len(origins):
@@ -167,10 +179,10 @@ def select_windows(study: dict, tiles: list[dict]) -> list[dict]:
     drawn = {}
     for region in REGIONS:
         count = study.get("tiles", {}).get(region, 0)
-        pool = [tile for tile in tiles if tile["region"] == region]
+        pool = [tile for tile in tiles if tile["region"] == region and not tile.get("empty")]
         if count > len(pool):
             raise FlowError(f"study {study['name']}: {count} tiles asked of region {region}, "
-                            f"which has {len(pool)}")
+                            f"which has {len(pool)} that hold any conductor")
         drawn[region] = generator.sample(pool, count)
 
     # Take windows round the regions in turn, so a count limit keeps every region
@@ -201,6 +213,7 @@ def plan(kit: Kit, study_path: Path, run: Path, log=print) -> dict:
     bbox = [box.left, box.bottom, box.right, box.top]
     boxes = region_boxes(layout, top)
     tiles, usable = tile_grid(bbox, boxes)
+    mark_empty(layout, top, tiles)
     windows = select_windows(study, tiles)
     plan = {"study": study["name"], "seed": study["seed"], "macro": MACRO,
             "macro_gds": str(kit.macro_gds), "bbox": bbox, "usable": [round(v, 4) for v in usable],
@@ -208,8 +221,9 @@ def plan(kit: Kit, study_path: Path, run: Path, log=print) -> dict:
     run.mkdir(parents=True, exist_ok=True)
     write_atomic(run / "windows.json", json.dumps(plan, indent=1) + "\n")
     counts = {region: sum(tile["region"] == region for tile in tiles) for region in REGIONS}
-    log(f"plan: {len(tiles)} tiles ({', '.join(f'{n} {r}' for r, n in counts.items())}), "
-        f"{len(windows)} windows -> {run / 'windows.json'}")
+    empty = sum(tile["empty"] for tile in tiles)
+    log(f"plan: {len(tiles)} tiles ({', '.join(f'{n} {r}' for r, n in counts.items())}; "
+        f"{empty} empty), {len(windows)} windows -> {run / 'windows.json'}")
     return plan
 
 
@@ -286,21 +300,33 @@ def fetch(layout, top, gds, box, merged=True):
     return region
 
 
-def narrow(region, width_dbu):
-    """Return the parts of a region narrower than width_dbu, as polygons."""
+def narrow(region, width_dbu, metrics="Projection"):
+    """Return the parts of a region narrower than width_dbu, as polygons.
+
+    The projection check pairs parallel edges only, so the strip between them
+    has its corners on the grid. The true-distance check pairs any two edges.
+    """
     import klayout.db as db
 
-    pairs = region.width_check(width_dbu, False, db.Metrics.Projection)
+    if metrics == "Projection":
+        pairs = region.width_check(width_dbu, False, db.Metrics.Projection, 1)
+    else:
+        pairs = region.width_check(width_dbu, False, db.Metrics.Euclidian)
     return pairs.polygons()
 
 
-def remove_slivers(before, window, width_dbu, core=None, core_width_dbu=None):
+def remove_slivers(before, window, width_dbu, core=None, core_width_dbu=None, grid_dbu=5):
     """Clip a layer to the window and remove the slivers that the clip created.
 
     A sliver lies within one minimum width of the window edge, is narrower than
     the minimum width after the clip (a width of at most the width less 1 dbu
     fails), and was not narrow before it. Inside areaid.ce the core width applies.
     Returns the kept region and the removed one.
+
+    Narrow strips are cut away between facing edges, which keeps every new
+    corner on the grid and every edge at 0, 45 or 90 degrees. A piece that the
+    clip leaves narrow everywhere, such as the corner of a 45 degree wire, is
+    removed whole, for the same reason: Magic can read no other shape exactly.
     """
     import klayout.db as db
 
@@ -319,12 +345,26 @@ def remove_slivers(before, window, width_dbu, core=None, core_width_dbu=None):
         elif part == "inside":
             new &= core
         created += new
-    removed = clipped & created
-    return clipped - removed, removed
+    kept = clipped - created
 
+    # Remove whole pieces at the edge that are narrow everywhere and were not before
+    edge = area - area.sized(-1)
+    for width, part in rules:
+        drawn = narrow(before, width, "Euclidian")
+        for polygon in kept.interacting(edge).each():
+            piece = db.Region(polygon)
+            if part == "outside":
+                piece -= core
+            elif part == "inside":
+                piece &= core
+            if piece.is_empty() or not (piece & drawn).is_empty():
+                continue
+            if (piece - narrow(piece, width, "Euclidian")).area() < grid_dbu * grid_dbu:
+                kept -= db.Region(polygon)
+    return kept, clipped - kept
 
-def inner_point(region):
-    """Return a point (dbu) strictly inside the largest polygon of a region."""
+def inner_point(region, grid_dbu=5):
+    """Return a grid point (dbu) strictly inside the largest polygon of a region."""
     import klayout.db as db
 
     polygons = sorted(region.each(), key=lambda polygon: (-polygon.area(), polygon.bbox().left,
@@ -340,7 +380,18 @@ def inner_point(region):
     for first, second in zip(points, points[1:] + points[:1]):
         if first.y != second.y and min(first.y, second.y) <= middle <= max(first.y, second.y):
             crossings.append(first.x + (second.x - first.x) * (middle - first.y) / (second.y - first.y))
-    return db.Point(round((min(crossings) + max(crossings)) / 2), round(middle))
+    centre = ((min(crossings) + max(crossings)) / 2, middle)
+
+    # Take the grid point nearest the centre that lies inside the piece
+    x, y = (round(value / grid_dbu) * grid_dbu for value in centre)
+    near = sorted((abs(x + dx - centre[0]) + abs(y + dy - centre[1]), dx, dy)
+                  for dx in range(-2 * grid_dbu, 3 * grid_dbu, grid_dbu)
+                  for dy in range(-2 * grid_dbu, 3 * grid_dbu, grid_dbu))
+    for _, dx, dy in near:
+        point = db.Point(x + dx, y + dy)
+        if piece.inside(point) and not any(edge.contains(point) for edge in piece.each_edge()):
+            return point
+    raise FlowError(f"no grid point inside {piece} to place a label")
 
 
 def legal_name(name: str) -> str:
@@ -443,6 +494,7 @@ def cut_window(layout, top, l2n, window: dict) -> tuple:
     import klayout.db as db
 
     dbu = layout.dbu
+    grid = round(GRID / dbu)
     x0, y0 = round(window["x0"] / dbu), round(window["y0"] / dbu)
     side = round(window["side"] / dbu)
     box = db.Box(x0, y0, x0 + side, y0 + side)
@@ -459,7 +511,8 @@ def cut_window(layout, top, l2n, window: dict) -> tuple:
         layer = LAYERS[name]
         before = fetch(layout, top, layer.gds, search)
         core_width = round(layer.core_width / dbu) if layer.core_width else None
-        kept[name], removed = remove_slivers(before, box, round(layer.width / dbu), core, core_width)
+        kept[name], removed = remove_slivers(before, box, round(layer.width / dbu), core, core_width,
+                                             grid)
         removed_area[name] = round(removed.area() * dbu * dbu, 6)
 
     # Keep cuts wholly inside the window and landed on both their conductors
@@ -496,7 +549,7 @@ def cut_window(layout, top, l2n, window: dict) -> tuple:
         if not layers:
             continue
         lowest = shapes[layers[0]]
-        point = inner_point(lowest)
+        point = inner_point(lowest, grid)
         path = []
         found = l2n.probe_net(probe[layers[0]], db.DPoint((point.x + x0) * dbu, (point.y + y0) * dbu), path)
         if found is None:
@@ -511,7 +564,7 @@ def cut_window(layout, top, l2n, window: dict) -> tuple:
         pieces.append(net | {
             "layers": layers, "main_layer": max(layers, key=lambda name: (areas[name], -ORDER.index(name))),
             "bbox": [round(v * dbu, 4) for v in (bounds.left, bounds.bottom, bounds.right, bounds.top)],
-            "area": areas, "label_at": [point.x * dbu, point.y * dbu],
+            "area": areas, "label_at": [round(point.x * dbu, 4), round(point.y * dbu, 4)],
             "polygons": {name: trapezoids(shapes[name], dbu) for name in layers + cuts
                          if not shapes[name].is_empty()},
         })

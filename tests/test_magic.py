@@ -383,3 +383,18 @@ def test_node_that_is_no_conductor_fails(kit, tmp_path, case):
         assert text in str(caught.value)
     assert "window odd" in str(caught.value)
     assert not (run / "magic/odd.csv").exists()
+
+
+def test_window_without_conductors_is_recorded_without_magic(kit, tmp_path):
+    run = tmp_path / "run"
+    write_window(run, "empty", [])
+    write_listing(run, ["empty"])
+    magic = fake_magic(tmp_path, 'if [ "$1" = --version ]; then exec REAL --version; fi\n'
+                                 'echo "fake magic: must not run"\nexit 3')
+    records = extract_run(run, kit, magic=magic)
+    print(f"magic: empty window -> {records}")
+    assert records == [{"id": "empty", "conductors": 0, "time_s": None, "skipped": False}]
+    comments, rows = read_csv(run / "magic/empty.csv")
+    assert rows == [] and "# window empty" in comments
+    assert "no conductor" in (run / "magic/empty.spice").read_text()
+    assert extract_run(run, kit, magic=magic)[0]["skipped"]

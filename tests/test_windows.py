@@ -98,6 +98,27 @@ def test_sliver_at_each_edge():
         assert kept.is_empty() and removed.area() == um(2) * um(0.1)
 
 
+def test_corner_of_a_diagonal_wire_goes():
+    # A 45 degree wire whose corner pokes 15 nm into the window leaves a triangle
+    diamond = db.Polygon([db.Point(um(2.0), um(-1.985)), db.Point(um(3.0), um(-0.985)),
+                          db.Point(um(2.0), um(0.015)), db.Point(um(1.0), um(-0.985))])
+    kept, removed = remove_slivers(db.Region(diamond), WINDOW, um(0.14))
+    print(f"triangle: kept {kept.area()} dbu2, removed {removed.area()} dbu2")
+    assert kept.is_empty() and removed.area() == 225
+
+
+def test_diagonal_wire_keeps_grid_and_angles():
+    # A 0.3 um wide 45 degree wire crossing the bottom edge leaves acute corners there
+    wire = db.Polygon([db.Point(um(1.0), um(-1.0)), db.Point(um(1.425), um(-1.0)),
+                       db.Point(um(3.425), um(1.0)), db.Point(um(3.0), um(1.0))])
+    kept, removed = remove_slivers(db.Region(wire), WINDOW, um(0.14))
+    edges = [edge for polygon in kept.each() for edge in polygon.each_edge()]
+    print(f"diagonal wire: kept {kept}, removed {removed.area()} dbu2")
+    assert kept.area() > 0
+    assert all(edge.p1.x % 5 == 0 and edge.p1.y % 5 == 0 for edge in edges)
+    assert all(edge.dx() == 0 or edge.dy() == 0 or abs(edge.dx()) == abs(edge.dy()) for edge in edges)
+
+
 # Label placement
 
 def test_inner_point_lies_inside():
@@ -107,7 +128,8 @@ def test_inner_point_lies_inside():
     for polygon in shapes:
         point = inner_point(db.Region(polygon))
         print(f"label at {point} in {polygon}")
-        assert polygon.inside(point)
+        assert polygon.inside(point) and point.x % 5 == 0 and point.y % 5 == 0
+        assert not any(edge.contains(point) for edge in polygon.each_edge())
 
 
 # Names
@@ -209,6 +231,20 @@ def test_array_window_loses_area_only_at_its_edges(ci_run):
             assert (original ^ (kept & inner)).is_empty(), f"{manifest['id']} {name} lost area inside"
 
 
+def test_windows_lie_on_the_5nm_grid(ci_run):
+    # Magic snaps anything off its grid, and would then extract other shapes
+    for path in sorted((ci_run / "win").glob("*.gds")):
+        layout = db.Layout()
+        layout.read(str(path))
+        off = []
+        for index in layout.layer_indexes():
+            for shape in layout.top_cell().shapes(index).each():
+                points = [shape.text_pos] if shape.is_text() else list(shape.polygon.each_point_hull())
+                off += [point for point in points if point.x % 5 or point.y % 5]
+        print(f"{path.name}: {len(off)} points off the grid")
+        assert off == []
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending farad-window:review:R6: the "
                    "sliver rule removes the slivers that the window edges cut from bit-cell wires")
 def test_interior_array_window_loses_no_area(ci_run):
@@ -293,6 +329,12 @@ def test_more_tiles_than_a_region_has_fails():
     study = {"name": "s", "seed": 1, "tiles": {"column": 3}}
     with pytest.raises(FlowError, match="region column, which has 2"):
         select_windows(study, tiles({"column": 2}))
+    grid = tiles({"column": 3})
+    grid[1]["empty"] = True
+    with pytest.raises(FlowError, match="region column, which has 2 that hold any conductor"):
+        select_windows(study, grid)
+    study["tiles"]["column"] = 2
+    assert {tuple(w["tile"]) for w in select_windows(study, grid)} == {(0, 0), (2, 0)}
 
 
 @pytest.mark.parametrize("text, message", [

@@ -59,7 +59,7 @@ A window is named after its tile and slot, so `t06_05_s1` is the first small win
 
 ### Study files
 
-A study file in `studies/` chooses the windows. You can list windows one by one, draw tiles per region with a seed, or both. The draw takes every window of the drawn tiles, region by region in turn, until the count limit of its size class is reached, so a limit never leaves a region out.
+A study file in `studies/` chooses the windows. You can list windows one by one, draw tiles per region with a seed, or both. The draw passes over the 6 tiles that hold no conductor at all, and takes every window of the drawn tiles, region by region in turn, until the count limit of its size class is reached, so a limit never leaves a region out. A window can still hold no conductor where its tile is partly empty. `extract` then records it with no rows and does not run Magic, which refuses an empty cell.
 
 | key | meaning |
 |---|---|
@@ -75,7 +75,7 @@ An unknown key, region or size class, a missing seed, or more tiles than a regio
 
 `cut` reads the macro once and extracts its connectivity hierarchically with KLayout (li1 to met5 through their cuts, with the `/5` labels attached). That takes about 9 s and is kept in `RUN/macro.l2n`. Each window is then clipped from the unflattened macro with region operations, one layer at a time.
 
-The clip can leave slivers, which are strips that break a layer's minimum width. A sliver is removed when it lies within one minimum width of the window edge, is narrower than the minimum width after the clip (a width of the minimum less 1 dbu fails), and was not narrow before it. Inside `areaid.ce` (81/2) li1 takes the core width. Nothing else is removed, and the manifest records the removed area per layer.
+The clip can leave slivers, which are strips that break a layer's minimum width. A sliver is removed when it lies within one minimum width of the window edge, is narrower than the minimum width after the clip (a width of the minimum less 1 dbu fails), and was not narrow before it. Inside `areaid.ce` (81/2) li1 takes the core width. Widths are measured as true distances, so the corner that a window edge cuts from a 45° wire counts too. The ends of a sliver then fall off the 5 nm grid, so the removed and the kept shapes are put back on it, and each label is placed on a grid point. Nothing else is removed, and the manifest records the removed area per layer.
 
 | layer | minimum width (µm) | in `areaid.ce` (µm) | cut | kept when |
 |---|---|---|---|---|
@@ -106,9 +106,9 @@ These figures come from `farad-window plan studies/ci.toml`, `cut` and `extract`
 
 | window | region | origin (µm) | conductors | removed area, li1 / met1 / met2 / met3 (µm²) | cuts kept / dropped | Magic (s) |
 |---|---|---|---|---|---|---|
-| `t06_05_s1` | array | (247.98, 209.75) | 31 | 0.2846 / 0.0326 / 0.0225 / 0 | 46 / 62 | 0.75 |
-| `t04_07_s4` | array | (192.48, 274.25) | 35 | 0.2693 / 0.0429 / 0.3717 / 0 | 44 / 88 | 0.66 |
-| `t04_00_s1` | column | (187.98, 59.75) | 12 | 0.0736 / 0.0192 / 0.0182 / 0.6350 | 0 / 3 | 0.81 |
+| `t06_05_s1` | array | (247.98, 209.75) | 31 | 0.2846 / 0.0326 / 0.0225 / 0 | 46 / 62 | MAGIC1 |
+| `t04_07_s4` | array | (192.48, 274.25) | 35 | 0.2765 / 0.0513 / 0.3753 / 0 | 44 / 88 | MAGIC2 |
+| `t04_00_s1` | column | (187.98, 59.75) | 12 | 0.0736 / 0.0276 / 0.0182 / 0.6350 | 0 / 3 | MAGIC3 |
 
 No met4 lies in these windows. The largest couplings in `t06_05_s1` are those of the port-1 word lines `wl_1_63` and `wl_1_64` to `vssd1_1`, 1.127 fF each.
 
