@@ -75,7 +75,7 @@ An unknown key, region or size class, a missing seed, or more tiles than a regio
 
 `cut` reads the macro once and extracts its connectivity hierarchically with KLayout (li1 to met5 through their cuts, with the `/5` labels attached). That takes about 9 s and is kept in `RUN/macro.l2n`. Each window is then clipped from the unflattened macro with region operations, one layer at a time.
 
-The clip can leave slivers, which are strips that break a layer's minimum width. A sliver is removed when it lies within one minimum width of the window edge, is narrower than the minimum width after the clip (a width of the minimum less 1 dbu fails), and was not narrow before it. Inside `areaid.ce` (81/2) li1 takes the core width. Widths are measured as true distances, so the corner that a window edge cuts from a 45° wire counts too. The ends of a sliver then fall off the 5 nm grid, so the removed and the kept shapes are put back on it, and each label is placed on a grid point. Nothing else is removed, and the manifest records the removed area per layer.
+The clip can leave slivers, which are strips that break a layer's minimum width. A sliver is removed when it lies within one minimum width of the window edge, is narrower than the minimum width after the clip (a width of the minimum less 1 dbu fails), and was not narrow before it. Inside `areaid.ce` (81/2) li1 takes the core width. Narrow strips are cut away between facing parallel edges, which keeps every new corner on the 5 nm grid and every edge at 0, 45 or 90 degrees, the only shapes that Magic reads exactly. A piece that the clip leaves narrow everywhere by true distance, such as the corner that a window edge cuts from a 45° wire, is removed whole. The acute corner where a wider 45° wire meets the window edge stays, although its tip is narrower than the minimum. Each label is placed on a grid point. Nothing else is removed, and the manifest records the removed area per layer.
 
 | layer | minimum width (µm) | in `areaid.ce` (µm) | cut | kept when |
 |---|---|---|---|---|
@@ -113,6 +113,18 @@ These figures come from `farad-window plan studies/ci.toml`, `cut` and `extract`
 No met4 lies in these windows. The largest couplings in `t06_05_s1` are those of the port-1 word lines `wl_1_63` and `wl_1_64` to `vssd1_1`, 1.127 fF each.
 
 Both array windows lose area to slivers, all of it within one minimum width of their edges. The design review asked that an interior array window lose none, so that test fails and stands on `signoff/pending` (`farad-window:review:R6`).
+
+### Default study
+
+`studies/default.toml` draws 6 array, 3 decoder, 2 column and 3 control tiles and keeps at most 14 large, 32 medium and 56 small windows. A run of `plan`, `cut` and `extract` on it (8-core machine, 6 Magic processes) gave:
+
+| size class | windows | conductors | removed area (µm²) | Magic time (s) |
+|---|---|---|---|---|
+| large | 14 | 2209 | 13.862 | 12.2 |
+| medium | 32 | 1197 | 14.137 | 23.7 |
+| small | 56 | 1072 | 32.209 | 35.7 |
+
+One small window (`t00_00_s4`) holds no conductor. Magic's nodes matched the cut's conductors in every other window, and no window took Magic longer than 1.02 s.
 
 ## Cells
 
