@@ -41,7 +41,7 @@ This table keeps every finding of the first design review, which was made before
      - Opening at the minimum width erases every minimum-width wire, all mcon and via cuts and the bit cell's 0.14 µm core li1. A 20 µm array window lost 22% of its li1, most of it far from any edge.
      - critical
      - Only material that the clip created and that breaks the width rule within one width of the edge is removed, checked at the width less 1 dbu and with the core rules inside areaid.ce. Cuts are never opened, and a cut that the edge crosses is dropped.
-     - ``tests/test_windows.py``: a strip of exactly the minimum width stays, one 1 dbu narrower goes, the li1 core rule, a via inside is kept and one the edge crosses is dropped, and the CI array windows keep every shape farther than one minimum width from their edges. The review's own test, that an interior array window loses no area, fails on both CI array windows (0.34 and 0.70 µm² of edge slivers in the CI run), so it stays in as a strict expected failure and on signoff/pending as farad-window:review:R6
+     - ``tests/test_windows.py``: a strip of exactly the minimum width stays, one 1 dbu narrower goes, the li1 core rule, a via inside is kept and one the edge crosses is dropped, and the CI array windows keep every shape farther than one minimum width from their edges. The review's own test, that an interior array window loses no area, fails on both CI array windows (0.34 and 0.68 µm² of edge slivers in the CI run), so it stays in as a strict expected failure and on signoff/pending as farad-window:review:R6
    * - R7
      - Magic's ``extresist`` crashes on ``openram_dp_cell`` with its datatype-16 labels, and a strip cut through the array leaves devices with missing terminals, so every word-line and bit-line extraction fails.
      - critical

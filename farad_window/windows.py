@@ -323,7 +323,7 @@ def remove_slivers(before, window, width_dbu, core=None, core_width_dbu=None, gr
     fails), and was not narrow before it. Inside areaid.ce the core width applies.
     Returns the kept region and the removed one.
 
-    Narrow strips are cut away between facing edges, which keeps every new
+    Narrow strips are cut away between facing parallel edges, which keeps every new
     corner on the grid and every edge at 0, 45 or 90 degrees. A piece that the
     clip leaves narrow everywhere, such as the corner of a 45 degree wire, is
     removed whole, for the same reason: Magic can read no other shape exactly.
@@ -359,9 +359,11 @@ def remove_slivers(before, window, width_dbu, core=None, core_width_dbu=None, gr
                 piece &= core
             if piece.is_empty() or not (piece & drawn).is_empty():
                 continue
+            # Allow round-off of less than one grid square at the ends of the check's strips
             if (piece - narrow(piece, width, "Euclidian")).area() < grid_dbu * grid_dbu:
                 kept -= db.Region(polygon)
     return kept, clipped - kept
+
 
 def inner_point(region, grid_dbu=5):
     """Return a grid point (dbu) strictly inside the largest polygon of a region."""

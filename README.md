@@ -102,13 +102,13 @@ The step stops, naming the window and Magic's log with its last lines, when Magi
 
 ### CI windows
 
-These figures come from `farad-window plan studies/ci.toml`, `cut` and `extract` on an 8-core machine:
+These figures come from the windows stage of `.ci/run` on a clean clone, pinned to 2 cores:
 
 | window | region | origin (µm) | conductors | removed area, li1 / met1 / met2 / met3 (µm²) | cuts kept / dropped | Magic (s) |
 |---|---|---|---|---|---|---|
-| `t06_05_s1` | array | (247.98, 209.75) | 31 | 0.2846 / 0.0326 / 0.0225 / 0 | 46 / 62 | MAGIC1 |
-| `t04_07_s4` | array | (192.48, 274.25) | 35 | 0.2765 / 0.0513 / 0.3753 / 0 | 44 / 88 | MAGIC2 |
-| `t04_00_s1` | column | (187.98, 59.75) | 12 | 0.0736 / 0.0276 / 0.0182 / 0.6350 | 0 / 3 | MAGIC3 |
+| `t06_05_s1` | array | (247.98, 209.75) | 31 | 0.2846 / 0.0326 / 0.0225 / 0 | 46 / 62 | 0.70 |
+| `t04_07_s4` | array | (192.48, 274.25) | 35 | 0.2693 / 0.0429 / 0.3717 / 0 | 44 / 88 | 1.29 |
+| `t04_00_s1` | column | (187.98, 59.75) | 12 | 0.0736 / 0.0192 / 0.0182 / 0.6350 | 0 / 3 | 1.05 |
 
 No met4 lies in these windows. The largest couplings in `t06_05_s1` are those of the port-1 word lines `wl_1_63` and `wl_1_64` to `vssd1_1`, 1.127 fF each.
 
