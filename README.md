@@ -174,7 +174,7 @@ These figures come from the build and sign-off run of this release on an 8-core 
 | faults (`leaf_port_order` planted in a copy) | pass: caught by logic on `wordline_driver` |
 | mapping (Yosys maps a 2-to-4 predecode to each library) | project test, pass; ABC's classic `map` is used because its default `&nf` mapper crashed on these libraries, which have no buffer cell |
 
-`.ci/run` on a clean clone, pinned to 2 cores with an empty `HOME`, took 718 s: 36 s of tests, 612 s of characterisation and about 20 s of sign-off, the rest set-up.
+`.ci/run` on a clean clone, pinned to 2 cores with an empty `HOME`, took 588 s with the windows of this release, of which 49 s were tests. The windows stage alone (`plan`, `cut` and `extract` of the CI sample) took 8.8 s on the same 2 cores. The first release's run took 718 s: 36 s of tests, 612 s of characterisation and about 20 s of sign-off, the rest set-up.
 
 The 8-core build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
 
