@@ -235,11 +235,18 @@ def macro_netlist(layout, top, run: Path, source: Path, log=print):
 
     cache, stamp = run / "macro.l2n", run / "macro.l2n.json"
     inputs = digest(source, CUT_VERSION)
-    if cache.is_file() and stamp.is_file() and json.loads(stamp.read_text()).get("inputs") == inputs:
+    if cache.is_file() and stamp.is_file() and stamp.read_text().strip() == json.dumps({"inputs": inputs}):
         l2n = db.LayoutToNetlist()
-        l2n.read_l2n(str(cache))
-        log(f"cut: macro connectivity read from {cache}")
-        return l2n
+        try:
+            l2n.read_l2n(str(cache))
+            layers = [l2n.layer_by_name(name) for name in ORDER]
+            problem = None if all(layer is not None for layer in layers) else "layers missing"
+        except RuntimeError as error:
+            problem = str(error)
+        if problem is None:
+            log(f"cut: macro connectivity read from {cache}")
+            return l2n
+        log(f"cut: cannot read {cache} ({problem}); extracting the macro's connectivity again")
 
     start = time.monotonic()
     l2n = connectivity(layout, top)

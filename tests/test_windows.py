@@ -377,6 +377,13 @@ def test_cut_resumes_with_identical_files(kit, ci_run, tmp_path):
     assert [r["skipped"] for r in results].count(False) == 1
     assert {path.name: path.read_bytes() for path in (run / "win").iterdir()} == first
 
+    # Extract the macro's connectivity again when its cache is damaged
+    (run / "macro.l2n").write_text("damaged\n")
+    victim.unlink()
+    results = cut(kit, run)
+    assert [r["skipped"] for r in results].count(False) == 1
+    assert {path.name: path.read_bytes() for path in (run / "win").iterdir()} == first
+
     # Cut a window again when its inputs change
     manifest = run / "win" / victim.with_suffix(".json").name
     data = json.loads(manifest.read_text())
