@@ -634,7 +634,8 @@ def cut(kit: Kit, run: Path, log=print) -> list[dict]:
                 old = json.loads(manifest_path.read_text())
             except json.JSONDecodeError:
                 old = {}
-            if old.get("inputs") == inputs:
+            # Check the GDS too, so a damaged or replaced window is cut again
+            if old.get("inputs") == inputs and old.get("gds") == digest(gds.read_bytes()):
                 log(f"cut: [{number}/{len(plan['windows'])}] {window['id']} skipped, finished")
                 results.append(old | {"skipped": True})
                 continue
@@ -649,6 +650,7 @@ def cut(kit: Kit, run: Path, log=print) -> list[dict]:
         temporary = folder / f".{window['id']}.gds.part"
         out.write(str(temporary), gds_options())
         temporary.replace(gds)
+        manifest["gds"] = digest(gds.read_bytes())
         write_atomic(manifest_path, json.dumps(manifest, indent=1) + "\n")
         removed = sum(manifest["removed_area"].values())
         log(f"cut: [{number}/{len(plan['windows'])}] {window['id']} ({window['region']}, "

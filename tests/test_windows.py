@@ -377,6 +377,12 @@ def test_cut_resumes_with_identical_files(kit, ci_run, tmp_path):
     assert [r["skipped"] for r in results].count(False) == 1
     assert {path.name: path.read_bytes() for path in (run / "win").iterdir()} == first
 
+    # Cut a window again when its GDS is damaged
+    victim.write_bytes(b"damaged")
+    results = cut(kit, run)
+    assert [r["skipped"] for r in results].count(False) == 1
+    assert {path.name: path.read_bytes() for path in (run / "win").iterdir()} == first
+
     # Extract the macro's connectivity again when its cache is damaged
     (run / "macro.l2n").write_text("damaged\n")
     victim.unlink()
