@@ -21,7 +21,7 @@ This table keeps every finding of the first design review, which was made before
      - The whole domain of a large window holds 35 to 95 million unknowns (25 to 60 GB), so its sub-domain truncation error cannot be measured and no large label can be used.
      - critical
      - Truncation is measured against whole domains on medium windows and by 3 µm against 6 µm margins on large ones. A domain over the study's unknown limit (15 million by default) is refused before assembly with its count.
-     - ``tests/test_solver.py::test_unknown_limit_refuses_one_past`` and ``test_label_run_refuses_a_window_over_the_limit``; the truncation measurements come with the sub-domains (issue 8), so the row stays on signoff/pending as farad-window:review:R2
+     - ``tests/test_solver.py::test_unknown_limit_refuses_one_past``, ``tests/test_grid.py::test_sub_domain_one_unknown_past_the_limit_is_refused``; ``scripts/truncation.py`` (run of 2026-12-20) measured the 3 µm sub-domains of 8 masters of two medium windows against the whole domain (totals within 0.060%, couplings of at least 1% within 4.4%) and of the 3 word lines of two large windows against a 6 µm margin (totals within 0.36%, couplings within 20%); the large bit lines exceed the limit, so the row stays on signoff/pending as farad-window:review:R2
    * - R3
      - A 20 µm array window is crossed by 44 to 50 word and bit lines, all of them masters, against a cap of 40. Each such sub-domain needs about 17 GB.
      - major
@@ -103,7 +103,7 @@ A second review read the architecture and the specification and raised the cases
      - In both plate cases the field runs only along z, so the x and y edges carry no flux. A wrong lateral coefficient or face area passes every solver gate while sidewall coupling is labelled up to twice too high, and the comparison blames Magic for it.
      - critical
      - Closed-form plate cases with the field along x and along y, on a non-uniform grid with layered dielectrics, must hold within 0.5%. A planted lateral-coefficient fault must make them fail.
-     - not built yet: the lateral cases and their fault (issue 8); stands on signoff/pending as farad-window:review:S2
+     - ``tests/test_lateral.py`` (two plates at the x ends and at the y ends of a layered domain without substrate, on a grid graded from 0.05 to 0.23 µm: 31.2432 aF against 31.2432 aF); ``tests/faults/lateral_coefficient_doubled.patch``, a ``[[fault]]`` that the x case catches at +100% while the y case and the vertical cases pass
    * - S3
      - OpenSTA takes the pi model of an ``*R_NET`` as the whole load, pins included, but reduce and spef run before the pins are measured, and the totals gate demands the wire sum. A word line of 107.1 fF with 64 pins of 0.5 fF gets 107.1 fF instead of 139.1 fF, 23% short, and one SPEF cannot carry pin capacitances that differ by corner.
      - critical
@@ -118,9 +118,9 @@ A second review read the architecture and the specification and raised the cases
      - A word line across a large window needs a 6 µm margin run on about 24 by 12.3 µm, which holds 16 to 29 million unknowns against the 15 million limit. The run is refused, so the large class loses its word and bit lines, the nets that the study always selects.
      - major
      - ``h_max`` applies only near the master and the grid coarsens elsewhere, with the error of that measured on small windows. The 6 µm domain must fit the unknown limit before the large class is settled.
-     - not built yet: the graded grid (issue 8); stands on signoff/pending as farad-window:review:S5
+     - ``tests/test_grid.py`` for the grading and the snapping; on the default study's large array windows at ``h_max`` 0.07 µm and ``h_far`` 0.4 µm the word lines with a 6 µm margin hold 9.4 M (``t07_08_l1``, peak 5.4 GB) and 12.1 M unknowns (``t03_07_l1``, peak 6.9 GB), within the limit (``scripts/truncation.py``, run of 2026-12-20). At ``h_max`` itself they need 248 and 292 M (H1), and the bit lines of the same windows exceed the limit even at 0.07 µm (H2)
 
-Building the solver raised one more case, shown by a run. It changes the budgets of the architecture and stands open.
+Building the solver and its graded grid raised more cases, each shown by a run. They change the budgets of the architecture and stand open.
 
 .. list-table::
    :header-rows: 1
@@ -134,5 +134,53 @@ Building the solver raised one more case, shown by a run. It changes the budgets
    * - H1
      - The architecture expected ``h_max`` near 0.035 µm. On the met1 wire pair at minimum width and space the total converges only as h to the power 1.26, because the field is singular at the wire corners. It lies 2.3% above the Richardson estimate at 0.035 µm and within 0.5% only at 0.00875 µm, where a small CI window needs 0.76 to 0.84 G grid nodes against the 15 M limit.
      - critical
-     - None yet. CI labels on a 0.07 µm grid (4 M unknowns a window), whose wire-pair total lies 5.8% high, and says so. A fix must cut the corner error without lines across the whole domain at every edge (grading towards conductor edges or an extrapolation from two grids are candidates; on the wire pair, extrapolating from 0.07 and 0.035 µm at the observed order lands 0.21% low, but from 0.14 and 0.07 µm 2.0% low, and a small window at 0.035 µm has about 20 M nodes) and be reviewed with the graded grid of issue 8.
-     - ``scripts/convergence.py`` and ``tests/test_solver.py::test_wire_pair_converges_at_h_max``; stands on signoff/pending as farad-window:label:spacing
+     - None yet. CI labels on a 0.07 µm grid (13 M unknowns on each array window since the graded grid, see H2), whose wire-pair total lies 5.7% high, and says so. A fix must cut the corner error without lines across the whole domain at every edge (grading towards conductor edges or an extrapolation from two grids are candidates; on the wire pair, extrapolating from 0.07 and 0.035 µm at the observed order lands 0.21% low, but from 0.14 and 0.07 µm 2.0% low, and a small window at 0.035 µm has about 20 M nodes) and be reviewed with the graded grid of issue 8.
+     - ``scripts/convergence.py`` and ``tests/test_solver.py::test_wire_pair_converges_at_h_max``; on the graded grid a large window's word line with a 6 µm margin needs 248 to 292 M unknowns at ``h_max``; stands on signoff/pending as farad-window:label:spacing
+
+   * - H2
+     - The graded grid lets the cells grow by at most 1.3 from one to the next, also towards two required lines 5 nm apart, which the macro has in plenty (edges of li1, mcon and met1 offset by one manufacturing step). Each such gap costs about ten cells on each side, across the whole domain. At ``h_max`` 0.07 µm the CI array windows need 22 to 23 M unknowns on the reference grid and 13 M on the graded one, against 4.0 M on the ungraded grid of the first solver, and the bit lines of the large array windows need 14.1 to 16.4 M with a 3 µm margin and 15.6 to 18.9 M with 6 µm, so four of the five are refused and the large class is not labelled. AMG also needs more iterations on these grids: 35 to 42 on the reference grid and 67 at ``h_far`` 0.4 µm, against 19 before.
+     - major
+     - None yet. Candidates are merging required lines closer than a few nanometres (which moves an edge by that much and must be measured like ``h_far``), letting a short gap end in a jump of more than 1.3, or a larger unknown limit for the large class with one worker (a solve peaked at 570 to 610 bytes per unknown on 6 to 23 M unknowns).
+     - ``scripts/far_spacing.py`` and ``scripts/truncation.py`` (runs of 2026-12-20); stands on signoff/pending as farad-window:label:large
+   * - H3
+     - The far spacing is to be the coarsest whose labels of the CI windows stay within 0.3% of the reference grid's, for totals and for couplings of at least 1%. No spacing meets the coupling part: on ``t04_00_s1`` the worst coupling moves 0.70% with ``h_far`` equal to ``h_max`` (0.07 µm), where no cell is coarser and only shapes beyond 0.5 µm lose their own lines, and 0.71 to 1.61% at 0.1 to 0.4 µm; on ``t06_05_s1`` 0.67% at 0.4 µm. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. A coarser ``h_far`` also raised the AMG iterations (45 at 0.4 µm against 18 to 20 on the reference grid of ``t04_00_s1``), so it saved no time.
+     - major
+     - ``h_far`` is 0.4 µm, the coarsest spacing tried whose totals hold on all three windows (at most 0.28%), and the solver's AMG drops connections weaker than 1%, which cut the iterations at 0.4 µm from 45 to 17. The coupling check is to be run again at a converged ``h_max`` (H1).
+     - ``scripts/far_spacing.py`` (run of 2026-12-20); stands on signoff/pending as farad-window:label:far
+
+A third review read the changed parts of the architecture (the drivers extracted from their layout, the calibration cells, the ``effect`` step and the graded grid) and ran KLayout, Magic and ngspice on the macro where a number could be checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 31 20
+
+   * - \#
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - T1
+     - The pins of ``bitcell_load``, measured on the whole extracted bit cell, count the word-line wire twice: the WL0 pin is 1.76 fF extracted against 0.41 fF for the gates alone, and the band copy already holds about 1.67 fF of wire per cell, so row 60's word line would load 220 fF instead of 133 fF. Both sides of the reduced-model gate carry the same loads, so it cannot see this.
+     - critical
+     - Pins are measured on the cell's devices alone, with their areas kept and the pin net's wiring capacitors removed.
+     - not built yet: ``bitcell_load`` (later issue); stands on signoff/pending as farad-window:review:T1
+   * - T2
+     - On a tensor grid every conductor edge is a line across the whole domain, so a large window's word line with a 6 µm margin would need 28 M unknowns with lines on all 423 x and 380 y edges, however coarse ``h_far`` is. Every large-class word and bit line would be refused.
+     - critical
+     - Only shapes within 0.5 µm of a master get edge lines; the edges of farther shapes are snapped to the nearest line, by at most ``h_far``/2, and the grid grows by at most 1.3 from cell to cell.
+     - ``tests/test_grid.py`` (an edge 0.49 µm from the master gets its line, one 0.51 µm away is snapped by at most ``h_far``/2; the grading never exceeds 1.3 and a grid one step past it is refused); the same word line as the review's needs 9.4 to 12.1 M unknowns at ``h_max`` 0.07 µm. The grading towards edges 5 nm apart costs more than the review counted (H2), and the 0.3% check is met for totals only (H3)
+   * - T3
+     - Once the drivers are extracted, the leaf NAND's port order only changes the schematic that netgen compares with. netgen stops the build, which is no catch, and without netgen the simulated netlist would not change at all.
+     - major
+     - netgen's comparison catches the leaf-port-order fault as a ``[[fault]]`` with ``command`` and ``says``; a second fault writes the extracted subcircuit in Magic's port order, which sign-off's logic check catches.
+     - not built yet: drivers from their drawn layout (issue 10); stands on signoff/pending as farad-window:review:T3
+   * - T4
+     - ``write_column`` and the sense amplifier's output stage have no drawn cell and no schematic subcircuit of their own: the write driver and the column mux lie in separate arrays, and DOUT's stage sits inside ``openram_sense_amp`` behind an internal node.
+     - major
+     - ``write_column`` is a region cut with a schematic made from the two subcircuits; the whole sense amplifier is characterised with BL and BR as a pair.
+     - not built yet: those cells (later issue); stands on signoff/pending as farad-window:review:T4
+   * - T5
+     - The ``effect`` step needs ratios per kind of capacitance and per layer pair, but ``compare`` kept totals and couplings by the master's layer only. Magic also shorts the bit cell's ``gnd`` to the substrate, so half a word line's ground capacitance would be scaled by a substrate ratio, and about a quarter (poly and diffusion) would have no ratio at all.
+     - major
+     - ``compare.csv`` keeps every capacitance with both conductors' nets and layers; nets keep the substrate apart from ``gnd``; ``effect`` reports the share it leaves unscaled.
+     - ``compare.csv`` already has a row per total, ground and coupling with both conductors' nets and main layers (``tests/test_metrics.py``); the nets and ``effect`` come in later issues, so the row stands on signoff/pending as farad-window:review:T5

@@ -59,7 +59,7 @@ def run_label(args):
         os.environ.setdefault(name, "1")
     from .solver import label_run
 
-    label_run(Path(args.run), jobs=args.jobs)
+    label_run(Path(args.run), jobs=args.jobs, sizes=tuple(args.size or ("small", "medium", "large")))
 
 
 def run_compare(args):
@@ -107,6 +107,8 @@ def main(argv=None):
     step.add_argument("run", help="run folder that holds win/")
     step.add_argument("--jobs", type=int, default=0,
                       help="windows at once (default: as many as cores and the memory limit allow)")
+    step.add_argument("--size", action="append", choices=("small", "medium", "large"),
+                      help="label only the windows of this size class (repeat for more; default: all)")
     step.set_defaults(action=run_label)
 
     step = steps.add_parser("compare", help="Magic against the labels: RUN/compare.csv")

@@ -9,7 +9,7 @@ import pytest
 
 from farad_window import FlowError
 from farad_window.capmatrix import CapMatrix
-from farad_window.solver import (H_MAX, Prism, Problem, axis_lines, make_grid, mix, node_owners,
+from farad_window.solver import (H_MAX, Prism, Problem, axis_lines, grading, make_grid, mix, node_owners,
                                  permittivity, read_case, read_label, solve, wrap_shares, write_label, grown)
 from farad_window.stack import EPSILON0, read_stack
 
@@ -113,15 +113,19 @@ def one_plate(stack, bottom=None, top=None, extra=()):
 
 
 def test_unknown_count_from_the_grid_lines(stack):
-    """Count the grid of one met1 plate from its lines: 21 x 21 x 30 nodes less the fixed ones."""
+    """Count the grid of one met1 plate from its lines: 21 x 21 x nz nodes less the fixed ones."""
     problem = one_plate(stack)
     grid = make_grid(problem)
-    # z lines: 10 parts to the li1 bottom, 1 of LINT, 1 to the li1 top, then 4, 4, 3, 4 and 2 at 0.1 um
-    assert grid.shape == (21, 21, 30)
-    substrate, plate = 21 * 21, 11 * 11 * 5
+    # x and y: 20 cells of 0.1 um; z: graded round the 0.025 um step from NILD2's bottom to li1's top
+    cells = np.diff(grid.z)
+    print(f"z cells from {cells.min():.4f} to {cells.max():.4f} um, {len(grid.z)} lines")
+    assert grid.shape[:2] == (21, 21)
+    assert cells.max() <= 0.1 + 1e-12 and grading(grid.z)[0] <= 1.3 + 1e-9
+    plate_layers = int(np.count_nonzero((grid.z >= 1.3761 - 1e-9) & (grid.z <= 1.7361 + 1e-9)))
+    substrate, plate = 21 * 21, 11 * 11 * plate_layers
     count = int(np.count_nonzero(node_owners(problem, grid) < 0))
-    print(f"grid {grid.shape}, {count} unknowns, {21 * 21 * 30 - substrate - plate} counted from the lines")
-    assert count == 21 * 21 * 30 - substrate - plate
+    print(f"grid {grid.shape}, {count} unknowns, {math.prod(grid.shape) - substrate - plate} counted from the lines")
+    assert count == math.prod(grid.shape) - substrate - plate
 
 
 def test_unknown_limit_refuses_one_past(stack):
@@ -389,3 +393,69 @@ def test_solve_short_of_the_residual_fails(stack, monkeypatch):
     monkeypatch.setattr(solver, "MAX_ITERATIONS", 1)
     with pytest.raises(FlowError, match=r"w_test: the solve for plate stopped at a relative residual of"):
         solver.solve(one_plate(stack), ["plate"])
+
+
+def sized_run(tmp_path, size):
+    """Return the tiny run with its window put in another size class."""
+    run = tiny_run(tmp_path)
+    plan = json.loads((run / "windows.json").read_text())
+    plan["windows"][0]["size"] = size
+    (run / "windows.json").write_text(json.dumps(plan))
+    return run
+
+
+def measured(tmp_path, monkeypatch, text):
+    """Return the solver module reading a truncation table of the given text, with h_far 0.2 um."""
+    import farad_window.solver as solver
+
+    table = tmp_path / "truncation.toml"
+    table.write_text(text)
+    monkeypatch.setattr(solver, "truncation_path", lambda stack_file: table)
+    monkeypatch.setattr(solver, "H_FAR", 0.2)
+    return solver
+
+
+MEDIUM = "[medium]\nmargin = 3.0\nh_max = {h_max}\nh_far = 0.2\ntotal = 0.001\ncoupling = 0.002\n"
+
+
+def test_label_of_a_class_without_measured_truncation_fails(tmp_path, monkeypatch):
+    solver = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.1))
+    with pytest.raises(FlowError, match="t00_00_s1: the large class has no measured truncation error"):
+        solver.label_run(sized_run(tmp_path, "large"), jobs=1, log=print)
+
+
+def test_label_with_truncation_measured_on_another_grid_fails(tmp_path, monkeypatch):
+    solver = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.07))
+    with pytest.raises(FlowError, match="medium class .* was measured with h_max 0.07, h_far 0.2"):
+        solver.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
+
+
+def test_medium_window_labels_each_master_on_its_sub_domain(tmp_path, monkeypatch):
+    solver = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.1))
+    run = sized_run(tmp_path, "medium")
+    records = solver.label_run(run, jobs=1, log=print)
+    matrix, meta = read_label(run / "label" / "t00_00_s1.npz")
+    print(f"domains {[domain['name'] for domain in meta['domains']]}, peak {meta['peak_mb']} MB")
+    assert [domain["masters"] for domain in meta["domains"]] == [["bl_0_1"], ["br_0_1"]]
+    assert meta["margin"] == 3.0 and records[0]["unknowns"] == max(d["unknowns"] for d in meta["domains"])
+    assert matrix.coupling("bl_0_1", "br_0_1") > 0 and meta["peak_mb"] > 0
+
+
+def test_damaged_truncation_table_fails(tmp_path, monkeypatch):
+    solver = measured(tmp_path, monkeypatch, "[medium]\nmargin = 3.0\nh_max = 0.1\n")
+    with pytest.raises(FlowError, match=r"\[medium\] has no"):
+        solver.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
+    (tmp_path / "truncation.toml").write_text("[medium\n")
+    with pytest.raises(FlowError, match="truncation table"):
+        solver.label_run(tmp_path / "run", jobs=1, log=print)
+
+
+def test_label_run_takes_only_the_classes_asked_for(tmp_path):
+    from farad_window.solver import label_run
+
+    run = tiny_run(tmp_path)
+    lines = []
+    assert label_run(run, jobs=1, log=lines.append, sizes=("medium", "large")) == []
+    print("\n".join(lines))
+    assert not (run / "label" / "t00_00_s1.npz").exists()
+    assert lines[0].startswith("label: 0 windows") and "1 windows of other size classes left out" in lines[0]

@@ -1,0 +1,139 @@
+"""Solve window domains at chosen grids, as many at once as the memory holds"""
+
+import json
+import os
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from pathlib import Path
+
+import numpy as np
+
+for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+from farad_window import FlowError
+from farad_window.capmatrix import CapMatrix
+from farad_window.solver import (count_unknowns, make_grid, node_owners, peak_memory_mb,
+                                 read_label, solve_domains, sub_problem, window_problem, write_label)
+from farad_window.stack import read_stack
+from farad_window.study import read_windows
+from farad_window.windows import draw_masters
+
+
+MEMORY_PER_UNKNOWN = 650  # bytes at the peak of a solve (runs of 2026-12-20: 570 to 730 on 1.7 to 23 M unknowns)
+
+
+def window_masters(run: Path, window_id: str):
+    """Return a cut window's manifest and its masters as the label step draws them."""
+    plan = read_windows(run)
+    window = next((item for item in plan["windows"] if item["id"] == window_id), None)
+    if window is None:
+        raise FlowError(f"{run}: no window {window_id}")
+    manifest = json.loads((run / "win" / f"{window_id}.json").read_text())
+    masters = draw_masters(manifest["conductors"], window["side"], window["masters"], plan["seed"], window_id)
+    return manifest, masters
+
+
+def problem_of(task: dict):
+    """Return the domain of a task: the whole window, or one master's sub-domain."""
+    manifest, _ = window_masters(Path(task["run"]), task["window"])
+    problem = window_problem(manifest, read_stack(), task["h_max"], task["h_far"])
+    if task.get("margin") is not None:
+        problem = sub_problem(problem, task["masters"][0], task["margin"])
+    return problem
+
+
+def estimate(task: dict) -> int:
+    """Return a task's unknowns, counted from its grid without solving."""
+    problem = problem_of(task)
+    return count_unknowns(node_owners(problem, make_grid(problem, task["masters"])))
+
+
+def run_task(task: dict) -> dict:
+    """Solve one task's domain and write its master columns and figures to its file."""
+    start = time.perf_counter()
+    problem = problem_of(task)
+    matrix, substrate, domains = solve_domains(problem, task["masters"], None, task["limit"],
+                                               log=lambda line: print(f"{task['name']}:{line}", flush=True))
+    meta = {**task, "domains": [domain.record() for domain in domains], "peak_mb": round(peak_memory_mb(), 1),
+            "time_s": round(time.perf_counter() - start, 3)}
+    write_label(Path(task["out"]), matrix, meta)
+    return meta
+
+
+def run_tasks(tasks: list, memory_gb: float, jobs: int) -> tuple[dict, dict]:
+    """Run the tasks not done before, keeping their estimated memory within memory_gb.
+
+    Return the files of the tasks done, and the unknowns of those over their limit,
+    which are not run.
+    """
+    done, refused = {}, {}
+    waiting = []
+    for task in tasks:
+        if Path(task["out"]).is_file():
+            done[task["name"]] = read_label(Path(task["out"]))
+            print(f"{task['name']}: done before", flush=True)
+            continue
+        task["unknowns"] = estimate(task)
+        if task["unknowns"] > task["limit"]:
+            refused[task["name"]] = task["unknowns"]
+            print(f"{task['name']}: {task['unknowns']} unknowns, over the limit of {task['limit']}; not run",
+                  flush=True)
+        else:
+            waiting.append(task)
+            print(f"{task['name']}: {task['unknowns']} unknowns, about "
+                  f"{task['unknowns'] * MEMORY_PER_UNKNOWN / 1e9:.1f} GB", flush=True)
+    budget = memory_gb * 1e9
+    # Start the largest first, so that the small ones fill the room left beside it
+    waiting.sort(key=lambda task: -task["unknowns"])
+    with ProcessPoolExecutor(max_workers=jobs, max_tasks_per_child=1) as pool:
+        running = {}
+        while waiting or running:
+            used = sum(task["unknowns"] * MEMORY_PER_UNKNOWN for task in running.values())
+            for task in list(waiting):
+                need = task["unknowns"] * MEMORY_PER_UNKNOWN
+                if len(running) < jobs and (not running or used + need <= budget):
+                    waiting.remove(task)
+                    running[pool.submit(run_task, task)] = task
+                    used += need
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                task = running.pop(future)
+                meta = future.result()
+                done[task["name"]] = read_label(Path(task["out"]))
+                print(f"{task['name']}: done in {meta['time_s']:.0f} s, peak {meta['peak_mb']:.0f} MB, "
+                      f"{len(done)} of {len(tasks)}", flush=True)
+    return done, refused
+
+
+def relative(value: float, reference: float) -> float:
+    return value / reference - 1.0
+
+
+def differences(matrix: CapMatrix, reference: CapMatrix, share: float = 0.01) -> tuple[float, float, int, int]:
+    """Return the largest change of a master's total and of its couplings of at least share of the total."""
+    worst_total, worst_coupling, totals, couplings = 0.0, 0.0, 0, 0
+    for master in reference.masters:
+        total = reference.total(master)
+        change = relative(matrix.total(master), total)
+        worst_total = max(worst_total, abs(change))
+        totals += 1
+        for other in reference.names:
+            if other == master:
+                continue
+            coupling = reference.coupling(master, other)
+            if coupling >= share * total:
+                mine = matrix.coupling(master, other) if other in matrix.names else 0.0
+                worst_coupling = max(worst_coupling, abs(relative(mine, coupling)))
+                couplings += 1
+    return worst_total, worst_coupling, totals, couplings
+
+
+def memory_default() -> float:
+    """Return 85% of the machine's memory in GB."""
+    return 0.85 * os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 1e9
+
+
+if __name__ == "__main__":
+    sys.exit("run scripts/far_spacing.py or scripts/truncation.py")

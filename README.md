@@ -160,7 +160,7 @@ One small window (`t00_00_s4`) holds no conductor. Magic's nodes matched the cut
 
 ## Labels
 
-`farad-window label RUN` solves each small window's masters with the kit's own field solver and writes one `RUN/label/ID.npz` per window. The solver works on the window grown by 2 µm on each side and up to 2 µm above the top of the window's highest conductor layer, with nothing outside the window, as Magic sees it. It solves the Laplace problem with a finite-volume scheme on a tensor grid. The outer faces are Neumann, the substrate plane z = 0 is ground, and every conductor is a fixed potential.
+`farad-window label RUN` solves the masters of each window with the kit's own field solver and writes one `RUN/label/ID.npz` per window; `--size` limits it to some size classes. The solver works on the window grown by 2 µm on each side and up to 2 µm above the top of the window's highest conductor layer, with nothing outside the window, as Magic sees it. It solves the Laplace problem with a finite-volume scheme on a tensor grid. The outer faces are Neumann, the substrate plane z = 0 is ground, and every conductor is a fixed potential.
 
 ### Stack
 
@@ -177,13 +177,23 @@ The stack is `tech/sky130A/stack.toml`. Conductor and cut heights are the `heigh
 
 Where li1 is absent, LINT lies 0.075 µm thick on the PSG. Around a shape, a conformal layer is the shape's box grown by the layer's width beside it and over its top, less the shape. The macro draws no met5, so the layers above NILD6 are kept planar, and only TOPOX wraps a met5 shape.
 
-### Grid and solve
+### Graded grid
 
-Grid lines fall on every planar interface and on every edge of every shape, and each interval between them is split evenly so that no cell is wider than the spacing. A shape's nodes, its surface included, take its conductor's potential, and shapes at 45° follow the grid in steps. The conformal layers (LINT and the liners) get no grid lines. A cell that they fill in part takes the series mix of the two permittivities across the layer and the parallel mix along it. Each edge's coefficient adds up the permittivity of the up to four cells around it, each times its quarter of the face, over the edge's length.
+Grid lines fall on every planar interface and every conductor height of the stack, and on the edges of each shape that lies within 0.5 µm of a master (the distance between the boxes of the two shapes, in three dimensions). Within 0.5 µm of a master along an axis no cell is wider than the spacing `h_max`; elsewhere no cell is wider than `h_far`. From one cell to the next the width changes by at most 1.3, so the cells shrink step by step towards a short gap between two required lines, such as the 0.025 µm from NILD2's bottom to li1's top or two edges of different layers 5 nm apart, and grow step by step away from a master. The step refuses a grid that grows faster than that.
 
-For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with conjugate gradients preconditioned by pyamg's smoothed aggregation to a relative residual of 1e-8. The AMG set-up is done once per window. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.capmatrix`, the same code that reads Magic's table. A solve that does not reach the residual stops the step.
+A shape farther than 0.5 µm from every master gets no lines of its own: its edges move to the nearest grid line, by at most `h_far`/2. Snapping can close a gap narrower than `h_far` between two such shapes. A far shape then takes only the nodes that are still free, and a far conductor left with no node of its own is named in the log and in the label's figures; its column entries are zero, and its charge lands on its neighbour. A conductor that no grid node reaches at all stops the step, and so do two near conductors that touch.
 
-The step refuses a window whose free nodes exceed the study's unknown limit (`unknowns`, 15 000 000 by default, about 10 GB) before it assembles anything, and names the window and the count. It also stops on a conductor that reaches the substrate, on two conductors that touch, and on a conductor that no grid node lies on.
+Without `h_far` every shape gets its lines and `h_max` holds everywhere: that is the reference grid of the comparison below, and the grid of the closed-form cases unless a case gives `h_far`.
+
+A shape's nodes, its surface included, take its conductor's potential, and shapes at 45° follow the grid in steps. The conformal layers (LINT and the liners) get no grid lines. A cell that they fill in part takes the series mix of the two permittivities across the layer and the parallel mix along it. Each edge's coefficient adds up the permittivity of the up to four cells around it, each times its quarter of the face, over the edge's length.
+
+### Solve
+
+For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with conjugate gradients preconditioned by pyamg's smoothed aggregation to a relative residual of 1e-8. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.capmatrix`, the same code that reads Magic's table. A solve that does not reach the residual stops the step.
+
+In a small window all masters share one domain, graded round all of them, with one AMG set-up. In a medium or large window each master is solved on its own sub-domain: its bounding box grown by 3 µm in x and y, clipped to the domain, with the shapes clipped to it and its own grid and AMG set-up. The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class, measured at the run's `h_max`, `h_far` and margin, and otherwise stops and names the class (see Truncation).
+
+The step refuses a domain whose free nodes exceed the study's unknown limit (`unknowns`, 15 000 000 by default, about 11 GB) before it assembles anything, and names the window, the master's sub-domain where there is one, and the count. Each window runs in a worker of its own, so the peak memory in its label is its own.
 
 ### Masters
 
@@ -196,13 +206,13 @@ Only some conductors of a window are solved, the masters. The study gives their 
 | `names` | every conductor of the window |
 | `masters` | the masters, in manifest order |
 | `columns` | the Maxwell matrix columns of the masters in farads, a row per conductor |
-| `meta` | JSON: grid shape, unknowns, iterations and final residual of each solve, largest asymmetry \|C_ij − C_ji\| / C_ii between masters, set-up and solve times, substrate charge, spacing and the input digest |
+| `meta` | JSON: for each domain (the window's, or each master's sub-domain) its name, plan box, grid shape, unknowns, iterations and final residual of each solve, set-up and solve times, processor seconds, snapped shapes and far conductors left without a node; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters, the wall time, the worker's peak memory, substrate charge, `h_max`, `h_far`, margin and the input digest |
 
-`label` skips a window whose file was made from the same manifest, stack, masters, spacing and solver version, so a stopped run resumes. Medium and large windows are left out with a message naming them, because their sub-domains are not built yet.
+`label` skips a window whose file was made from the same manifest, stack, masters, spacings, margin and solver version, so a stopped run resumes. Between masters of one shared domain the asymmetry is the solver's residual; between masters of separate sub-domains it also holds the difference of their grids and margins.
 
 ### Closed-form cases
 
-The cases in `tests/cases/plates/` check the solver before it labels anything. The plate cases span the domain, so their field is one-dimensional and the closed form is exact. `tests/test_solver.py` holds each capacitance to 0.5%.
+The cases in `tests/cases/plates/` check the solver before it labels anything. The plate cases span the domain, so their field is one-dimensional and the closed form is exact. `tests/test_solver.py` and `tests/test_lateral.py` hold each capacitance to 0.5%.
 
 | case | figure | closed form | solver |
 |---|---|---|---|
@@ -211,31 +221,106 @@ The cases in `tests/cases/plates/` check the solver before it labels anything. T
 | | met1 to met3 | 0.144138 fF | 0.144138 fF |
 | | met1 total | 0.248175 fF | 0.248175 fF |
 | | met3 total | 0.144138 fF | 0.144138 fF |
+| two plates filling the x ends of a 3.4 by 1 µm domain, 3 µm apart, from z = 0 to 2.5 µm, no substrate | coupling, each total | 31.2432 aF (parallel mix over PSG, LINT, NILD2, NILD3 and NILD4, Σ k t = 10.586 µm) | 31.2432 aF, ground below 1e-6 aF |
+| the same case turned to y | coupling, each total | 31.2432 aF | 31.2432 aF |
+
+In the plate cases over the substrate the field runs along z only, so a wrong coefficient on the x or y edges would pass them. The lateral cases carry their field along x or along y, across the layered stack, on a grid of 0.05 µm near the plates that grows to 0.23 µm between them (`h_far` 0.25 µm), with both plates as masters so that both keep their faces on grid lines. With only one plate as master the other plate's face is snapped to the coarse grid: 3.2 µm moved to 3.1614 µm, which put the coupling 1.30% high, the gap's own change.
 
 ### Grid spacing
 
-The grid spacing `h_max` is set by two parallel met1 wires over the substrate at minimum width and space (0.14 µm), run at halved spacings by `scripts/convergence.py` (run of 2026-12-20 on this machine). The Richardson estimate from the three finest grids is 180.501 aF/µm, at an observed order of 1.26:
+The grid spacing `h_max` is set by two parallel met1 wires over the substrate at minimum width and space (0.14 µm), run on the reference grid at halved spacings by `scripts/convergence.py` (run of 2026-12-20 on this machine, on the graded grid of this release). The Richardson estimate from the three finest grids is 180.502 aF/µm, at an observed order of 1.26:
 
 | spacing (µm) | unknowns | total (aF/µm) | against the estimate |
 |---|---|---|---|
-| 0.14 | 2 076 | 205.466 | +13.83% |
-| 0.07 | 7 586 | 191.004 | +5.82% |
-| 0.035 | 28 398 | 184.671 | +2.31% |
-| 0.0175 | 110 388 | 182.199 | +0.94% |
+| 0.14 | 2 892 | 203.859 | +12.94% |
+| 0.07 | 8 496 | 190.758 | +5.68% |
+| 0.035 | 28 398 | 184.681 | +2.31% |
+| 0.0175 | 110 388 | 182.200 | +0.94% |
 | 0.00875 | 649 644 | 181.210 | +0.39% |
 | 0.004375 | 3 454 440 | 180.797 | +0.16% |
 
-The coarsest spacing within 0.5% is 0.00875 µm, so `h_max` is 0.00875 µm. The total converges slowly because the field is singular at the wires' corners. On that grid a small CI window needs 0.76 to 0.84 G nodes, far beyond the unknown limit, so no window can be labelled at `h_max` yet. A study can set a coarser `spacing`, and `studies/ci.toml` labels on 0.07 µm, where the wire pair's total lies 5.8% high. `label` warns when the spacing is coarser than `h_max`. The labels of CI are therefore not converged, and the row `farad-window:label:spacing` on the pending list stays open until the grid is graded and the corner error is dealt with.
+The coarsest spacing within 0.5% is 0.00875 µm, so `h_max` is 0.00875 µm. The total converges slowly because the field is singular at the wires' corners. At that spacing even a single master's domain is far beyond the unknown limit (a large window's word line with a 6 µm margin needs 248 to 292 M unknowns on the graded grid, see Truncation), so no window can be labelled at `h_max` yet. A study can set a coarser `spacing`, and `studies/ci.toml` labels on 0.07 µm, where the wire pair's total lies 5.7% high. `label` warns when the spacing is coarser than `h_max`. The labels of CI are therefore not converged, and the row `farad-window:label:spacing` on the pending list stays open until the corner error is dealt with.
+
+### Far spacing
+
+`h_far` is set by `scripts/far_spacing.py`, which labels the CI windows' masters on the reference grid (every edge a line, `h_max` everywhere) and on graded grids, all at the CI spacing of 0.07 µm, and compares each master's total and each of its couplings of at least 1% of the total (runs of 2026-12-20 on this machine, with pyamg's default strength of connection):
+
+| window | `h_far` (µm) | unknowns | reference unknowns | worst total | couplings ≥ 1% | worst coupling |
+|---|---|---|---|---|---|---|
+| `t04_00_s1` | 0.07 | 2 457 042 | 2 450 280 | 0.199% | 29 | 0.698% |
+| `t04_00_s1` | 0.1 | 1 618 468 | 2 450 280 | 0.303% | 29 | 0.710% |
+| `t04_00_s1` | 0.14 | 1 151 672 | 2 450 280 | 0.279% | 29 | 0.779% |
+| `t04_00_s1` | 0.2 | 890 732 | 2 450 280 | 0.282% | 29 | 1.202% |
+| `t04_00_s1` | 0.4 | 751 739 | 2 450 280 | 0.277% | 29 | 1.611% |
+| `t06_05_s1` | 0.4 | 13 226 546 | 23 186 694 | 0.042% | 56 | 0.667% |
+| `t04_07_s4` | 0.4 | T0407_ROW |
+
+The totals hold within 0.3% at 0.4 µm on all three windows, and 0.4 µm is the coarsest spacing tried, so `H_FAR` is 0.4 µm. No spacing holds the couplings: even with `h_far` equal to `h_max`, where no cell is coarser and only the shapes beyond 0.5 µm lose their own lines, a coupling of `t04_00_s1` moves 0.70%. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. That miss stands on the pending list as `farad-window:label:far` and in the design review as H3. A coarser `h_far` does not save time either: the array windows' unknowns fall from 23 M to 13 M between the reference grid and 0.4 µm, but with pyamg's default strength of connection each solve took 67 to 85 iterations on the graded grid against 35 to 42 on the reference grid. The solver therefore drops connections weaker than 1% in its AMG hierarchy (`STRENGTH`), which brought a solve of `t04_00_s1` at 0.4 µm from 45 iterations and 19.3 s to 17 iterations and 10.0 s, for a set-up of 7.5 s against 4.8 s. The reference grids of the array windows held 22 to 23 M unknowns and peaked at 12.8 and 13.2 GB, 570 bytes per unknown.
+
+### Truncation and cost
+
+`scripts/truncation.py` labels each master of two medium array windows on its 3 µm sub-domain and on the whole domain, and each master of two large array windows on 3 µm and 6 µm margins, with the default study's master draw, at `h_max` 0.07 µm and `h_far` 0.4 µm, one process a solve, and writes the largest changes per class to `tech/sky130A/truncation.toml` (run of 2026-12-20 on this machine, with pyamg's default strength of connection, before `STRENGTH` was set):
+
+| class | window | master | unknowns | reference | reference unknowns | total change | couplings ≥ 1% | worst coupling change |
+|---|---|---|---|---|---|---|---|---|
+| medium | `t07_08_m1` | `bl_1_44` | 6 048 043 | whole domain | 6 770 295 | 0.000% | 13 | 0.044% |
+| medium | `t07_08_m1` | `bl_0_46` | 6 333 811 | whole domain | 7 144 253 | 0.000% | 10 | 0.020% |
+| medium | `t07_08_m1` | `br_0_46` | 7 624 004 | whole domain | 8 317 539 | 0.000% | 22 | 0.049% |
+| medium | `t07_08_m1` | `wl_1_99_1` | 5 665 761 | whole domain | 6 385 470 | 0.049% | 13 | 3.097% |
+| medium | `t03_07_m1` | `br_0_6` | 6 807 292 | whole domain | 7 435 657 | 0.000% | 16 | 0.034% |
+| medium | `t03_07_m1` | `wl_1_84_1` | 4 737 806 | whole domain | 5 327 786 | 0.051% | 8 | 4.323% |
+| medium | `t03_07_m1` | `wl_1_85_1` | 4 695 236 | whole domain | 5 300 411 | 0.060% | 8 | 4.440% |
+| medium | `t03_07_m1` | `wl_0_87_1` | 4 309 745 | whole domain | 4 811 695 | 0.049% | 9 | 3.272% |
+| large | `t07_08_l1` | `bl_1_41` | 15 304 070 | 6 µm margin | 16 363 353 | not measured: over the limit of 15 000 000 | | |
+| large | `t07_08_l1` | `br_0_42` | 14 133 491 | 6 µm margin | 15 593 768 | not measured: over the limit of 15 000 000 | | |
+| large | `t07_08_l1` | `br_1_42` | 16 404 503 | 6 µm margin | 18 931 233 | not measured: over the limit of 15 000 000 | | |
+| large | `t07_08_l1` | `wl_0_99` | 8 893 160 | 6 µm margin | 9 412 522 | 0.036% | 9 | 3.201% |
+| large | `t03_07_l1` | `bl_1_0` | 15 473 120 | 6 µm margin | 16 493 126 | not measured: over the limit of 15 000 000 | | |
+| large | `t03_07_l1` | `br_1_5` | 15 212 022 | 6 µm margin | 16 047 624 | not measured: over the limit of 15 000 000 | | |
+| large | `t03_07_l1` | `wl_1_90` | 10 976 347 | 6 µm margin | 12 078 189 | 0.053% | 9 | 3.294% |
+| large | `t03_07_l1` | `wl_0_93_14` | 1 658 454 | 6 µm margin | 1 854 413 | 0.362% | 9 | 20.023% |
+
+The medium sub-domains move a total by at most 0.060% and a coupling by at most 4.4%. The largest changes are of small couplings, 1.3 and 1.4% of the total, between a word line and the word line of the other port beside it. A sub-domain and its reference differ in their far grid lines as well as in their extent, so each change also holds the snapping of far shapes. The large word lines move a total by at most 0.36% and a coupling by at most 20%: `wl_0_93_14` is a 0.2 µm tall strip of met2 word line along the top edge of `t03_07_l1`, whose coupling to `vssd1_1` (14.3% of its total) moves 7.9% and to `wl_1_92` (1.3%) 20%. Four of the five large bit lines exceed the unknown limit on a 3 µm margin and all five on a 6 µm margin, so their truncation error is not measured and no large window can be labelled whole (`farad-window:label:large`). A large window's word line with a 6 µm margin fits the limit: 9 412 522 unknowns for `wl_0_99` of `t07_08_l1`, peak 5.4 GB, and 12 078 189 for `wl_1_90` of `t03_07_l1`, peak 6.9 GB. At `h_max` itself the same two need 248 053 949 and 292 280 879 unknowns.
+
+The cost of each label, its master on a 3 µm sub-domain, from the same run (one core a process, processor seconds):
+
+| class | window | master | unknowns | set-up (s) | solve (s) | core-s | peak (MB) |
+|---|---|---|---|---|---|---|---|
+| medium | `t07_08_m1` | `bl_1_44` | 6 048 043 | 51 | 181 | 232 | 3610 |
+| medium | `t07_08_m1` | `bl_0_46` | 6 333 811 | 67 | 185 | 252 | 3779 |
+| medium | `t07_08_m1` | `br_0_46` | 7 624 004 | 81 | 292 | 359 | 4536 |
+| medium | `t07_08_m1` | `wl_1_99_1` | 5 665 761 | 48 | 214 | 262 | 3385 |
+| medium | `t03_07_m1` | `br_0_6` | 6 807 292 | 63 | 218 | 281 | 4056 |
+| medium | `t03_07_m1` | `wl_1_84_1` | 4 737 806 | 44 | 206 | 250 | 2824 |
+| medium | `t03_07_m1` | `wl_1_85_1` | 4 695 236 | 42 | 174 | 216 | 2817 |
+| medium | `t03_07_m1` | `wl_0_87_1` | 4 309 745 | 52 | 151 | 203 | 2590 |
+| large | `t07_08_l1` | `bl_1_41` | 15 304 070 | refused: over the limit |  |  |  |
+| large | `t07_08_l1` | `br_0_42` | 14 133 491 | 154 | 499 | 652 | 8055 |
+| large | `t07_08_l1` | `br_1_42` | 16 404 503 | refused: over the limit |  |  |  |
+| large | `t07_08_l1` | `wl_0_99` | 8 893 160 | 89 | 337 | 426 | 5094 |
+| large | `t03_07_l1` | `bl_1_0` | 15 473 120 | refused: over the limit |  |  |  |
+| large | `t03_07_l1` | `br_1_5` | 15 212 022 | refused: over the limit |  |  |  |
+| large | `t03_07_l1` | `wl_1_90` | 10 976 347 | 108 | 399 | 507 | 6306 |
+| large | `t03_07_l1` | `wl_0_93_14` | 1 658 454 | 15 | 28 | 43 | 1041 |
+
+| class | window | masters labelled | core-s per window | core-s per master | peak (MB) | RWCap core-s per window |
+|---|---|---|---|---|---|---|
+| medium | `t07_08_m1` | 4 | 1104 | 276 | 4536 | 1276 |
+| medium | `t03_07_m1` | 4 | 951 | 238 | 4056 | 1276 |
+| large | `t07_08_l1` | 2 (and 2 refused) | 1078 | 539 | 8055 | 2781 |
+| large | `t03_07_l1` | 2 (and 2 refused) | 550 | 275 | 6306 | 2781 |
+
+RWCap's figures are the CapBench paper's run times per window for Sky130HD (section 3.4, table 3: 39.89 s for a medium and 86.90 s for a large window, each on 32 threads), taken as 32 cores. They are not measured here and hold every net of a window, on designs of 39 and 79 nets a window on average, to a 0.5% variance of the total, where this kit labels 4 masters to a relative residual of 1e-8 on a grid whose own error is 5.7%.
 
 ### Conformal layers
 
-`scripts/conformal_error.py` measures the effective permittivity of the conformal layers on a fixed case (two li1 wires under two met1 wires, all at minimum width and space) against a grid that adds lines on the outer faces of LINT and the liners, so that every cell holds one dielectric. Run of 2026-12-20:
+`scripts/conformal_error.py` measures the effective permittivity of the conformal layers on a fixed case (two li1 wires under two met1 wires, all at minimum width and space) against a grid that adds lines on the outer faces of LINT and the liners, so that every cell holds one dielectric. Run of 2026-12-20 on the graded grid of this release:
 
 | spacing (µm) | largest error on totals | largest error on couplings of at least 1% |
 |---|---|---|
-| 0.07 | 2.04% | 3.10% |
-| 0.035 | 0.57% | 0.89% |
-| 0.00875 | 0.076% | 0.135% |
+| 0.07 | 1.31% | 1.71% |
+| 0.035 | 0.64% | 1.07% |
+| 0.00875 | 0.076% | 0.134% |
 
 The comparison includes the change of grid, so at coarse spacings it shows both the mix and the added lines. Each layer is drawn as capiche draws it, the conductor's box grown by the layer's width beside it and over it, less the conductor, so its corners beside and above an edge are part of it. Leaving those corners out had put the li1 totals of this case 5.4% low.
 
