@@ -138,12 +138,12 @@ Building the solver and its graded grid raised more cases, each shown by a run. 
      - ``scripts/convergence.py`` and ``tests/test_solver.py::test_wire_pair_converges_at_h_max``; on the graded grid a large window's word line with a 6 µm margin needs 248 to 292 M unknowns at ``h_max``; stands on signoff/pending as farad-window:label:spacing
 
    * - H2
-     - The graded grid lets the cells grow by at most 1.3 from one to the next, also towards two required lines 5 nm apart, which the macro has in plenty (edges of li1, mcon and met1 offset by one manufacturing step). Each such gap costs about ten cells on each side, across the whole domain. At ``h_max`` 0.07 µm the CI array windows need 22 to 23 M unknowns on the reference grid and 13 M on the graded one, against 4.0 M on the ungraded grid of the first solver, and the bit lines of the large array windows need 14.1 to 16.4 M with a 3 µm margin and 15.6 to 18.9 M with 6 µm, so four of the five are refused and the large class is not labelled. AMG also needs more iterations on these grids: 35 to 42 on the reference grid and 67 at ``h_far`` 0.4 µm, against 19 before.
+     - The graded grid lets the cells grow by at most 1.3 from one to the next, also towards two required lines 5 nm apart, which the macro has in plenty: 23 of the 88 gaps between the required x lines of ``t06_05_s1`` are under 0.01 µm, the smallest 5 nm, one step of the layout's grid. Each such gap costs about ten cells on each side, across the whole domain. At ``h_max`` 0.07 µm the CI array windows need 22 to 23 M unknowns on the reference grid and 13 M on the graded one, against 4.0 M on the ungraded grid of the first solver, and the bit lines of the large array windows need 14.1 to 16.4 M with a 3 µm margin and 15.6 to 18.9 M with 6 µm, so four of the five are refused and the large class is not labelled. AMG also needs more iterations on these grids: 35 to 42 on the reference grid and 67 to 87 at ``h_far`` 0.4 µm with pyamg's default strength of connection, against 19 before.
      - major
      - None yet. Candidates are merging required lines closer than a few nanometres (which moves an edge by that much and must be measured like ``h_far``), letting a short gap end in a jump of more than 1.3, or a larger unknown limit for the large class with one worker (a solve peaked at 570 to 610 bytes per unknown on 6 to 23 M unknowns).
      - ``scripts/far_spacing.py`` and ``scripts/truncation.py`` (runs of 2026-12-20); stands on signoff/pending as farad-window:label:large
    * - H3
-     - The far spacing is to be the coarsest whose labels of the CI windows stay within 0.3% of the reference grid's, for totals and for couplings of at least 1%. No spacing meets the coupling part: on ``t04_00_s1`` the worst coupling moves 0.70% with ``h_far`` equal to ``h_max`` (0.07 µm), where no cell is coarser and only shapes beyond 0.5 µm lose their own lines, and 0.71 to 1.61% at 0.1 to 0.4 µm; on ``t06_05_s1`` 0.67% at 0.4 µm. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. A coarser ``h_far`` also raised the AMG iterations (45 at 0.4 µm against 18 to 20 on the reference grid of ``t04_00_s1``), so it saved no time.
+     - The far spacing is to be the coarsest whose labels of the CI windows stay within 0.3% of the reference grid's, for totals and for couplings of at least 1%. No spacing meets the coupling part: on ``t04_00_s1`` the worst coupling moves 0.70% with ``h_far`` equal to ``h_max`` (0.07 µm), where no cell is coarser and only shapes beyond 0.5 µm lose their own lines, and 0.71 to 1.61% at 0.1 to 0.4 µm; on ``t06_05_s1`` and ``t04_07_s4`` 0.67% and 0.82% at 0.4 µm. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. A coarser ``h_far`` also raised the AMG iterations (45 at 0.4 µm against 18 to 20 on the reference grid of ``t04_00_s1``), so it saved no time.
      - major
      - ``h_far`` is 0.4 µm, the coarsest spacing tried whose totals hold on all three windows (at most 0.28%), and the solver's AMG drops connections weaker than 1%, which cut the iterations at 0.4 µm from 45 to 17. The coupling check is to be run again at a converged ``h_max`` (H1).
      - ``scripts/far_spacing.py`` (run of 2026-12-20); stands on signoff/pending as farad-window:label:far

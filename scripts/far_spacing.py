@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from grid_tasks import differences, memory_default, run_tasks, window_masters  # noqa: E402
 
+from farad_window.solver import H_MAX  # noqa: E402
 from farad_window.study import read_windows  # noqa: E402
 
 LIMIT = 0.003           # largest change of a total or of a coupling of at least 1% of the total
@@ -26,7 +27,7 @@ def main(argv=None):
     run, out = Path(args.run), Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     plan = read_windows(run)
-    h_max = plan["spacing"]
+    h_max = plan.get("spacing") or H_MAX
     spacings = sorted(float(value) for value in args.spacings.split(","))
     start = time.perf_counter()
 

@@ -65,6 +65,8 @@ def run_task(task: dict) -> dict:
 def run_tasks(tasks: list, memory_gb: float, jobs: int) -> tuple[dict, dict]:
     """Run the tasks not done before, keeping their estimated memory within memory_gb.
 
+    A task larger than memory_gb runs alone.
+
     Return the files of the tasks done, and the unknowns of those over their limit,
     which are not run.
     """

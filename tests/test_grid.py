@@ -124,16 +124,33 @@ def test_reference_grid_gives_every_edge_a_line(stack):
     assert np.diff(grid.x).max() <= H_MAX + 1e-12
 
 
-def test_far_wires_snapped_together_share_without_error(stack):
-    # Two far wires 0.02 um apart on one layer can snap onto one line
-    prisms = [wire(stack, "master", 0.0, 0.14), wire(stack, "left", 3.0, 3.09), wire(stack, "right", 3.11, 3.2)]
+def snapped_pair(stack, left, right):
+    """Place two far met1 wires beside a master and return the problem, owners, absorbed and placed x."""
+    prisms = [wire(stack, "master", 0.0, 0.14), wire(stack, "left", *left), wire(stack, "right", *right)]
     problem = problem_of(stack, prisms)
     grid = make_grid(problem, ["master"])
     absorbed = []
     owner = node_owners(problem, grid, absorbed)
-    print(f"placed {[np.round(p.polygon[:, 0], 4).tolist() for p in grid.prisms[1:]]}, absorbed {absorbed}")
-    assert count_unknowns(owner) > 0
-    assert set(absorbed) <= {"left", "right"}
+    placed = [prism.polygon[:, 0] for prism in grid.prisms[1:]]
+    print(f"placed left {np.round(placed[0], 4).tolist()}, right {np.round(placed[1], 4).tolist()}, "
+          f"absorbed {absorbed}")
+    return problem, owner, absorbed, placed
+
+
+def test_far_wires_snapped_together_share_without_error(stack):
+    # Two far wires 0.02 um apart on one layer snap onto one line
+    _, owner, absorbed, (left, right) = snapped_pair(stack, (3.0, 3.09), (3.11, 3.2))
+    assert left.max() == right.min(), "the case no longer snaps the two wires onto one line"
+    assert {1, 2} <= set(np.unique(owner).tolist()) and absorbed == []
+
+
+def test_far_wire_with_every_node_taken_is_named(stack):
+    # A far wire that snaps onto the line of the wire before it keeps no node of its own
+    problem, owner, absorbed, (left, right) = snapped_pair(stack, (3.0, 3.03), (3.04, 3.06))
+    assert np.ptp(right) == 0.0 and right.min() in left
+    assert absorbed == ["right"] and 2 not in np.unique(owner)
+    result = solve(problem, ["master"])
+    assert result.absorbed == ["right"] and result.matrix.coupling("master", "right") == 0.0
 
 
 def test_near_conductors_that_touch_still_fail(stack):
@@ -165,17 +182,19 @@ def test_master_at_the_window_edge_gets_a_clipped_sub_domain(stack):
 
 
 def test_sub_domain_over_the_whole_domain_gives_the_shared_domain_columns(stack):
+    # Make c wider than a, so that columns put in each other's place would show
     prisms = [wire(stack, "a", 0.0, 0.14, 0.0, 1.0), wire(stack, "b", 0.28, 0.42, 0.0, 1.0),
-              wire(stack, "c", 0.56, 0.7, 0.0, 1.0)]
+              wire(stack, "c", 0.56, 0.9, 0.0, 1.0)]
     problem = problem_of(stack, prisms, (-0.5, 1.2, -0.5, 1.5, 2.5))
     shared, _, _ = solve_domains(problem, ["a", "c"], None)
     apart, _, domains = solve_domains(problem, ["a", "c"], 10.0)
     print(f"a total {shared.total('a') * 1e15:.6f} and {apart.total('a') * 1e15:.6f} fF, "
           f"{len(domains)} domains")
+    assert shared.total("c") > 1.03 * shared.total("a")
     # Each master's own grading differs from the shared one, so compare within the grid error
     for master in ("a", "c"):
-        assert apart.total(master) == pytest.approx(shared.total(master), rel=0.01)
-        assert apart.coupling(master, "b") == pytest.approx(shared.coupling(master, "b"), rel=0.01)
+        assert apart.total(master) == pytest.approx(shared.total(master), rel=0.005)
+        assert apart.coupling(master, "b") == pytest.approx(shared.coupling(master, "b"), rel=0.005)
     assert len(domains) == 2 and [domain.masters for domain in domains] == [["a"], ["c"]]
 
 

@@ -117,32 +117,32 @@ These figures come from the windows stage of `.ci/run` on a clean clone, pinned 
 
 No met4 lies in these windows. The largest couplings in `t06_05_s1` are those of the port-1 word lines `wl_1_63` and `wl_1_64` to `vssd1_1`, 1.127 fF each.
 
-`.ci/run` labels each CI window with 4 masters on a 0.07 µm grid, two windows at a time on the 2 cores (CI run of commit cec3e2c):
+`.ci/run` labels each CI window with 4 masters on a graded grid, 0.07 µm near the masters and 0.4 µm farther than 0.5 µm, two windows at a time on the 2 cores (CI run of commit e221771):
 
-| window | masters | grid | unknowns | set-up (s) | each solve (s) | iterations | largest asymmetry | label (s) |
-|---|---|---|---|---|---|---|---|---|
-| `t06_05_s1` | `br_1_34`, `br_0_35`, `bl_1_35`, `wl_0_64` | 185 x 214 x 108 | 4 020 012 | 37.5 | 43.5 | 19 | 5.6e-10 | 211.6 |
-| `t04_07_s4` | `br_1_17`, `bl_0_17`, `wl_1_95`, `wl_0_96` | 181 x 218 x 108 | 4 006 630 | 37.7 | 43.7 | 19 to 20 | 1.2e-9 | 212.7 |
-| `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 133 x 132 x 108 | 1 860 364 | 15.1 | 14.0 | 12 to 13 | 1.1e-9 | 70.9 |
+| window | masters | grid | unknowns | snapped shapes | set-up (s) | each solve (s) | iterations | largest asymmetry | label (s) | peak (MB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `t06_05_s1` | `br_1_34`, `br_0_35`, `bl_1_35`, `wl_0_64` | 361 x 491 x 85 | 13 226 546 | 36 of 186 | 229.9 | 258 to 300 | 15 to 16 | 1.7e-9 | 1338.9 | 7350 |
+| `t04_07_s4` | `br_1_17`, `bl_0_17`, `wl_1_95`, `wl_0_96` | 354 x 498 x 85 | 13 079 574 | 33 of 178 | 232.8 | 265 to 309 | 15 to 16 | 6.5e-10 | 1371.2 | 7257 |
+| `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 103 x 107 x 71 | 751 739 | 2 of 16 | 9.3 | 11.5 to 13.0 | 16 to 17 | 2.0e-9 | 58.5 | 514 |
 
-The set-up (grid, permittivity, assembly and AMG set-up) takes about 9.4 µs per unknown and each solve about 10.9 µs per unknown, and the label and compare stage took 284 s. A label worker peaked at 2.96 GB on a 4 M-unknown window (740 bytes per unknown), measured with `/usr/bin/time` on the same windows. The totals that `compare` found, with the labels' own grid error still in them:
+The set-up (grid, permittivity, assembly and AMG set-up) takes about 17 µs per unknown and each solve about 21 µs per unknown with two workers on two cores, and the label and compare stage took 1400 s. The array windows need three times the unknowns of the first solver's ungraded grid (4.0 M), because the cells grade towards edges 5 nm apart (design review H2); a worker peaked at 7.35 GB, 556 bytes per unknown. No far conductor was left without a node. The totals that `compare` found, with the labels' own grid error still in them:
 
 | window | master | main layer | Magic (fF) | label (fF) | e |
 |---|---|---|---|---|---|
-| `t06_05_s1` | `br_1_34` | met1 | 1.4994 | 1.6501 | −9.1% |
-| `t06_05_s1` | `br_0_35` | met1 | 1.8983 | 2.0401 | −6.9% |
-| `t06_05_s1` | `bl_1_35` | met1 | 1.9015 | 1.9955 | −4.7% |
-| `t06_05_s1` | `wl_0_64` | met2 | 1.3014 | 1.4884 | −12.6% |
-| `t04_07_s4` | `br_1_17` | met1 | 1.4974 | 1.6491 | −9.2% |
-| `t04_07_s4` | `bl_0_17` | met1 | 1.4711 | 1.5275 | −3.7% |
-| `t04_07_s4` | `wl_1_95` | met2 | 1.2949 | 1.4660 | −11.7% |
-| `t04_07_s4` | `wl_0_96` | met2 | 1.6237 | 1.7886 | −9.2% |
-| `t04_00_s1` | `vssd1_1` | li1 | 0.1562 | 0.1828 | −14.5% |
-| `t04_00_s1` | `bl_out_8` | met1 | 0.7799 | 0.9293 | −16.1% |
-| `t04_00_s1` | `br_out_8` | met1 | 0.7607 | 0.8756 | −13.1% |
-| `t04_00_s1` | `s_en0_1` | met1 | 0.0502 | 0.1131 | −55.6% |
+| `t06_05_s1` | `br_1_34` | met1 | 1.4994 | 1.5989 | −6.2% |
+| `t06_05_s1` | `br_0_35` | met1 | 1.8983 | 1.9766 | −4.0% |
+| `t06_05_s1` | `bl_1_35` | met1 | 1.9015 | 1.9362 | −1.8% |
+| `t06_05_s1` | `wl_0_64` | met2 | 1.3014 | 1.4599 | −10.9% |
+| `t04_07_s4` | `br_1_17` | met1 | 1.4974 | 1.6002 | −6.4% |
+| `t04_07_s4` | `bl_0_17` | met1 | 1.4711 | 1.4930 | −1.5% |
+| `t04_07_s4` | `wl_1_95` | met2 | 1.2949 | 1.4363 | −9.8% |
+| `t04_07_s4` | `wl_0_96` | met2 | 1.6237 | 1.7532 | −7.4% |
+| `t04_00_s1` | `vssd1_1` | li1 | 0.1562 | 0.1788 | −12.6% |
+| `t04_00_s1` | `bl_out_8` | met1 | 0.7799 | 0.9227 | −15.5% |
+| `t04_00_s1` | `br_out_8` | met1 | 0.7607 | 0.8694 | −12.5% |
+| `t04_00_s1` | `s_en0_1` | met1 | 0.0502 | 0.1102 | −54.4% |
 
-Over the 12 totals MAPE is 13.9% and MRSE 0.036, and over the 129 couplings of at least 1% MAPE is 32.3% and MRSE 0.186. Read these as a test of the flow, not as Magic's error. The 0.07 µm grid puts the wire pair's total 5.8% high and the conformal case's li1 total 2.0% high, and the coefficient offsets, which come in a later issue, are not yet beside them. As a check of scale, a lone 3 µm wide met1 wire over the substrate gives 159.6 aF/µm in the solver at 0.00875 µm and 158.5 aF/µm from Magic's area and perimeter coefficients.
+Over the 12 totals MAPE is 11.9% and MRSE 0.032, and over the 132 couplings of at least 1% MAPE is 30.6% and MRSE 0.175. Read these as a test of the flow, not as Magic's error. The 0.07 µm grid puts the wire pair's total 5.7% high and the conformal case's li1 total 1.3% high, and the coefficient offsets, which come in a later issue, are not yet beside them. The labels of the array masters fell by 1.9 to 3.1% from those on the ungraded grid of the first solver (CI run of commit cec3e2c), so at 0.07 µm the grid alone moves these labels by a few percent. As a check of scale, a lone 3 µm wide met1 wire over the substrate gives 159.6 aF/µm in the solver at 0.00875 µm and 158.5 aF/µm from Magic's area and perimeter coefficients.
 
 Both array windows lose area to slivers, all of it within one minimum width of their edges. The design review asked that an interior array window lose none, so that test fails and stands on `signoff/pending` (`farad-window:review:R6`).
 
@@ -191,9 +191,9 @@ A shape's nodes, its surface included, take its conductor's potential, and shape
 
 For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with conjugate gradients preconditioned by pyamg's smoothed aggregation to a relative residual of 1e-8. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.capmatrix`, the same code that reads Magic's table. A solve that does not reach the residual stops the step.
 
-In a small window all masters share one domain, graded round all of them, with one AMG set-up. In a medium or large window each master is solved on its own sub-domain: its bounding box grown by 3 µm in x and y, clipped to the domain, with the shapes clipped to it and its own grid and AMG set-up. The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class, measured at the run's `h_max`, `h_far` and margin, and otherwise stops and names the class (see Truncation).
+In a small window all masters share one domain, graded round all of them, with one AMG set-up. In a medium or large window each master is solved on its own sub-domain: its bounding box grown by 3 µm in x and y, clipped to the domain, with the shapes clipped to it and its own grid and AMG set-up. The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class, measured at the run's `h_max`, `h_far` and margin, and otherwise stops and names the class (see Truncation and cost).
 
-The step refuses a domain whose free nodes exceed the study's unknown limit (`unknowns`, 15 000 000 by default, about 11 GB) before it assembles anything, and names the window, the master's sub-domain where there is one, and the count. Each window runs in a worker of its own, so the peak memory in its label is its own.
+The step refuses a domain whose free nodes exceed the study's unknown limit (`unknowns`, 15 000 000 by default, about 9 GB at the 570 to 610 bytes per unknown measured below) before it assembles anything, and names the window, the master's sub-domain where there is one, and the count. Each window runs in a worker of its own, so the peak memory in its label is its own.
 
 ### Masters
 
@@ -253,9 +253,9 @@ The coarsest spacing within 0.5% is 0.00875 µm, so `h_max` is 0.00875 µm. The 
 | `t04_00_s1` | 0.2 | 890 732 | 2 450 280 | 0.282% | 29 | 1.202% |
 | `t04_00_s1` | 0.4 | 751 739 | 2 450 280 | 0.277% | 29 | 1.611% |
 | `t06_05_s1` | 0.4 | 13 226 546 | 23 186 694 | 0.042% | 56 | 0.667% |
-| `t04_07_s4` | 0.4 | T0407_ROW |
+| `t04_07_s4` | 0.4 | 13 079 574 | 22 342 679 | 0.031% | 47 | 0.818% |
 
-The totals hold within 0.3% at 0.4 µm on all three windows, and 0.4 µm is the coarsest spacing tried, so `H_FAR` is 0.4 µm. No spacing holds the couplings: even with `h_far` equal to `h_max`, where no cell is coarser and only the shapes beyond 0.5 µm lose their own lines, a coupling of `t04_00_s1` moves 0.70%. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. That miss stands on the pending list as `farad-window:label:far` and in the design review as H3. A coarser `h_far` does not save time either: the array windows' unknowns fall from 23 M to 13 M between the reference grid and 0.4 µm, but with pyamg's default strength of connection each solve took 67 to 85 iterations on the graded grid against 35 to 42 on the reference grid. The solver therefore drops connections weaker than 1% in its AMG hierarchy (`STRENGTH`), which brought a solve of `t04_00_s1` at 0.4 µm from 45 iterations and 19.3 s to 17 iterations and 10.0 s, for a set-up of 7.5 s against 4.8 s. The reference grids of the array windows held 22 to 23 M unknowns and peaked at 12.8 and 13.2 GB, 570 bytes per unknown.
+The totals hold within 0.3% at 0.4 µm on all three windows, and 0.4 µm is the coarsest spacing tried, so `H_FAR` is 0.4 µm. No spacing holds the couplings: even with `h_far` equal to `h_max`, where no cell is coarser and only the shapes beyond 0.5 µm lose their own lines, a coupling of `t04_00_s1` moves 0.70%. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. That miss stands on the pending list as `farad-window:label:far` and in the design review as H3. A coarser `h_far` does not save time either: the array windows' unknowns fall from 23 M to 13 M between the reference grid and 0.4 µm, but with pyamg's default strength of connection each solve took 67 to 87 iterations on the graded grid against 35 to 42 on the reference grid. The solver therefore drops connections weaker than 1% in its AMG hierarchy (`STRENGTH`), which brought a solve of `t04_00_s1` at 0.4 µm from 45 iterations and 19.3 s to 17 iterations and 10.0 s, for a set-up of 7.5 s against 4.8 s. The reference grids of the array windows held 22 to 23 M unknowns and peaked at 12.8 and 13.2 GB, 570 bytes per unknown.
 
 ### Truncation and cost
 
@@ -375,23 +375,23 @@ These figures come from the build and sign-off run of this release on an 8-core 
 | arcs (delay, slew and pin capacitance against fresh ngspice runs, on and between grid points) | pass, 147 items |
 | reference (kit median) | not applicable: the kit ships no table for these cells at any corner |
 | rebuilt (committed `lib/` and `verilog/` against the build) | pass |
-| faults (three patches planted in a copy) | pass: `leaf_port_order` caught by logic on `wordline_driver`; `coupling_into_ground_twice` and `permittivity_doubled` caught by `test_two_plates` and `test_plate_over_substrate` |
+| faults (four patches planted in a copy) | pass: `leaf_port_order` caught by logic on `wordline_driver`; `coupling_into_ground_twice`, `permittivity_doubled` and `lateral_coefficient_doubled` caught by `test_two_plates`, `test_plate_over_substrate` and `test_lateral_plates_along_x` |
 | mapping (Yosys maps a 2-to-4 predecode to each library) | project test, pass; ABC's classic `map` is used because its default `&nf` mapper crashed on these libraries, which have no buffer cell |
 
-`.ci/run` on a clean clone of commit cec3e2c, pinned to 2 cores with an empty `HOME`, took 952 s and printed the time of each stage. The architecture's budget was drawn up before any part was built; this table replaces it with the measured stages. Stages that are not built yet have no time.
+`.ci/run` on a clean clone of commit e221771, pinned to 2 cores with an empty `HOME`, took 2129 s and printed the time of each stage. The architecture's budget was drawn up before any part was built; this table sets the measured stages beside it. Stages that are not built yet have no time.
 
 | stage | work | budget on 2 cores | measured on 2 cores |
 |---|---|---|---|
-| set-up and unit tests | venv, pip install, 249 tests with the closed-form and convergence cases | 10 min | 139 s |
-| windows | plan, cut and Magic extraction of 3 small windows | 10 min, with labels | 11 s |
-| labels | 3 windows with 4 masters each on a 0.07 µm grid, and compare | | 284 s |
+| set-up and unit tests | venv, pip install, 276 tests with the closed-form, lateral and convergence cases | 10 min | 160 s |
+| windows | plan, cut and Magic extraction of 3 small windows | 10 min, with labels | 12 s |
+| labels | 3 windows with 4 masters each on the graded grid, and compare | | 1400 s |
 | nets | 1 word line and 1 bit line, extraction, reduction, SPEF | 8 min | not built |
-| cells | netlists and characterisation of the three drivers at three corners | 12 min | 488 s |
+| cells | netlists and characterisation of the three drivers at three corners | 12 min | 519 s |
 | benches and paths | reduced-model benches and timed paths (the Yosys map runs among the unit tests) | 5 min | not built |
-| sign-off | `signoff run signoff/sram.toml` with its three faults | 5 min | 30 s |
-| total | | 50 min | 952 s |
+| sign-off | `signoff run signoff/sram.toml` with its four faults | 5 min | 38 s |
+| total | | 50 min | 2129 s |
 
-The windows and their labels take 295 s of their 10-minute budget, on the 0.07 µm grid. On a grid at `h_max` no CI window would fit the unknown limit (see Grid spacing).
+The windows and their labels take 1412 s, over their 10-minute share of the budget: the two array windows hold 13 M unknowns each on the graded grid against 4 M on the first solver's grid (design review H2). The whole run stays within the 60 minutes that CI allows. On a grid at `h_max` no CI window would fit the unknown limit (see Grid spacing).
 
 The 8-core build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
 
@@ -413,6 +413,6 @@ Refinement added points on both axes. The NAND at tt, for example, went from 8 t
 
 `signoff/sram.toml` configures `signoff` as kind `models` on kit `sky130`, with the three corners, the three cells, their netlists from `build/netlists/` and their Verilog views. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the design that is not built or not met yet, a key and its reason a line; `python -m farad_window.pending` prints it and fails when a row would hold an accuracy check open.
 
-Three planted faults go with this release, each a patch that `signoff run` applies to a copy of the project. `tests/faults/leaf_port_order.patch` makes `netlists` instantiate the leaf cell folder's copy of the NAND, so the composite driver is miswired, and sign-off's logic check must fail on `wordline_driver`. `coupling_into_ground_twice.patch` makes `capmatrix` add each coupling into the ground capacitance a second time, and the two-plate case (`tests/test_solver.py::test_two_plates`) must fail. `permittivity_doubled.patch` makes the solver assemble twice the permittivity of the PSG and field oxide, which lie under met1, and the plate-over-substrate case must fail.
+Four planted faults go with this release, each a patch that `signoff run` applies to a copy of the project. `tests/faults/leaf_port_order.patch` makes `netlists` instantiate the leaf cell folder's copy of the NAND, so the composite driver is miswired, and sign-off's logic check must fail on `wordline_driver`. `coupling_into_ground_twice.patch` makes `capmatrix` add each coupling into the ground capacitance a second time, and the two-plate case (`tests/test_solver.py::test_two_plates`) must fail. `permittivity_doubled.patch` makes the solver assemble twice the permittivity of the PSG and field oxide, which lie under met1, and the plate-over-substrate case must fail. `lateral_coefficient_doubled.patch` makes the solver assemble twice the coefficient of every edge along x, which only a field along x can see, and the lateral case along x (`tests/test_lateral.py::test_lateral_plates_along_x`) must fail while the case along y and the vertical cases pass.
 
 The committed libraries in `lib/` and views in `verilog/` are small samples written by `farad-window characterise`; sign-off compares them with a fresh build.
