@@ -145,7 +145,7 @@ Building the solver and its graded grid raised more cases, each shown by a run. 
    * - H3
      - The far spacing is to be the coarsest whose labels of the CI windows stay within 0.3% of the reference grid's, for totals and for couplings of at least 1%. No spacing meets the coupling part: on ``t04_00_s1`` the worst coupling moves 0.70% with ``h_far`` equal to ``h_max`` (0.07 µm), where no cell is coarser and only shapes beyond 0.5 µm lose their own lines, and 0.71 to 1.61% at 0.1 to 0.4 µm; on ``t06_05_s1`` and ``t04_07_s4`` 0.67% and 0.82% at 0.4 µm. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. A coarser ``h_far`` also raised the AMG iterations (45 at 0.4 µm against 18 to 20 on the reference grid of ``t04_00_s1``), so it saved no time.
      - major
-     - ``h_far`` is 0.4 µm, the coarsest spacing tried whose totals hold on all three windows (at most 0.28%), and the solver's AMG drops connections weaker than 1%, which cut the iterations at 0.4 µm from 45 to 17. The coupling check is to be run again at a converged ``h_max`` (H1).
+     - ``h_far`` is 0.4 µm, the coarsest spacing tried whose totals hold on all three windows (at most 0.28%), and the solver's AMG drops connections weaker than 1%, which cut the iterations at 0.4 µm from 45 to 17 (``scripts/amg_strength.py``). The coupling check is to be run again at a converged ``h_max`` (H1).
      - ``scripts/far_spacing.py`` (run of 2026-12-20); stands on signoff/pending as farad-window:label:far
 
 A third review read the changed parts of the architecture (the drivers extracted from their layout, the calibration cells, the ``effect`` step and the graded grid) and ran KLayout, Magic and ngspice on the macro where a number could be checked.

@@ -26,8 +26,9 @@ HEADROOM = 2.0          # um of domain above the top of the highest conductor la
 TOLERANCE = 1e-8        # relative residual of each solve
 MAX_ITERATIONS = 400
 # Drop connections weaker than this share in the AMG hierarchy: on a graded window grid
-# (t04_00_s1 at h_far 0.4 um, run of 2026-12-20) one solve took 17 iterations and 10.0 s
-# against 45 and 19.3 s with pyamg's default of 0, for a set-up of 7.5 s against 4.8 s
+# (scripts/amg_strength.py on t04_00_s1 at h_far 0.4 um, run of 2026-12-20) one solve took
+# 17 iterations and 12.2 s against 45 and 21.2 s with pyamg's default of 0, for a set-up of
+# 7.6 s against 6.1 s
 STRENGTH = 0.01
 UNKNOWN_LIMIT = 15_000_000
 BYTES_PER_UNKNOWN = 700

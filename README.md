@@ -255,7 +255,7 @@ The coarsest spacing within 0.5% is 0.00875 µm, so `h_max` is 0.00875 µm. The 
 | `t06_05_s1` | 0.4 | 13 226 546 | 23 186 694 | 0.042% | 56 | 0.667% |
 | `t04_07_s4` | 0.4 | 13 079 574 | 22 342 679 | 0.031% | 47 | 0.818% |
 
-The totals hold within 0.3% at 0.4 µm on all three windows, and 0.4 µm is the coarsest spacing tried, so `H_FAR` is 0.4 µm. No spacing holds the couplings: even with `h_far` equal to `h_max`, where no cell is coarser and only the shapes beyond 0.5 µm lose their own lines, a coupling of `t04_00_s1` moves 0.70%. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. That miss stands on the pending list as `farad-window:label:far` and in the design review as H3. A coarser `h_far` does not save time either: the array windows' unknowns fall from 23 M to 13 M between the reference grid and 0.4 µm, but with pyamg's default strength of connection each solve took 67 to 87 iterations on the graded grid against 35 to 42 on the reference grid. The solver therefore drops connections weaker than 1% in its AMG hierarchy (`STRENGTH`), which brought a solve of `t04_00_s1` at 0.4 µm from 45 iterations and 19.3 s to 17 iterations and 10.0 s, for a set-up of 7.5 s against 4.8 s. The reference grids of the array windows held 22 to 23 M unknowns and peaked at 12.8 and 13.2 GB, 570 bytes per unknown.
+The totals hold within 0.3% at 0.4 µm on all three windows, and 0.4 µm is the coarsest spacing tried, so `H_FAR` is 0.4 µm. No spacing holds the couplings: even with `h_far` equal to `h_max`, where no cell is coarser and only the shapes beyond 0.5 µm lose their own lines, a coupling of `t04_00_s1` moves 0.70%. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. That miss stands on the pending list as `farad-window:label:far` and in the design review as H3. A coarser `h_far` does not save time either: the array windows' unknowns fall from 23 M to 13 M between the reference grid and 0.4 µm, but with pyamg's default strength of connection each solve took 67 to 87 iterations on the graded grid against 35 to 42 on the reference grid. The solver therefore drops connections weaker than 1% in its AMG hierarchy (`STRENGTH`): `scripts/amg_strength.py` (run of 2026-12-20, beside a CI run on two other cores) brought a solve of `t04_00_s1` at 0.4 µm from 45 iterations and 21.2 s to 17 iterations and 12.2 s, for a set-up of 7.6 s against 6.1 s and an operator complexity of 2.03 against 1.55; on the CI array windows it took 15 to 16 iterations. The reference grids of the array windows held 22 to 23 M unknowns and peaked at 12.8 and 13.2 GB, 570 bytes per unknown.
 
 ### Truncation and cost
 
