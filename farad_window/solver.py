@@ -316,9 +316,10 @@ def node_owners(problem: Problem, grid: Grid, absorbed: list | None = None) -> n
     prisms = grid.prisms if grid.prisms is not None else problem.prisms
     far = grid.far if grid.far is not None else np.zeros(len(prisms), dtype=bool)
     reached = np.zeros(substrate + 1, dtype=bool)
-    order = sorted(range(len(prisms)), key=lambda number: bool(far[number]))
-    for number_of_prism in order:
-        prism = prisms[number_of_prism]
+    # Mark the near prisms before the far ones
+    order = sorted(range(len(prisms)), key=lambda which: bool(far[which]))
+    for which in order:
+        prism = prisms[which]
         number = index[prism.conductor]
         if problem.substrate and prism.bottom <= SNAP:
             raise FlowError(f"{problem.name}: conductor {prism.conductor} is shorted to the substrate "
@@ -329,7 +330,7 @@ def node_owners(problem: Problem, grid: Grid, absorbed: list | None = None) -> n
         block = owner[rows, columns, k0:k1]
         hit = mask[:, :, None] & np.ones(block.shape, dtype=bool)
         reached[number] |= bool(hit.any())
-        if far[number_of_prism]:
+        if far[which]:
             block[hit & (block < 0)] = number
             continue
         others = np.unique(block[hit & (block >= 0) & (block != number)])

@@ -14,6 +14,7 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 from farad_window import FlowError
 from farad_window.capmatrix import CapMatrix
+from farad_window.metrics import relative_error
 from farad_window.solver import (count_unknowns, make_grid, node_owners, peak_memory_mb,
                                  read_label, solve_domains, sub_problem, window_problem, write_label)
 from farad_window.stack import read_stack
@@ -109,16 +110,12 @@ def run_tasks(tasks: list, memory_gb: float, jobs: int) -> tuple[dict, dict]:
     return done, refused
 
 
-def relative(value: float, reference: float) -> float:
-    return value / reference - 1.0
-
-
 def differences(matrix: CapMatrix, reference: CapMatrix, share: float = 0.01) -> tuple[float, float, int, int]:
     """Return the largest change of a master's total and of its couplings of at least share of the total."""
     worst_total, worst_coupling, totals, couplings = 0.0, 0.0, 0, 0
     for master in reference.masters:
         total = reference.total(master)
-        change = relative(matrix.total(master), total)
+        change = relative_error(matrix.total(master), total)
         worst_total = max(worst_total, abs(change))
         totals += 1
         for other in reference.names:
@@ -127,7 +124,7 @@ def differences(matrix: CapMatrix, reference: CapMatrix, share: float = 0.01) ->
             coupling = reference.coupling(master, other)
             if coupling >= share * total:
                 mine = matrix.coupling(master, other) if other in matrix.names else 0.0
-                worst_coupling = max(worst_coupling, abs(relative(mine, coupling)))
+                worst_coupling = max(worst_coupling, abs(relative_error(mine, coupling)))
                 couplings += 1
     return worst_total, worst_coupling, totals, couplings
 

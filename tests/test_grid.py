@@ -63,7 +63,7 @@ def test_grading_stays_within_growth_round_short_gaps_and_zones():
 def test_grid_one_step_past_the_growth_is_refused():
     check_grading("x", np.array([0.0, 1.0, 1.0 + GROWTH]))
     check_grading("x", np.array([0.0, GROWTH, GROWTH + 1.0]))
-    for lines in (np.array([0.0, 1.0, 2.0 + GROWTH + 1e-6 - 1.0]), np.array([0.0, GROWTH + 1e-6, GROWTH + 1e-6 + 1.0])):
+    for lines in (np.array([0.0, 1.0, 1.0 + GROWTH + 1e-6]), np.array([0.0, GROWTH + 1e-6, GROWTH + 1e-6 + 1.0])):
         with pytest.raises(FlowError, match=r"grid along x: .* grow by 1\.3000"):
             check_grading("x", lines)
 
