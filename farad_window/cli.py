@@ -9,17 +9,17 @@ from . import FlowError
 
 
 def run_netlists(args):
-    from .cells import pick_cells
+    from .timing.cells import pick_cells
     from .kit import open_kit
-    from .netlists import write_netlists
+    from .timing.netlists import write_netlists
 
     kit = open_kit(args.kit)
     write_netlists(kit, pick_cells(args.cell), Path(args.out))
 
 
 def run_characterise(args):
-    from .characterise import characterise
-    from .cells import pick_cells, pick_corners
+    from .timing.characterise import characterise
+    from .timing.cells import pick_cells, pick_corners
     from .kit import open_kit
 
     kit = open_kit(args.kit)
@@ -30,7 +30,7 @@ def run_characterise(args):
 
 def run_plan(args):
     from .kit import open_kit
-    from .windows import plan
+    from .extraction.windows import plan
 
     study = Path(args.study)
     plan(open_kit(args.kit), study, Path(args.run or f"build/runs/{study.stem}"))
@@ -38,15 +38,15 @@ def run_plan(args):
 
 def run_cut(args):
     from .kit import open_kit
-    from .windows import cut
+    from .extraction.windows import cut
 
     cut(open_kit(args.kit), Path(args.run))
 
 
 def run_extract(args):
     from .kit import open_kit
-    from .magic import extract_run
-    from .windows import summary_lines
+    from .extraction.magic import extract_run
+    from .extraction.windows import summary_lines
 
     records = extract_run(Path(args.run), open_kit(args.kit), jobs=args.jobs)
     for line in summary_lines(Path(args.run), records):
@@ -57,13 +57,13 @@ def run_label(args):
     # Keep each solve on one thread; workers share the cores
     for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ.setdefault(name, "1")
-    from .solver import label_run
+    from .extraction.label import label_run
 
     label_run(Path(args.run), jobs=args.jobs, sizes=tuple(args.size or ("small", "medium", "large")))
 
 
 def run_compare(args):
-    from .metrics import compare_run
+    from .extraction.metrics import compare_run
 
     compare_run(Path(args.run))
 

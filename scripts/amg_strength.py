@@ -12,9 +12,11 @@ from grid_tasks import window_masters  # noqa: E402
 
 import pyamg  # noqa: E402
 
-from farad_window.solver import (TOLERANCE, MAX_ITERATIONS, assemble, edge_coefficients, make_grid,  # noqa: E402
-                                 node_owners, permittivity, window_problem)
-from farad_window.stack import read_stack  # noqa: E402
+from farad_window.extraction.grid import make_grid, node_owners  # noqa: E402
+from farad_window.extraction.label import window_problem  # noqa: E402
+from farad_window.extraction.solver import (MAX_ITERATIONS, TOLERANCE, assemble, edge_coefficients,  # noqa: E402
+                                            permittivity)
+from farad_window.extraction.stack import read_stack  # noqa: E402
 
 
 def main(argv=None):

@@ -5,8 +5,12 @@ import sys
 import time
 from pathlib import Path
 
-from farad_window.solver import H_MAX, read_case, solve
-from farad_window.stack import read_stack
+from farad_window.extraction.grid import H_MAX
+
+from farad_window.extraction.label import read_case
+
+from farad_window.extraction.solver import solve
+from farad_window.extraction.stack import read_stack
 
 CASE = Path(__file__).resolve().parent.parent / "tests/cases/plates/conformal.toml"
 

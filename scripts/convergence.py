@@ -6,8 +6,10 @@ import sys
 import time
 from pathlib import Path
 
-from farad_window.solver import read_case, solve
-from farad_window.stack import read_stack
+from farad_window.extraction.label import read_case
+
+from farad_window.extraction.solver import solve
+from farad_window.extraction.stack import read_stack
 
 CASE = Path(__file__).resolve().parent.parent / "tests/cases/plates/wire_pair.toml"
 LIMIT = 0.005

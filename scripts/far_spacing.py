@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from grid_tasks import differences, memory_default, run_tasks, window_masters  # noqa: E402
 
-from farad_window.solver import H_MAX  # noqa: E402
+from farad_window.extraction.grid import H_MAX  # noqa: E402
 from farad_window.study import read_windows  # noqa: E402
 
 LIMIT = 0.003           # largest change of a total or of a coupling of at least 1% of the total

@@ -13,13 +13,14 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 from farad_window import FlowError
-from farad_window.capmatrix import CapMatrix
-from farad_window.metrics import relative_error
-from farad_window.solver import (count_unknowns, make_grid, node_owners, peak_memory_mb,
-                                 read_label, solve_domains, sub_problem, window_problem, write_label)
-from farad_window.stack import read_stack
+from farad_window.extraction.capmatrix import CapMatrix
+from farad_window.extraction.grid import count_unknowns, make_grid, node_owners
+from farad_window.extraction.label import (peak_memory_mb, read_label, solve_domains, sub_problem,
+                                           window_problem, write_label)
+from farad_window.extraction.metrics import relative_error
+from farad_window.extraction.stack import read_stack
+from farad_window.extraction.windows import draw_masters
 from farad_window.study import read_windows
-from farad_window.windows import draw_masters
 
 
 MEMORY_PER_UNKNOWN = 650  # bytes at the peak of a solve (runs of 2026-12-20: 570 to 730 on 1.7 to 23 M unknowns)

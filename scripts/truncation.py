@@ -8,8 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from grid_tasks import differences, memory_default, run_tasks, window_masters  # noqa: E402
 
-from farad_window.solver import H_FAR, H_MAX, SUB_MARGIN, UNKNOWN_LIMIT, truncation_path  # noqa: E402
-from farad_window.stack import stack_path  # noqa: E402
+from farad_window.extraction.grid import H_FAR, H_MAX  # noqa: E402
+from farad_window.extraction.label import SUB_MARGIN, truncation_path  # noqa: E402
+from farad_window.extraction.solver import UNKNOWN_LIMIT  # noqa: E402
+from farad_window.extraction.stack import stack_path  # noqa: E402
 from farad_window.study import read_windows  # noqa: E402
 
 WIDE_MARGIN = 6.0       # um, the margin that a large window's 3 um margin is measured against

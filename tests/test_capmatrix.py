@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from farad_window import FlowError
-from farad_window.capmatrix import CapMatrix
+from farad_window.extraction.capmatrix import CapMatrix
 
 FF = 1e-15
 

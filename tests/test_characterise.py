@@ -7,12 +7,12 @@ from pathlib import Path
 import pytest
 
 from farad_window import FlowError
-from farad_window.cells import CELLS, Arc
-from farad_window.characterise import Job, simulate, timing
+from farad_window.timing.cells import CELLS, Arc
+from farad_window.timing.characterise import Job, simulate, timing
 from farad_window.kit import open_kit
-from farad_window.liberty import pin_caps
-from farad_window.netlists import write_netlists
-from farad_window.ngspice import run_deck
+from farad_window.timing.liberty import pin_caps
+from farad_window.timing.netlists import write_netlists
+from farad_window.timing.ngspice import run_deck
 
 EPSILON_OX = 3.9 * 8.854e-12   # F/m, silicon dioxide
 
@@ -80,7 +80,7 @@ def test_stop_time_is_off_the_step_grid():
 
 def test_cell_that_misses_is_left_out(kit, netlists, tmp_path, capsys):
     # Give the inverter a 2 x 2 index over a wide range and one round, which cannot meet the bound
-    from farad_window.characterise import characterise
+    from farad_window.timing.characterise import characterise
     coarse = dataclasses.replace(CELLS["pinv_dec_0"], slews_ns=(0.005, 1.5), loads_pf=(0.0005, 0.5))
     characterise(kit, [coarse], ["tt"], netlists, tmp_path / "char", tmp_path / "lib",
                  tmp_path / "verilog", jobs=1, rounds=1)

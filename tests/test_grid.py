@@ -8,11 +8,12 @@ import numpy as np
 import pytest
 
 from farad_window import FlowError
-from farad_window.capmatrix import CapMatrix
-from farad_window.solver import (GROWTH, NEAR, Prism, Problem, axis_lines, check_grading, clip_polygon,
-                                 count_unknowns, gap_cells, grading, make_grid, node_owners, solve,
-                                 solve_domains, sub_box, sub_problem)
-from farad_window.stack import read_stack
+from farad_window.extraction.capmatrix import CapMatrix
+from farad_window.extraction.grid import (GROWTH, NEAR, Prism, Problem, axis_lines, check_grading, count_unknowns,
+                                          gap_cells, grading, make_grid, node_owners)
+from farad_window.extraction.label import clip_polygon, solve_domains, sub_box, sub_problem
+from farad_window.extraction.solver import solve
+from farad_window.extraction.stack import read_stack
 
 H_MAX, H_FAR = 0.05, 0.2
 
@@ -260,7 +261,7 @@ def test_label_differences_of_a_label_without_a_master_fail():
 
 
 def test_case_with_a_bad_far_spacing_fails(tmp_path, stack):
-    from farad_window.solver import read_case
+    from farad_window.extraction.label import read_case
 
     path = tmp_path / "case.toml"
     body = '\n[[conductor]]\nname = "a"\nlayer = "met1"\nbox = [0, 0, 1, 1]\n'

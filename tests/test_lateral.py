@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from farad_window.solver import make_grid, read_case, solve
-from farad_window.stack import EPSILON0, read_stack
+from farad_window.extraction.grid import make_grid
+from farad_window.extraction.label import read_case
+from farad_window.extraction.solver import solve
+from farad_window.extraction.stack import EPSILON0, read_stack
 
 CASES = Path(__file__).parent / "cases/plates"
 LIMIT = 0.005

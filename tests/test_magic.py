@@ -9,7 +9,7 @@ import pytest
 
 from farad_window import FlowError
 from farad_window.kit import open_kit
-from farad_window.magic import SUBSTRATE, extract_run, magic_version, read_magic_spice
+from farad_window.extraction.magic import SUBSTRATE, extract_run, magic_version, read_magic_spice
 
 MET1, MET2, MET3 = 68, 69, 70
 LAYER_NAMES = {MET1: "met1", MET2: "met2", MET3: "met3"}

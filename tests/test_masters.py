@@ -9,7 +9,7 @@ import pytest
 from farad_window import FlowError
 from farad_window.kit import open_kit
 from farad_window.study import MASTERS, UNKNOWNS, read_study
-from farad_window.windows import draw_masters, is_crossing_line, plan
+from farad_window.extraction.windows import draw_masters, is_crossing_line, plan
 
 SIDE = 4.5
 SEED = 1

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from farad_window import FlowError
-from farad_window.measure import crossing, edge, pin_capacitance
+from farad_window.timing.measure import crossing, edge, pin_capacitance
 
 VDD = 1.8
 TAU = 50e-12

@@ -8,10 +8,10 @@ import numpy as np
 import pytest
 
 from farad_window import FlowError
-from farad_window.capmatrix import CapMatrix
-from farad_window.magic import csv_text
-from farad_window.metrics import compare_run, errors_summary, relative_error
-from farad_window.solver import write_label
+from farad_window.extraction.capmatrix import CapMatrix
+from farad_window.extraction.magic import csv_text
+from farad_window.extraction.metrics import compare_run, errors_summary, relative_error
+from farad_window.extraction.label import write_label
 
 FF = 1e-15
 LABELLED, UNLABELLED = "t01_02_s1", "t03_04_s1"

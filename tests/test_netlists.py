@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 from farad_window import FlowError
-from farad_window.cells import pick_cells
+from farad_window.timing.cells import pick_cells
 from farad_window.kit import Kit, open_kit
-from farad_window.netlists import devices, leaf_file, write_netlists
+from farad_window.timing.netlists import devices, leaf_file, write_netlists
 from farad_window.spice import read_subckts
 
 NAND = "sky130_fd_bd_sram__openram_dp_nand2_dec"

@@ -8,10 +8,11 @@ import numpy as np
 import pytest
 
 from farad_window import FlowError
-from farad_window.capmatrix import CapMatrix
-from farad_window.solver import (H_MAX, Prism, Problem, axis_lines, grading, make_grid, mix, node_owners,
-                                 permittivity, read_case, read_label, solve, wrap_shares, write_label, grown)
-from farad_window.stack import EPSILON0, read_stack
+from farad_window.extraction.capmatrix import CapMatrix
+from farad_window.extraction.grid import H_MAX, Prism, Problem, axis_lines, grading, grown, make_grid, node_owners
+from farad_window.extraction.label import read_case, read_label, write_label
+from farad_window.extraction.solver import mix, permittivity, solve, wrap_shares
+from farad_window.extraction.stack import EPSILON0, read_stack
 
 CASES = Path(__file__).parent / "cases/plates"
 LIMIT = 0.005
@@ -151,7 +152,7 @@ def test_exact_count_refuses_where_the_bound_does_not(stack):
 
 
 def test_huge_grid_is_refused_before_its_nodes_are_marked(stack, monkeypatch):
-    import farad_window.solver as solver
+    import farad_window.extraction.solver as solver
 
     problem = one_plate(stack)
     problem.h_max = 0.001
@@ -198,7 +199,7 @@ def test_without_a_substrate_every_flux_ends_on_a_conductor(stack):
 
 
 def test_shapes_on_a_layer_outside_the_window_stack_fail(tmp_path):
-    from farad_window.solver import label_run
+    from farad_window.extraction.label import label_run
 
     run = tiny_run(tmp_path)
     path = run / "win" / "t00_00_s1.json"
@@ -355,7 +356,7 @@ def tiny_run(tmp_path, spacing=0.1, unknowns=15_000_000):
 
 
 def test_label_run_writes_and_resumes(tmp_path):
-    from farad_window.solver import label_run
+    from farad_window.extraction.label import label_run
 
     run = tiny_run(tmp_path)
     lines = []
@@ -378,7 +379,7 @@ def test_label_run_writes_and_resumes(tmp_path):
 
 
 def test_label_run_refuses_a_window_over_the_limit(tmp_path):
-    from farad_window.solver import label_run
+    from farad_window.extraction.label import label_run
 
     run = tiny_run(tmp_path, unknowns=1000)
     with pytest.raises(FlowError, match=r"t00_00_s1: (at least )?\d+ unknowns .* over the limit of 1000"):
@@ -387,7 +388,7 @@ def test_label_run_refuses_a_window_over_the_limit(tmp_path):
 
 
 def test_solve_short_of_the_residual_fails(stack, monkeypatch):
-    import farad_window.solver as solver
+    import farad_window.extraction.solver as solver
 
     # Allow one CG iteration, which cannot reach a relative residual of 1e-8
     monkeypatch.setattr(solver, "MAX_ITERATIONS", 1)
@@ -405,35 +406,35 @@ def sized_run(tmp_path, size):
 
 
 def measured(tmp_path, monkeypatch, text):
-    """Return the solver module reading a truncation table of the given text, with h_far 0.2 um."""
-    import farad_window.solver as solver
+    """Return the label module reading a truncation table of the given text, with h_far 0.2 um."""
+    import farad_window.extraction.label as label
 
     table = tmp_path / "truncation.toml"
     table.write_text(text)
-    monkeypatch.setattr(solver, "truncation_path", lambda stack_file: table)
-    monkeypatch.setattr(solver, "H_FAR", 0.2)
-    return solver
+    monkeypatch.setattr(label, "truncation_path", lambda stack_file: table)
+    monkeypatch.setattr(label, "H_FAR", 0.2)
+    return label
 
 
 MEDIUM = "[medium]\nmargin = 3.0\nh_max = {h_max}\nh_far = 0.2\ntotal = 0.001\ncoupling = 0.002\n"
 
 
 def test_label_of_a_class_without_measured_truncation_fails(tmp_path, monkeypatch):
-    solver = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.1))
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.1))
     with pytest.raises(FlowError, match="t00_00_s1: the large class has no measured truncation error"):
-        solver.label_run(sized_run(tmp_path, "large"), jobs=1, log=print)
+        label.label_run(sized_run(tmp_path, "large"), jobs=1, log=print)
 
 
 def test_label_with_truncation_measured_on_another_grid_fails(tmp_path, monkeypatch):
-    solver = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.07))
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.07))
     with pytest.raises(FlowError, match="medium class .* was measured with h_max 0.07, h_far 0.2"):
-        solver.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
+        label.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
 
 
 def test_medium_window_labels_each_master_on_its_sub_domain(tmp_path, monkeypatch):
-    solver = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.1))
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.1))
     run = sized_run(tmp_path, "medium")
-    records = solver.label_run(run, jobs=1, log=print)
+    records = label.label_run(run, jobs=1, log=print)
     matrix, meta = read_label(run / "label" / "t00_00_s1.npz")
     print(f"domains {[domain['name'] for domain in meta['domains']]}, peak {meta['peak_mb']} MB")
     assert [domain["masters"] for domain in meta["domains"]] == [["bl_0_1"], ["br_0_1"]]
@@ -442,16 +443,16 @@ def test_medium_window_labels_each_master_on_its_sub_domain(tmp_path, monkeypatc
 
 
 def test_damaged_truncation_table_fails(tmp_path, monkeypatch):
-    solver = measured(tmp_path, monkeypatch, "[medium]\nmargin = 3.0\nh_max = 0.1\n")
+    label = measured(tmp_path, monkeypatch, "[medium]\nmargin = 3.0\nh_max = 0.1\n")
     with pytest.raises(FlowError, match=r"\[medium\] has no"):
-        solver.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
+        label.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
     (tmp_path / "truncation.toml").write_text("[medium\n")
     with pytest.raises(FlowError, match="truncation table"):
-        solver.label_run(tmp_path / "run", jobs=1, log=print)
+        label.label_run(tmp_path / "run", jobs=1, log=print)
 
 
 def test_label_run_takes_only_the_classes_asked_for(tmp_path):
-    from farad_window.solver import label_run
+    from farad_window.extraction.label import label_run
 
     run = tiny_run(tmp_path)
     lines = []

@@ -6,8 +6,8 @@ import pytest
 
 from farad_window import FlowError
 from farad_window.kit import open_kit
-from farad_window.magic import kit_files
-from farad_window.stack import EPSILON0, read_stack
+from farad_window.extraction.magic import kit_files
+from farad_window.extraction.stack import EPSILON0, read_stack
 
 HEIGHT = re.compile(r"^\s*height\s+(\S+)\s+(\S+)\s+(\S+)")
 SMALL_STACK = """\

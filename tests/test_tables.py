@@ -3,8 +3,8 @@
 import pytest
 
 from farad_window import FlowError
-from farad_window.tables import (Miss, allowed_error, check_points, interpolate, judge,
-                                 refine, worst)
+from farad_window.timing.tables import (Miss, allowed_error, check_points, interpolate, judge,
+                                        refine, worst)
 
 SLEWS = [0.1, 0.2, 0.4]
 LOADS = [0.01, 0.02, 0.05]

@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 from farad_window import FlowError
-from farad_window.cells import CELLS, Cell
+from farad_window.timing.cells import CELLS, Cell
 from farad_window.kit import open_kit
-from farad_window.layout import cell_areas
+from farad_window.timing.layout import cell_areas
 
 CORNERS = ("tt", "ss", "ff")
 

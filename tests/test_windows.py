@@ -12,8 +12,8 @@ from farad_window import FlowError
 from farad_window.cli import main
 from farad_window.kit import open_kit
 from farad_window.study import read_study
-from farad_window.windows import (LAYERS, connectivity, cut, cut_window, inner_point, make_window,
-                                  name_pieces, plan, remove_slivers, select_windows)
+from farad_window.extraction.windows import (LAYERS, connectivity, cut, cut_window, inner_point, make_window,
+                                             name_pieces, plan, remove_slivers, select_windows)
 
 DBU = 0.001
 

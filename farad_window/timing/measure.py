@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import FlowError
+from .. import FlowError
 
 LOW, MID, HIGH = 0.2, 0.5, 0.8    # slew and delay thresholds, share of vdd
 SETTLED = 0.02                    # largest distance from the rail at a window's end, share of vdd

@@ -3,7 +3,7 @@
 from pathlib import Path
 from statistics import fmean
 
-from . import FlowError, __version__
+from .. import FlowError, __version__
 from .cells import CORNERS
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")

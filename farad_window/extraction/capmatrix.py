@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import FlowError
+from .. import FlowError
 
 
 @dataclass

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import __version__
+from .. import __version__
 
 
 def specify_point(job):

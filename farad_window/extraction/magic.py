@@ -13,13 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import FlowError
+from .. import FlowError
+from ..kit import Kit
+from ..spice import logical_lines, parse_value
+from ..study import digest, read_windows, write_atomic
 from .capmatrix import CapMatrix
-from .kit import Kit
-from .study import digest, read_windows, write_atomic
-from .spice import logical_lines, parse_value
 
-SCRIPT = Path(__file__).resolve().parent.parent / "magic/extract_window.tcl"
+SCRIPT = Path(__file__).resolve().parents[2] / "magic/extract_window.tcl"
 SUBSTRATE = "VSUBS"
 RESULT_VERSION = 1    # bump when the result files change for the same inputs
 LOG_LINES = 12

@@ -6,11 +6,11 @@ import json
 import math
 from pathlib import Path
 
-from . import FlowError
+from .. import FlowError
+from ..study import read_windows, write_atomic
 from .capmatrix import CapMatrix
+from .label import read_label
 from .magic import HEADER, SUBSTRATE
-from .solver import read_label
-from .study import read_windows, write_atomic
 
 FEMTO = 1e-15
 GROUPS = ("all", "size", "layer", "region")

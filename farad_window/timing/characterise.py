@@ -8,12 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import FlowError
+from .. import FlowError
+from ..kit import Kit
+from ..spice import read_subckts
 from .cells import CORNERS, Cell
-from .kit import Kit
 from .measure import edge, pin_capacitance
 from .ngspice import read_raw, run_deck
-from .spice import read_subckts
 from .tables import TARGET_SHARE, check_points, judge, refine, worst
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -3,7 +3,7 @@
 from bisect import bisect_right
 from dataclasses import dataclass
 
-from . import FlowError
+from .. import FlowError
 
 BOUND_PCT = 5.0       # arc error bound, percent of the simulated value
 BOUND_PS = 2.0        # or this many picoseconds, the larger

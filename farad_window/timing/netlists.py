@@ -2,10 +2,10 @@
 
 from pathlib import Path
 
-from . import FlowError
+from .. import FlowError
+from ..kit import Kit
+from ..spice import Subckt, format_subckt, read_subckts
 from .cells import Cell
-from .kit import Kit
-from .spice import Subckt, format_subckt, read_subckts
 
 DEVICE_PREFIX = "sky130_fd_pr__"
 
@@ -56,7 +56,7 @@ class Sources:
 
 def devices(subckt: Subckt) -> list:
     """Return a subcircuit's devices by port name, with internal nets and drain/source order left out."""
-    from .spice import parse_value
+    from ..spice import parse_value
 
     ports = {port.lower() for port in subckt.ports}
 

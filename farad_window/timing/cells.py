@@ -68,7 +68,7 @@ CORNERS = {
 
 def pick_cells(names):
     """Return the cells asked for, all by default; stop on an unknown name."""
-    from . import FlowError
+    from .. import FlowError
     if not names:
         return list(CELLS.values())
     unknown = [name for name in names if name not in CELLS]
@@ -79,7 +79,7 @@ def pick_cells(names):
 
 def pick_corners(names):
     """Return the corners asked for, all by default; stop on an unknown name."""
-    from . import FlowError
+    from .. import FlowError
     if not names:
         return list(CORNERS)
     unknown = [name for name in names if name not in CORNERS]

@@ -4,11 +4,11 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import FlowError
-from .study import read_toml
+from .. import FlowError
+from ..study import read_toml
 
 EPSILON0 = 8.8541878128e-18      # vacuum permittivity, F/um
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 
 @dataclass(frozen=True)

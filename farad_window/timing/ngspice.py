@@ -7,7 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import FlowError
+from .. import FlowError
 
 ERROR_LINE = re.compile(r"^\s*(error|.*timestep too small|.*singular matrix|.*no such vector)",
                         re.IGNORECASE)

@@ -1,6 +1,6 @@
 """Cell areas from the macro layout"""
 
-from . import FlowError
+from .. import FlowError
 
 BOUNDARY = (235, 4)   # prBoundary, the cell's placement outline
 

@@ -97,7 +97,7 @@ The conductors are the connected pieces of the clipped stack. Each takes the nam
 
 ### Extract
 
-`extract` runs Magic on each window alone, in its own folder `RUN/magic/work/ID/`, with the kit's `sky130A.magicrc`: `gds read`, `load`, `extract all` with coupling and without resistance, then `ext2spice` in ngspice format with `cthresh 0` and `hierarchy off`. Magic's substrate node is `VSUBS`, which is ground. `magic/ID.csv` gives for each conductor its total, its capacitance to `VSUBS` and each coupling in fF, and its header gives Magic's version, the extract style and the input digest. The totals come through `farad_window.capmatrix`, so a total is the ground capacitance plus the sum of the couplings.
+`extract` runs Magic on each window alone, in its own folder `RUN/magic/work/ID/`, with the kit's `sky130A.magicrc`: `gds read`, `load`, `extract all` with coupling and without resistance, then `ext2spice` in ngspice format with `cthresh 0` and `hierarchy off`. Magic's substrate node is `VSUBS`, which is ground. `magic/ID.csv` gives for each conductor its total, its capacitance to `VSUBS` and each coupling in fF, and its header gives Magic's version, the extract style and the input digest. The totals come through `farad_window.extraction.capmatrix`, so a total is the ground capacitance plus the sum of the couplings.
 
 The step stops, naming the window and Magic's log with its last lines, when Magic exits non-zero, prints an error, snaps the window to its grid or writes no netlist, when a netlist line does not parse, and when Magic's nodes differ from the cut's conductors. A conductor that Magic does not report, or a node that is no conductor, means that Magic joined or split pieces differently from the cut. No window is ever given a zero.
 
@@ -189,7 +189,7 @@ A shape's nodes, its surface included, take its conductor's potential, and shape
 
 ### Solve
 
-For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with conjugate gradients preconditioned by pyamg's smoothed aggregation to a relative residual of 1e-8. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.capmatrix`, the same code that reads Magic's table. A solve that does not reach the residual stops the step.
+For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with conjugate gradients preconditioned by pyamg's smoothed aggregation to a relative residual of 1e-8. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.extraction.capmatrix`, the same code that reads Magic's table. A solve that does not reach the residual stops the step.
 
 In a small window all masters share one domain, graded round all of them, with one AMG set-up. In a medium or large window each master is solved on its own sub-domain: its bounding box grown by 3 µm in x and y, clipped to the domain, with the shapes clipped to it and its own grid and AMG set-up. The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class, measured at the run's `h_max`, `h_far` and margin, and otherwise stops and names the class (see Truncation and cost).
 
