@@ -66,12 +66,16 @@ def read_study(path: Path) -> dict:
                                 or not 0.001 <= spacing <= 1.0):
         raise FlowError(f"study {path}: spacing must be a length in um from 0.001 to 1")
 
-    # Check the fixed windows
+    # Check the fixed windows, which may name their masters
     for number, window in enumerate(study.get("window", []), 1):
-        if set(window) != {"tile", "size", "slot"}:
-            raise FlowError(f"study {path}: window {number} needs exactly tile, size and slot")
+        if not {"tile", "size", "slot"} <= set(window) <= {"tile", "size", "slot", "masters"}:
+            raise FlowError(f"study {path}: window {number} needs tile, size and slot, and may give masters")
         if window["size"] not in CLASSES:
             raise FlowError(f"study {path}: window {number} has unknown size class {window['size']}")
+        named = window.get("masters", ["-"])
+        if (not isinstance(named, list) or not named or len(set(named)) != len(named)
+                or not all(isinstance(name, str) and name for name in named)):
+            raise FlowError(f"study {path}: window {number} must name its masters as a list of distinct names")
     if not study.get("tiles") and not study.get("window"):
         raise FlowError(f"study {path}: selects no tiles and no windows")
     return study

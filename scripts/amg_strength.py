@@ -12,7 +12,7 @@ from grid_tasks import window_masters  # noqa: E402
 
 import pyamg  # noqa: E402
 
-from farad_window.extraction.grid import make_grid, node_owners  # noqa: E402
+from farad_window.extraction.grid import halved, make_grid, node_owners  # noqa: E402
 from farad_window.extraction.label import window_problem  # noqa: E402
 from farad_window.extraction.solver import (MAX_ITERATIONS, TOLERANCE, assemble, edge_coefficients,  # noqa: E402
                                             permittivity)
@@ -23,7 +23,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder of a cut study")
     parser.add_argument("window", help="window id")
-    parser.add_argument("--spacing", type=float, default=0.07, help="h_max, um")
+    parser.add_argument("--spacing", type=float, default=0.07, help="h, um")
+    parser.add_argument("--fine", action="store_true", help="assemble G/2 instead of G")
     parser.add_argument("--far", type=float, default=0.4, help="h_far, um")
     parser.add_argument("--master", type=int, default=1, help="index of the master to solve for")
     parser.add_argument("--thetas", default="0,0.01,0.02,0.03", help="strengths of connection to try")
@@ -31,8 +32,10 @@ def main(argv=None):
     manifest, masters = window_masters(Path(args.run), args.window)
     problem = window_problem(manifest, read_stack(), args.spacing, args.far)
 
-    # Assemble the window's matrix once, on the grid graded round all its masters
+    # Assemble the window's matrix once, on the grid of all its masters
     grid = make_grid(problem, masters)
+    if args.fine:
+        grid = halved(grid)
     owner = node_owners(problem, grid)
     matrix, links, _ = assemble(owner, edge_coefficients(grid, permittivity(problem, grid)),
                                 len(problem.conductors) + 1)

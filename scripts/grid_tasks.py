@@ -7,23 +7,20 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
-import numpy as np
 
 for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 from farad_window import FlowError
-from farad_window.extraction.capmatrix import CapMatrix
-from farad_window.extraction.grid import count_unknowns, make_grid, node_owners
+from farad_window.extraction.grid import count_unknowns, halved, make_grid, node_owners
 from farad_window.extraction.label import (peak_memory_mb, read_label, solve_domains, sub_problem,
                                            window_problem, write_label)
-from farad_window.extraction.metrics import relative_error
 from farad_window.extraction.stack import read_stack
-from farad_window.extraction.windows import draw_masters
+from farad_window.extraction.windows import window_masters as select_masters
 from farad_window.study import read_windows
 
 
-MEMORY_PER_UNKNOWN = 650  # bytes at the peak of a solve (runs of 2026-12-20: 570 to 730 on 1.7 to 23 M unknowns)
+MEMORY_PER_UNKNOWN = 650  # bytes of G/2 at the peak of a solve (runs of 2026-12-20: 570 to 730 on 1.7 to 23 M unknowns)
 
 
 def window_masters(run: Path, window_id: str):
@@ -33,7 +30,7 @@ def window_masters(run: Path, window_id: str):
     if window is None:
         raise FlowError(f"{run}: no window {window_id}")
     manifest = json.loads((run / "win" / f"{window_id}.json").read_text())
-    masters = draw_masters(manifest["conductors"], window["side"], window["masters"], plan["seed"], window_id)
+    masters = select_masters(manifest["conductors"], window, plan["seed"])
     return manifest, masters
 
 
@@ -47,20 +44,20 @@ def problem_of(task: dict):
 
 
 def estimate(task: dict) -> int:
-    """Return a task's unknowns, counted from its grid without solving."""
+    """Return a task's unknowns on G/2, counted from its grid without solving."""
     problem = problem_of(task)
-    return count_unknowns(node_owners(problem, make_grid(problem, task["masters"])))
+    return count_unknowns(node_owners(problem, halved(make_grid(problem, task["masters"]))))
 
 
 def run_task(task: dict) -> dict:
-    """Solve one task's domain and write its master columns and figures to its file."""
+    """Label one task's domain on G and G/2 and write its columns and figures to its file."""
     start = time.perf_counter()
     problem = problem_of(task)
-    matrix, substrate, domains = solve_domains(problem, task["masters"], None, task["limit"],
-                                               log=lambda line: print(f"{task['name']}:{line}", flush=True))
-    meta = {**task, "domains": [domain.record() for domain in domains], "peak_mb": round(peak_memory_mb(), 1),
-            "time_s": round(time.perf_counter() - start, 3)}
-    write_label(Path(task["out"]), matrix, meta)
+    labels = solve_domains(problem, task["masters"], None, task["limit"],
+                           log=lambda line: print(f"{task['name']}:{line}", flush=True))
+    meta = {**task, "domains": [domain.record() for domain in labels.domains],
+            "peak_mb": round(peak_memory_mb(), 1), "time_s": round(time.perf_counter() - start, 3)}
+    write_label(Path(task["out"]), labels.matrix, meta, labels.fine, labels.step)
     return meta
 
 
@@ -109,25 +106,6 @@ def run_tasks(tasks: list, memory_gb: float, jobs: int) -> tuple[dict, dict]:
                 print(f"{task['name']}: done in {meta['time_s']:.0f} s, peak {meta['peak_mb']:.0f} MB, "
                       f"{len(done)} of {len(tasks)}", flush=True)
     return done, refused
-
-
-def differences(matrix: CapMatrix, reference: CapMatrix, share: float = 0.01) -> tuple[float, float, int, int]:
-    """Return the largest change of a master's total and of its couplings of at least share of the total."""
-    worst_total, worst_coupling, totals, couplings = 0.0, 0.0, 0, 0
-    for master in reference.masters:
-        total = reference.total(master)
-        change = relative_error(matrix.total(master), total)
-        worst_total = max(worst_total, abs(change))
-        totals += 1
-        for other in reference.names:
-            if other == master:
-                continue
-            coupling = reference.coupling(master, other)
-            if coupling >= share * total:
-                mine = matrix.coupling(master, other) if other in matrix.names else 0.0
-                worst_coupling = max(worst_coupling, abs(relative_error(mine, coupling)))
-                couplings += 1
-    return worst_total, worst_coupling, totals, couplings
 
 
 def memory_default() -> float:

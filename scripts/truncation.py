@@ -6,10 +6,10 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from grid_tasks import differences, memory_default, run_tasks, window_masters  # noqa: E402
+from grid_tasks import memory_default, run_tasks, window_masters  # noqa: E402
 
-from farad_window.extraction.grid import H_FAR, H_MAX  # noqa: E402
-from farad_window.extraction.label import SUB_MARGIN, truncation_path  # noqa: E402
+from farad_window.extraction.label import H, H_FAR, LABEL_VERSION, SUB_MARGIN, truncation_path  # noqa: E402
+from farad_window.extraction.reference import worst_errors  # noqa: E402
 from farad_window.extraction.solver import UNKNOWN_LIMIT  # noqa: E402
 from farad_window.extraction.stack import stack_path  # noqa: E402
 from farad_window.study import read_windows  # noqa: E402
@@ -28,13 +28,13 @@ def main(argv=None):
     parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--unknowns", type=int, default=UNKNOWN_LIMIT, help="unknown limit of each solve")
-    parser.add_argument("--spacing", type=float, help="h_max, um (default: the study's spacing)")
+    parser.add_argument("--spacing", type=float, help="h, um (default: the study's spacing)")
     parser.add_argument("--far", type=float, default=H_FAR, help="far spacing h_far, um (default: the solver's)")
     parser.add_argument("--write", action="store_true", help=f"write the table to {truncation_path(stack_path())}")
     args = parser.parse_args(argv)
     run = Path(args.run)
     plan = read_windows(run)
-    h_max = args.spacing or plan.get("spacing") or H_MAX
+    h_max = args.spacing or plan.get("spacing") or H
     h_far = max(args.far, h_max)
     out = Path(args.out) / f"h{h_max:g}_far{h_far:g}"
     out.mkdir(parents=True, exist_ok=True)
@@ -80,7 +80,8 @@ def main(argv=None):
             continue
         matrix, meta = done[name]
         reference, reference_meta = done[reference_name]
-        total, coupling, _, couplings = differences(matrix, reference)
+        errors = worst_errors(matrix, reference)
+        total, coupling, couplings = errors.total, errors.coupling, errors.couplings
         entry["total"] = max(entry["total"], total)
         entry["coupling"] = max(entry["coupling"], coupling)
         entry["masters"] += 1
@@ -89,7 +90,7 @@ def main(argv=None):
               f"{reference_meta['domains'][0]['unknowns']} | {100 * total:.3f}% | {couplings} | {100 * coupling:.3f}% |")
 
     # Report the cost of each sub-domain label next to RWCap's per window
-    print("\n| class | window | master | unknowns | set-up (s) | solve (s) | core-s | peak (MB) |")
+    print("\n| class | window | master | G/2 unknowns | set-up on G and G/2 (s) | solves (s) | core-s | peak (MB) |")
     print("|---|---|---|---|---|---|---|---|")
     windows = {}
     for size, window_id, master, name, _ in pairs:
@@ -99,8 +100,10 @@ def main(argv=None):
         _, meta = done[name]
         domain = meta["domains"][0]
         windows.setdefault((size, window_id), []).append((domain["cpu_s"], meta["peak_mb"]))
-        print(f"| {size} | {window_id} | {master} | {domain['unknowns']} | {domain['setup_s']:.0f} | "
-              f"{sum(domain['solve_s']):.0f} | {domain['cpu_s']:.0f} | {meta['peak_mb']:.0f} |")
+        setup = sum(level["setup_s"] for level in domain["levels"])
+        solves = sum(sum(level["solve_s"]) for level in domain["levels"])
+        print(f"| {size} | {window_id} | {master} | {domain['unknowns']} | {setup:.0f} | "
+              f"{solves:.0f} | {domain['cpu_s']:.0f} | {meta['peak_mb']:.0f} |")
     print("\n| class | window | masters | core-s per window | core-s per master | peak (MB) | "
           "RWCap core-s per window |")
     print("|---|---|---|---|---|---|---|")
@@ -113,7 +116,7 @@ def main(argv=None):
 
     if args.write:
         lines = ["# Truncation error of the sub-domains, by size class: the largest change of a master's",
-                 "# total and of its couplings of at least 1% of the total, from the sub-domain with",
+                 "# extrapolated total and of its couplings of at least 1% of the total, from the sub-domain with",
                  f"# a {SUB_MARGIN:g} um margin to the whole domain (medium) or to a {WIDE_MARGIN:g} um margin (large).",
                  "# Written by scripts/truncation.py; the label step labels no window of a class missing here.",
                  f"# Run of {time.strftime('%Y-%m-%d')}: scripts/truncation.py {' '.join(argv or sys.argv[1:])}", ""]
@@ -122,6 +125,7 @@ def main(argv=None):
                 print(f"truncation: no {size} master measured; the class stays out of the table")
                 continue
             lines += [f"[{size}]", f"margin = {SUB_MARGIN}", f"h_max = {h_max}", f"h_far = {h_far}",
+                      f"version = {LABEL_VERSION}",
                       f'reference = "{"whole domain" if size == "medium" else f"{WIDE_MARGIN:g} um margin"}"',
                       f"windows = [{', '.join(repr(window) for window in sorted(entry['windows']))}]".replace("'", '"'),
                       f"masters = {entry['masters']}", f"refused = {entry['refused']}",

@@ -71,14 +71,13 @@ def lateral_case(stack, case, axis):
     print(f"\n{case}: closed form {coupling / width * 1e18:.4f} aF/um of width, "
           f"width {width:g} um, gap {gap:g} um, over {', '.join(names)}")
 
-    # Solve with both plates as masters, so that both keep their faces on grid lines
+    # Solve with both plates as masters, so that the fine zone lies round both faces
     masters = [near, far]
     grid = make_grid(problem, masters)
     cells = np.diff((grid.x, grid.y)[axis])
     print(f"  grid {grid.shape[0]} x {grid.shape[1]} x {grid.shape[2]}, "
           f"cells along {'xy'[axis]} {cells.min():.4f} to {cells.max():.4f} um")
     assert np.ptp(cells) > 1e-6, "the grid along the field is uniform"
-    assert not grid.far.any()
     result = solve(problem, masters)
     matrix = result.matrix
     print(f"  {result.unknowns} unknowns, iterations {result.iterations}, "

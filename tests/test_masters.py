@@ -9,7 +9,7 @@ import pytest
 from farad_window import FlowError
 from farad_window.kit import open_kit
 from farad_window.study import MASTERS, UNKNOWNS, read_study
-from farad_window.extraction.windows import draw_masters, is_crossing_line, plan
+from farad_window.extraction.windows import draw_masters, is_crossing_line, plan, window_masters
 
 SIDE = 4.5
 SEED = 1
@@ -180,9 +180,17 @@ def test_study_defaults(tmp_path):
     assert study["unknowns"] == UNKNOWNS == 15_000_000
 
 
+def ci_windows_by_count():
+    """Return the CI study's text with the master names of its windows left out."""
+    lines = Path("studies/ci.toml").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.startswith("masters = [")) + "\n"
+
+
 def test_plan_copies_master_counts(tmp_path):
     kit = open_kit()
-    windows = plan(kit, Path("studies/ci.toml"), tmp_path / "ci")["windows"]
+    study = tmp_path / "ci.toml"
+    study.write_text(ci_windows_by_count())
+    windows = plan(kit, study, tmp_path / "ci")["windows"]
     written = json.loads((tmp_path / "ci" / "windows.json").read_text())
     print(f"masters: ci windows {[(w['id'], w['masters']) for w in written['windows']]}, "
           f"unknowns {written['unknowns']}")
@@ -191,10 +199,44 @@ def test_plan_copies_master_counts(tmp_path):
 
     # Plan the CI windows again with other counts
     study = tmp_path / "other.toml"
-    text = Path("studies/ci.toml").read_text().replace("small = 4", "small = 6")
+    text = ci_windows_by_count().replace("small = 4", "small = 6")
     study.write_text("unknowns = 2_000_000\n" + text)
     written = plan(kit, study, tmp_path / "other")
     print(f"masters: other windows {[(w['id'], w['masters']) for w in written['windows']]}, "
           f"unknowns {written['unknowns']}")
     assert [w["masters"] for w in written["windows"]] == [6, 6, 6]
     assert written["unknowns"] == 2_000_000
+
+
+# Named masters
+
+@pytest.mark.parametrize("masters", ['"wl_0_64"', "[]", '["a", "a"]', "[1]"])
+def test_bad_named_masters_fail(tmp_path, masters):
+    path = tmp_path / "bad.toml"
+    path.write_text(f'seed = 1\n[[window]]\ntile = [6, 5]\nsize = "small"\nslot = 1\nmasters = {masters}\n')
+    with pytest.raises(FlowError, match="window 1 must name its masters as a list of distinct names"):
+        read_study(path)
+
+
+def test_named_masters_come_in_manifest_order():
+    conductors = array_window()
+    names = [conductor["name"] for conductor in conductors]
+    window = {"id": WINDOW, "side": SIDE, "masters": [names[3], names[0]]}
+    assert window_masters(conductors, window, SEED) == [names[0], names[3]]
+    counted = {**window, "masters": 4}
+    assert window_masters(conductors, counted, SEED) == draw_masters(conductors, SIDE, 4, SEED, WINDOW)
+
+
+def test_named_master_missing_from_the_window_fails():
+    window = {"id": WINDOW, "side": SIDE, "masters": ["wl_0_999"]}
+    with pytest.raises(FlowError, match=f"window {WINDOW}: master wl_0_999 is not a conductor of the window"):
+        window_masters(array_window(), window, SEED)
+
+
+def test_plan_keeps_named_masters(tmp_path):
+    study = tmp_path / "named.toml"
+    study.write_text('seed = 1\n[[window]]\ntile = [6, 5]\nsize = "small"\nslot = 1\n'
+                     'masters = ["wl_0_64", "bl_1_35"]\n[[window]]\ntile = [4, 0]\nsize = "small"\nslot = 1\n')
+    windows = plan(open_kit(), study, tmp_path / "named")["windows"]
+    print(f"masters: {[(window['id'], window['masters']) for window in windows]}")
+    assert [window["masters"] for window in windows] == [["wl_0_64", "bl_1_35"], 4]

@@ -9,8 +9,8 @@ import pytest
 
 from farad_window import FlowError
 from farad_window.extraction.capmatrix import CapMatrix
-from farad_window.extraction.grid import H_MAX, Prism, Problem, axis_lines, grading, grown, make_grid, node_owners
-from farad_window.extraction.label import read_case, read_label, write_label
+from farad_window.extraction.grid import Prism, Problem, axis_lines, grown, make_grid, node_owners
+from farad_window.extraction.label import LABEL_VERSION, read_case, read_label, write_label
 from farad_window.extraction.solver import mix, permittivity, solve, wrap_shares
 from farad_window.extraction.stack import EPSILON0, read_stack
 
@@ -73,22 +73,6 @@ def test_two_plates(stack):
     assert result.asymmetry <= 1e-6
 
 
-def test_wire_pair_converges_at_h_max(stack):
-    """Totals at 4h, 2h and h give a Richardson estimate that the total at h lies within 0.5% of."""
-    totals = []
-    for spacing in (4 * H_MAX, 2 * H_MAX, H_MAX):
-        problem = read_case(CASES / "wire_pair.toml", stack, spacing)
-        result = solve(problem, ["left"])
-        totals.append(result.matrix.total("left"))
-        print(f"h {spacing:.5f} um: {result.unknowns} unknowns, total {totals[-1] * 1e18 / 0.01:.3f} aF/um")
-    coarse, middle, fine = totals
-    order = math.log2((coarse - middle) / (middle - fine))
-    estimate = fine + (fine - middle) / (2 ** order - 1)
-    print(f"order {order:.2f}, estimate {estimate * 1e18 / 0.01:.3f} aF/um")
-    assert 0.5 < order < 3
-    check("total at h_max", fine, estimate)
-
-
 def test_wire_pair_turned_by_90_degrees_gives_the_same_capacitance(stack):
     along_y = read_case(CASES / "wire_pair.toml", stack, 0.035)
     x0, x1, y0, y1, top = along_y.domain
@@ -117,11 +101,11 @@ def test_unknown_count_from_the_grid_lines(stack):
     """Count the grid of one met1 plate from its lines: 21 x 21 x nz nodes less the fixed ones."""
     problem = one_plate(stack)
     grid = make_grid(problem)
-    # x and y: 20 cells of 0.1 um; z: graded round the 0.025 um step from NILD2's bottom to li1's top
+    # x and y: 20 cells of 0.1 um; z: every interface, with cells of at most 0.1 um between
     cells = np.diff(grid.z)
     print(f"z cells from {cells.min():.4f} to {cells.max():.4f} um, {len(grid.z)} lines")
     assert grid.shape[:2] == (21, 21)
-    assert cells.max() <= 0.1 + 1e-12 and grading(grid.z)[0] <= 1.3 + 1e-9
+    assert cells.max() <= 0.1 + 1e-12
     plate_layers = int(np.count_nonzero((grid.z >= 1.3761 - 1e-9) & (grid.z <= 1.7361 + 1e-9)))
     substrate, plate = 21 * 21, 11 * 11 * plate_layers
     count = int(np.count_nonzero(node_owners(problem, grid) < 0))
@@ -336,7 +320,7 @@ def test_damaged_label_fails(tmp_path):
 
 # Label step
 
-def tiny_run(tmp_path, spacing=0.1, unknowns=15_000_000):
+def tiny_run(tmp_path, spacing=0.2, unknowns=15_000_000):
     """Write a run folder with one small window of two met1 wires and one li1 stub."""
     run = tmp_path / "run"
     (run / "win").mkdir(parents=True)
@@ -382,7 +366,8 @@ def test_label_run_refuses_a_window_over_the_limit(tmp_path):
     from farad_window.extraction.label import label_run
 
     run = tiny_run(tmp_path, unknowns=1000)
-    with pytest.raises(FlowError, match=r"t00_00_s1: (at least )?\d+ unknowns .* over the limit of 1000"):
+    with pytest.raises(FlowError, match=r"t00_00_s1, master bl_0_1 on G/2: (at least )?\d+ unknowns .* over the "
+                                        r"limit of 1000"):
         label_run(run, jobs=1, log=print)
     assert not (run / "label" / "t00_00_s1.npz").exists()
 
@@ -416,23 +401,23 @@ def measured(tmp_path, monkeypatch, text):
     return label
 
 
-MEDIUM = "[medium]\nmargin = 3.0\nh_max = {h_max}\nh_far = 0.2\ntotal = 0.001\ncoupling = 0.002\n"
+MEDIUM = "[medium]\nmargin = 3.0\nh_max = {h_max}\nh_far = 0.2\nversion = {version}\ntotal = 0.001\ncoupling = 0.002\n"
 
 
 def test_label_of_a_class_without_measured_truncation_fails(tmp_path, monkeypatch):
-    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.1))
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, version=LABEL_VERSION))
     with pytest.raises(FlowError, match="t00_00_s1: the large class has no measured truncation error"):
         label.label_run(sized_run(tmp_path, "large"), jobs=1, log=print)
 
 
 def test_label_with_truncation_measured_on_another_grid_fails(tmp_path, monkeypatch):
-    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.07))
-    with pytest.raises(FlowError, match="medium class .* was measured with h_max 0.07, h_far 0.2"):
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.07, version=LABEL_VERSION))
+    with pytest.raises(FlowError, match="medium class .* was measured with h 0.07, h_far 0.2"):
         label.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
 
 
 def test_medium_window_labels_each_master_on_its_sub_domain(tmp_path, monkeypatch):
-    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.1))
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, version=LABEL_VERSION))
     run = sized_run(tmp_path, "medium")
     records = label.label_run(run, jobs=1, log=print)
     matrix, meta = read_label(run / "label" / "t00_00_s1.npz")
@@ -440,6 +425,13 @@ def test_medium_window_labels_each_master_on_its_sub_domain(tmp_path, monkeypatc
     assert [domain["masters"] for domain in meta["domains"]] == [["bl_0_1"], ["br_0_1"]]
     assert meta["margin"] == 3.0 and records[0]["unknowns"] == max(d["unknowns"] for d in meta["domains"])
     assert matrix.coupling("bl_0_1", "br_0_1") > 0 and meta["peak_mb"] > 0
+
+
+def test_label_with_truncation_of_an_older_label_version_fails(tmp_path, monkeypatch):
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, version=LABEL_VERSION - 1))
+    with pytest.raises(FlowError, match=rf"label version {LABEL_VERSION - 1}, not 0\.2, 0\.2, 3\.0 and "
+                                        rf"{LABEL_VERSION}"):
+        label.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
 
 
 def test_damaged_truncation_table_fails(tmp_path, monkeypatch):

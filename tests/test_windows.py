@@ -343,7 +343,7 @@ def test_more_tiles_than_a_region_has_fails():
     ("[tiles]\narray = 1\n", "seed must be an integer"),
     ("seed = 1\n", "selects no tiles"),
     ("seed = 1\ncolour = 2\n[tiles]\narray = 1\n", "unknown key colour"),
-    ("seed = 1\n[[window]]\ntile = [1, 1]\nsize = 'small'\n", "needs exactly tile, size and slot"),
+    ("seed = 1\n[[window]]\ntile = [1, 1]\nsize = 'small'\n", "needs tile, size and slot, and may give masters"),
     ("seed = = 1\n", "study"),
     ("seed = 1\n[tiles]\narray = -1\n", "tiles.array must be a count"),
 ])

@@ -1,4 +1,4 @@
-"""Labels of windows: domains, masters, label files and workers"""
+"""Labels of windows: domains, masters, nested grids, extrapolation, label files and workers"""
 
 import io
 import json
@@ -14,15 +14,76 @@ import numpy as np
 from .. import FlowError
 from ..study import digest, read_toml, read_windows, write_atomic
 from .capmatrix import CapMatrix
-from .grid import GROWTH, H_FAR, H_MAX, NEAR, SNAP, Prism, Problem, box_of
-from .solver import TOLERANCE, UNKNOWN_LIMIT, solve
+from .grid import NEAR, SNAP, Grid, Prism, Problem, box_of, halved, make_grid
+from .solver import TOLERANCE, UNKNOWN_LIMIT, Refused, Result, owners_within, solve
 from .stack import Stack, read_stack, stack_path
 
+# Set h by the references (wire pair and 3-D crops): the coarsest spacing whose extrapolated
+# labels hold 0.5% on totals and 2% on couplings of at least 1% of the total
+H = 0.07                # um, largest cell within NEAR of a master on G
+# Set h_far by scripts/far_spacing.py: the coarsest spacing whose labels of the CI windows move
+# by less than a quarter of those limits against h_far = h
+H_FAR = 0.4             # um, largest cell elsewhere on G
+# Take the order of the error from the field's singularity at a right-angled conductor edge, where
+# the energy error of the scheme falls as h^(4/3). The wire pair showed observed orders of 1.30
+# to 1.35, and an order fitted per window or per capacitance did worse on the 3-D crops.
+ORDER = 4 / 3
+# Let an extrapolated ground or coupling lie below zero by at most this share of its master's
+# total, the noise of solves that stop at a relative residual of 1e-8
+ROUND_OFF = 1e-6
 MARGIN = 2.0            # um of domain beyond the window on each side
 HEADROOM = 2.0          # um of domain above the top of the highest conductor layer
 BYTES_PER_UNKNOWN = 700
-LABEL_VERSION = 1       # bump when a label changes for the same inputs
+LABEL_VERSION = 2       # bump when a label changes for the same inputs
 SUB_MARGIN = 3.0        # um round a master's box to its sub-domain in medium and large windows
+
+
+# Nested levels
+
+def extrapolate(coarse, fine, order: float = ORDER):
+    """Return the Richardson extrapolation beyond the finer of two nested levels (G and G/2)."""
+    return fine + (fine - coarse) / (2 ** order - 1)
+
+
+def level_name(number: int) -> str:
+    return "G" if number == 0 else f"G/{2 ** number}"
+
+
+def family(problem: Problem, masters, levels: int = 2, axes=(0, 1, 2)) -> list[Grid]:
+    """Return the problem's grid G and the grids that bisect it in turn, levels in all."""
+    grids = [make_grid(problem, masters)]
+    for _ in range(levels - 1):
+        grids.append(halved(grids[-1], axes))
+    return grids
+
+
+def solve_levels(problem: Problem, masters: list, grids: list, limit: int = UNKNOWN_LIMIT, log=None,
+                 what: str = "") -> list[Result]:
+    """Solve the masters on each grid of a nested family, G first in the list.
+
+    The finest grid is counted, and refused when over the limit, before any level is solved.
+    """
+    finest = len(grids) - 1
+    owner = owners_within(problem, grids[finest], limit, f"{what} on {level_name(finest)}")
+    results = [None] * len(grids)
+    for number in reversed(range(len(grids))):
+        results[number] = solve(problem, masters, limit, log, grid=grids[number], owner=owner,
+                                what=f"{what} on {level_name(number)}")
+        owner = None
+    return results
+
+
+def check_signs(matrix: CapMatrix, coarse: CapMatrix, fine: CapMatrix, where: str) -> None:
+    """Stop on an extrapolated ground or coupling below zero by more than round-off."""
+    for master in matrix.masters:
+        floor = -ROUND_OFF * abs(matrix.total(master))
+        values = [("ground capacitance", matrix.ground(master), coarse.ground(master), fine.ground(master))]
+        values += [(f"coupling to {other}", matrix.coupling(master, other), coarse.coupling(master, other),
+                    fine.coupling(master, other)) for other in matrix.names if other != master]
+        for what, value, on_coarse, on_fine in values:
+            if value < floor:
+                raise FlowError(f"{where}: the extrapolated {what} of {master} is {value * 1e15:.6g} fF, "
+                                f"below zero (G {on_coarse * 1e15:.6g} fF, G/2 {on_fine * 1e15:.6g} fF)")
 
 
 # Sub-domains
@@ -88,62 +149,91 @@ def sub_problem(problem: Problem, master: str, margin: float = SUB_MARGIN) -> Pr
 
 @dataclass
 class Domain:
-    """The figures of one domain's solve."""
+    """The figures of one domain's solves, a Result per level with G first."""
 
     name: str
     masters: list
     box: tuple
-    unknowns: int
-    grid: tuple
-    iterations: list
-    residuals: list
-    setup_s: float
-    solve_s: list
+    levels: list
     cpu_s: float
-    snapped: int
-    absorbed: list
+
+    @property
+    def unknowns(self) -> int:
+        return self.levels[-1].unknowns
 
     def record(self) -> dict:
         return {"name": self.name, "masters": self.masters, "box": [round(value, 6) for value in self.box],
-                "unknowns": self.unknowns, "grid": list(self.grid), "iterations": self.iterations,
-                "residuals": self.residuals,
-                "setup_s": round(self.setup_s, 3), "solve_s": [round(value, 3) for value in self.solve_s],
-                "cpu_s": round(self.cpu_s, 3), "snapped": self.snapped, "absorbed": self.absorbed}
+                "unknowns": self.unknowns, "cpu_s": round(self.cpu_s, 3),
+                "levels": [{"level": level_name(number), "unknowns": result.unknowns, "grid": list(result.shape),
+                            "iterations": result.iterations, "residuals": result.residuals,
+                            "setup_s": round(result.setup_s, 3),
+                            "solve_s": [round(value, 3) for value in result.solve_s],
+                            "asymmetry": result.asymmetry}
+                           for number, result in enumerate(self.levels)]}
+
+
+@dataclass
+class Labels:
+    """Extrapolated master columns over all the problem's conductors, with their G/2 columns."""
+
+    matrix: CapMatrix
+    coarse: CapMatrix
+    fine: CapMatrix
+    substrate: np.ndarray       # extrapolated substrate charge of each master
+    domains: list
+
+    @property
+    def step(self) -> CapMatrix:
+        """Return the step from G to G/2, the label's own error estimate."""
+        return CapMatrix(self.fine.names, self.fine.matrix - self.coarse.matrix, self.fine.masters)
 
 
 def solve_domains(problem: Problem, masters: list, margin: float | None, limit: int = UNKNOWN_LIMIT,
-                  log=None) -> tuple[CapMatrix, np.ndarray, list]:
-    """Solve the masters on one shared domain (margin None) or each on its own sub-domain.
+                  log=None) -> Labels:
+    """Label the masters on G and G/2: on one shared domain (margin None) or each on its own sub-domain.
 
-    Return the master columns over all the problem's conductors, each master's
-    substrate charge, and the figures of each domain.
+    Where the shared grid's G/2 is over the limit, each master is solved alone
+    on the whole domain with its own fine zone.
     """
+    say_line = log or (lambda line: None)
     if margin is None:
-        parts = [(problem, list(masters))]
+        parts = [(problem, list(masters), "" if len(masters) > 1 else f", master {masters[0]}")]
     else:
-        parts = [(sub_problem(problem, master, margin), [master]) for master in masters]
+        parts = [(sub_problem(problem, master, margin), [master], "") for master in masters]
     names = problem.conductors
-    columns = np.zeros((len(names), len(masters)))
+    columns = {key: np.zeros((len(names), len(masters))) for key in ("label", "coarse", "fine")}
     substrate = np.zeros(len(masters))
     domains = []
-    for part, part_masters in parts:
+    while parts:
+        part, part_masters, what = parts.pop(0)
         begin = time.process_time()
-        result = solve(part, part_masters, limit, log)
+        try:
+            lower, upper = solve_levels(part, part_masters, family(part, part_masters), limit, log, what)
+        except Refused as refusal:
+            if margin is not None or len(part_masters) == 1:
+                raise
+            say_line(f"  {part.name}: the shared grid holds {refusal.unknowns} unknowns on G/2, over the "
+                     f"limit of {limit}; each master is solved alone")
+            parts = [(part, [master], f", master {master}") for master in part_masters] + parts
+            continue
+        label = CapMatrix(part.conductors, extrapolate(lower.matrix.matrix, upper.matrix.matrix), part_masters)
+        check_signs(label, lower.matrix, upper.matrix, f"{part.name}{what}")
         rows = [names.index(name) for name in part.conductors]
         for column, master in enumerate(part_masters):
             at = masters.index(master)
-            columns[rows, at] = result.matrix.matrix[:, column]
-            substrate[at] = result.substrate[column]
-        domains.append(Domain(part.name, part_masters, tuple(part.domain[:4]), result.unknowns,
-                              tuple(result.shape), result.iterations, result.residuals, result.setup_s,
-                              result.solve_s,
-                              time.process_time() - begin, result.snapped, result.absorbed))
-    return CapMatrix(names, columns, masters), substrate, domains
+            columns["label"][rows, at] = label.matrix[:, column]
+            columns["coarse"][rows, at] = lower.matrix.matrix[:, column]
+            columns["fine"][rows, at] = upper.matrix.matrix[:, column]
+            substrate[at] = extrapolate(lower.substrate[column], upper.substrate[column])
+        domains.append(Domain(part.name, part_masters, tuple(part.domain[:4]), [lower, upper],
+                              time.process_time() - begin))
+    matrices = {key: CapMatrix(names, value, masters) for key, value in columns.items()}
+    return Labels(matrices["label"], matrices["coarse"], matrices["fine"], substrate, domains)
 
 
 # Windows
 
-def window_problem(manifest: dict, stack: Stack, h_max: float = H_MAX, h_far: float | None = H_FAR) -> Problem:
+def window_problem(manifest: dict, stack: Stack, h_max: float = H, h_far: float | None = H_FAR) -> Problem:
     """Return the domain of a cut window: the window grown by the margin, with its conductors."""
     side = manifest["window"]["side"]
     layers = manifest["conductor_layers"]
@@ -166,11 +256,11 @@ def window_problem(manifest: dict, stack: Stack, h_max: float = H_MAX, h_far: fl
                    stack, h_max, h_far=h_far)
 
 
-def read_case(path: Path, stack: Stack | None = None, h_max: float = H_MAX, h_far: float | None = None) -> Problem:
+def read_case(path: Path, stack: Stack | None = None, h_max: float = H, h_far: float | None = None) -> Problem:
     """Read a closed-form case: a domain and conductors drawn as boxes on stack layers.
 
-    The grid is graded to h_far away from the masters where h_far is given here or
-    in the case; without it h_max holds everywhere.
+    Cells grow to h_far away from the masters where h_far is given here or in
+    the case; without it h_max holds everywhere.
     """
     path = Path(path)
     stack = stack or read_stack()
@@ -204,20 +294,30 @@ def read_case(path: Path, stack: Stack | None = None, h_max: float = H_MAX, h_fa
                    h_far=far)
 
 
-def write_label(path: Path, matrix: CapMatrix, meta: dict) -> None:
-    """Write a window's label: the master columns in farads and the solve's figures."""
+PARTS = ("columns", "fine", "step")     # extrapolated, G/2, and G/2 less G
+
+
+def write_label(path: Path, matrix: CapMatrix, meta: dict, fine: CapMatrix | None = None,
+                step: CapMatrix | None = None) -> None:
+    """Write a window's label: the extrapolated master columns in farads, their G/2 columns and the
+    step from G to G/2 where given, and the solve's figures."""
     buffer = io.BytesIO()
+    parts = {"columns": matrix.matrix}
+    parts.update({name: part.matrix for name, part in (("fine", fine), ("step", step)) if part is not None})
     np.savez_compressed(buffer, names=np.array(matrix.names, dtype=str),
-                        masters=np.array(matrix.masters, dtype=str), columns=matrix.matrix,
+                        masters=np.array(matrix.masters, dtype=str), **parts,
                         meta=np.array(json.dumps(meta, sort_keys=True)))
     write_atomic(path, buffer.getvalue())
 
 
-def read_label(path: Path) -> tuple[CapMatrix, dict]:
-    """Read a window's label, or stop naming the file."""
+def read_label(path: Path, part: str = "columns") -> tuple[CapMatrix, dict]:
+    """Read a window's label (part "columns"), its G/2 columns ("fine") or its step ("step"),
+    or stop naming the file."""
+    if part not in PARTS:
+        raise FlowError(f"a label has no part {part}; it has {', '.join(PARTS)}")
     try:
         with np.load(path, allow_pickle=False) as data:
-            matrix = CapMatrix([str(name) for name in data["names"]], data["columns"],
+            matrix = CapMatrix([str(name) for name in data["names"]], data[part],
                                [str(name) for name in data["masters"]])
             meta = json.loads(str(data["meta"]))
     except (OSError, KeyError, ValueError, zipfile.BadZipFile, FlowError) as error:
@@ -229,7 +329,7 @@ def label_inputs(manifest_path: Path, stack: Stack, masters: list, h_max: float,
                  margin: float | None) -> str:
     return digest(manifest_path, stack.path, {"masters": masters, "h_max": h_max, "h_far": h_far,
                                               "margin": margin, "tolerance": TOLERANCE, "near": NEAR,
-                                              "growth": GROWTH, "version": LABEL_VERSION})
+                                              "order": ORDER, "version": LABEL_VERSION})
 
 
 def truncation_path(stack_file: Path) -> Path:
@@ -242,22 +342,24 @@ def read_truncation(path: Path) -> dict:
         return {}
     table = read_toml(Path(path), "truncation table")
     for size, entry in table.items():
-        missing = {"margin", "h_max", "h_far", "total", "coupling"} - set(entry)
+        missing = {"margin", "h_max", "h_far", "version", "total", "coupling"} - set(entry)
         if missing:
             raise FlowError(f"{path}: [{size}] has no {sorted(missing)[0]}")
     return table
 
 
 def check_truncation(table: dict, path: Path, window: dict, h_max: float, h_far: float | None) -> None:
-    """Refuse a window whose size class has no truncation error measured at this grid."""
+    """Refuse a window whose size class has no truncation error measured at this grid and label version."""
     entry = table.get(window["size"])
     if entry is None:
         raise FlowError(f"window {window['id']}: the {window['size']} class has no measured truncation "
                         f"error in {path}; run scripts/truncation.py first")
-    if entry["h_max"] != h_max or entry["h_far"] != h_far or entry["margin"] != SUB_MARGIN:
+    if (entry["h_max"] != h_max or entry["h_far"] != h_far or entry["margin"] != SUB_MARGIN
+            or entry["version"] != LABEL_VERSION):
         raise FlowError(f"window {window['id']}: the truncation error of the {window['size']} class in {path} "
-                        f"was measured with h_max {entry['h_max']}, h_far {entry['h_far']} and a margin of "
-                        f"{entry['margin']} um, not {h_max}, {h_far} and {SUB_MARGIN}")
+                        f"was measured with h {entry['h_max']}, h_far {entry['h_far']}, a margin of "
+                        f"{entry['margin']} um and label version {entry['version']}, not {h_max}, {h_far}, "
+                        f"{SUB_MARGIN} and {LABEL_VERSION}")
 
 
 def peak_memory_mb() -> float:
@@ -274,15 +376,14 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
     A small window's masters share one domain; in a medium or large window each
     master has its own sub-domain.
     """
-    from .windows import draw_masters
+    from .windows import window_masters
 
     stack = read_stack(Path(stack_file))
     manifest_path = run / "win" / f"{window['id']}.json"
     if not manifest_path.is_file():
         raise FlowError(f"window {window['id']}: {manifest_path} is missing; run 'farad-window cut' first")
     manifest = json.loads(manifest_path.read_text())
-    masters = draw_masters(manifest["conductors"], window["side"], window["masters"],
-                           window["seed"], window["id"])
+    masters = window_masters(manifest["conductors"], window, window["seed"])
     margin = None if window["size"] == "small" else SUB_MARGIN
     inputs = label_inputs(manifest_path, stack, masters, h_max, h_far, margin)
     out = run / "label" / f"{window['id']}.npz"
@@ -301,18 +402,22 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
         return meta
     start = time.perf_counter()
     # Print the grid and each master's solve as they come, from the worker
-    matrix, substrate, domains = solve_domains(window_problem(manifest, stack, h_max, h_far), masters, margin,
-                                               limit, log=lambda line: print(f"label:{line}", flush=True))
+    labels = solve_domains(window_problem(manifest, stack, h_max, h_far), masters, margin, limit,
+                           log=lambda line: print(f"label:{line}", flush=True))
+    domains = labels.domains
     meta = {"window": window["id"], "inputs": inputs, "masters": masters,
             "unknowns": max(domain.unknowns for domain in domains),
-            "grid": list(domains[0].grid), "iterations": [n for domain in domains for n in domain.iterations],
-            "asymmetry": matrix.asymmetry(), "setup_s": round(sum(domain.setup_s for domain in domains), 3),
-            "solve_s": [round(value, 3) for domain in domains for value in domain.solve_s],
+            "grid": list(domains[0].levels[-1].shape),
+            "iterations": [n for domain in domains for result in domain.levels for n in result.iterations],
+            "asymmetry": labels.matrix.asymmetry(),
+            "setup_s": round(sum(result.setup_s for domain in domains for result in domain.levels), 3),
+            "solve_s": [round(value, 3) for domain in domains for result in domain.levels
+                        for value in result.solve_s],
             "cpu_s": round(sum(domain.cpu_s for domain in domains), 3),
             "time_s": round(time.perf_counter() - start, 3), "h_max": h_max, "h_far": h_far, "margin": margin,
-            "peak_mb": round(peak_memory_mb(), 1), "domains": [domain.record() for domain in domains],
-            "substrate_fF": [float(value * 1e15) for value in substrate]}
-    write_label(out, matrix, meta)
+            "order": ORDER, "peak_mb": round(peak_memory_mb(), 1), "domains": [domain.record() for domain in domains],
+            "substrate_fF": [float(value * 1e15) for value in labels.substrate]}
+    write_label(out, labels.matrix, meta, labels.fine, labels.step)
     return meta
 
 
@@ -334,7 +439,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
     """Label the windows of a run folder into RUN/label/ID.npz, those of the given size classes."""
     plan = read_windows(run)
     limit = plan.get("unknowns", UNKNOWN_LIMIT)
-    h_max = plan.get("spacing") or H_MAX
+    h_max = plan.get("spacing") or H
     h_far = max(H_FAR, h_max)
     stack_file = str(stack_path())
     read_stack(Path(stack_file))
@@ -353,12 +458,9 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
             check_truncation(table, table_path, window, h_max, h_far)
         windows.append({**window, "seed": plan["seed"]})
     jobs = jobs or default_jobs(limit)
-    log(f"label: {len(windows)} windows, {jobs} at once, unknown limit {limit}, spacing {h_max} um "
-        f"near the masters and {h_far} um farther than {NEAR} um"
+    log(f"label: {len(windows)} windows, {jobs} at once, unknown limit {limit} on G/2, G of {h_max} um "
+        f"near the masters and {h_far} um farther than {NEAR} um, extrapolated with order {ORDER:.4g}"
         + (f"; {left_out} windows of other size classes left out" if left_out else ""))
-    if h_max > H_MAX:
-        log(f"label: warning: the spacing is coarser than h_max ({H_MAX} um), so the labels carry "
-            f"the discretisation error of that grid")
     records = {}
     queue = list(windows)
     # Keep no more windows in flight than workers, so a failure stops the run soon, and give
@@ -384,7 +486,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
                 if record.get("skipped"):
                     log(f"{done} done before, skipped")
                 else:
-                    log(f"{done} {len(record['masters'])} masters, {record['unknowns']} unknowns"
+                    log(f"{done} {len(record['masters'])} masters, {record['unknowns']} unknowns on G/2"
                         f"{' (largest sub-domain)' if record.get('margin') else ''}, "
                         f"iterations {record['iterations']}, asymmetry {record['asymmetry']:.1e}, "
                         f"{record['time_s']:.1f} s, peak {record.get('peak_mb', 0):.0f} MB")

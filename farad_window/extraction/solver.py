@@ -1,15 +1,14 @@
 """Finite-volume field solver"""
 
-import math
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 import scipy.sparse as sparse
 
 from .. import FlowError
 from .capmatrix import CapMatrix
-from .grid import SNAP, Grid, Prism, Problem, count_unknowns, fixed_in_box, footprint, grown, make_grid, node_owners
+from .grid import Grid, Problem, count_unknowns, fewest_unknowns, footprint, grown, make_grid, node_owners
 from .stack import EPSILON0
 
 TOLERANCE = 1e-8        # relative residual of each solve
@@ -104,7 +103,7 @@ def permittivity(problem: Problem, grid: Grid) -> tuple[np.ndarray, np.ndarray, 
     # Wrap each conformal layer round its conductors
     for name, layer in problem.stack.conductors.items():
         wrap = layer.conformal
-        polygons = [prism.polygon for prism in (grid.prisms or problem.prisms) if prism.layer == name]
+        polygons = [prism.polygon for prism in problem.prisms if prism.layer == name]
         if wrap is None or not polygons:
             continue
         shares = wrap_shares(polygons, wrap.side, grid.x, grid.y)
@@ -228,6 +227,36 @@ def assemble(owner: np.ndarray, coefficients: list, count: int):
     return matrix, links, direct
 
 
+class Refused(FlowError):
+    """A grid over the unknown limit, refused before it is assembled."""
+
+    def __init__(self, message: str, unknowns: int):
+        super().__init__(message)
+        self.unknowns = unknowns
+
+    # Rebuild with both arguments when a worker process hands the refusal back
+    def __reduce__(self):
+        return type(self), (str(self), self.unknowns)
+
+
+def owners_within(problem: Problem, grid: Grid, limit: int, what: str = "") -> np.ndarray:
+    """Return the grid's node owners, or refuse a grid of more than limit unknowns.
+
+    A lower bound, every node in a shape's bounding box taken as fixed, refuses
+    a grid far too large before its node array is made.
+    """
+    size = f"a {grid.shape[0]} x {grid.shape[1]} x {grid.shape[2]} grid"
+    fewest = fewest_unknowns(problem, grid)
+    if fewest > limit:
+        raise Refused(f"{problem.name}{what}: at least {fewest} unknowns on {size}, over the limit of {limit}",
+                      fewest)
+    owner = node_owners(problem, grid)
+    unknowns = count_unknowns(owner)
+    if unknowns > limit:
+        raise Refused(f"{problem.name}{what}: {unknowns} unknowns on {size}, over the limit of {limit}", unknowns)
+    return owner
+
+
 @dataclass
 class Result:
     matrix: CapMatrix
@@ -239,12 +268,15 @@ class Result:
     setup_s: float
     solve_s: list
     asymmetry: float
-    snapped: int = 0           # shapes far from every master, snapped to the grid
-    absorbed: list = field(default_factory=list)   # far conductors left without a node
 
 
-def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None) -> Result:
-    """Solve one domain with each master at 1 V in turn and return the Maxwell matrix columns."""
+def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None, grid: Grid | None = None,
+          owner: np.ndarray | None = None, what: str = "") -> Result:
+    """Solve one domain on one grid with each master at 1 V in turn and return the Maxwell matrix columns.
+
+    The grid is the problem's own unless one is given, and what names it in
+    messages (such as " on G/2").
+    """
     import pyamg
 
     names = problem.conductors
@@ -252,25 +284,12 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None)
     if unknown:
         raise FlowError(f"{problem.name}: master {unknown[0]} is not a conductor of the domain")
     start = time.perf_counter()
-    grid = make_grid(problem, masters)
-
-    # Refuse a grid too large to mark before its node array is made, counting every
-    # node in a shape's bounding box as fixed, so the count is a lower bound
-    plane = grid.shape[0] * grid.shape[1] if problem.substrate else 0
-    fewest = grid.nodes - plane - sum(fixed_in_box(prism, grid) for prism in grid.prisms)
-    if fewest > limit:
-        raise FlowError(f"{problem.name}: at least {fewest} unknowns on a {grid.shape[0]} x "
-                        f"{grid.shape[1]} x {grid.shape[2]} grid, over the limit of {limit}")
-    absorbed = []
-    owner = node_owners(problem, grid, absorbed)
+    grid = grid if grid is not None else make_grid(problem, masters)
+    owner = owner if owner is not None else owners_within(problem, grid, limit, what)
     unknowns = count_unknowns(owner)
-    if unknowns > limit:
-        raise FlowError(f"{problem.name}: {unknowns} unknowns on a {grid.shape[0]} x {grid.shape[1]} "
-                        f"x {grid.shape[2]} grid, over the limit of {limit}")
     if log:
-        log(f"  {problem.name}: grid {grid.shape[0]} x {grid.shape[1]} x {grid.shape[2]}, "
-            f"{unknowns} unknowns, {int(grid.far.sum())} of {len(grid.prisms)} shapes snapped"
-            + (f", {len(absorbed)} far conductors without a node of their own" if absorbed else ""))
+        log(f"  {problem.name}{what}: grid {grid.shape[0]} x {grid.shape[1]} x {grid.shape[2]}, "
+            f"{unknowns} unknowns")
     coefficients = edge_coefficients(grid, permittivity(problem, grid))
     count = len(names) + 1
     matrix, links, direct = assemble(owner, coefficients, count)
@@ -300,7 +319,7 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None)
             history += more[1:]
             residual = np.linalg.norm(right - matrix @ potential) / np.linalg.norm(right)
         if not np.isfinite(residual) or residual > TOLERANCE:
-            raise FlowError(f"{problem.name}: the solve for {master} stopped at a relative residual "
+            raise FlowError(f"{problem.name}{what}: the solve for {master} stopped at a relative residual "
                             f"of {residual:.2e} after {len(history) - 1} iterations")
         charge = -(links.T @ potential) + fixed[:, k]
         charge[k] += reach[k]
@@ -309,9 +328,8 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None)
         residuals.append(float(residual))
         solve_s.append(time.perf_counter() - begin)
         if log:
-            log(f"  {problem.name}: {master} {len(history) - 1} iterations, "
+            log(f"  {problem.name}{what}: {master} {len(history) - 1} iterations, "
                 f"{solve_s[-1]:.1f} s, total {charge[k] * 1e15:.4f} fF")
     result = CapMatrix(names, columns[:-1], masters)
     return Result(result, columns[-1], unknowns, grid.shape, iterations, residuals, setup_s, solve_s,
-                  result.asymmetry(), int(grid.far.sum()), absorbed)
-
+                  result.asymmetry())

@@ -179,7 +179,10 @@ def select_windows(study: dict, tiles: list[dict]) -> list[dict]:
         tile = by_index.get(tuple(fixed["tile"]))
         if tile is None:
             raise FlowError(f"study {study['name']}: tile {fixed['tile']} is outside the usable area")
-        windows.append(make_window(tile, fixed["size"], fixed["slot"]))
+        window = make_window(tile, fixed["size"], fixed["slot"])
+        if "masters" in fixed:
+            window["masters"] = list(fixed["masters"])
+        windows.append(window)
 
     # Draw tiles per region with the study's seed
     generator = random.Random(study["seed"])
@@ -223,9 +226,9 @@ def plan(kit: Kit, study_path: Path, run: Path, log=print) -> dict:
     mark_empty(layout, top, tiles)
     windows = select_windows(study, tiles)
 
-    # Copy the master count of each window's size class
+    # Copy the master count of each window's size class where the window names none
     for window in windows:
-        window["masters"] = study["masters"][window["size"]]
+        window.setdefault("masters", study["masters"][window["size"]])
 
     plan = {"study": study["name"], "seed": study["seed"], "unknowns": study["unknowns"],
             "spacing": study.get("spacing"),
@@ -250,6 +253,17 @@ def is_crossing_line(conductor: dict, side: float) -> bool:
     left, bottom, right, top = conductor["bbox"]
     return any(abs(low) <= 1e-6 and abs(high - side) <= 1e-6
                for low, high in ((left, right), (bottom, top)))
+
+
+def window_masters(conductors: list[dict], window: dict, seed: int) -> list[str]:
+    """Return a window's masters in manifest order: those it names, or a draw of its master count."""
+    if isinstance(window["masters"], int):
+        return draw_masters(conductors, window["side"], window["masters"], seed, window["id"])
+    names = [conductor["name"] for conductor in conductors]
+    missing = [name for name in window["masters"] if name not in names]
+    if missing:
+        raise FlowError(f"window {window['id']}: master {missing[0]} is not a conductor of the window")
+    return [name for name in names if name in window["masters"]]
 
 
 def draw_masters(conductors: list[dict], side: float, count: int, seed: int, window_id: str) -> list[str]:

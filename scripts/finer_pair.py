@@ -1,0 +1,75 @@
+"""CI masters at the next finer pair: labels from h against labels from h/2"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from grid_tasks import estimate, memory_default, run_tasks, window_masters  # noqa: E402
+
+from farad_window.extraction.label import H, H_FAR  # noqa: E402
+from farad_window.extraction.reference import Errors, worst_errors  # noqa: E402
+from farad_window.study import read_windows  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="run folder of the CI study, cut (farad-window plan and cut)")
+    parser.add_argument("--windows", help="window ids to take, comma-separated (default: every window of the run)")
+    parser.add_argument("--far", type=float, default=H_FAR, help="h_far on both pairs, um")
+    parser.add_argument("--out", default="build/grid/finer", help="folder for each label's columns")
+    parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of each G/2")
+    parser.add_argument("--alone", action="store_true", help="label each master on its own grid")
+    args = parser.parse_args(argv)
+    run, out = Path(args.run), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    plan = read_windows(run)
+    h = plan.get("spacing") or H
+    start = time.perf_counter()
+
+    # Label each window's masters from h and from h/2
+    windows = [window for window in plan["windows"]
+               if not args.windows or window["id"] in args.windows.split(",")]
+    tasks, pairs = [], []
+    for window in windows:
+        _, masters = window_masters(run, window["id"])
+        groups = [[master] for master in masters] if args.alone else [masters]
+        for group in groups:
+            names = []
+            for spacing in (h, h / 2):
+                name = f"{window['id']}_{'+'.join(group) if args.alone else 'all'}_h{spacing:g}_far{args.far:g}"
+                tasks.append({"name": name, "run": str(run), "window": window["id"], "masters": group,
+                              "h_max": spacing, "h_far": args.far, "margin": None, "limit": args.unknowns,
+                              "out": str(out / f"{name}.npz")})
+                names.append(name)
+            pairs.append((window["id"], group, *names))
+    for task in tasks:
+        if not Path(task["out"]).is_file():
+            print(f"{task['name']}: {estimate(task)} unknowns on G/2", flush=True)
+    done, refused = run_tasks(tasks, args.memory, args.jobs)
+
+    # Compare each label with the one from the finer pair
+    print(f"\nlabels from h = {h} um against labels from h/2 = {h / 2} um, h_far {args.far} um on both")
+    print("| window | masters | G/2 unknowns from h | from h/2 | worst total | couplings | worst coupling |")
+    print("|---|---|---|---|---|---|---|")
+    for window_id, group, name, finer in pairs:
+        if name in refused or finer in refused:
+            counts = [refused.get(key) or done[key][1]["domains"][0]["unknowns"] for key in (name, finer)]
+            print(f"| {window_id} | {', '.join(group)} | {counts[0]} | {counts[1]} | not run: over the limit of "
+                  f"{args.unknowns} | | |")
+            continue
+        matrix, meta = done[name]
+        reference, reference_meta = done[finer]
+        errors = worst_errors(matrix, reference, errors=Errors())
+        print(f"| {window_id} | {', '.join(group)} | {meta['domains'][0]['unknowns']} | "
+              f"{reference_meta['domains'][0]['unknowns']} | {100 * errors.total:.3f}% ({errors.total_at}) | "
+              f"{errors.couplings} | {100 * errors.coupling:.3f}% ({errors.coupling_at}) |")
+    print(f"finer_pair: done in {time.perf_counter() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
