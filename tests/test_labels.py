@@ -228,3 +228,14 @@ def test_worst_errors_of_a_reference_with_no_total_fail():
     reference = two_master_matrix(total_a=0.0)
     with pytest.raises(FlowError, match="reference total of a is"):
         worst_errors(two_master_matrix(), reference)
+
+
+def test_label_repeats_bit_for_bit_and_leaves_the_caller_generator_alone(stack):
+    problem = two_far_masters(stack)
+    first = solve_domains(problem, ["a"], None).matrix.matrix
+    np.random.seed(5)
+    state = np.random.get_state()
+    second = solve_domains(problem, ["a"], None).matrix.matrix
+    after = np.random.get_state()
+    assert np.array_equal(first, second)
+    assert np.array_equal(state[1], after[1]) and state[2] == after[2]

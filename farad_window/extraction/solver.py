@@ -19,6 +19,9 @@ MAX_ITERATIONS = 400
 # 7.6 s against 6.1 s
 STRENGTH = 0.01
 UNKNOWN_LIMIT = 15_000_000
+# Seed the random start vector of pyamg's spectral-radius estimate, which it draws from NumPy's
+# global generator, so that a label repeats bit for bit
+AMG_SEED = 20261221
 
 
 # Permittivity
@@ -294,8 +297,13 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None,
     count = len(names) + 1
     matrix, links, direct = assemble(owner, coefficients, count)
     del coefficients, owner
-    solver = pyamg.smoothed_aggregation_solver(matrix, symmetry="symmetric",
-                                               strength=("symmetric", {"theta": STRENGTH}))
+    state = np.random.get_state()
+    np.random.seed(AMG_SEED)
+    try:
+        solver = pyamg.smoothed_aggregation_solver(matrix, symmetry="symmetric",
+                                                   strength=("symmetric", {"theta": STRENGTH}))
+    finally:
+        np.random.set_state(state)
     setup_s = time.perf_counter() - start
 
     # Solve each master's column; a solve that stops short is an error
