@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from farad_window import FlowError
-from farad_window.extraction.grid import (ZONE_END, Prism, Problem, axis_lines, bisected, count_unknowns,
-                                          footprint, halved, make_grid, node_owners)
+from farad_window.extraction.grid import (ZONE_END, Grid, Prism, Problem, axis_lines, bisected, count_unknowns,
+                                          footprint, halved, make_grid, node_owners, refined)
 from farad_window.extraction.label import clip_polygon, solve_domains, sub_box, sub_problem
 from farad_window.extraction.stack import read_stack
 
@@ -113,6 +113,37 @@ def test_halved_grid_bisects_the_axes_asked_for(stack):
     flat = halved(grid, axes=(0, 2))
     assert flat.shape == (2 * grid.shape[0] - 1, grid.shape[1], 2 * grid.shape[2] - 1)
     assert np.array_equal(flat.y, grid.y)
+
+
+def multilinear(x, y, z):
+    return 1.0 + 2.0 * x + 3.0 * y - 5.0 * z + 0.7 * x * y * z
+
+
+def test_refined_values_are_exact_for_a_multilinear_function():
+    # Uneven cells, so that every corner of the table differs and each midpoint is off the coarse grid
+    coarse = Grid(np.array([0.0, 0.1, 0.35, 1.0]), np.array([-1.0, 0.2, 0.25]), np.array([0.0, 0.5, 0.7, 2.0]))
+    fine = halved(coarse)
+    values = multilinear(*np.meshgrid(coarse.x, coarse.y, coarse.z, indexing="ij"))
+    expected = multilinear(*np.meshgrid(fine.x, fine.y, fine.z, indexing="ij"))
+    got = refined(values, fine)
+    print(f"largest error {np.abs(got - expected).max():.2e} over {got.size} nodes; last cell's middle "
+          f"{got[-2, -2, -2]:.6f} against {expected[-2, -2, -2]:.6f}")
+    assert got.shape == fine.shape and np.allclose(got, expected, rtol=0, atol=1e-12)
+
+    # A value off the multilinear form takes the mean of the cell's ends: x^2 at x = 0.675 from 0.35 and 1.0
+    square = np.broadcast_to((coarse.x ** 2)[:, None, None], coarse.shape)
+    assert refined(square, fine)[5, 0, 0] == pytest.approx((0.35 ** 2 + 1.0) / 2)
+
+
+def test_refined_copies_an_axis_that_was_not_bisected_and_keeps_a_trailing_axis():
+    coarse = Grid(np.array([0.0, 0.1, 0.35]), np.array([0.0, 1.0]), np.array([0.0, 0.5, 2.0]))
+    fine = halved(coarse, axes=(0, 2))
+    values = np.stack([multilinear(*np.meshgrid(coarse.x, coarse.y, coarse.z, indexing="ij")) * scale
+                       for scale in (1.0, -2.0)], axis=-1)
+    got = refined(values, fine)
+    expected = multilinear(*np.meshgrid(fine.x, fine.y, fine.z, indexing="ij"))
+    assert got.shape == fine.shape + (2,)
+    assert np.allclose(got[..., 0], expected) and np.allclose(got[..., 1], -2.0 * expected)
 
 
 def test_45_degree_conductor_owns_the_same_region_on_g_and_g2(stack):

@@ -112,6 +112,20 @@ def halved(grid: Grid, axes=(0, 1, 2)) -> Grid:
     return Grid(*lines, parent=grid)
 
 
+def refined(values: np.ndarray, grid: Grid) -> np.ndarray:
+    """Return node values of grid.parent (a trailing axis may follow) interpolated onto grid, linearly
+    along each bisected axis."""
+    for axis in range(3):
+        if grid.shape[axis] == values.shape[axis]:
+            continue
+        values = np.moveaxis(values, axis, 0)
+        out = np.empty((2 * values.shape[0] - 1,) + values.shape[1:])
+        out[0::2] = values
+        out[1::2] = (values[:-1] + values[1:]) / 2
+        values = np.moveaxis(out, 0, axis)
+    return values
+
+
 def box_of(prism: Prism) -> np.ndarray:
     """Return a prism's bounding box as (x0, y0, z0, x1, y1, z1)."""
     low, high = prism.polygon.min(axis=0), prism.polygon.max(axis=0)

@@ -271,14 +271,17 @@ class Result:
     setup_s: float
     solve_s: list
     asymmetry: float
+    potentials: np.ndarray | None = None    # each master's potential on every node, where kept
 
 
 def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None, grid: Grid | None = None,
-          owner: np.ndarray | None = None, what: str = "") -> Result:
+          owner: np.ndarray | None = None, what: str = "", initial: np.ndarray | None = None,
+          keep: bool = False) -> Result:
     """Solve one domain on one grid with each master at 1 V in turn and return the Maxwell matrix columns.
 
     The grid is the problem's own unless one is given, and what names it in
-    messages (such as " on G/2").
+    messages (such as " on G/2"). Each solve starts from initial, the masters'
+    potentials on every node, where given; keep returns the potentials.
     """
     import pyamg
 
@@ -296,7 +299,9 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None,
     coefficients = edge_coefficients(grid, permittivity(problem, grid))
     count = len(names) + 1
     matrix, links, direct = assemble(owner, coefficients, count)
-    del coefficients, owner
+    del coefficients
+    free = owner < 0
+    potentials = np.zeros(grid.shape + (len(masters),)) if keep else None
     state = np.random.get_state()
     np.random.seed(AMG_SEED)
     try:
@@ -316,7 +321,8 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None,
         k = names.index(master)
         right = links[:, k].toarray().ravel()
         history = []
-        potential = solver.solve(right, tol=TOLERANCE, accel="cg", maxiter=MAX_ITERATIONS,
+        guess = None if initial is None else initial[..., column][free]
+        potential = solver.solve(right, x0=guess, tol=TOLERANCE, accel="cg", maxiter=MAX_ITERATIONS,
                                  residuals=history)
         residual = np.linalg.norm(right - matrix @ potential) / np.linalg.norm(right)
         # Go on from the result once where pyamg stopped on its own measure above the limit
@@ -332,6 +338,9 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None,
         charge = -(links.T @ potential) + fixed[:, k]
         charge[k] += reach[k]
         columns[:, column] = charge
+        if keep:
+            potentials[..., column][owner == k] = 1.0
+            potentials[..., column][free] = potential
         iterations.append(len(history) - 1)
         residuals.append(float(residual))
         solve_s.append(time.perf_counter() - begin)
@@ -340,4 +349,4 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None,
                 f"{solve_s[-1]:.1f} s, total {charge[k] * 1e15:.4f} fF")
     result = CapMatrix(names, columns[:-1], masters)
     return Result(result, columns[-1], unknowns, grid.shape, iterations, residuals, setup_s, solve_s,
-                  result.asymmetry())
+                  result.asymmetry(), potentials)
