@@ -13,9 +13,11 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np  # noqa: E402
 
 from farad_window.extraction.capmatrix import CapMatrix  # noqa: E402
-from farad_window.extraction.label import (ORDER, clip_polygon, extrapolate, family, level_name,  # noqa: E402
-                                           peak_memory_mb, solve_levels, window_problem)
-from farad_window.extraction.reference import three_level, write_reference  # noqa: E402
+from farad_window.extraction.label import (H_FAR, ORDER, clip_polygon, extrapolate, family,  # noqa: E402
+                                           level_name, peak_memory_mb, solve_domains, solve_levels,
+                                           window_problem)
+from farad_window.extraction.reference import (COUPLING_LIMIT, TOTAL_LIMIT, read_reference,  # noqa: E402
+                                               three_level, worst_errors, write_reference)
 from farad_window.extraction.stack import read_stack  # noqa: E402
 
 CROPS = Path(__file__).resolve().parent.parent / "tests/cases/crops"
@@ -96,6 +98,30 @@ def reference(args) -> int:
     return 0
 
 
+def spacing(args) -> int:
+    """Label each crop as a small window from each spacing and compare it with its reference."""
+    held = []
+    for name in args.names.split(","):
+        path = CROPS / f"{name}.json"
+        case = json.loads(path.read_text())
+        reference, record = read_reference(path)
+        for h in (float(value) for value in args.spacings.split(",")):
+            start = time.perf_counter()
+            labels = solve_domains(window_problem(case, read_stack(), h, max(args.far, h)), case["masters"], None,
+                                   limit=args.unknowns)
+            errors = worst_errors(labels.matrix, reference)
+            holds = errors.holds()
+            held.append((name, h, holds))
+            print(f"crops: {name} from h {h:g} um, h_far {max(args.far, h):g} um: G/2 "
+                  f"{labels.domains[0].unknowns} unknowns, {time.perf_counter() - start:.0f} s; {errors.line()}; "
+                  f"{'holds' if holds else 'misses'} {100 * TOTAL_LIMIT:g}% and {100 * COUPLING_LIMIT:g}%",
+                  flush=True)
+    coarsest = [h for h in sorted({h for _, h, _ in held}, reverse=True)
+                if all(holds for _, spacing_of, holds in held if spacing_of == h)]
+    print(f"crops: coarsest h that holds on every crop: {coarsest[0] if coarsest else 'none'} um")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     steps = parser.add_subparsers(dest="step", required=True)
@@ -113,8 +139,13 @@ def main(argv=None) -> int:
     step.add_argument("--far", type=float, default=0.4, help="far spacing on the coarsest level")
     step.add_argument("--levels", type=int, default=4)
     step.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of the finest level")
+    step = steps.add_parser("spacing", help="label crops from several spacings against their references")
+    step.add_argument("--names", default="array,column", help="crops, comma-separated")
+    step.add_argument("--spacings", default="0.14,0.07", help="spacings h of G to try, um")
+    step.add_argument("--far", type=float, default=H_FAR, help="far spacing, um, at least h")
+    step.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of each G/2")
     args = parser.parse_args(argv)
-    return cut(args) if args.step == "cut" else reference(args)
+    return {"cut": cut, "reference": reference, "spacing": spacing}[args.step](args)
 
 
 if __name__ == "__main__":

@@ -22,7 +22,8 @@ def main(argv=None):
     parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of each G/2")
-    parser.add_argument("--alone", action="store_true", help="label each master on its own grid")
+    parser.add_argument("--alone", action="store_true",
+                        help="label each master alone on the finer pair, where the masters together do not fit")
     args = parser.parse_args(argv)
     run, out = Path(args.run), Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -30,22 +31,21 @@ def main(argv=None):
     h = plan.get("spacing") or H
     start = time.perf_counter()
 
-    # Label each window's masters from h and from h/2
+    # Label each window's masters from h on one grid, as the label step does, and from h/2
     windows = [window for window in plan["windows"]
                if not args.windows or window["id"] in args.windows.split(",")]
     tasks, pairs = [], []
+
+    def task(window_id, group, spacing):
+        name = f"{window_id}_{'+'.join(group)}_h{spacing:g}_far{args.far:g}"
+        tasks.append({"name": name, "run": str(run), "window": window_id, "masters": group, "h_max": spacing,
+                      "h_far": args.far, "margin": None, "limit": args.unknowns, "out": str(out / f"{name}.npz")})
+        return name
     for window in windows:
         _, masters = window_masters(run, window["id"])
-        groups = [[master] for master in masters] if args.alone else [masters]
-        for group in groups:
-            names = []
-            for spacing in (h, h / 2):
-                name = f"{window['id']}_{'+'.join(group) if args.alone else 'all'}_h{spacing:g}_far{args.far:g}"
-                tasks.append({"name": name, "run": str(run), "window": window["id"], "masters": group,
-                              "h_max": spacing, "h_far": args.far, "margin": None, "limit": args.unknowns,
-                              "out": str(out / f"{name}.npz")})
-                names.append(name)
-            pairs.append((window["id"], group, *names))
+        label = task(window["id"], masters, h)
+        for group in ([[master] for master in masters] if args.alone else [masters]):
+            pairs.append((window["id"], group, label, task(window["id"], group, h / 2)))
     for task in tasks:
         if not Path(task["out"]).is_file():
             print(f"{task['name']}: {estimate(task)} unknowns on G/2", flush=True)
@@ -54,6 +54,7 @@ def main(argv=None):
     # Compare each label with the one from the finer pair
     print(f"\nlabels from h = {h} um against labels from h/2 = {h / 2} um, h_far {args.far} um on both")
     print("| window | masters | G/2 unknowns from h | from h/2 | worst total | couplings | worst coupling |")
+    # A label holds every master of its window; each finer label is compared on its own masters
     print("|---|---|---|---|---|---|---|")
     for window_id, group, name, finer in pairs:
         if name in refused or finer in refused:
