@@ -6,11 +6,9 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from grid_tasks import memory_default, run_tasks, window_masters  # noqa: E402
+from grid_tasks import open_run, run_tasks, task_options, window_masters  # noqa: E402
 
-from farad_window.extraction.label import H  # noqa: E402
 from farad_window.extraction.reference import COUPLING_LIMIT, TOTAL_LIMIT, Errors, worst_errors  # noqa: E402
-from farad_window.study import read_windows  # noqa: E402
 
 # Hold the far spacing's effect to a quarter of the label-accuracy limits
 SHARE_OF_LIMITS = 0.25
@@ -18,26 +16,16 @@ SHARE_OF_LIMITS = 0.25
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder of the CI study, cut (farad-window plan and cut)")
+    task_options(parser, "build/grid/far", 4)
     parser.add_argument("--spacings", default="0.2,0.4,0.8", help="far spacings to try, um")
-    parser.add_argument("--windows", help="window ids to take, comma-separated (default: every window of the run)")
-    parser.add_argument("--out", default="build/grid/far", help="folder for each label's columns")
-    parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of each G/2")
     parser.add_argument("--no-reference", action="store_true",
                         help="label at the far spacings only, and compare none")
     args = parser.parse_args(argv)
-    run, out = Path(args.run), Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    plan = read_windows(run)
-    h = plan.get("spacing") or H
+    run, out, h, windows = open_run(args)
     spacings = sorted(float(value) for value in args.spacings.split(","))
     start = time.perf_counter()
 
     # Label each window's masters with h_far = h and with each far spacing
-    windows = [window for window in plan["windows"]
-               if not args.windows or window["id"] in args.windows.split(",")]
     tasks = []
     for window in windows:
         _, masters = window_masters(run, window["id"])

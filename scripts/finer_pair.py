@@ -6,34 +6,23 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from grid_tasks import estimate, memory_default, run_tasks, window_masters  # noqa: E402
+from grid_tasks import estimate, open_run, run_tasks, task_options, window_masters  # noqa: E402
 
-from farad_window.extraction.label import H, H_FAR  # noqa: E402
+from farad_window.extraction.label import H_FAR  # noqa: E402
 from farad_window.extraction.reference import Errors, worst_errors  # noqa: E402
-from farad_window.study import read_windows  # noqa: E402
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder of the CI study, cut (farad-window plan and cut)")
-    parser.add_argument("--windows", help="window ids to take, comma-separated (default: every window of the run)")
+    task_options(parser, "build/grid/finer", 2)
     parser.add_argument("--far", type=float, default=H_FAR, help="h_far on both pairs, um")
-    parser.add_argument("--out", default="build/grid/finer", help="folder for each label's columns")
-    parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of each G/2")
     parser.add_argument("--alone", action="store_true",
                         help="label each master alone on the finer pair, where the masters together do not fit")
     args = parser.parse_args(argv)
-    run, out = Path(args.run), Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    plan = read_windows(run)
-    h = plan.get("spacing") or H
+    run, out, h, windows = open_run(args)
     start = time.perf_counter()
 
     # Label each window's masters from h on one grid, as the label step does, and from h/2
-    windows = [window for window in plan["windows"]
-               if not args.windows or window["id"] in args.windows.split(",")]
     tasks, pairs = [], []
 
     def task(window_id, group, spacing):

@@ -108,6 +108,27 @@ def run_tasks(tasks: list, memory_gb: float, jobs: int) -> tuple[dict, dict]:
     return done, refused
 
 
+def task_options(parser, out: str, jobs: int) -> None:
+    """Add the options that every script of labels at chosen grids takes."""
+    parser.add_argument("run", help="run folder of the CI study, cut (farad-window plan and cut)")
+    parser.add_argument("--windows", help="window ids to take, comma-separated (default: every window of the run)")
+    parser.add_argument("--out", default=out, help="folder for each label's columns")
+    parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
+    parser.add_argument("--jobs", type=int, default=jobs)
+    parser.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of each G/2")
+
+
+def open_run(args) -> tuple[Path, Path, float, list]:
+    """Return a script's run folder, its out folder (made), the run's spacing h and the windows asked for."""
+    from farad_window.extraction.label import H
+
+    run, out = Path(args.run), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    plan = read_windows(run)
+    windows = [window for window in plan["windows"] if not args.windows or window["id"] in args.windows.split(",")]
+    return run, out, plan.get("spacing") or H, windows
+
+
 def memory_default() -> float:
     """Return 85% of the machine's memory in GB."""
     return 0.85 * os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 1e9
