@@ -18,11 +18,13 @@ from .grid import NEAR, SNAP, Grid, Prism, Problem, box_of, halved, make_grid, r
 from .solver import TOLERANCE, UNKNOWN_LIMIT, Refused, Result, owners_within, solve
 from .stack import Stack, read_stack, stack_path
 
-# Set h by the references (wire pair and 3-D crops): the coarsest spacing whose extrapolated
-# labels hold 0.5% on totals and 2% on couplings of at least 1% of the total
+# Set h by the 3-D crops (scripts/crops.py spacing, run of 2026-12-21): the coarsest spacing whose
+# labels hold 0.5% on totals and 2% on couplings of at least 1% of the total; from 0.14 um the
+# array crop missed on a total and the column crop on a coupling
 H = 0.07                # um, largest cell within NEAR of a master on G
-# Set h_far by scripts/far_spacing.py: the coarsest spacing whose labels of the CI windows move
-# by less than a quarter of those limits against h_far = h
+# Set h_far by scripts/far_spacing.py (run of 2026-12-21 on t06_05_s1 and t04_00_s1): the coarsest
+# spacing tried whose labels move by less than a quarter of those limits against h_far = h;
+# 0.8 um moved a coupling by 0.68%
 H_FAR = 0.4             # um, largest cell elsewhere on G
 # Take the order of the error from the field's singularity at a right-angled conductor edge, where
 # the energy error of the scheme falls as h^(4/3). The wire pair showed observed orders of 1.30
