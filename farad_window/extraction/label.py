@@ -28,7 +28,7 @@ H = 0.07                # um, largest cell within NEAR of a master on G
 H_FAR = 0.4             # um, largest cell elsewhere on G
 # Take the order of the error from the field's singularity at a right-angled conductor edge, where
 # the energy error of the scheme falls as h^(4/3). The wire pair showed observed orders of 1.30
-# to 1.35, and an order fitted per window or per capacitance did worse on the 3-D crops.
+# to 1.35 (scripts/convergence.py), and two levels cannot fit an order of their own.
 ORDER = 4 / 3
 # Let an extrapolated ground or coupling lie below zero by at most this share of its master's
 # total, the noise of solves that stop at a relative residual of 1e-8

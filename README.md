@@ -1,6 +1,6 @@
 # farad-window
 
-farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists from the kit and as NLDM Liberty and Verilog characterised in ngspice at three corners. At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic. The labels are not converged yet (see Grid spacing). Everything else stands on `signoff/pending`.
+farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists from the kit and as NLDM Liberty and Verilog characterised in ngspice at three corners. At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic. Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Everything else stands on `signoff/pending`.
 
 ## What you need
 
@@ -33,7 +33,7 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 | `farad-window plan STUDY [--run RUN]` | `RUN/windows.json`, the tiles and windows of a study (`RUN` defaults to `build/runs/STUDY`) |
 | `farad-window cut RUN` | `RUN/win/ID.gds` and `RUN/win/ID.json` for each window, and `RUN/macro.l2n`, the macro's connectivity |
 | `farad-window extract RUN [--jobs N]` | `RUN/magic/ID.spice`, `ID.csv` and `ID.json` for each window, and a table of the windows |
-| `farad-window label RUN [--jobs N]` | `RUN/label/ID.npz` for each small window: the masters' columns of the Maxwell matrix |
+| `farad-window label RUN [--jobs N]` | `RUN/label/ID.npz` for each small window: the masters' extrapolated columns of the Maxwell matrix, their columns on G/2 and the step between the levels |
 | `farad-window compare RUN` | `RUN/compare.csv` and `RUN/compare_summary.csv`: Magic against the labels, with MAPE and MRSE |
 
 Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/` and the Magic script in `magic/`.
@@ -69,12 +69,12 @@ A study file in `studies/` chooses the windows. You can list windows one by one,
 | `seed` | the seed of the tile draw, an integer |
 | `[tiles]` | tiles to draw per region, such as `array = 4` |
 | `[limits]` | windows at most per size class, such as `small = 40` |
-| `[[window]]` | one window: `tile = [6, 5]`, `size = "small"`, `slot = 1` |
+| `[[window]]` | one window: `tile = [6, 5]`, `size = "small"`, `slot = 1`, and where you want them fixed its masters, `masters = ["wl_0_64", "bl_1_35"]` |
 | `[masters]` | masters per window of a size class, such as `small = 4` (default 4) |
-| `unknowns` | the most unknowns that one solver domain may have (default 15 000 000) |
-| `spacing` | the solver's grid spacing in µm (default `h_max`, 0.00875) |
+| `unknowns` | the most unknowns that the finer grid G/2 of one solver domain may have (default 15 000 000) |
+| `spacing` | the largest cell `h` of G near the masters in µm (default 0.07) |
 
-An unknown key, region or size class, a missing seed, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array and one over a sense amplifier.
+An unknown key, region or size class, a missing seed, a master list that is empty or names a conductor twice, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array, each with a word line and a bit line as masters, and one over a sense amplifier with four masters.
 
 ### Cut
 
@@ -117,32 +117,28 @@ These figures come from the windows stage of `.ci/run` on a clean clone, pinned 
 
 No met4 lies in these windows. The largest couplings in `t06_05_s1` are those of the port-1 word lines `wl_1_63` and `wl_1_64` to `vssd1_1`, 1.127 fF each.
 
-`.ci/run` labels each CI window with 4 masters on a graded grid, 0.07 µm near the masters and 0.4 µm farther than 0.5 µm, two windows at a time on the 2 cores (CI run of commit e221771):
+`.ci/run` labels each CI window from G, with cells of at most 0.07 µm within 0.5 µm of the masters and 0.4 µm elsewhere, and from G/2, two windows at a time on the 2 cores (CI run of commit 846838c on a clean clone, pinned to 2 cores):
 
-| window | masters | grid | unknowns | snapped shapes | set-up (s) | each solve (s) | iterations | largest asymmetry | label (s) | peak (MB) |
+| window | masters | G/2 grid | G/2 unknowns | G unknowns | G/2 set-up (s) | each G/2 solve (s) | iterations on G / G/2 | largest asymmetry | label (s) | peak (MB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `t06_05_s1` | `br_1_34`, `br_0_35`, `bl_1_35`, `wl_0_64` | 361 x 491 x 85 | 13 226 546 | 36 of 186 | 229.9 | 258 to 300 | 15 to 16 | 1.7e-9 | 1338.9 | 7350 |
-| `t04_07_s4` | `br_1_17`, `bl_0_17`, `wl_1_95`, `wl_0_96` | 354 x 498 x 85 | 13 079 574 | 33 of 178 | 232.8 | 265 to 309 | 15 to 16 | 6.5e-10 | 1371.2 | 7257 |
-| `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 103 x 107 x 71 | 751 739 | 2 of 16 | 9.3 | 11.5 to 13.0 | 16 to 17 | 2.0e-9 | 58.5 | 514 |
+| `t06_05_s1` | `bl_1_35`, `wl_0_64` | 327 x 379 x 113 | 12 195 591 | 1 501 948 | 191.8 | 213.2 to 213.3 | 17-18 / 14 | 2.9e-11 | 689.3 | 7197 |
+| `t04_07_s4` | `br_1_17`, `wl_1_95` | 317 x 383 x 113 | 11 942 182 | 1 471 448 | 185.6 | 192.2 to 197.2 | 18-19 / 13-14 | 1.0e-09 | 646.7 | 6966 |
+| `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 129 x 201 x 101 | 2 528 762 | 318 118 | 27.1 | 29.5 to 34.1 | 18-19 / 14-17 | 6.4e-10 | 179.0 | 1917 |
 
-The set-up (grid, permittivity, assembly and AMG set-up) takes about 17 µs per unknown and each solve about 21 µs per unknown with two workers on two cores, and the label and compare stage took 1400 s. The array windows need three times the unknowns of the first solver's ungraded grid (4.0 M), because the cells grade towards edges 5 nm apart (design review H2); a worker peaked at 7.35 GB, 556 bytes per unknown. No far conductor was left without a node. The totals that `compare` found, with the labels' own grid error still in them:
+On the array windows the G/2 set-up takes about 16 µs per unknown and each G/2 solve about 17 µs per unknown, started from G's potential, and a worker peaked at 590 bytes per G/2 unknown. The three windows need 1515 worker-seconds, so on two workers the label and compare stage took 830 s, over the 12 minutes that the architecture gives the windows stage (`farad-window:ci:windows` on the pending list). The totals that `compare` found:
 
-| window | master | main layer | Magic (fF) | label (fF) | e |
-|---|---|---|---|---|---|
-| `t06_05_s1` | `br_1_34` | met1 | 1.4994 | 1.5989 | −6.2% |
-| `t06_05_s1` | `br_0_35` | met1 | 1.8983 | 1.9766 | −4.0% |
-| `t06_05_s1` | `bl_1_35` | met1 | 1.9015 | 1.9362 | −1.8% |
-| `t06_05_s1` | `wl_0_64` | met2 | 1.3014 | 1.4599 | −10.9% |
-| `t04_07_s4` | `br_1_17` | met1 | 1.4974 | 1.6002 | −6.4% |
-| `t04_07_s4` | `bl_0_17` | met1 | 1.4711 | 1.4930 | −1.5% |
-| `t04_07_s4` | `wl_1_95` | met2 | 1.2949 | 1.4363 | −9.8% |
-| `t04_07_s4` | `wl_0_96` | met2 | 1.6237 | 1.7532 | −7.4% |
-| `t04_00_s1` | `vssd1_1` | li1 | 0.1562 | 0.1788 | −12.6% |
-| `t04_00_s1` | `bl_out_8` | met1 | 0.7799 | 0.9227 | −15.5% |
-| `t04_00_s1` | `br_out_8` | met1 | 0.7607 | 0.8694 | −12.5% |
-| `t04_00_s1` | `s_en0_1` | met1 | 0.0502 | 0.1102 | −54.4% |
+| window | master | main layer | Magic (fF) | label (fF) | G/2 (fF) | step from G to G/2 | e |
+|---|---|---|---|---|---|---|---|
+| `t06_05_s1` | `bl_1_35` | met1 | 1.9015 | 1.8742 | 1.9212 | −3.58% | +1.5% |
+| `t06_05_s1` | `wl_0_64` | met2 | 1.3014 | 1.4106 | 1.4409 | −3.09% | −7.7% |
+| `t04_07_s4` | `br_1_17` | met1 | 1.4974 | 1.5413 | 1.5833 | −3.88% | −2.8% |
+| `t04_07_s4` | `wl_1_95` | met2 | 1.2949 | 1.3917 | 1.4203 | −2.97% | −7.0% |
+| `t04_00_s1` | `vssd1_1` | li1 | 0.1562 | 0.1721 | 0.1762 | −3.41% | −9.2% |
+| `t04_00_s1` | `bl_out_8` | met1 | 0.7799 | 0.8835 | 0.9009 | −2.85% | −11.7% |
+| `t04_00_s1` | `br_out_8` | met1 | 0.7607 | 0.8361 | 0.8514 | −2.66% | −9.0% |
+| `t04_00_s1` | `s_en0_1` | met1 | 0.0502 | 0.1025 | 0.1065 | −5.42% | −51.0% |
 
-Over the 12 totals MAPE is 11.9% and MRSE 0.032, and over the 132 couplings of at least 1% MAPE is 30.6% and MRSE 0.175. Read these as a test of the flow, not as Magic's error. The 0.07 µm grid puts the wire pair's total 5.7% high and the conformal case's li1 total 1.3% high, and the coefficient offsets, which come in a later issue, are not yet beside them. The labels of the array masters fell by 1.9 to 3.1% from those on the ungraded grid of the first solver (CI run of commit cec3e2c), so at 0.07 µm the grid alone moves these labels by a few percent. As a check of scale, a lone 3 µm wide met1 wire over the substrate gives 159.6 aF/µm in the solver at 0.00875 µm and 158.5 aF/µm from Magic's area and perimeter coefficients.
+Over the 8 totals MAPE is 12.5% and MRSE 0.038, and over the 79 couplings of at least 1% MAPE is 39.2% and MRSE 0.248 (array 24.7% and 0.104, column 64.2% and 0.497). These are Magic against labels within 0.5% of their references, on a sample of 8 masters. The coefficient offsets, which come in a later issue, are not yet beside them. The step from G to G/2 is the label's own error estimate: the extrapolation adds 0.66 of it again beyond G/2. The labels of the array masters lie 3.2 to 3.4% below those of the graded 0.07 µm grid that CI used before (`wl_0_64` 1.4106 against 1.4599 fF, `bl_1_35` 1.8742 against 1.9362 fF), which was that grid's own error. As a check of scale, a lone 3 µm wide met1 wire over the substrate gives 159.6 aF/µm in the solver at 0.00875 µm and 158.5 aF/µm from Magic's area and perimeter coefficients (run of the first solver release).
 
 Both array windows lose area to slivers, all of it within one minimum width of their edges. The design review asked that an interior array window lose none, so that test fails and stands on `signoff/pending` (`farad-window:review:R6`).
 
@@ -162,6 +158,8 @@ One small window (`t00_00_s4`) holds no conductor. Magic's nodes matched the cut
 
 `farad-window label RUN` solves the masters of each window with the kit's own field solver and writes one `RUN/label/ID.npz` per window; `--size` limits it to some size classes. The solver works on the window grown by 2 µm on each side and up to 2 µm above the top of the window's highest conductor layer, with nothing outside the window, as Magic sees it. It solves the Laplace problem with a finite-volume scheme on a tensor grid. The outer faces are Neumann, the substrate plane z = 0 is ground, and every conductor is a fixed potential.
 
+Each label comes from two nested grids, G and G/2, and is extrapolated beyond G/2. The field is singular at every right-angled conductor edge, so on one grid the capacitance converges slowly (the wire pair's total is still 0.9% high at 0.0175 µm), while the extrapolated pair from a 0.07 µm grid lies within 0.03% of the estimate from six nested levels.
+
 ### Stack
 
 The stack is `tech/sky130A/stack.toml`. Conductor and cut heights are the `height` lines of Magic's `sky130A.tech`, which `tests/test_stack.py` compares with the file on the machine. The dielectric constants are those of capiche's sky130A metal stack.
@@ -177,27 +175,31 @@ The stack is `tech/sky130A/stack.toml`. Conductor and cut heights are the `heigh
 
 Where li1 is absent, LINT lies 0.075 µm thick on the PSG. Around a shape, a conformal layer is the shape's box grown by the layer's width beside it and over its top, less the shape. The macro draws no met5, so the layers above NILD6 are kept planar, and only TOPOX wraps a met5 shape.
 
-### Graded grid
+### Grid
 
-Grid lines fall on every planar interface and every conductor height of the stack, and on the edges of each shape that lies within 0.5 µm of a master (the distance between the boxes of the two shapes, in three dimensions). Within 0.5 µm of a master along an axis no cell is wider than the spacing `h_max`; elsewhere no cell is wider than `h_far`. From one cell to the next the width changes by at most 1.3, so the cells shrink step by step towards a short gap between two required lines, such as the 0.025 µm from NILD2's bottom to li1's top or two edges of different layers 5 nm apart, and grow step by step away from a master. The step refuses a grid that grows faster than that.
+Grid lines fall on every planar interface and every conductor height of the stack and on every edge of every shape in the domain, so no Manhattan edge moves. Between two such lines the gap is split into equal cells, at most `h` wide where the gap lies within 0.5 µm of a master along that axis and at most `h_far` elsewhere. Neighbouring cells may differ in size by any ratio, which the vertex-centred scheme allows, so a gap of 5 nm between two edges costs one narrow cell and no more. The end of a master's fine zone gets a line of its own unless a line already lies within 5 nm of it.
 
-A shape farther than 0.5 µm from every master gets no lines of its own: its edges move to the nearest grid line, by at most `h_far`/2. Snapping can close a gap narrower than `h_far` between two such shapes. A far shape then takes only the nodes that are still free, and a far conductor left with no node of its own is named in the log and in the label's figures; its column entries are zero, and its charge lands on its neighbour. A conductor that no grid node reaches at all stops the step, and so do two near conductors that touch.
+G/2 is G with every cell bisected along every axis, so it holds every line of G. A shape's nodes, its surface included, take its conductor's potential. A Manhattan shape lies on lines of both grids and is marked by its outline. A 45° edge lies on no line, so its staircase is taken from G on both levels: a node that G/2 adds belongs to the shape when every node of G at the corners of the G cell, face or edge that holds it belongs to it. Both levels then hold the same conductor region. Two conductors that touch, and a conductor that no node reaches, stop the step.
 
-Without `h_far` every shape gets its lines and `h_max` holds everywhere: that is the reference grid of the comparison below, and the grid of the closed-form cases unless a case gives `h_far`.
+The conformal layers (LINT and the liners) get no grid lines. A cell that they fill in part takes the series mix of the two permittivities across the layer and the parallel mix along it. Each edge's coefficient adds up the permittivity of the up to four cells around it, each times its quarter of the face, over the edge's length.
 
-A shape's nodes, its surface included, take its conductor's potential, and shapes at 45° follow the grid in steps. The conformal layers (LINT and the liners) get no grid lines. A cell that they fill in part takes the series mix of the two permittivities across the layer and the parallel mix along it. Each edge's coefficient adds up the permittivity of the up to four cells around it, each times its quarter of the face, over the edge's length.
+### Extrapolation
+
+The label is the Richardson extrapolation of the two levels, C = C(G/2) + (C(G/2) − C(G)) / (2^p − 1), applied to every entry of a master's column of the Maxwell matrix, with the order p fixed at 4/3. That order is the one of the energy error at a right-angled edge. On the wire pair the observed order lies between 1.30 and 1.35 (see Label accuracy). Two levels cannot fit an order of their own, and the orders fitted on three levels of the 3-D crops range from 0.74 to 1.63 from one capacitance to the next. The step C(G/2) − C(G) is kept in the label file as the label's own error estimate.
+
+An extrapolated ground capacitance or coupling that lies below zero by more than 10⁻⁶ of its master's total stops the step and names the window, the master, the capacitance and its values on both levels. That happens only when the G value exceeds the G/2 value 2.52-fold, which no run has shown.
 
 ### Solve
 
-For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with conjugate gradients preconditioned by pyamg's smoothed aggregation to a relative residual of 1e-8. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.extraction.capmatrix`, the same code that reads Magic's table. A solve that does not reach the residual stops the step.
+For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with conjugate gradients preconditioned by pyamg's smoothed aggregation to a relative residual of 1e-8, on G and on G/2, each level with its own AMG set-up shared by its masters. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.extraction.capmatrix`, the same code that reads Magic's table. A solve that does not reach the residual stops the step. G is solved first, and each G/2 solve starts from G's potential interpolated onto its nodes, which saved about a fifth of the iterations on `t04_00_s1` (16 against 20). pyamg draws the start vector of a spectral-radius estimate from NumPy's generator, which the solver seeds, so a label repeats bit for bit.
 
-In a small window all masters share one domain, graded round all of them, with one AMG set-up. In a medium or large window each master is solved on its own sub-domain: its bounding box grown by 3 µm in x and y, clipped to the domain, with the shapes clipped to it and its own grid and AMG set-up. The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class, measured at the run's `h_max`, `h_far` and margin, and otherwise stops and names the class (see Truncation and cost).
+In a small window all masters share one grid, whose fine zone is the union of theirs, as long as its G/2 fits the study's unknown limit (`unknowns`, 15 000 000 by default). Otherwise each master is solved alone on the window's domain with its own fine zone, and the step says so. In the bit-cell array the shape edges, more than the fine zones, set the size of the grid, so sharing saves most of the cost: the two CI masters of `t06_05_s1` need 12.2 M unknowns on one G/2 together, against 8.3 M (`bl_1_35`) and 9.8 M (`wl_0_64`) each alone (counted without solving). In a medium or large window each master is solved on its own sub-domain, its bounding box grown by 3 µm in x and y and clipped to the domain. The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class for the run's `h`, `h_far`, margin and label version (see Medium and large windows).
 
-The step refuses a domain whose free nodes exceed the study's unknown limit (`unknowns`, 15 000 000 by default, about 9 GB at the 570 to 610 bytes per unknown measured below) before it assembles anything, and names the window, the master's sub-domain where there is one, and the count. Each window runs in a worker of its own, so the peak memory in its label is its own.
+The step counts the G/2 of every domain before it assembles anything and refuses one over the limit, naming the window, the master where the domain is one master's, and the count. A lower bound refuses a grid far over the limit before its node array is made. Each window runs in a worker of its own, so the peak memory in its label is its own.
 
 ### Masters
 
-Only some conductors of a window are solved, the masters. The study gives their count per size class in `[masters]` (4 by default). The draw is made when `label` starts, from the cut's conductors with the study's seed and the window's name, so windows.json holds the count and `label/ID.npz` the names. Word lines (`wl_0_62`), bit lines (`bl_1_34`, `br_0_35`, and the column-mux outputs `bl_out_8`, `br_out_8` that feed a sense amplifier) and sense-amplifier outputs (`dout0_15_`) that cross the window from edge to edge come first, at most 8 of them. The rest of the count is drawn round the main layers in turn from li1 up.
+Only some conductors of a window are solved, the masters. A study names them for a fixed window (`masters = ["wl_0_64", "bl_1_35"]` in its `[[window]]`), or gives their count per size class in `[masters]` (4 by default). A counted draw is made when `label` starts, from the cut's conductors with the study's seed and the window's name. Word lines (`wl_0_62`), bit lines (`bl_1_34`, `br_0_35`, and the column-mux outputs `bl_out_8`, `br_out_8` that feed a sense amplifier) and sense-amplifier outputs (`dout0_15_`) that cross the window from edge to edge come first, at most 8 of them. The rest of the count is drawn round the main layers in turn from li1 up. A named master that is no conductor of the window stops the step.
 
 ### Label files and resume
 
@@ -205,14 +207,16 @@ Only some conductors of a window are solved, the masters. The study gives their 
 |---|---|
 | `names` | every conductor of the window |
 | `masters` | the masters, in manifest order |
-| `columns` | the Maxwell matrix columns of the masters in farads, a row per conductor |
-| `meta` | JSON: for each domain (the window's, or each master's sub-domain) its name, plan box, grid shape, unknowns, iterations and final residual of each solve, set-up and solve times, processor seconds, snapped shapes and far conductors left without a node; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters, the wall time, the worker's peak memory, substrate charge, `h_max`, `h_far`, margin and the input digest |
+| `columns` | the extrapolated Maxwell matrix columns of the masters in farads, a row per conductor |
+| `fine` | the same columns on G/2 |
+| `step` | G/2 less G, the label's error estimate |
+| `meta` | JSON: for each domain its name, masters, plan box, processor seconds and, per level, the grid, unknowns, iterations and final residual of each solve, set-up and solve times and asymmetry; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters of the label, the wall time, the worker's peak memory, the extrapolated substrate charge, `h_max` (the spacing `h`), `h_far`, margin, order and the input digest |
 
-`label` skips a window whose file was made from the same manifest, stack, masters, spacings, margin and solver version, so a stopped run resumes. Between masters of one shared domain the asymmetry is the solver's residual; between masters of separate sub-domains it also holds the difference of their grids and margins.
+`label` skips a window whose file was made from the same manifest, stack, masters, spacings, margin, order and label version, so a stopped run resumes. `compare` reads the `columns`.
 
 ### Closed-form cases
 
-The cases in `tests/cases/plates/` check the solver before it labels anything. The plate cases span the domain, so their field is one-dimensional and the closed form is exact. `tests/test_solver.py` and `tests/test_lateral.py` hold each capacitance to 0.5%.
+The cases in `tests/cases/plates/` check the solver before it labels anything. The plate cases span the domain, so their field is one-dimensional and the closed form is exact on a single grid. `tests/test_solver.py` and `tests/test_lateral.py` hold each capacitance to 0.5%.
 
 | case | figure | closed form | solver |
 |---|---|---|---|
@@ -222,107 +226,74 @@ The cases in `tests/cases/plates/` check the solver before it labels anything. T
 | | met1 total | 0.248175 fF | 0.248175 fF |
 | | met3 total | 0.144138 fF | 0.144138 fF |
 | two plates filling the x ends of a 3.4 by 1 µm domain, 3 µm apart, from z = 0 to 2.5 µm, no substrate | coupling, each total | 31.2432 aF (parallel mix over PSG, LINT, NILD2, NILD3 and NILD4, Σ k t = 10.586 µm) | 31.2432 aF, ground below 1e-6 aF |
-| the same case turned to y | coupling, each total | 31.2432 aF | 31.2432 aF |
+| the same case turned to y | coupling, each total | 31.2432 aF | 31.2432 aF, ground below 1e-6 aF |
 
-In the plate cases over the substrate the field runs along z only, so a wrong coefficient on the x or y edges would pass them. The lateral cases carry their field along x or along y, across the layered stack, on a grid of 0.05 µm near the plates that grows to 0.23 µm between them (`h_far` 0.25 µm), with both plates as masters so that both keep their faces on grid lines. With only one plate as master the other plate's face is snapped to the coarse grid: 3.2 µm moved to 3.1614 µm, which put the coupling 1.30% high, the gap's own change.
+In the plate cases over the substrate the field runs along z only, so a wrong coefficient on the x or y edges would pass them. The lateral cases carry their field along x or along y, across the layered stack, on a grid of 0.05 µm near the plates with cells of up to 0.25 µm between them.
 
-### Grid spacing
+### Label accuracy
 
-The grid spacing `h_max` is set by two parallel met1 wires over the substrate at minimum width and space (0.14 µm), run on the reference grid at halved spacings by `scripts/convergence.py` (run of 2026-12-20 on this machine, on the graded grid of this release). The Richardson estimate from the three finest grids is 180.502 aF/µm, at an observed order of 1.26:
+Label accuracy is judged against references that do not use the label's own pair. `tests/test_accuracy.py` holds the wire pair to 0.5% on its total and its coupling, and each 3-D crop to 0.5% on the totals and 2% on the couplings of at least 1% of a master's total. A miss fails the tests and so CI. A reference file that is missing, that cannot be read, or that was written for another version of its case fails the test with the file named.
 
-| spacing (µm) | unknowns | total (aF/µm) | against the estimate |
-|---|---|---|---|
-| 0.14 | 2 892 | 203.859 | +12.94% |
-| 0.07 | 8 496 | 190.758 | +5.68% |
-| 0.035 | 28 398 | 184.681 | +2.31% |
-| 0.0175 | 110 388 | 182.200 | +0.94% |
-| 0.00875 | 649 644 | 181.210 | +0.39% |
-| 0.004375 | 3 454 440 | 180.797 | +0.16% |
+The wire pair is two parallel met1 wires over the substrate at minimum width and space (0.14 µm). `scripts/convergence.py` solves it on six nested levels from a 0.14 µm grid down to 0.004375 µm, bisecting across the wires and in height (the field does not vary along them), and writes the Richardson estimate of the three finest levels, with the order fitted, to `tests/cases/plates/wire_pair.reference.json` (run of 2026-12-21 on this machine, 39 s). The estimate is 180.515 aF/µm for the total (fitted order 1.302) and 145.683 aF/µm for the coupling:
 
-The coarsest spacing within 0.5% is 0.00875 µm, so `h_max` is 0.00875 µm. The total converges slowly because the field is singular at the wires' corners. At that spacing even a single master's domain is far beyond the unknown limit (a large window's word line with a 6 µm margin needs 248 to 292 M unknowns on the graded grid, see Truncation), so no window can be labelled at `h_max` yet. A study can set a coarser `spacing`, and `studies/ci.toml` labels on 0.07 µm, where the wire pair's total lies 5.7% high. `label` warns when the spacing is coarser than `h_max`. The labels of CI are therefore not converged, and the row `farad-window:label:spacing` on the pending list stays open until the corner error is dealt with.
+| level | spacing (µm) | unknowns | total (aF/µm) | coupling (aF/µm) | observed order | pair from this level, extrapolated | against the estimate |
+|---|---|---|---|---|---|---|---|
+| G | 0.14 | 2 076 | 205.466 | 169.943 | | 180.535 | +0.011% |
+| G/2 | 0.07 | 8 224 | 190.429 | 155.292 | 1.331 | 180.516 | +0.000% |
+| G/4 | 0.035 | 32 724 | 184.450 | 149.492 | 1.353 | 180.568 | +0.029% |
+| G/8 | 0.0175 | 130 540 | 182.109 | 147.224 | 1.305 | 180.538 | +0.013% |
+| G/16 | 0.00875 | 521 436 | 181.161 | 146.308 | 1.302 | 180.524 | +0.005% |
+| G/32 | 0.004375 | 2 084 284 | 180.777 | 145.936 | | | |
+
+The observed order is taken from three neighbouring levels, and each pair is extrapolated with the fixed order 4/3. One grid alone is 5.5% high at 0.07 µm and still 0.9% high at 0.0175 µm. The test labels the pair from a grid made at `h` = 0.07 µm: total −0.010% and coupling −0.021% against the estimate.
+
+The 3-D crops in `tests/cases/crops/` are 1.5 µm squares cut from CI windows by `scripts/crops.py cut`: `array` from `t06_05_s1` at (2.9, 3.0) µm round the crossing of `wl_0_64` and `bl_1_35`, with both as masters, and `column` from `t04_00_s1` at (3.0, 3.0) µm with `bl_out_8`, `br_out_8` and the met3 `vssd1_2` as masters. Each crop is solved like a small window. `scripts/crops.py reference` solves it on four nested levels from a 0.14 µm grid with `h_far` 0.4 µm, a family of its own whose grids differ from the label's, and writes the Richardson estimate of the three finest levels, the order fitted per capacitance, beside the case:
+
+| crop | masters | unknowns of G, G/2, G/4 and G/8 | reference run | label from 0.14 µm: worst total / coupling | G/2 unknowns from 0.07 µm | label from 0.07 µm: worst total / coupling |
+|---|---|---|---|---|---|---|
+| `array` | `wl_0_64`, `bl_1_35` | 58 920 / 470 398 / 3 754 926 / 29 997 766 | 2449 s, peak 16811 MB | 0.573% (`bl_1_35`) / 1.349% (`bl_1_35` to `br_1_35`) | 1 249 890 | 0.322% (`bl_1_35`) / 0.566% (`bl_1_35` to `br_1_35`) |
+| `column` | `bl_out_8`, `br_out_8`, `vssd1_2` | 47 095 / 368 386 / 2 912 428 / 23 158 624 | 1304 s, peak 13744 MB | 0.175% (`bl_out_8`) / 2.748% (`br_out_8` to `n12_25`) | 1 387 262 | 0.292% (`bl_out_8`) / 0.910% (`br_out_8` to `n12_25`) |
+
+The references were written on 2026-12-21 on this machine, and the labels come from `scripts/crops.py spacing` run the same day, which labels each crop as the label step does, with `h_far` 0.4 µm. Every value of the array crop took its fitted order, between 1.02 and 1.63, and every value of the column crop but one, between 0.74 and 1.52. The one, the coupling of `bl_out_8` to `vssd1_1` (2.85% of its total), changes by less than 0.01 aF from G/4 to G/8, which puts its fitted order above 3, so its finest pair is extrapolated with the fixed order. From 0.14 µm the array crop misses on a total and the column crop on a coupling, and from 0.07 µm both hold, so `h` is 0.07 µm. `tests/test_accuracy.py` repeats the labels from 0.07 µm in every CI run.
+
+The CI masters are also labelled from the next finer pair, G at `h`/2 = 0.035 µm with the same `h_far`, by `scripts/finer_pair.py`, and their labels from `h` are compared with those:
+
+| window | masters | G/2 unknowns from 0.07 µm | from 0.035 µm | run from 0.035 µm | worst total | couplings ≥ 1% | worst coupling |
+|---|---|---|---|---|---|---|---|
+| `t04_00_s1` | its four, on one grid | 2 528 762 | 10 381 682 | 910 s, 6.3 GB | 0.336% (`s_en0_1`) | 29 | 0.618% (`s_en0_1` to `bl_out_8`) |
+| `t06_05_s1` | `bl_1_35`, alone from 0.035 µm | 12 195 591 | 20 739 117 | 651 s, 12.0 GB | 0.123% (`bl_1_35`) | 14 | 0.257% (`bl_1_35` to `br_1_35`) |
+| `t06_05_s1` | `wl_0_64`, alone from 0.035 µm | 12 195 591 | 24 586 199 | 812 s, 14.1 GB | 0.115% (`wl_0_64`) | 14 | 0.301% (`wl_0_64` to `vssd1_4`) |
+
+These are runs of 2026-12-21 on this machine, with `h_far` 0.4 µm on both pairs. The two masters of an array window together need 37 M unknowns on the G/2 from 0.035 µm, so each was labelled alone there, and its label from 0.07 µm is the one that CI makes, on one grid with the other master. The masters of `t04_07_s4` need 17 and 25 M unknowns alone from 0.035 µm and were not run (`farad-window:label:finer`).
 
 ### Far spacing
 
-`h_far` is set by `scripts/far_spacing.py`, which labels the CI windows' masters on the reference grid (every edge a line, `h_max` everywhere) and on graded grids, all at the CI spacing of 0.07 µm, and compares each master's total and each of its couplings of at least 1% of the total (runs of 2026-12-20 on this machine, with pyamg's default strength of connection):
+`h_far` is the coarsest spacing whose labels of the CI windows move by less than a quarter of the label-accuracy limits, 0.125% on totals and 0.5% on couplings of at least 1%, against labels with `h_far` equal to `h`. `scripts/far_spacing.py` labels the CI masters at each spacing and compares:
 
-| window | `h_far` (µm) | unknowns | reference unknowns | worst total | couplings ≥ 1% | worst coupling |
+| window | `h_far` (µm) | G/2 unknowns | G/2 unknowns with `h_far` = `h` | worst total | couplings ≥ 1% | worst coupling |
 |---|---|---|---|---|---|---|
-| `t04_00_s1` | 0.07 | 2 457 042 | 2 450 280 | 0.199% | 29 | 0.698% |
-| `t04_00_s1` | 0.1 | 1 618 468 | 2 450 280 | 0.303% | 29 | 0.710% |
-| `t04_00_s1` | 0.14 | 1 151 672 | 2 450 280 | 0.279% | 29 | 0.779% |
-| `t04_00_s1` | 0.2 | 890 732 | 2 450 280 | 0.282% | 29 | 1.202% |
-| `t04_00_s1` | 0.4 | 751 739 | 2 450 280 | 0.277% | 29 | 1.611% |
-| `t06_05_s1` | 0.4 | 13 226 546 | 23 186 694 | 0.042% | 56 | 0.667% |
-| `t04_07_s4` | 0.4 | 13 079 574 | 22 342 679 | 0.031% | 47 | 0.818% |
+| `t06_05_s1` | 0.4 | 12 195 591 | 32 226 341 | 0.024% (`bl_1_35`) | 28 | 0.259% (`wl_0_64` to `wl_1_64`) |
+| `t06_05_s1` | 0.8 | 10 149 995 | 32 226 341 | 0.041% (`wl_0_64`) | 28 | 0.591% (`wl_0_64` to `wl_1_64`) |
+| `t04_00_s1` | 0.4 | 2 528 762 | 14 791 714 | 0.110% (`s_en0_1`) | 29 | 0.264% (`s_en0_1` to `vssd1_2`) |
+| `t04_00_s1` | 0.8 | 1 848 986 | 14 791 714 | 0.159% (`s_en0_1`) | 29 | 0.677% (`s_en0_1` to `vssd1_2`) |
 
-The totals hold within 0.3% at 0.4 µm on all three windows, and 0.4 µm is the coarsest spacing tried, so `H_FAR` is 0.4 µm. No spacing holds the couplings: even with `h_far` equal to `h_max`, where no cell is coarser and only the shapes beyond 0.5 µm lose their own lines, a coupling of `t04_00_s1` moves 0.70%. At 0.07 µm the grid's own error is 5.7% on the wire pair, so moving an edge by part of a cell shifts a coupling by more than 0.3%. That miss stands on the pending list as `farad-window:label:far` and in the design review as H3. A coarser `h_far` does not save time either: the array windows' unknowns fall from 23 M to 13 M between the reference grid and 0.4 µm, but with pyamg's default strength of connection each solve took 67 to 87 iterations on the graded grid against 35 to 42 on the reference grid. The solver therefore drops connections weaker than 1% in its AMG hierarchy (`STRENGTH`): `scripts/amg_strength.py` (run of 2026-12-20, beside a CI run on two other cores) brought a solve of `t04_00_s1` at 0.4 µm from 45 iterations and 21.2 s to 17 iterations and 12.2 s, for a set-up of 7.6 s against 6.1 s and an operator complexity of 2.03 against 1.55; on the CI array windows it took 15 to 16 iterations. The reference grids of the array windows held 22 to 23 M unknowns and peaked at 12.8 and 13.2 GB, 570 bytes per unknown.
+These are the runs of 2026-12-21 on this machine, one process a label, with the CI masters of each window. 0.4 µm holds on both windows and 0.8 µm misses on both, so `h_far` is 0.4 µm. The label of `t06_05_s1` with `h_far` = `h` took 1400 s and peaked at 18.9 GB (586 bytes per unknown). The same run for `t04_07_s4`, whose G/2 with `h_far` = `h` holds 32 M unknowns too, was not made, so the choice rests on one of the two array windows (`farad-window:label:far` on the pending list).
 
-### Truncation and cost
+### Medium and large windows
 
-`scripts/truncation.py` labels each master of two medium array windows on its 3 µm sub-domain and on the whole domain, and each master of two large array windows on 3 µm and 6 µm margins, with the default study's master draw, at `h_max` 0.07 µm and `h_far` 0.4 µm, one process a solve, and writes the largest changes per class to `tech/sky130A/truncation.toml` (run of 2026-12-20 on this machine, with pyamg's default strength of connection, before `STRENGTH` was set):
-
-| class | window | master | unknowns | reference | reference unknowns | total change | couplings ≥ 1% | worst coupling change |
-|---|---|---|---|---|---|---|---|---|
-| medium | `t07_08_m1` | `bl_1_44` | 6 048 043 | whole domain | 6 770 295 | 0.000% | 13 | 0.044% |
-| medium | `t07_08_m1` | `bl_0_46` | 6 333 811 | whole domain | 7 144 253 | 0.000% | 10 | 0.020% |
-| medium | `t07_08_m1` | `br_0_46` | 7 624 004 | whole domain | 8 317 539 | 0.000% | 22 | 0.049% |
-| medium | `t07_08_m1` | `wl_1_99_1` | 5 665 761 | whole domain | 6 385 470 | 0.049% | 13 | 3.097% |
-| medium | `t03_07_m1` | `br_0_6` | 6 807 292 | whole domain | 7 435 657 | 0.000% | 16 | 0.034% |
-| medium | `t03_07_m1` | `wl_1_84_1` | 4 737 806 | whole domain | 5 327 786 | 0.051% | 8 | 4.323% |
-| medium | `t03_07_m1` | `wl_1_85_1` | 4 695 236 | whole domain | 5 300 411 | 0.060% | 8 | 4.440% |
-| medium | `t03_07_m1` | `wl_0_87_1` | 4 309 745 | whole domain | 4 811 695 | 0.049% | 9 | 3.272% |
-| large | `t07_08_l1` | `bl_1_41` | 15 304 070 | 6 µm margin | 16 363 353 | not measured: over the limit of 15 000 000 | | |
-| large | `t07_08_l1` | `br_0_42` | 14 133 491 | 6 µm margin | 15 593 768 | not measured: over the limit of 15 000 000 | | |
-| large | `t07_08_l1` | `br_1_42` | 16 404 503 | 6 µm margin | 18 931 233 | not measured: over the limit of 15 000 000 | | |
-| large | `t07_08_l1` | `wl_0_99` | 8 893 160 | 6 µm margin | 9 412 522 | 0.036% | 9 | 3.201% |
-| large | `t03_07_l1` | `bl_1_0` | 15 473 120 | 6 µm margin | 16 493 126 | not measured: over the limit of 15 000 000 | | |
-| large | `t03_07_l1` | `br_1_5` | 15 212 022 | 6 µm margin | 16 047 624 | not measured: over the limit of 15 000 000 | | |
-| large | `t03_07_l1` | `wl_1_90` | 10 976 347 | 6 µm margin | 12 078 189 | 0.053% | 9 | 3.294% |
-| large | `t03_07_l1` | `wl_0_93_14` | 1 658 454 | 6 µm margin | 1 854 413 | 0.362% | 9 | 20.023% |
-
-The medium sub-domains move a total by at most 0.060% and a coupling by at most 4.4%. The largest changes are of small couplings, 1.3 and 1.4% of the total, between a word line and the word line of the other port beside it. A sub-domain and its reference differ in their far grid lines as well as in their extent, so each change also holds the snapping of far shapes. The large word lines move a total by at most 0.36% and a coupling by at most 20%: `wl_0_93_14` is a 0.2 µm tall strip of met2 word line along the top edge of `t03_07_l1`, whose coupling to `vssd1_1` (14.3% of its total) moves 7.9% and to `wl_1_92` (1.3%) 20%. Four of the five large bit lines exceed the unknown limit on a 3 µm margin and all five on a 6 µm margin, so their truncation error is not measured and no large window can be labelled whole (`farad-window:label:large`). A large window's word line with a 6 µm margin fits the limit: 9 412 522 unknowns for `wl_0_99` of `t07_08_l1`, peak 5.4 GB, and 12 078 189 for `wl_1_90` of `t03_07_l1`, peak 6.9 GB. At `h_max` itself the same two need 248 053 949 and 292 280 879 unknowns.
-
-The cost of each label, its master on a 3 µm sub-domain, from the same run (one core a process, processor seconds):
-
-| class | window | master | unknowns | set-up (s) | solve (s) | core-s | peak (MB) |
-|---|---|---|---|---|---|---|---|
-| medium | `t07_08_m1` | `bl_1_44` | 6 048 043 | 51 | 181 | 232 | 3610 |
-| medium | `t07_08_m1` | `bl_0_46` | 6 333 811 | 67 | 185 | 252 | 3779 |
-| medium | `t07_08_m1` | `br_0_46` | 7 624 004 | 81 | 292 | 359 | 4536 |
-| medium | `t07_08_m1` | `wl_1_99_1` | 5 665 761 | 48 | 214 | 262 | 3385 |
-| medium | `t03_07_m1` | `br_0_6` | 6 807 292 | 63 | 218 | 281 | 4056 |
-| medium | `t03_07_m1` | `wl_1_84_1` | 4 737 806 | 44 | 206 | 250 | 2824 |
-| medium | `t03_07_m1` | `wl_1_85_1` | 4 695 236 | 42 | 174 | 216 | 2817 |
-| medium | `t03_07_m1` | `wl_0_87_1` | 4 309 745 | 52 | 151 | 203 | 2590 |
-| large | `t07_08_l1` | `bl_1_41` | 15 304 070 | refused: over the limit |  |  |  |
-| large | `t07_08_l1` | `br_0_42` | 14 133 491 | 154 | 499 | 652 | 8055 |
-| large | `t07_08_l1` | `br_1_42` | 16 404 503 | refused: over the limit |  |  |  |
-| large | `t07_08_l1` | `wl_0_99` | 8 893 160 | 89 | 337 | 426 | 5094 |
-| large | `t03_07_l1` | `bl_1_0` | 15 473 120 | refused: over the limit |  |  |  |
-| large | `t03_07_l1` | `br_1_5` | 15 212 022 | refused: over the limit |  |  |  |
-| large | `t03_07_l1` | `wl_1_90` | 10 976 347 | 108 | 399 | 507 | 6306 |
-| large | `t03_07_l1` | `wl_0_93_14` | 1 658 454 | 15 | 28 | 43 | 1041 |
-
-| class | window | masters labelled | core-s per window | core-s per master | peak (MB) | RWCap core-s per window |
-|---|---|---|---|---|---|---|
-| medium | `t07_08_m1` | 4 | 1104 | 276 | 4536 | 1276 |
-| medium | `t03_07_m1` | 4 | 951 | 238 | 4056 | 1276 |
-| large | `t07_08_l1` | 2 (and 2 refused) | 1078 | 539 | 8055 | 2781 |
-| large | `t03_07_l1` | 2 (and 2 refused) | 550 | 275 | 6306 | 2781 |
-
-RWCap's figures are the CapBench paper's run times per window for Sky130HD (section 3.4, table 3: 39.89 s for a medium and 86.90 s for a large window, each on 32 threads), taken as 32 cores. They are not measured here and hold every net of a window, on designs of 39 and 79 nets a window on average, to a 0.5% variance of the total, where this kit labels 4 masters to a relative residual of 1e-8 on a grid whose own error is 5.7%.
+The sub-domains of medium and large windows have no measured truncation error for labels of this release: the figures of the first sub-domain runs were measured on the grid that this release replaced, and `tech/sky130A/truncation.toml` was removed with it. `label` therefore refuses every medium and large window and names the class, and `scripts/truncation.py` is ready to measure them again on the nested pair (`farad-window:label:medium`, `farad-window:label:large` and `farad-window:review:R2` on the pending list).
 
 ### Conformal layers
 
-`scripts/conformal_error.py` measures the effective permittivity of the conformal layers on a fixed case (two li1 wires under two met1 wires, all at minimum width and space) against a grid that adds lines on the outer faces of LINT and the liners, so that every cell holds one dielectric. Run of 2026-12-20 on the graded grid of this release:
+`scripts/conformal_error.py` measures the effective permittivity of the conformal layers on a fixed case (two li1 wires under two met1 wires, all at minimum width and space). It compares extrapolated labels with those of a grid that adds lines on the outer faces of LINT and the liners, so that every cell holds one dielectric (run of 2026-12-21):
 
-| spacing (µm) | largest error on totals | largest error on couplings of at least 1% |
+| spacing of G (µm) | largest error on totals | largest error on couplings of at least 1% |
 |---|---|---|
-| 0.07 | 1.31% | 1.71% |
-| 0.035 | 0.64% | 1.07% |
-| 0.00875 | 0.076% | 0.134% |
+| 0.14 | 1.52% | 1.98% |
+| 0.07 | 0.13% | 0.30% |
+| 0.035 | 0.14% | 0.25% |
 
-The comparison includes the change of grid, so at coarse spacings it shows both the mix and the added lines. Each layer is drawn as capiche draws it, the conductor's box grown by the layer's width beside it and over it, less the conductor, so its corners beside and above an edge are part of it. Leaving those corners out had put the li1 totals of this case 5.4% low.
+Each layer is drawn as capiche draws it, the conductor's box grown by the layer's width beside it and over it, less the conductor, so its corners beside and above an edge are part of it.
 
 ## Compare
 
@@ -366,7 +337,7 @@ The Verilog views carry the function and a `specify` block whose delays are the 
 
 ## Results
 
-These figures come from the build and sign-off run of this release on an 8-core machine (`./build.sh`, then `signoff run signoff/sram.toml`).
+These figures come from the sign-off of the CI run of commit 846838c on a clean clone, pinned to 2 cores.
 
 | check | result |
 |---|---|
@@ -375,23 +346,22 @@ These figures come from the build and sign-off run of this release on an 8-core 
 | arcs (delay, slew and pin capacitance against fresh ngspice runs, on and between grid points) | pass, 147 items |
 | reference (kit median) | not applicable: the kit ships no table for these cells at any corner |
 | rebuilt (committed `lib/` and `verilog/` against the build) | pass |
-| faults (four patches planted in a copy) | pass: `leaf_port_order` caught by logic on `wordline_driver`; `coupling_into_ground_twice`, `permittivity_doubled` and `lateral_coefficient_doubled` caught by `test_two_plates`, `test_plate_over_substrate` and `test_lateral_plates_along_x` |
+| faults (five patches planted in a copy) | pass: `leaf_port_order` caught by logic on `wordline_driver`; `coupling_into_ground_twice`, `permittivity_doubled`, `lateral_coefficient_doubled` and `extrapolation_levels_swapped` caught by `test_two_plates`, `test_plate_over_substrate`, `test_lateral_plates_along_x` and `test_wire_pair_label_within_half_a_percent` |
 | mapping (Yosys maps a 2-to-4 predecode to each library) | project test, pass; ABC's classic `map` is used because its default `&nf` mapper crashed on these libraries, which have no buffer cell |
 
-`.ci/run` on a clean clone of commit e221771, pinned to 2 cores with an empty `HOME`, took 2129 s and printed the time of each stage. The architecture's budget was drawn up before any part was built; this table sets the measured stages beside it. Stages that are not built yet have no time.
+`.ci/run` on a clean clone of commit 846838c, pinned to 2 cores with an empty `HOME`, took 1751 s and printed the time of each stage. The budget is the architecture's; stages that are not built yet have no time.
 
 | stage | work | budget on 2 cores | measured on 2 cores |
 |---|---|---|---|
-| set-up and unit tests | venv, pip install, 276 tests with the closed-form, lateral and convergence cases | 10 min | 160 s |
-| windows | plan, cut and Magic extraction of 3 small windows | 10 min, with labels | 12 s |
-| labels | 3 windows with 4 masters each on the graded grid, and compare | | 1400 s |
+| set-up and unit tests | venv, pip install, 303 tests with the closed-form, lateral, wire-pair and crop cases | 5 min and 5 min | 260 s |
+| windows | plan, cut and Magic extraction of 3 small windows, their labels from G and G/2, and compare | 12 min | 841 s |
 | nets | 1 word line and 1 bit line, extraction, reduction, SPEF | 8 min | not built |
-| cells | netlists and characterisation of the three drivers at three corners | 12 min | 519 s |
+| cells | netlists and characterisation of the three drivers at three corners | 10 min | 601 s |
 | benches and paths | reduced-model benches and timed paths (the Yosys map runs among the unit tests) | 5 min | not built |
-| sign-off | `signoff run signoff/sram.toml` with its four faults | 5 min | 38 s |
-| total | | 50 min | 2129 s |
+| sign-off | `signoff run signoff/sram.toml` with its five faults | 5 min | 49 s |
+| total | | 50 min | 1751 s |
 
-The windows and their labels take 1412 s, over their 10-minute share of the budget: the two array windows hold 13 M unknowns each on the graded grid against 4 M on the first solver's grid (design review H2). The whole run stays within the 60 minutes that CI allows. On a grid at `h_max` no CI window would fit the unknown limit (see Grid spacing).
+The windows stage is 2 minutes over its share: each array window's labels take 650 to 690 s of one core, so the three windows need at least 758 s on two workers (`farad-window:ci:windows`). The cells stage, which this release does not change, took 601 s, one second over its 10 minutes (`farad-window:ci:cells`; earlier CI runs measured 519 and 601 s). The whole run stays within the 60 minutes that CI allows.
 
 The 8-core build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
 
@@ -413,6 +383,14 @@ Refinement added points on both axes. The NAND at tt, for example, went from 8 t
 
 `signoff/sram.toml` configures `signoff` as kind `models` on kit `sky130`, with the three corners, the three cells, their netlists from `build/netlists/` and their Verilog views. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the design that is not built or not met yet, a key and its reason a line; `python -m farad_window.pending` prints it and fails when a row would hold an accuracy check open.
 
-Four planted faults go with this release, each a patch that `signoff run` applies to a copy of the project. `tests/faults/leaf_port_order.patch` makes `netlists` instantiate the leaf cell folder's copy of the NAND, so the composite driver is miswired, and sign-off's logic check must fail on `wordline_driver`. `coupling_into_ground_twice.patch` makes `capmatrix` add each coupling into the ground capacitance a second time, and the two-plate case (`tests/test_solver.py::test_two_plates`) must fail. `permittivity_doubled.patch` makes the solver assemble twice the permittivity of the PSG and field oxide, which lie under met1, and the plate-over-substrate case must fail. `lateral_coefficient_doubled.patch` makes the solver assemble twice the coefficient of every edge along x, which only a field along x can see, and the lateral case along x (`tests/test_lateral.py::test_lateral_plates_along_x`) must fail while the case along y and the vertical cases pass.
+Five planted faults go with this release, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project:
+
+| patch | plants | must fail |
+|---|---|---|
+| `leaf_port_order.patch` | `netlists` instantiates the leaf cell folder's copy of the NAND, so the composite driver is miswired | sign-off's logic check on `wordline_driver` |
+| `coupling_into_ground_twice.patch` | `capmatrix` adds each coupling into the ground capacitance a second time | `tests/test_solver.py::test_two_plates` |
+| `permittivity_doubled.patch` | the solver assembles twice the permittivity of the PSG and field oxide, which lie under met1 | `tests/test_solver.py::test_plate_over_substrate` |
+| `lateral_coefficient_doubled.patch` | the solver assembles twice the coefficient of every edge along x, which only a field along x can see | `tests/test_lateral.py::test_lateral_plates_along_x`, while the case along y and the vertical cases pass |
+| `extrapolation_levels_swapped.patch` | the label extrapolates from G/2 back towards G instead of beyond G/2 | `tests/test_accuracy.py::test_wire_pair_label_within_half_a_percent` |
 
 The committed libraries in `lib/` and views in `verilog/` are small samples written by `farad-window characterise`; sign-off compares them with a fresh build.
