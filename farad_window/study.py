@@ -72,9 +72,9 @@ def read_study(path: Path) -> dict:
             raise FlowError(f"study {path}: window {number} needs tile, size and slot, and may give masters")
         if window["size"] not in CLASSES:
             raise FlowError(f"study {path}: window {number} has unknown size class {window['size']}")
-        named = window.get("masters", ["-"])
-        if (not isinstance(named, list) or not named or len(set(named)) != len(named)
-                or not all(isinstance(name, str) and name for name in named)):
+        named = window.get("masters")
+        if named is not None and (not isinstance(named, list) or not named or len(set(named)) != len(named)
+                                  or not all(isinstance(name, str) and name for name in named)):
             raise FlowError(f"study {path}: window {number} must name its masters as a list of distinct names")
     if not study.get("tiles") and not study.get("window"):
         raise FlowError(f"study {path}: selects no tiles and no windows")

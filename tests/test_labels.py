@@ -110,7 +110,6 @@ def test_single_master_over_the_limit_is_refused_with_window_master_and_count(st
     counts = {master: fine_count(problem, [master]) for master in ("a", "b")}
     worst = max(counts, key=counts.get)
     limit = counts[worst] - 1
-    assert limit >= min(counts.values()) or counts["a"] == counts["b"]
     with pytest.raises(FlowError, match=rf"t09_09_s1, master {worst} on G/2: (at least )?{counts[worst]} unknowns .* "
                                         rf"over the limit of {limit}"):
         solve_domains(problem, ["a", "b"], None, limit=limit)
