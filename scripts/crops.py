@@ -119,7 +119,7 @@ def spacing(args) -> int:
     coarsest = [h for h in sorted({h for _, h, _ in held}, reverse=True)
                 if all(holds for _, spacing_of, holds in held if spacing_of == h)]
     print(f"crops: coarsest h that holds on every crop: {coarsest[0] if coarsest else 'none'} um")
-    return 0
+    return 0 if coarsest else 1
 
 
 def main(argv=None) -> int:

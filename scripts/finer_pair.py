@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from grid_tasks import estimate, open_run, run_tasks, task_options, window_masters  # noqa: E402
 
 from farad_window.extraction.label import H_FAR  # noqa: E402
-from farad_window.extraction.reference import Errors, worst_errors  # noqa: E402
+from farad_window.extraction.reference import COUPLING_LIMIT, TOTAL_LIMIT, Errors, worst_errors  # noqa: E402
 
 
 def main(argv=None):
@@ -40,25 +40,30 @@ def main(argv=None):
             print(f"{task['name']}: {estimate(task)} unknowns on G/2", flush=True)
     done, refused = run_tasks(tasks, args.memory, args.jobs)
 
-    # Compare each label with the one from the finer pair
-    print(f"\nlabels from h = {h} um against labels from h/2 = {h / 2} um, h_far {args.far} um on both")
-    print("| window | masters | G/2 unknowns from h | from h/2 | worst total | couplings | worst coupling |")
-    # A label holds every master of its window; each finer label is compared on its own masters
-    print("|---|---|---|---|---|---|---|")
+    # Compare each label with the one from the finer pair, on the finer label's masters, and hold
+    # it to the label-accuracy limits; a pair that was not run fails the script
+    print(f"\nlabels from h = {h} um against labels from h/2 = {h / 2} um, h_far {args.far} um on both; limits "
+          f"{100 * TOTAL_LIMIT:g}% on totals and {100 * COUPLING_LIMIT:g}% on couplings of at least 1%")
+    print("| window | masters | G/2 unknowns from h | from h/2 | worst total | couplings | worst coupling | verdict |")
+    print("|---|---|---|---|---|---|---|---|")
+    failed = 0
     for window_id, group, name, finer in pairs:
         if name in refused or finer in refused:
             counts = [refused.get(key) or done[key][1]["domains"][0]["unknowns"] for key in (name, finer)]
-            print(f"| {window_id} | {', '.join(group)} | {counts[0]} | {counts[1]} | not run: over the limit of "
-                  f"{args.unknowns} | | |")
+            print(f"| {window_id} | {', '.join(group)} | {counts[0]} | {counts[1]} | | | | not run: over the "
+                  f"limit of {args.unknowns} |")
+            failed += 1
             continue
         matrix, meta = done[name]
         reference, reference_meta = done[finer]
         errors = worst_errors(matrix, reference, errors=Errors())
+        failed += not errors.holds()
         print(f"| {window_id} | {', '.join(group)} | {meta['domains'][0]['unknowns']} | "
               f"{reference_meta['domains'][0]['unknowns']} | {100 * errors.total:.3f}% ({errors.total_at}) | "
-              f"{errors.couplings} | {100 * errors.coupling:.3f}% ({errors.coupling_at}) |")
-    print(f"finer_pair: done in {time.perf_counter() - start:.0f} s")
-    return 0
+              f"{errors.couplings} | {100 * errors.coupling:.3f}% ({errors.coupling_at}) | "
+              f"{'holds' if errors.holds() else 'misses'} |")
+    print(f"finer_pair: {len(pairs) - failed} of {len(pairs)} pairs hold, done in {time.perf_counter() - start:.0f} s")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
