@@ -12,7 +12,7 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 from farad_window import FlowError
-from farad_window.extraction.grid import count_unknowns, halved, make_grid, node_owners
+from farad_window.extraction.grid import count_unknowns, halved, make_grid, node_owners, snap_far
 from farad_window.extraction.label import (peak_memory_mb, read_label, solve_domains, sub_problem,
                                            window_problem, write_label)
 from farad_window.extraction.stack import read_stack
@@ -20,7 +20,10 @@ from farad_window.extraction.windows import window_masters as select_masters
 from farad_window.study import read_windows
 
 
-MEMORY_PER_UNKNOWN = 650  # bytes of G/2 at the peak of a solve (runs of 2026-12-20: 570 to 730 on 1.7 to 23 M unknowns)
+# Estimate a solve's peak memory from its G/2 unknowns: the runs of 2026-12-20 and 2026-12-21 saw
+# 558 to 590 bytes an unknown on 9.8 to 23 M unknowns and 730 on 1.7 M
+MEMORY_PER_UNKNOWN = 590
+MEMORY_BASE = 0.3e9     # bytes
 
 
 def window_masters(run: Path, window_id: str):
@@ -46,6 +49,8 @@ def problem_of(task: dict):
 def estimate(task: dict) -> int:
     """Return a task's unknowns on G/2, counted from its grid without solving."""
     problem = problem_of(task)
+    if task.get("snap"):
+        problem, _ = snap_far(problem, task["masters"], *task["snap"])
     return count_unknowns(node_owners(problem, halved(make_grid(problem, task["masters"]))))
 
 
@@ -54,23 +59,36 @@ def run_task(task: dict) -> dict:
     start = time.perf_counter()
     problem = problem_of(task)
     labels = solve_domains(problem, task["masters"], None, task["limit"],
-                           log=lambda line: print(f"{task['name']}:{line}", flush=True))
+                           log=lambda line: print(f"{task['name']}:{line}", flush=True),
+                           snap=tuple(task["snap"]) if task.get("snap") else None)
     meta = {**task, "domains": [domain.record() for domain in labels.domains],
             "peak_mb": round(peak_memory_mb(), 1), "time_s": round(time.perf_counter() - start, 3)}
     write_label(Path(task["out"]), labels.matrix, meta, labels.fine, labels.step)
     return meta
 
 
-def run_tasks(tasks: list, memory_gb: float, jobs: int) -> tuple[dict, dict]:
+def need_of(task: dict) -> float:
+    return MEMORY_BASE + task["unknowns"] * MEMORY_PER_UNKNOWN
+
+
+def run_tasks(tasks: list, memory_gb: float, jobs: int, queue: str | None = None) -> tuple[dict, dict]:
     """Run the tasks not done before, keeping their estimated memory within memory_gb.
 
-    A task larger than memory_gb runs alone.
+    A task larger than memory_gb runs alone. With queue, the tasks not done are
+    added to that file instead, to run with those of other scripts
+    (python scripts/grid_tasks.py QUEUE), and the script stops.
 
     Return the files of the tasks done, and the unknowns of those over their limit,
     which are not run.
     """
     done, refused = {}, {}
     waiting = []
+    if queue:
+        left = [task for task in tasks if not Path(task["out"]).is_file()]
+        with open(queue, "a") as file:
+            file.writelines(json.dumps(task) + "\n" for task in left)
+        raise SystemExit(f"queued {len(left)} of {len(tasks)} tasks in {queue}; run scripts/grid_tasks.py {queue}, "
+                         f"then this script again")
     for task in tasks:
         if Path(task["out"]).is_file():
             done[task["name"]] = read_label(Path(task["out"]))
@@ -83,17 +101,16 @@ def run_tasks(tasks: list, memory_gb: float, jobs: int) -> tuple[dict, dict]:
                   flush=True)
         else:
             waiting.append(task)
-            print(f"{task['name']}: {task['unknowns']} unknowns, about "
-                  f"{task['unknowns'] * MEMORY_PER_UNKNOWN / 1e9:.1f} GB", flush=True)
+            print(f"{task['name']}: {task['unknowns']} unknowns, about {need_of(task) / 1e9:.1f} GB", flush=True)
     budget = memory_gb * 1e9
     # Start the largest first, so that the small ones fill the room left beside it
     waiting.sort(key=lambda task: -task["unknowns"])
     with ProcessPoolExecutor(max_workers=jobs, max_tasks_per_child=1) as pool:
         running = {}
         while waiting or running:
-            used = sum(task["unknowns"] * MEMORY_PER_UNKNOWN for task in running.values())
+            used = sum(need_of(task) for task in running.values())
             for task in list(waiting):
-                need = task["unknowns"] * MEMORY_PER_UNKNOWN
+                need = need_of(task)
                 if len(running) < jobs and (not running or used + need <= budget):
                     waiting.remove(task)
                     running[pool.submit(run_task, task)] = task
@@ -116,6 +133,7 @@ def task_options(parser, out: str, jobs: int) -> None:
     parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
     parser.add_argument("--jobs", type=int, default=jobs)
     parser.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of each G/2")
+    parser.add_argument("--queue", help="add the tasks not done to this file instead of running them")
 
 
 def open_run(args) -> tuple[Path, Path, float, list]:
@@ -134,5 +152,27 @@ def memory_default() -> float:
     return 0.85 * os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 1e9
 
 
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Run the tasks that scripts queued with --queue, together")
+    parser.add_argument("queues", nargs="+", help="files of queued tasks, one JSON task a line")
+    parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    tasks = {}
+    for queue in args.queues:
+        for number, line in enumerate(Path(queue).read_text().splitlines(), 1):
+            try:
+                task = json.loads(line)
+                tasks.setdefault(task["name"], task)
+            except (ValueError, KeyError, TypeError) as error:
+                raise SystemExit(f"{queue}:{number}: not a task: {error}")
+    print(f"grid_tasks: {len(tasks)} tasks from {len(args.queues)} queues", flush=True)
+    _, refused = run_tasks(list(tasks.values()), args.memory, args.jobs)
+    print(f"grid_tasks: done; {len(refused)} over their limit and not run", flush=True)
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit("run scripts/far_spacing.py or scripts/truncation.py")
+    sys.exit(main())

@@ -163,3 +163,86 @@ def test_labelled_window_without_magic_fails(run):
     with pytest.raises(FlowError, match=re.escape(str(path))) as caught:
         compare_run(run)
     print(f"missing table -> {caught.value}")
+
+
+# Label error budget
+
+BUDGET = """[small]
+extrapolation_total = 0.003
+extrapolation_coupling = 0.009
+far_total = 0.001
+far_coupling = 0.0025
+truncation_total = 0.0
+truncation_coupling = 0.0
+snapping_total = 0.0002
+snapping_coupling = 0.0001
+"""
+
+
+@pytest.fixture
+def budget(tmp_path, monkeypatch):
+    """Point compare at a budget table and an empty truncation table of the test's own."""
+    import farad_window.extraction.metrics as metrics
+
+    path = tmp_path / "label_budget.toml"
+    path.write_text(BUDGET)
+    monkeypatch.setattr(metrics, "budget_path", lambda stack_file: path)
+    monkeypatch.setattr(metrics, "truncation_path", lambda stack_file: tmp_path / "truncation.toml")
+    return path
+
+
+def test_summary_carries_the_class_budget_against_a_hand_sum(run, budget):
+    result = compare_run(run, log=print)
+    # Add the parts by hand: 0.3% + 0.1% + 0 + 0.02% on totals, 0.9% + 0.25% + 0 + 0.01% on couplings
+    assert result["summary"][("total", "size", "small")]["budget"] == pytest.approx(0.0042, abs=1e-12)
+    assert result["summary"][("coupling", "all", "all")]["budget"] == pytest.approx(0.0116, abs=1e-12)
+    written = {(row["kind"], row["group"], row["value"]): row for row in read_rows(run / "compare_summary.csv")}
+    assert float(written[("coupling", "size", "small")]["label_budget"]) == pytest.approx(0.0116)
+
+
+def test_group_of_two_classes_takes_the_larger_budget(run, budget):
+    from farad_window.extraction.metrics import summarise
+
+    rows = [{"kind": "total", "counted": 1, "error": 0.01, "size": size, "master_layer": "met1", "region": "array"}
+            for size in ("small", "medium")]
+    for first, second in ((0.004, 0.006), (0.006, 0.004)):
+        table = {"small": {"total": first, "coupling": 0.0}, "medium": {"total": second, "coupling": 0.0}}
+        summary = summarise(rows, table)
+        print(f"budgets {first} and {second}: all {summary[('total', 'all', 'all')]['budget']}")
+        assert summary[("total", "all", "all")]["budget"] == 0.006
+        assert summary[("total", "size", "small")]["budget"] == first
+
+
+def test_budget_without_the_class_fails(run, budget):
+    budget.write_text(BUDGET.replace("[small]", "[medium]"))
+    with pytest.raises(FlowError, match="the label error budget has no small class"):
+        compare_run(run)
+
+
+@pytest.mark.parametrize("before, after", [("far_total = 0.001\n", ""), ("far_total = 0.001", "far_total = -0.001"),
+                                           ("far_total = 0.001", 'far_total = "small"')])
+def test_garbled_budget_fails_naming_the_key(run, budget, before, after):
+    budget.write_text(BUDGET.replace(before, after))
+    with pytest.raises(FlowError, match=r"\[small\] far_total must be a share"):
+        compare_run(run)
+
+
+def test_missing_budget_fails(run, budget):
+    budget.unlink()
+    with pytest.raises(FlowError, match="no label error budget"):
+        compare_run(run)
+
+
+def test_coupling_that_missed_its_truncation_quarter_is_left_out(run, budget):
+    (budget.parent / "truncation.toml").write_text(
+        "[small]\nmargin = 3.0\nh_max = 0.07\nh_far = 0.4\nsnap_distance = 0.5\nsnap_pitch = 0.1\nversion = 2\n"
+        f'total = 0.0\ncoupling = 0.03\n\n[[small.miss]]\nwindow = "{LABELLED}"\nmaster = "wl_0_62"\n'
+        'capacitance = "bl_1_34"\nshare = 0.0101\nchange = 0.03\n')
+    lines = []
+    result = compare_run(run, log=lines.append)
+    print("\n".join(lines))
+    rows = read_rows(run / "compare.csv")
+    counted = {(row["master"], row["other"]): row["counted"] for row in rows if row["kind"] == "coupling"}
+    assert counted[("wl_0_62", "bl_1_34")] == "0" and counted[("bl_1_34", "wl_0_62")] == "1"
+    assert result["summary"][("coupling", "all", "all")]["count"] == 1
+    assert any("wl_0_62 to bl_1_34 left out" in line for line in lines)

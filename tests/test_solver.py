@@ -397,11 +397,12 @@ def measured(tmp_path, monkeypatch, text):
     table = tmp_path / "truncation.toml"
     table.write_text(text)
     monkeypatch.setattr(label, "truncation_path", lambda stack_file: table)
-    monkeypatch.setattr(label, "H_FAR", 0.2)
+    monkeypatch.setattr(label, "FAR_SPACINGS", dict.fromkeys(label.FAR_SPACINGS, 0.2))
     return label
 
 
-MEDIUM = "[medium]\nmargin = 3.0\nh_max = {h_max}\nh_far = 0.2\nversion = {version}\ntotal = 0.001\ncoupling = 0.002\n"
+MEDIUM = ("[medium]\nmargin = 3.0\nh_max = {h_max}\nh_far = 0.2\nsnap_distance = 0.5\nsnap_pitch = 0.1\n"
+          "version = {version}\ntotal = 0.001\ncoupling = 0.002\n")
 
 
 def test_label_of_a_class_without_measured_truncation_fails(tmp_path, monkeypatch):
@@ -412,7 +413,7 @@ def test_label_of_a_class_without_measured_truncation_fails(tmp_path, monkeypatc
 
 def test_label_with_truncation_measured_on_another_grid_fails(tmp_path, monkeypatch):
     label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.07, version=LABEL_VERSION))
-    with pytest.raises(FlowError, match="medium class .* was measured with h 0.07, h_far 0.2"):
+    with pytest.raises(FlowError, match=r"medium class .* was measured with h_max 0.07 \(the run's is 0.2\)$"):
         label.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
 
 
@@ -429,8 +430,7 @@ def test_medium_window_labels_each_master_on_its_sub_domain(tmp_path, monkeypatc
 
 def test_label_with_truncation_of_an_older_label_version_fails(tmp_path, monkeypatch):
     label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, version=LABEL_VERSION - 1))
-    with pytest.raises(FlowError, match=rf"label version {LABEL_VERSION - 1}, not 0\.2, 0\.2, 3\.0 and "
-                                        rf"{LABEL_VERSION}"):
+    with pytest.raises(FlowError, match=rf"measured with version {LABEL_VERSION - 1} \(the run's is {LABEL_VERSION}\)"):
         label.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
 
 

@@ -1,7 +1,7 @@
 """Tensor grid and node owners"""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -184,6 +184,89 @@ def make_grid(problem: Problem, masters=()) -> Grid:
     axes = [axis_lines(clip(values, low, high), problem.h_max, span, problem.h_far)
             for values, low, high, span in zip((xs, ys, zs), (x0, y0, 0.0), (x1, y1, top), spans)]
     return Grid(*axes)
+
+
+# Far shapes
+
+def snap_far(problem: Problem, masters, distance: float, pitch: float) -> tuple[Problem, int]:
+    """Return the problem with its far shapes moved onto coarse lines, and the count of shapes moved.
+
+    A far shape is a Manhattan shape of another conductor whose bounding box
+    lies more than distance from every box of a master's shapes. Each of its
+    edges moves to the nearest of the lines of a pitch lattice from the
+    domain's corner and the edges of the near shapes, so it adds few lines of
+    its own. A far shape that would shrink to nothing or touch another
+    conductor keeps its drawn edges.
+    """
+    prisms = problem.prisms
+    boxes = np.array([box_of(prism) for prism in prisms]).reshape(-1, 6)
+    is_master = np.array([prism.conductor in masters for prism in prisms], dtype=bool)
+    if not is_master.any():
+        raise FlowError(f"{problem.name}: no master among {sorted(masters)} has a shape to snap round")
+
+    # Measure each shape's gap to the nearest master shape, along x or y whichever is larger
+    near_boxes = boxes[is_master]
+    gap_x = np.maximum(near_boxes[None, :, 0] - boxes[:, None, 3], boxes[:, None, 0] - near_boxes[None, :, 3])
+    gap_y = np.maximum(near_boxes[None, :, 1] - boxes[:, None, 4], boxes[:, None, 1] - near_boxes[None, :, 4])
+    gap = np.maximum(np.maximum(gap_x, gap_y), 0.0).min(axis=1)
+    far = (gap > distance) & ~is_master & np.array([manhattan(prism.polygon) for prism in prisms], dtype=bool)
+
+    # Snap far edges to the lattice and the near shapes' edges
+    x0, x1, y0, y1, _ = problem.domain
+    anchors = []
+    for axis, (low, high) in enumerate(((x0, x1), (y0, y1))):
+        lattice = low + pitch * np.arange(math.floor((high - low) / pitch + 1e-9) + 1)
+        drawn = [prism.polygon[:, axis] for prism, moved in zip(prisms, far) if not moved]
+        anchors.append(merged(np.concatenate([lattice, [high], *drawn])))
+    moved_boxes = boxes.copy()
+    polygons = [prism.polygon for prism in prisms]
+    for number in np.nonzero(far)[0]:
+        polygon = np.column_stack([nearest(prisms[number].polygon[:, axis], anchors[axis]) for axis in (0, 1)])
+        low, high = polygon.min(axis=0), polygon.max(axis=0)
+        if np.any(high - low <= SNAP):
+            far[number] = False
+            continue
+        polygons[number] = polygon
+        moved_boxes[number, [0, 1, 3, 4]] = low[0], low[1], high[0], high[1]
+
+    # Give back the drawn edges of a moved shape that now touches another conductor
+    owners = np.array([prism.conductor for prism in prisms])
+    while True:
+        clashes = set()
+        for start in range(0, len(prisms), 512):
+            rows = np.nonzero(far[start:start + 512])[0] + start
+            if not rows.size:
+                continue
+            now = touching(moved_boxes[rows], moved_boxes) & (owners[rows, None] != owners[None, :])
+            before = touching(boxes[rows], boxes)
+            hits = np.nonzero(now & ~before)
+            clashes.update(int(rows[row]) for row in hits[0])
+            clashes.update(int(column) for column in hits[1] if far[column])
+        if not clashes:
+            break
+        for number in clashes:
+            far[number] = False
+            polygons[number] = prisms[number].polygon
+            moved_boxes[number] = boxes[number]
+    moved = [Prism(prism.conductor, prism.layer, prism.bottom, prism.top, polygon)
+             for prism, polygon in zip(prisms, polygons)]
+    return replace(problem, prisms=moved), int(far.sum())
+
+
+def nearest(values: np.ndarray, lines: np.ndarray) -> np.ndarray:
+    """Return each value moved to the nearest of sorted lines, the lower one on a tie."""
+    upper = np.clip(np.searchsorted(lines, values), 1, len(lines) - 1)
+    low, high = lines[upper - 1], lines[upper]
+    return np.where(values - low <= high - values, low, high)
+
+
+def touching(first: np.ndarray, second: np.ndarray) -> np.ndarray:
+    """Return which boxes (x0, y0, z0, x1, y1, z1) of first meet which of second, faces included."""
+    meet = np.ones((len(first), len(second)), dtype=bool)
+    for axis in range(3):
+        meet &= (first[:, None, axis] <= second[None, :, axis + 3] + SNAP)
+        meet &= (second[None, :, axis] <= first[:, None, axis + 3] + SNAP)
+    return meet
 
 
 # Shapes on the grid

@@ -14,7 +14,7 @@ import numpy as np
 from .. import FlowError
 from ..study import digest, read_toml, read_windows, write_atomic
 from .capmatrix import CapMatrix
-from .grid import NEAR, SNAP, Grid, Prism, Problem, box_of, halved, make_grid, refined
+from .grid import NEAR, SNAP, Grid, Prism, Problem, box_of, halved, make_grid, refined, snap_far
 from .solver import TOLERANCE, UNKNOWN_LIMIT, Refused, Result, owners_within, solve
 from .stack import Stack, read_stack, stack_path
 
@@ -37,7 +37,23 @@ MARGIN = 2.0            # um of domain beyond the window on each side
 HEADROOM = 2.0          # um of domain above the top of the highest conductor layer
 BYTES_PER_UNKNOWN = 700
 LABEL_VERSION = 2       # bump when a label changes for the same inputs
-SUB_MARGIN = 3.0        # um round a master's box to its sub-domain in medium and large windows
+# Give each master of a medium or large window its own sub-domain, its box grown by the class's
+# margin, and move the shapes farther than SNAP_DISTANCE from it onto a lattice of SNAP_PITCH.
+# The pitch lies below the narrowest width and space of li1 to met2, so a moved shape neither
+# vanishes nor meets a neighbour; the array's shape edges otherwise double a sub-domain's unknowns.
+MARGINS = {"medium": 3.0, "large": 3.0}     # um
+SNAP_DISTANCE = 0.5     # um
+SNAP_PITCH = 0.1        # um
+FAR_SPACINGS = {"small": H_FAR, "medium": H_FAR, "large": H_FAR}   # um, h_far per size class
+
+
+def class_grid(size: str, h_max: float) -> dict:
+    """Return the grid settings of a size class: h_far, the sub-domain margin and the snap."""
+    if size not in FAR_SPACINGS:
+        raise FlowError(f"no grid settings for the size class {size}; the classes are {', '.join(FAR_SPACINGS)}")
+    margin = MARGINS.get(size)
+    return {"h_far": max(FAR_SPACINGS[size], h_max), "margin": margin,
+            "snap": None if margin is None else (SNAP_DISTANCE, SNAP_PITCH)}
 
 
 # Nested levels
@@ -128,7 +144,7 @@ def area(polygon: np.ndarray) -> float:
                                   - np.roll(polygon[:, 0], -1) * polygon[:, 1])))
 
 
-def sub_box(problem: Problem, master: str, margin: float = SUB_MARGIN) -> tuple:
+def sub_box(problem: Problem, master: str, margin: float) -> tuple:
     """Return a master's sub-domain in plan: its bounding box grown by margin, clipped to the domain."""
     boxes = [box_of(prism) for prism in problem.prisms if prism.conductor == master]
     if not boxes:
@@ -139,7 +155,7 @@ def sub_box(problem: Problem, master: str, margin: float = SUB_MARGIN) -> tuple:
             max(y0, boxes[:, 1].min() - margin), min(y1, boxes[:, 4].max() + margin))
 
 
-def sub_problem(problem: Problem, master: str, margin: float = SUB_MARGIN) -> Problem:
+def sub_problem(problem: Problem, master: str, margin: float) -> Problem:
     """Return the domain of one master: the shapes within its sub-domain, clipped to it."""
     box = sub_box(problem, master, margin)
     prisms, names = [], set()
@@ -163,6 +179,7 @@ class Domain:
     box: tuple
     levels: list
     cpu_s: float
+    snapped: int = 0        # far shapes moved onto the lattice
 
     @property
     def unknowns(self) -> int:
@@ -170,7 +187,7 @@ class Domain:
 
     def record(self) -> dict:
         return {"name": self.name, "masters": self.masters, "box": [round(value, 6) for value in self.box],
-                "unknowns": self.unknowns, "cpu_s": round(self.cpu_s, 3),
+                "unknowns": self.unknowns, "cpu_s": round(self.cpu_s, 3), "snapped": self.snapped,
                 "levels": [{"level": level_name(number), "unknowns": result.unknowns, "grid": list(result.shape),
                             "iterations": result.iterations, "residuals": result.residuals,
                             "setup_s": round(result.setup_s, 3),
@@ -196,11 +213,13 @@ class Labels:
 
 
 def solve_domains(problem: Problem, masters: list, margin: float | None, limit: int = UNKNOWN_LIMIT,
-                  log=None) -> Labels:
+                  log=None, snap: tuple | None = None) -> Labels:
     """Label the masters on G and G/2: on one shared domain (margin None) or each on its own sub-domain.
 
     Where the shared grid's G/2 is over the limit, each master is solved alone
-    on the whole domain with its own fine zone.
+    on the whole domain with its own fine zone. With snap (a distance and a
+    pitch), each domain's far shapes are moved onto the pitch lattice round
+    its masters first.
     """
     say_line = log or (lambda line: None)
     if margin is None:
@@ -214,6 +233,9 @@ def solve_domains(problem: Problem, masters: list, margin: float | None, limit: 
     while parts:
         part, part_masters, what = parts.pop(0)
         begin = time.process_time()
+        moved = 0
+        if snap is not None:
+            part, moved = snap_far(part, part_masters, *snap)
         try:
             lower, upper = solve_levels(part, part_masters, family(part, part_masters), limit, log, what)
         except Refused as refusal:
@@ -221,7 +243,8 @@ def solve_domains(problem: Problem, masters: list, margin: float | None, limit: 
                 raise
             say_line(f"  {part.name}: the shared grid holds {refusal.unknowns} unknowns on G/2, over the "
                      f"limit of {limit}; each master is solved alone")
-            parts = [(part, [master], f", master {master}") for master in part_masters] + parts
+            whole = problem if margin is None else part
+            parts = [(whole, [master], f", master {master}") for master in part_masters] + parts
             continue
         label = CapMatrix(part.conductors, extrapolate(lower.matrix.matrix, upper.matrix.matrix), part_masters)
         check_signs(label, lower.matrix, upper.matrix, f"{part.name}{what}")
@@ -233,7 +256,7 @@ def solve_domains(problem: Problem, masters: list, margin: float | None, limit: 
             columns["fine"][rows, at] = upper.matrix.matrix[:, column]
             substrate[at] = extrapolate(lower.substrate[column], upper.substrate[column])
         domains.append(Domain(part.name, part_masters, tuple(part.domain[:4]), [lower, upper],
-                              time.process_time() - begin))
+                              time.process_time() - begin, moved))
     matrices = {key: CapMatrix(names, value, masters) for key, value in columns.items()}
     return Labels(matrices["label"], matrices["coarse"], matrices["fine"], substrate, domains)
 
@@ -332,15 +355,17 @@ def read_label(path: Path, part: str = "columns") -> tuple[CapMatrix, dict]:
     return matrix, meta
 
 
-def label_inputs(manifest_path: Path, stack: Stack, masters: list, h_max: float, h_far: float | None,
-                 margin: float | None) -> str:
-    return digest(manifest_path, stack.path, {"masters": masters, "h_max": h_max, "h_far": h_far,
-                                              "margin": margin, "tolerance": TOLERANCE, "near": NEAR,
-                                              "order": ORDER, "version": LABEL_VERSION})
+def label_inputs(manifest_path: Path, stack: Stack, masters: list, h_max: float, settings: dict) -> str:
+    return digest(manifest_path, stack.path, {"masters": masters, "h_max": h_max, **settings,
+                                              "tolerance": TOLERANCE, "near": NEAR, "order": ORDER,
+                                              "version": LABEL_VERSION})
 
 
 def truncation_path(stack_file: Path) -> Path:
     return Path(stack_file).parent / "truncation.toml"
+
+
+TRUNCATION_KEYS = ("margin", "h_max", "h_far", "snap_distance", "snap_pitch", "version", "total", "coupling")
 
 
 def read_truncation(path: Path) -> dict:
@@ -349,24 +374,30 @@ def read_truncation(path: Path) -> dict:
         return {}
     table = read_toml(Path(path), "truncation table")
     for size, entry in table.items():
-        missing = {"margin", "h_max", "h_far", "version", "total", "coupling"} - set(entry)
+        missing = [key for key in TRUNCATION_KEYS if key not in entry]
         if missing:
-            raise FlowError(f"{path}: [{size}] has no {sorted(missing)[0]}")
+            raise FlowError(f"{path}: [{size}] has no {missing[0]}")
+        for key in TRUNCATION_KEYS:
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise FlowError(f"{path}: [{size}] {key} must be a number, not {entry[key]!r}")
     return table
 
 
-def check_truncation(table: dict, path: Path, window: dict, h_max: float, h_far: float | None) -> None:
-    """Refuse a window whose size class has no truncation error measured at this grid and label version."""
-    entry = table.get(window["size"])
+def check_truncation(table: dict, path: Path, window: dict, h_max: float, settings: dict) -> None:
+    """Refuse a window whose size class has no truncation error measured with this grid and label version."""
+    size = window["size"]
+    entry = table.get(size)
     if entry is None:
-        raise FlowError(f"window {window['id']}: the {window['size']} class has no measured truncation "
-                        f"error in {path}; run scripts/truncation.py first")
-    if (entry["h_max"] != h_max or entry["h_far"] != h_far or entry["margin"] != SUB_MARGIN
-            or entry["version"] != LABEL_VERSION):
-        raise FlowError(f"window {window['id']}: the truncation error of the {window['size']} class in {path} "
-                        f"was measured with h {entry['h_max']}, h_far {entry['h_far']}, a margin of "
-                        f"{entry['margin']} um and label version {entry['version']}, not {h_max}, {h_far}, "
-                        f"{SUB_MARGIN} and {LABEL_VERSION}")
+        raise FlowError(f"window {window['id']}: the {size} class has no measured truncation error in {path}; "
+                        f"run scripts/truncation.py first")
+    distance, pitch = settings["snap"]
+    wanted = {"h_max": h_max, "h_far": settings["h_far"], "margin": settings["margin"],
+              "snap_distance": distance, "snap_pitch": pitch, "version": LABEL_VERSION}
+    differ = [f"{key} {entry[key]} (the run's is {value})" for key, value in wanted.items()
+              if abs(entry[key] - value) > 1e-9]
+    if differ:
+        raise FlowError(f"window {window['id']}: the truncation error of the {size} class in {path} was "
+                        f"measured with " + ", ".join(differ))
 
 
 def peak_memory_mb() -> float:
@@ -376,8 +407,7 @@ def peak_memory_mb() -> float:
     return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
 
 
-def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: float,
-                 h_far: float | None = H_FAR) -> dict:
+def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: float) -> dict:
     """Label one window's masters unless a label of the same inputs is there; return its record.
 
     A small window's masters share one domain; in a medium or large window each
@@ -391,8 +421,9 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
         raise FlowError(f"window {window['id']}: {manifest_path} is missing; run 'farad-window cut' first")
     manifest = json.loads(manifest_path.read_text())
     masters = window_masters(manifest["conductors"], window, window["seed"])
-    margin = None if window["size"] == "small" else SUB_MARGIN
-    inputs = label_inputs(manifest_path, stack, masters, h_max, h_far, margin)
+    settings = class_grid(window["size"], h_max)
+    h_far, margin = settings["h_far"], settings["margin"]
+    inputs = label_inputs(manifest_path, stack, masters, h_max, settings)
     out = run / "label" / f"{window['id']}.npz"
     if out.is_file():
         try:
@@ -410,7 +441,7 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
     start = time.perf_counter()
     # Print the grid and each master's solve as they come, from the worker
     labels = solve_domains(window_problem(manifest, stack, h_max, h_far), masters, margin, limit,
-                           log=lambda line: print(f"label:{line}", flush=True))
+                           log=lambda line: print(f"label:{line}", flush=True), snap=settings["snap"])
     domains = labels.domains
     meta = {"window": window["id"], "inputs": inputs, "masters": masters,
             "unknowns": max(domain.unknowns for domain in domains),
@@ -422,6 +453,7 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
                         for value in result.solve_s],
             "cpu_s": round(sum(domain.cpu_s for domain in domains), 3),
             "time_s": round(time.perf_counter() - start, 3), "h_max": h_max, "h_far": h_far, "margin": margin,
+            "snap": settings["snap"],
             "order": ORDER, "peak_mb": round(peak_memory_mb(), 1), "domains": [domain.record() for domain in domains],
             "substrate_fF": [float(value * 1e15) for value in labels.substrate]}
     write_label(out, labels.matrix, meta, labels.fine, labels.step)
@@ -447,7 +479,6 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
     plan = read_windows(run)
     limit = plan.get("unknowns", UNKNOWN_LIMIT)
     h_max = plan.get("spacing") or H
-    h_far = max(H_FAR, h_max)
     stack_file = str(stack_path())
     read_stack(Path(stack_file))
     table_path = truncation_path(stack_file)
@@ -461,12 +492,15 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
         if "masters" not in window:
             raise FlowError(f"{run / 'windows.json'} gives window {window['id']} no master count; "
                             f"run 'farad-window plan' again")
-        if window["size"] != "small":
-            check_truncation(table, table_path, window, h_max, h_far)
+        settings = class_grid(window["size"], h_max)
+        if settings["margin"] is not None:
+            check_truncation(table, table_path, window, h_max, settings)
         windows.append({**window, "seed": plan["seed"]})
     jobs = jobs or default_jobs(limit)
     log(f"label: {len(windows)} windows, {jobs} at once, unknown limit {limit} on G/2, G of {h_max} um "
-        f"near the masters and {h_far} um farther than {NEAR} um, extrapolated with order {ORDER:.4g}"
+        f"near the masters and h_far farther than {NEAR} um (small {class_grid('small', h_max)['h_far']}, "
+        f"medium {class_grid('medium', h_max)['h_far']}, large {class_grid('large', h_max)['h_far']} um), "
+        f"extrapolated with order {ORDER:.4g}"
         + (f"; {left_out} windows of other size classes left out" if left_out else ""))
     records = {}
     queue = list(windows)
@@ -477,7 +511,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
         while queue or running:
             while queue and len(running) < jobs:
                 window = queue.pop(0)
-                running[pool.submit(label_window, run, window, stack_file, limit, h_max, h_far)] = window
+                running[pool.submit(label_window, run, window, stack_file, limit, h_max)] = window
             finished, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in finished:
                 window = running.pop(future)

@@ -7,10 +7,11 @@ import math
 from pathlib import Path
 
 from .. import FlowError
-from ..study import read_windows, write_atomic
+from ..study import read_toml, read_windows, write_atomic
 from .capmatrix import CapMatrix
-from .label import read_label
+from .label import read_label, read_truncation, truncation_path
 from .magic import HEADER, SUBSTRATE
+from .stack import stack_path
 
 FEMTO = 1e-15
 GROUPS = ("all", "size", "layer", "region")
@@ -18,6 +19,35 @@ TOTAL_TOLERANCE = 1e-4
 COUNTED_SHARE = 0.01            # a coupling counts from 1% of its master's label total
 COLUMNS = ["window", "size", "region", "master", "master_net", "master_layer", "kind", "other",
            "other_net", "other_layer", "magic_fF", "label_fF", "error", "counted"]
+
+
+BUDGET_PARTS = ("extrapolation", "far", "truncation", "snapping")
+
+
+def budget_path(stack_file: Path) -> Path:
+    return Path(stack_file).parent / "label_budget.toml"
+
+
+def read_budget(path: Path) -> dict:
+    """Return each size class's label error budget, {"total": share, "coupling": share}: the sum of the
+    extrapolation's, the far spacing's, the truncation's and the far shapes' snapping's worst cases."""
+    if not Path(path).is_file():
+        raise FlowError(f"{path}: no label error budget; compare prints each class's budget beside Magic's error")
+    table = read_toml(Path(path), "label error budget")
+    budget = {}
+    for size, entry in table.items():
+        sums = {}
+        for kind in ("total", "coupling"):
+            parts = []
+            for part in BUDGET_PARTS:
+                key = f"{part}_{kind}"
+                value = entry.get(key) if isinstance(entry, dict) else None
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+                    raise FlowError(f"{path}: [{size}] {key} must be a share of at least 0, not {value!r}")
+                parts.append(float(value))
+            sums[kind] = sum(parts)
+        budget[size] = sums
+    return budget
 
 
 def relative_error(magic: float, label: float) -> float | None:
@@ -176,8 +206,9 @@ def rows_text(rows: list) -> str:
     return buffer.getvalue()
 
 
-def summarise(rows: list) -> dict:
-    """Return the count, MAPE and MRSE of the counted totals and couplings, keyed by (kind, group, value)."""
+def summarise(rows: list, budget: dict) -> dict:
+    """Return the count, MAPE and MRSE of the counted totals and couplings, keyed by (kind, group, value),
+    each with the label error budget of its size class, the largest of its classes where it has several."""
     summary = {}
     for kind in ("total", "coupling"):
         counted = [row for row in rows if row["kind"] == kind and row["counted"]]
@@ -185,19 +216,36 @@ def summarise(rows: list) -> dict:
             key = {"all": None, "size": "size", "layer": "master_layer", "region": "region"}[group]
             values = ["all"] if key is None else sorted({row[key] for row in counted})
             for value in values:
-                errors = [row["error"] for row in counted if key is None or row[key] == value]
-                if errors:
-                    count, mape, mrse = errors_summary(errors)
-                    summary[(kind, group, value)] = {"count": count, "mape": mape, "mrse": mrse}
+                chosen = [row for row in counted if key is None or row[key] == value]
+                if chosen:
+                    count, mape, mrse = errors_summary([row["error"] for row in chosen])
+                    sizes = sorted({row["size"] for row in chosen})
+                    missing = [size for size in sizes if size not in budget]
+                    if missing:
+                        raise FlowError(f"the label error budget has no {missing[0]} class")
+                    summary[(kind, group, value)] = {"count": count, "mape": mape, "mrse": mrse,
+                                                     "budget": max(budget[size][kind] for size in sizes)}
     return summary
 
 
 def summary_text(summary: dict) -> str:
-    lines = ["kind,group,value,count,mape,mrse"]
+    lines = ["kind,group,value,count,mape,mrse,label_budget"]
     for (kind, group, value), figures in summary.items():
         lines.append(f"{kind},{group},{value},{figures['count']},{figures['mape']:.6g},"
-                     f"{figures['mrse']:.6g}")
+                     f"{figures['mrse']:.6g},{figures['budget']:.6g}")
     return "\n".join(lines) + "\n"
+
+
+def truncation_misses(table: dict) -> set:
+    """Return the (window, master, capacitance) of each coupling whose truncation error missed its quarter."""
+    misses = set()
+    for size, entry in table.items():
+        for miss in entry.get("miss", []):
+            try:
+                misses.add((miss["window"], miss["master"], miss["capacitance"]))
+            except (KeyError, TypeError) as error:
+                raise FlowError(f"a miss of the {size} class in the truncation table lacks {error}") from error
+    return misses
 
 
 def compare_run(run: Path, log=print) -> dict:
@@ -205,6 +253,8 @@ def compare_run(run: Path, log=print) -> dict:
     run = Path(run)
     windows = sorted(read_windows(run)["windows"], key=lambda window: window["id"])
     rows, labelled, unlabelled = [], [], []
+    budget = read_budget(budget_path(stack_path()))
+    left_out = truncation_misses(read_truncation(truncation_path(stack_path())))
 
     # Compare each labelled window
     for window in windows:
@@ -218,19 +268,24 @@ def compare_run(run: Path, log=print) -> dict:
         magic = read_magic_table(run / "magic" / f"{window['id']}.csv", names)
         label, _ = read_label(label_path)
         found = compare_window(window, conductors, magic, label, label_path)
+        for row in found:
+            if row["counted"] and (row["window"], row["master"], row["other"]) in left_out:
+                row["counted"] = 0
+                log(f"{window['id']}: {row['master']} to {row['other']} left out, its truncation error is over "
+                    f"its quarter of the label limits")
         rows.extend(found)
         labelled.append(window["id"])
         log(f"{window['id']}: {len(label.masters)} masters labelled, {len(found)} rows")
 
     # Write the rows and the summary
-    summary = summarise(rows)
+    summary = summarise(rows, budget)
     write_atomic(run / "compare.csv", rows_text(rows))
     write_atomic(run / "compare_summary.csv", summary_text(summary))
     log(f"{len(labelled)} windows labelled, {len(unlabelled)} not labelled, {len(rows)} rows")
     if summary:
-        log(f"{'kind':<9} {'group':<16} {'count':>6} {'MAPE %':>8} {'MRSE':>10}")
+        log(f"{'kind':<9} {'group':<16} {'count':>6} {'MAPE %':>8} {'MRSE':>10} {'label budget %':>15}")
     for (kind, group, value), figures in summary.items():
         name = group if group == "all" else f"{group} {value}"
         log(f"{kind:<9} {name:<16} {figures['count']:>6} {figures['mape'] * 100:>8.3f} "
-            f"{figures['mrse']:>10.3e}")
+            f"{figures['mrse']:>10.3e} {figures['budget'] * 100:>15.3f}")
     return {"summary": summary, "labelled": labelled, "unlabelled": unlabelled, "rows": len(rows)}
