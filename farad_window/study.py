@@ -16,6 +16,12 @@ MASTERS = {"large": 4, "medium": 4, "small": 4}
 UNKNOWNS = 15_000_000
 
 
+def unknown_limit(plan: dict, size: str) -> int:
+    """Return a plan's unknown limit for the domains of a size class."""
+    limit = plan.get("unknowns", UNKNOWNS)
+    return limit.get(size, UNKNOWNS) if isinstance(limit, dict) else limit
+
+
 def read_toml(path: Path, what: str) -> dict:
     """Read a TOML file, or stop naming what it should have been."""
     try:
@@ -55,10 +61,14 @@ def read_study(path: Path) -> dict:
     # Fill in the default master count of each size class
     study["masters"] = MASTERS | study.get("masters", {})
 
-    # Check the solver's unknown limit
+    # Check the solver's unknown limit, one for every class or a table by size class
     unknowns = study.setdefault("unknowns", UNKNOWNS)
-    if not isinstance(unknowns, int) or isinstance(unknowns, bool) or unknowns < 1:
-        raise FlowError(f"study {path}: unknowns must be an integer of at least 1")
+    limits = unknowns.items() if isinstance(unknowns, dict) else [("", unknowns)]
+    for size, limit in limits:
+        if size and size not in CLASSES:
+            raise FlowError(f"study {path}: unknown size class {size} in unknowns (known: {', '.join(CLASSES)})")
+        if not isinstance(limit, int) or isinstance(limit, bool) or limit < 1:
+            raise FlowError(f"study {path}: unknowns{'.' + size if size else ''} must be an integer of at least 1")
 
     # Check the solver's grid spacing, which defaults to the solver's h_max
     spacing = study.get("spacing")

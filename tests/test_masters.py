@@ -162,6 +162,9 @@ def test_repeated_name_fails():
     ("unknowns = -1\n", "unknowns must be an integer"),
     ("unknowns = 0\n", "unknowns must be an integer"),
     ("unknowns = 1.5e7\n", "unknowns must be an integer"),
+    ("[unknowns]\nhuge = 28000000\n", "unknown size class huge in unknowns"),
+    ("[unknowns]\nlarge = 0\n", "unknowns.large must be an integer of at least 1"),
+    ("[unknowns]\nlarge = \"many\"\n", "unknowns.large must be an integer"),
 ])
 def test_bad_master_keys_fail(tmp_path, text, message):
     path = tmp_path / "bad.toml"
@@ -240,3 +243,16 @@ def test_plan_keeps_named_masters(tmp_path):
     windows = plan(open_kit(), study, tmp_path / "named")["windows"]
     print(f"masters: {[(window['id'], window['masters']) for window in windows]}")
     assert [window["masters"] for window in windows] == [["wl_0_64", "bl_1_35"], 4]
+
+
+def test_unknown_limit_by_size_class(tmp_path):
+    from farad_window.study import unknown_limit
+
+    path = tmp_path / "classes.toml"
+    path.write_text("seed = 1\n[unknowns]\nlarge = 28000000\n[tiles]\narray = 1\n")
+    study = read_study(path)
+    limits = {size: unknown_limit(study, size) for size in ("small", "medium", "large")}
+    print(f"limits by class: {limits}")
+    assert limits == {"small": UNKNOWNS, "medium": UNKNOWNS, "large": 28_000_000}
+    assert unknown_limit({"unknowns": 2_000_000}, "large") == 2_000_000
+    assert unknown_limit({}, "medium") == UNKNOWNS

@@ -372,6 +372,18 @@ def test_label_run_refuses_a_window_over_the_limit(tmp_path):
     assert not (run / "label" / "t00_00_s1.npz").exists()
 
 
+def test_label_run_takes_the_limit_of_the_window_class(tmp_path):
+    from farad_window.extraction.label import label_run
+
+    run = tiny_run(tmp_path, unknowns={"small": 1000, "large": 20_000_000})
+    lines = []
+    with pytest.raises(FlowError, match=r"t00_00_s1, master bl_0_1 on G/2: (at least )?\d+ unknowns .* over the "
+                                        r"limit of 1000"):
+        label_run(run, jobs=1, log=lines.append)
+    print("\n".join(lines))
+    assert "unknown limit on G/2 small 1000, medium 15000000, large 20000000" in lines[0]
+
+
 def test_solve_short_of_the_residual_fails(stack, monkeypatch):
     import farad_window.extraction.solver as solver
 

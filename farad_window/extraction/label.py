@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import FlowError
-from ..study import digest, read_toml, read_windows, write_atomic
+from ..study import digest, read_toml, read_windows, unknown_limit, write_atomic
 from .capmatrix import CapMatrix
 from .grid import NEAR, SNAP, Grid, Prism, Problem, box_of, halved, make_grid, refined, snap_far
 from .solver import TOLERANCE, UNKNOWN_LIMIT, Refused, Result, owners_within, solve
@@ -477,7 +477,6 @@ def say(line: str) -> None:
 def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "large")) -> list:
     """Label the windows of a run folder into RUN/label/ID.npz, those of the given size classes."""
     plan = read_windows(run)
-    limit = plan.get("unknowns", UNKNOWN_LIMIT)
     h_max = plan.get("spacing") or H
     stack_file = str(stack_path())
     read_stack(Path(stack_file))
@@ -495,9 +494,11 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
         settings = class_grid(window["size"], h_max)
         if settings["margin"] is not None:
             check_truncation(table, table_path, window, h_max, settings)
-        windows.append({**window, "seed": plan["seed"]})
+        windows.append({**window, "seed": plan["seed"], "limit": unknown_limit(plan, window["size"])})
+    limit = max((window["limit"] for window in windows), default=unknown_limit(plan, "small"))
     jobs = jobs or default_jobs(limit)
-    log(f"label: {len(windows)} windows, {jobs} at once, unknown limit {limit} on G/2, G of {h_max} um "
+    limits = ", ".join(f"{size} {unknown_limit(plan, size)}" for size in ("small", "medium", "large"))
+    log(f"label: {len(windows)} windows, {jobs} at once, unknown limit on G/2 {limits}, G of {h_max} um "
         f"near the masters and h_far farther than {NEAR} um (small {class_grid('small', h_max)['h_far']}, "
         f"medium {class_grid('medium', h_max)['h_far']}, large {class_grid('large', h_max)['h_far']} um), "
         f"extrapolated with order {ORDER:.4g}"
@@ -511,7 +512,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
         while queue or running:
             while queue and len(running) < jobs:
                 window = queue.pop(0)
-                running[pool.submit(label_window, run, window, stack_file, limit, h_max)] = window
+                running[pool.submit(label_window, run, window, stack_file, window["limit"], h_max)] = window
             finished, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in finished:
                 window = running.pop(future)
