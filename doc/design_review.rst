@@ -220,3 +220,30 @@ The review of the extrapolated labels found five more cases, each with a run or 
      - minor
      - A node that G/2 adds belongs to a 45° shape when every G node of the G cell, face or edge that holds it belongs to it.
      - ``tests/test_grid.py::test_45_degree_conductor_owns_the_same_region_on_g_and_g2``
+
+The medium and large classes were counted on the nested pair before any of them was labelled. The counts showed three more cases, and the snapping of far shapes that fixes the first one was reviewed with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 31 20
+
+   * - \#
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - V1
+     - With every shape edge a line, the G/2 of one master's 3 µm sub-domain holds 18 to 25 M unknowns in a medium array window and 27 to 51 M in a large one (``bl_1_41`` of ``t07_08_l1``: 50.5 M, about 29 GB), and a medium window's whole domain 32 to 42 M. No medium array master fits the 15 M limit, and the large bit lines do not fit the machine.
+     - critical
+     - A shape whose box lies more than 0.5 µm from every shape of the master has its edges moved to the nearest line of a 0.1 µm lattice or of the near shapes' edges. The pitch lies below the narrowest width and space of li1 to met2, so no moved shape vanishes or meets a neighbour. Snapping cuts the sub-domains 1.4- to 2.2-fold: medium array masters 10.1 to 14.9 M, large array masters 12.2 to 27.2 M, a medium window's whole domain 15.3 to 22.3 M.
+     - ``tests/test_subdomains.py`` (far shapes move onto the lattice and near ones stay, the nested pair stays exact on a clipped sub-domain); the snapping's effect on labels is measured by ``scripts/snapping.py`` against every shape drawn (see the README, Medium and large windows)
+   * - V2
+     - A snapped shape can shrink to nothing or meet another conductor where the layout draws widths or spaces under the pitch. At a 0.2 µm pitch ``bl_0_41`` and ``br_0_41`` of ``t07_08_l1`` met, and the node-owner step stopped.
+     - major
+     - A far shape that would shrink to nothing or touch another conductor keeps its drawn edges, and the test is repeated until no moved shape touches one.
+     - ``tests/test_subdomains.py`` (a 0.035 µm wire and two wires 0.06 µm apart keep their edges); the planted fault ``snapped_shapes_left_touching`` leaves them touching and the test must fail
+   * - V3
+     - The large class's reference with a 6 µm margin holds 24 to 38 M unknowns snapped (``bl_1_41`` 37.8 M, about 23 GB), so the truncation of most large masters cannot be measured on this machine, and their own 3 µm sub-domains hold 19 to 27 M, over the default limit.
+     - major
+     - The study's unknown limit can be set per size class, and the large class's truncation is measured on the masters whose 6 µm reference fits one worker alone. The masters that do not fit are listed.
+     - ``tests/test_masters.py`` and ``tests/test_solver.py`` (a limit per class is read and applied); ``scripts/truncation.py`` (see the README, Medium and large windows); the masters not measured stand on signoff/pending as farad-window:label:large

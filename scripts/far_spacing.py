@@ -35,7 +35,7 @@ def main(argv=None):
     tasks, cases = [], []
     for window in windows:
         _, masters = window_masters(run, window["id"])
-        grid = class_grid(window["size"], h)
+        grid = class_grid(window["size"], h, window["region"])
         margin = None if grid["margin"] is None else args.margin or grid["margin"]
         if margin is None:
             groups = [masters]
@@ -48,7 +48,7 @@ def main(argv=None):
                 name = f"{stem}_h{h:g}_{'reference' if far is None else f'far{far:g}'}"
                 tasks.append({"name": name, "run": str(run), "window": window["id"], "masters": group,
                               "h_max": h, "h_far": far, "margin": margin, "limit": args.unknowns,
-                              "snap": None if margin is None else list(grid["snap"]), "out": str(out / f"{name}.npz")})
+                              "snap": grid["snap"] and list(grid["snap"]), "out": str(out / f"{name}.npz")})
                 names[far] = name
             cases.append((window["size"], stem, names))
     done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue)

@@ -76,15 +76,15 @@ def run_tasks(tasks: list, memory_gb: float, jobs: int, queue: str | None = None
 
     A task larger than memory_gb runs alone. With queue, the tasks not done are
     added to that file instead, to run with those of other scripts
-    (python scripts/grid_tasks.py QUEUE), and the script stops.
+    (python scripts/grid_tasks.py QUEUE), and the script stops while any is left.
 
     Return the files of the tasks done, and the unknowns of those over their limit,
     which are not run.
     """
     done, refused = {}, {}
     waiting = []
-    if queue:
-        left = [task for task in tasks if not Path(task["out"]).is_file()]
+    left = [task for task in tasks if not Path(task["out"]).is_file()]
+    if queue and left:
         with open(queue, "a") as file:
             file.writelines(json.dumps(task) + "\n" for task in left)
         raise SystemExit(f"queued {len(left)} of {len(tasks)} tasks in {queue}; run scripts/grid_tasks.py {queue}, "

@@ -34,6 +34,7 @@ def main(argv=None):
     plan = read_windows(run)
     h_max = plan.get("spacing") or H
     sizes = {window["id"]: window["size"] for window in plan["windows"]}
+    regions = {window["id"]: window["region"] for window in plan["windows"]}
     snaps = [tuple(float(value) for value in pair.split(":")) for pair in args.snaps.split(",")]
     start = time.perf_counter()
 
@@ -46,7 +47,7 @@ def main(argv=None):
         _, masters = window_masters(run, window_id)
         if master not in masters:
             raise SystemExit(f"snapping: {master} is not a master of {window_id}; its masters are {masters}")
-        grid = class_grid(sizes[window_id], h_max)
+        grid = class_grid(sizes[window_id], h_max, regions[window_id])
         margin = args.margin or grid["margin"]
         names = []
         for snap in [None] + snaps:

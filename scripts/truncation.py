@@ -58,6 +58,7 @@ def main(argv=None):
     plan = read_windows(run)
     h_max = plan.get("spacing") or H
     sizes = {window["id"]: window["size"] for window in plan["windows"]}
+    regions = {window["id"]: window["region"] for window in plan["windows"]}
     start = time.perf_counter()
 
     # Solve each master on its sub-domain and on its reference: the whole domain or twice the margin
@@ -66,7 +67,7 @@ def main(argv=None):
         size = sizes.get(window_id)
         if size not in ("medium", "large"):
             raise SystemExit(f"truncation: {window_id} is not a medium or large window of {run}")
-        grid = dict(class_grid(size, h_max))
+        grid = dict(class_grid(size, h_max, regions[window_id]))
         grid["margin"] = args.margin or grid["margin"]
         settings[size] = grid
         out = Path(args.out) / f"h{h_max:g}_far{grid['h_far']:g}_snap{SNAP_DISTANCE:g}_{SNAP_PITCH:g}"
@@ -79,14 +80,14 @@ def main(argv=None):
                 name = f"{window_id}_{master}_{'whole' if margin is None else f'margin{margin:g}'}"
                 tasks.append({"name": name, "run": str(run), "window": window_id, "masters": [master],
                               "h_max": h_max, "h_far": grid["h_far"], "margin": margin, "limit": args.unknowns,
-                              "snap": list(grid["snap"]), "out": str(out / f"{name}.npz")})
+                              "snap": grid["snap"] and list(grid["snap"]), "out": str(out / f"{name}.npz")})
                 names.append(name)
             pairs.append((size, window_id, master, *names))
     done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue)
 
     # Compare each master's sub-domain label with its reference
     limits = SHARE_OF_LIMITS * TOTAL_LIMIT, SHARE_OF_LIMITS * COUPLING_LIMIT
-    print(f"\nh {h_max} um, far shapes snapped beyond {SNAP_DISTANCE} um to {SNAP_PITCH} um; held to "
+    print(f"\nh {h_max} um, far shapes of array windows snapped beyond {SNAP_DISTANCE} um to {SNAP_PITCH} um; held to "
           f"{100 * limits[0]:.3f}% on totals and {100 * limits[1]:.2f}% on couplings of at least "
           f"{100 * SHARE:g}% of the total")
     print("| class | window | master | margin (um) | unknowns | reference | reference unknowns | total change | "

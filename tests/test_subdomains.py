@@ -124,7 +124,7 @@ def test_margin_one_step_past_the_limit_is_refused_with_the_count(stack):
 # Truncation table
 
 def table_text(size, h_max=0.07, **change):
-    entry = {"margin": class_grid(size, h_max)["margin"], "h_max": h_max, "h_far": class_grid(size, h_max)["h_far"],
+    entry = {"margin": class_grid(size, h_max, "array")["margin"], "h_max": h_max, "h_far": class_grid(size, h_max, "array")["h_far"],
              "snap_distance": SNAP_DISTANCE, "snap_pitch": SNAP_PITCH, "version": LABEL_VERSION,
              "total": 0.0009, "coupling": 0.004, **change}
     return f"[{size}]\n" + "".join(f"{key} = {value}\n" for key, value in entry.items())
@@ -133,7 +133,7 @@ def table_text(size, h_max=0.07, **change):
 @pytest.mark.parametrize("size", ["medium", "large"])
 def test_table_with_the_class_passes_and_without_it_refuses_naming_the_class(tmp_path, size):
     window = {"id": "t01_01_x1", "size": size}
-    settings = class_grid(size, 0.07)
+    settings = class_grid(size, 0.07, "array")
     path = tmp_path / "truncation.toml"
     path.write_text(table_text(size))
     check_truncation(read_truncation(path), path, window, 0.07, settings)
@@ -150,7 +150,7 @@ def test_table_measured_with_other_settings_refuses_naming_them(tmp_path, key, v
     path.write_text(table_text("medium", **{key: value}))
     with pytest.raises(FlowError, match=f"medium class .* measured with {key} {value}"):
         check_truncation(read_truncation(path), path, {"id": "t01_01_m1", "size": "medium"}, 0.07,
-                         class_grid("medium", 0.07))
+                         class_grid("medium", 0.07, "array"))
 
 
 def test_garbled_table_fails_naming_the_key(tmp_path):
@@ -168,4 +168,12 @@ def test_garbled_table_fails_naming_the_key(tmp_path):
 
 def test_unknown_size_class_has_no_grid_settings():
     with pytest.raises(FlowError, match="no grid settings for the size class huge"):
-        class_grid("huge", 0.07)
+        class_grid("huge", 0.07, "array")
+
+
+def test_only_array_windows_snap():
+    for region, snapped in (("array", True), ("decoder", False), ("column", False), ("control", False)):
+        settings = class_grid("medium", 0.07, region)
+        print(f"medium {region}: {settings}")
+        assert (settings["snap"] == (SNAP_DISTANCE, SNAP_PITCH)) == snapped and settings["margin"] == 3.0
+    assert class_grid("small", 0.07, "array")["snap"] is None

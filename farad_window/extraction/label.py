@@ -38,22 +38,26 @@ HEADROOM = 2.0          # um of domain above the top of the highest conductor la
 BYTES_PER_UNKNOWN = 700
 LABEL_VERSION = 2       # bump when a label changes for the same inputs
 # Give each master of a medium or large window its own sub-domain, its box grown by the class's
-# margin, and move the shapes farther than SNAP_DISTANCE from it onto a lattice of SNAP_PITCH.
-# The pitch lies below the narrowest width and space of li1 to met2, so a moved shape neither
-# vanishes nor meets a neighbour; the array's shape edges otherwise double a sub-domain's unknowns.
+# margin. In the bit-cell array, move the shapes farther than SNAP_DISTANCE from the master onto a
+# lattice of SNAP_PITCH, which lies below the narrowest width and space of li1 to met2, so a moved
+# shape neither vanishes nor meets a neighbour; the array's shape edges otherwise double a
+# sub-domain's unknowns. Elsewhere no shape is moved: in the decoder the same snap moved couplings
+# of 2 to 5% of a master's total by 8 to 12% (scripts/snapping.py, run of 2026-12-21).
 MARGINS = {"medium": 3.0, "large": 3.0}     # um
 SNAP_DISTANCE = 0.5     # um
 SNAP_PITCH = 0.1        # um
+SNAP_REGIONS = ("array",)
 FAR_SPACINGS = {"small": H_FAR, "medium": H_FAR, "large": H_FAR}   # um, h_far per size class
 
 
-def class_grid(size: str, h_max: float) -> dict:
-    """Return the grid settings of a size class: h_far, the sub-domain margin and the snap."""
+def class_grid(size: str, h_max: float, region: str) -> dict:
+    """Return the grid settings of a window's size class and region: h_far, the sub-domain margin
+    and the snap."""
     if size not in FAR_SPACINGS:
         raise FlowError(f"no grid settings for the size class {size}; the classes are {', '.join(FAR_SPACINGS)}")
     margin = MARGINS.get(size)
-    return {"h_far": max(FAR_SPACINGS[size], h_max), "margin": margin,
-            "snap": None if margin is None else (SNAP_DISTANCE, SNAP_PITCH)}
+    snap = (SNAP_DISTANCE, SNAP_PITCH) if margin is not None and region in SNAP_REGIONS else None
+    return {"h_far": max(FAR_SPACINGS[size], h_max), "margin": margin, "snap": snap}
 
 
 # Nested levels
@@ -390,9 +394,8 @@ def check_truncation(table: dict, path: Path, window: dict, h_max: float, settin
     if entry is None:
         raise FlowError(f"window {window['id']}: the {size} class has no measured truncation error in {path}; "
                         f"run scripts/truncation.py first")
-    distance, pitch = settings["snap"]
     wanted = {"h_max": h_max, "h_far": settings["h_far"], "margin": settings["margin"],
-              "snap_distance": distance, "snap_pitch": pitch, "version": LABEL_VERSION}
+              "snap_distance": SNAP_DISTANCE, "snap_pitch": SNAP_PITCH, "version": LABEL_VERSION}
     differ = [f"{key} {entry[key]} (the run's is {value})" for key, value in wanted.items()
               if abs(entry[key] - value) > 1e-9]
     if differ:
@@ -421,7 +424,7 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
         raise FlowError(f"window {window['id']}: {manifest_path} is missing; run 'farad-window cut' first")
     manifest = json.loads(manifest_path.read_text())
     masters = window_masters(manifest["conductors"], window, window["seed"])
-    settings = class_grid(window["size"], h_max)
+    settings = class_grid(window["size"], h_max, window["region"])
     h_far, margin = settings["h_far"], settings["margin"]
     inputs = label_inputs(manifest_path, stack, masters, h_max, settings)
     out = run / "label" / f"{window['id']}.npz"
@@ -491,7 +494,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
         if "masters" not in window:
             raise FlowError(f"{run / 'windows.json'} gives window {window['id']} no master count; "
                             f"run 'farad-window plan' again")
-        settings = class_grid(window["size"], h_max)
+        settings = class_grid(window["size"], h_max, window["region"])
         if settings["margin"] is not None:
             check_truncation(table, table_path, window, h_max, settings)
         windows.append({**window, "seed": plan["seed"], "limit": unknown_limit(plan, window["size"])})
@@ -499,8 +502,8 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
     jobs = jobs or default_jobs(limit)
     limits = ", ".join(f"{size} {unknown_limit(plan, size)}" for size in ("small", "medium", "large"))
     log(f"label: {len(windows)} windows, {jobs} at once, unknown limit on G/2 {limits}, G of {h_max} um "
-        f"near the masters and h_far farther than {NEAR} um (small {class_grid('small', h_max)['h_far']}, "
-        f"medium {class_grid('medium', h_max)['h_far']}, large {class_grid('large', h_max)['h_far']} um), "
+        f"near the masters and h_far farther than {NEAR} um ("
+        + ", ".join(f"{size} {class_grid(size, h_max, 'array')['h_far']}" for size in FAR_SPACINGS) + " um), "
         f"extrapolated with order {ORDER:.4g}"
         + (f"; {left_out} windows of other size classes left out" if left_out else ""))
     records = {}

@@ -71,7 +71,7 @@ A study file in `studies/` chooses the windows. You can list windows one by one,
 | `[limits]` | windows at most per size class, such as `small = 40` |
 | `[[window]]` | one window: `tile = [6, 5]`, `size = "small"`, `slot = 1`, and where you want them fixed its masters, `masters = ["wl_0_64", "bl_1_35"]` |
 | `[masters]` | masters per window of a size class, such as `small = 4` (default 4) |
-| `unknowns` | the most unknowns that the finer grid G/2 of one solver domain may have (default 15 000 000) |
+| `unknowns` | the most unknowns that the finer grid G/2 of one solver domain may have (default 15 000 000), one for every class or a table by size class such as `[unknowns]` with `large = 28000000` |
 | `spacing` | the largest cell `h` of G near the masters in µm (default 0.07) |
 
 An unknown key, region or size class, a missing seed, a master list that is empty or names a conductor twice, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array, each with a word line and a bit line as masters, and one over a sense amplifier with four masters.
@@ -154,6 +154,8 @@ Both array windows lose area to slivers, all of it within one minimum width of t
 
 One small window (`t00_00_s4`) holds no conductor. Magic's nodes matched the cut's conductors in every other window, and no window took Magic longer than 1.02 s.
 
+The study lets a medium sub-domain hold 28 M unknowns on G/2 and a large one 32 M, so that every master of its array windows fits (see Medium and large windows). A large array master then needs about 19 GB and one worker alone.
+
 ## Labels
 
 `farad-window label RUN` solves the masters of each window with the kit's own field solver and writes one `RUN/label/ID.npz` per window; `--size` limits it to some size classes. The solver works on the window grown by 2 µm on each side and up to 2 µm above the top of the window's highest conductor layer, with nothing outside the window, as Magic sees it. It solves the Laplace problem with a finite-volume scheme on a tensor grid. The outer faces are Neumann, the substrate plane z = 0 is ground, and every conductor is a fixed potential.
@@ -193,7 +195,7 @@ An extrapolated ground capacitance or coupling that lies below zero by more than
 
 For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with conjugate gradients preconditioned by pyamg's smoothed aggregation to a relative residual of 1e-8, on G and on G/2, each level with its own AMG set-up shared by its masters. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.extraction.capmatrix`, the same code that reads Magic's table. A solve that does not reach the residual stops the step. G is solved first, and each G/2 solve starts from G's potential interpolated onto its nodes, which saved about a fifth of the iterations on `t04_00_s1` (16 against 20). pyamg draws the start vector of a spectral-radius estimate from NumPy's generator, which the solver seeds, so a label repeats bit for bit.
 
-In a small window all masters share one grid, whose fine zone is the union of theirs, as long as its G/2 fits the study's unknown limit (`unknowns`, 15 000 000 by default). Otherwise each master is solved alone on the window's domain with its own fine zone, and the step says so. In the bit-cell array the shape edges, more than the fine zones, set the size of the grid, so sharing saves most of the cost: the two CI masters of `t06_05_s1` need 12.2 M unknowns on one G/2 together, against 8.3 M (`bl_1_35`) and 9.8 M (`wl_0_64`) each alone (counted without solving). In a medium or large window each master is solved on its own sub-domain, its bounding box grown by 3 µm in x and y and clipped to the domain. The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class for the run's `h`, `h_far`, margin and label version (see Medium and large windows).
+In a small window all masters share one grid, whose fine zone is the union of theirs, as long as its G/2 fits the study's unknown limit (`unknowns`, 15 000 000 by default). Otherwise each master is solved alone on the window's domain with its own fine zone, and the step says so. In the bit-cell array the shape edges, more than the fine zones, set the size of the grid, so sharing saves most of the cost: the two CI masters of `t06_05_s1` need 12.2 M unknowns on one G/2 together, against 8.3 M (`bl_1_35`) and 9.8 M (`wl_0_64`) each alone (counted without solving). In a medium or large window each master is solved on its own sub-domain, its bounding box grown by the class's margin in x and y and clipped to the domain, with its far shapes snapped (see Medium and large windows). The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class for the run's `h`, `h_far`, margin, snap and label version.
 
 The step counts the G/2 of every domain before it assembles anything and refuses one over the limit, naming the window, the master where the domain is one master's, and the count. A lower bound refuses a grid far over the limit before its node array is made. Each window runs in a worker of its own, so the peak memory in its label is its own.
 
@@ -210,9 +212,9 @@ Only some conductors of a window are solved, the masters. A study names them for
 | `columns` | the extrapolated Maxwell matrix columns of the masters in farads, a row per conductor |
 | `fine` | the same columns on G/2 |
 | `step` | G/2 less G, the label's error estimate |
-| `meta` | JSON: for each domain its name, masters, plan box, processor seconds and, per level, the grid, unknowns, iterations and final residual of each solve, set-up and solve times and asymmetry; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters of the label, the wall time, the worker's peak memory, the extrapolated substrate charge, `h_max` (the spacing `h`), `h_far`, margin, order and the input digest |
+| `meta` | JSON: for each domain its name, masters, plan box, processor seconds and, per level, the grid, unknowns, iterations and final residual of each solve, set-up and solve times and asymmetry; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters of the label, the wall time, the worker's peak memory, the extrapolated substrate charge, `h_max` (the spacing `h`), `h_far`, margin, snap distance and pitch, the shapes snapped in each domain, order and the input digest |
 
-`label` skips a window whose file was made from the same manifest, stack, masters, spacings, margin, order and label version, so a stopped run resumes. `compare` reads the `columns`.
+`label` skips a window whose file was made from the same manifest, stack, masters, spacings, margin, snap, order and label version, so a stopped run resumes. `compare` reads the `columns`.
 
 ### Closed-form cases
 
