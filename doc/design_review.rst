@@ -235,8 +235,8 @@ The medium and large classes were counted on the nested pair before any of them 
    * - V1
      - With every shape edge a line, the G/2 of one master's 3 µm sub-domain holds 18 to 25 M unknowns in a medium array window and 27 to 51 M in a large one (``bl_1_41`` of ``t07_08_l1``: 50.5 M, about 29 GB), and a medium window's whole domain 32 to 42 M. No medium array master fits the 15 M limit, and the large bit lines do not fit the machine.
      - critical
-     - A shape whose box lies more than 0.5 µm from every shape of the master has its edges moved to the nearest line of a 0.1 µm lattice or of the near shapes' edges. The pitch lies below the narrowest width and space of li1 to met2, so no moved shape vanishes or meets a neighbour. Snapping cuts the sub-domains 1.4- to 2.2-fold: medium array masters 10.1 to 14.9 M, large array masters 12.2 to 27.2 M, a medium window's whole domain 15.3 to 22.3 M.
-     - ``tests/test_subdomains.py`` (far shapes move onto the lattice and near ones stay, the nested pair stays exact on a clipped sub-domain); the snapping's effect on labels is measured by ``scripts/snapping.py`` against every shape drawn (see the README, Medium and large windows)
+     - In array windows, a shape whose box lies more than 0.5 µm from every shape of the master has its edges moved to the nearest line of a 0.1 µm lattice or of the near shapes' edges. The pitch lies below the narrowest width and space of li1 to met2, so no moved shape vanishes or meets a neighbour. Snapping cuts the sub-domains 1.4- to 2.2-fold: medium array masters 10.1 to 14.9 M, large array masters 12.2 to 27.2 M, a medium window's whole domain 15.3 to 22.3 M.
+     - ``tests/test_subdomains.py`` (far shapes move onto the lattice and near ones stay, the nested pair stays exact on a clipped sub-domain, only array windows snap); ``scripts/snapping.py`` (run of 2026-12-21) against every shape drawn: ``bl_1_44`` of ``t07_08_m1`` moves by 0.000% on its total and 0.120% on its couplings of at least 1%
    * - V2
      - A snapped shape can shrink to nothing or meet another conductor where the layout draws widths or spaces under the pitch. At a 0.2 µm pitch ``bl_0_41`` and ``br_0_41`` of ``t07_08_l1`` met, and the node-owner step stopped.
      - major
@@ -247,3 +247,8 @@ The medium and large classes were counted on the nested pair before any of them 
      - major
      - The study's unknown limit can be set per size class, and the large class's truncation is measured on the masters whose 6 µm reference fits one worker alone. The masters that do not fit are listed.
      - ``tests/test_masters.py`` and ``tests/test_solver.py`` (a limit per class is read and applied); ``scripts/truncation.py`` (see the README, Medium and large windows); the masters not measured stand on signoff/pending as farad-window:label:large
+   * - V4
+     - Outside the array the same snap moves couplings far past a quarter of the limits. In the decoder window ``t10_02_m1`` the couplings of ``decode_8`` to ``decode_9`` (2.5% of its total) and of ``Z_n1_134`` to ``vssd1_6`` (1.2%) moved by 10.1% and 12.3%, and the large decoder word line ``wl_1_12`` moved 0.32% on its total, because lines beyond 0.5 µm still carry couplings of 1 to 5% there and an edge moved by 0.05 µm changes their gap by up to a tenth.
+     - major
+     - Only array windows snap. The periphery's sub-domains keep every shape, and their larger counts are met by the class limits of the study.
+     - ``tests/test_subdomains.py::test_only_array_windows_snap``; ``scripts/snapping.py`` (run of 2026-12-21) on five medium and two large periphery masters: four of the seven miss, which the README lists
