@@ -21,7 +21,7 @@ This table keeps every finding of the first design review, which was made before
      - The whole domain of a large window holds 35 to 95 million unknowns (25 to 60 GB), so its sub-domain truncation error cannot be measured and no large label can be used.
      - critical
      - Truncation is measured against whole domains on medium windows and by 3 µm against 6 µm margins on large ones. A domain over the study's unknown limit (15 million by default) is refused before assembly with its count.
-     - ``tests/test_solver.py::test_unknown_limit_refuses_one_past``, ``tests/test_grid.py::test_sub_domain_one_unknown_past_the_limit_is_refused`` and ``tests/test_labels.py`` (a window's G/2 one unknown over the limit); the truncation error measured on the graded grid was removed with that grid, and ``scripts/truncation.py`` measures it again on the nested pair in issue 17, so the row stays on signoff/pending as farad-window:review:R2
+     - ``tests/test_solver.py::test_unknown_limit_refuses_one_past``, ``tests/test_grid.py::test_sub_domain_one_unknown_past_the_limit_is_refused`` and ``tests/test_labels.py`` (a window's G/2 one unknown over the limit); ``scripts/truncation.py`` (runs of 2026-12-21) on the nested pair with the far shapes snapped: ``bl_1_44`` and ``wl_1_99_1`` of ``t07_08_m1`` against the whole domain (worst 0.052% on totals, 3.292% on couplings) and ``br_1_5`` and ``wl_0_93_14`` of ``t03_07_l1`` by 3 against 6 µm margins (0.370%, 18.472%, both on the 0.2 µm strip ``wl_0_93_14``); the other medium masters were not run and the other large masters' 6 µm references do not fit one worker, so the row stays on signoff/pending as farad-window:review:R2
    * - R3
      - A 20 µm array window is crossed by 44 to 50 word and bit lines, all of them masters, against a cap of 40. Each such sub-domain needs about 17 GB.
      - major
@@ -118,7 +118,7 @@ A second review read the architecture and the specification and raised the cases
      - A word line across a large window needs a 6 µm margin run on about 24 by 12.3 µm, which holds 16 to 29 million unknowns against the 15 million limit. The run is refused, so the large class loses its word and bit lines, the nets that the study always selects.
      - major
      - ``h_max`` applies only near the master and the grid coarsens elsewhere, with the error of that measured on small windows. The 6 µm domain must fit the unknown limit before the large class is settled.
-     - ``tests/test_grid.py`` (cells of at most ``h`` within 0.5 µm of a master and of ``h_far`` elsewhere); on the graded grid the word lines of the default study's large array windows with a 6 µm margin held 9.4 M and 12.1 M unknowns (``scripts/truncation.py``, run of 2026-12-20); they are counted again on the nested pair with the medium and large classes (farad-window:label:large)
+     - ``tests/test_grid.py`` (cells of at most ``h`` within 0.5 µm of a master and of ``h_far`` elsewhere); on the nested pair with the far shapes snapped the word lines of the default study's large array windows hold 27.2 M (``wl_0_99``) and 29.5 M (``wl_1_90``) unknowns with a 3 µm margin and 35.3 M (``wl_0_99``) with 6 µm; the study lets a large sub-domain hold 32 M, one worker alone, and ``wl_0_99`` was labelled in 1015 core-s at 15.6 GB (``scripts/truncation.py``, run of 2026-12-21); its 6 µm reference does not fit (farad-window:label:large)
 
 Building the solver and its graded grid raised more cases, each shown by a run. The nested pair of this release closes them.
 
@@ -140,7 +140,7 @@ Building the solver and its graded grid raised more cases, each shown by a run. 
      - The graded grid let the cells grow by at most 1.3 from one to the next, also towards two required lines 5 nm apart, which the macro has in plenty: 23 of the 88 gaps between the required x lines of ``t06_05_s1`` are under 0.01 µm. At 0.07 µm the CI array windows needed 13 M unknowns against 4.0 M without the rule, and four of the five large bit lines were refused.
      - major
      - The rule is gone. A gap between two required lines is split into equal cells of at most ``h`` near a master and ``h_far`` elsewhere, whatever the size of the cells beside it, which the vertex-centred scheme allows.
-     - ``tests/test_grid.py`` (required lines never move; a gap takes the fewest equal cells); G of the CI array windows with 4 masters holds 1.64 and 1.53 M unknowns, and their G/2 13.3 and 12.4 M, in one grid each (counted, no solve); the large bit lines are counted again with the medium and large classes (``farad-window:label:large``)
+     - ``tests/test_grid.py`` (required lines never move; a gap takes the fewest equal cells); G of the CI array windows with 4 masters holds 1.64 and 1.53 M unknowns, and their G/2 13.3 and 12.4 M, in one grid each (counted, no solve); with every edge a line the large bit lines' 3 µm sub-domains hold 27 to 51 M on G/2, and with the far shapes snapped (V1) 19 to 27 M, labelled in 730 to 1066 core-s at 11 to 15 GB (``scripts/truncation.py``, run of 2026-12-21)
    * - H3
      - The far spacing was to be the coarsest whose labels of the CI windows stay within 0.3% of the reference grid's. No spacing met the coupling part, because the far shapes were snapped by up to ``h_far``/2 and one grid's own error at 0.07 µm is 5.7%.
      - major
@@ -203,8 +203,8 @@ The review of the extrapolated labels found five more cases, each with a run or 
    * - U2
      - A medium or large label was used once its truncation was measured, with no bound, and truncation moved couplings of at least 1% by 3 to 20% on the old grid.
      - major
-     - Each class gets an error budget of the extrapolation's error plus the far spacing's and the truncation's, each of the last two held to a quarter of the limits. Until the truncation is measured on the nested pair, ``label`` refuses both classes.
-     - ``tests/test_solver.py`` (a truncation table of another label version is refused); stands on signoff/pending as farad-window:label:medium, farad-window:label:large and farad-window:review:R2
+     - Each class gets an error budget of the extrapolation's error plus the far spacing's, the truncation's and the snap's, each of the last three held to a quarter of the limits, and ``compare`` prints it beside Magic's error. ``label`` refuses a class whose truncation is not in ``tech/sky130A/truncation.toml`` for the run's settings, and ``compare`` leaves out each coupling listed there as a miss.
+     - ``tests/test_subdomains.py`` and ``tests/test_solver.py`` (a table without the class, or measured with other settings, is refused), ``tests/test_metrics.py`` (the budget against a hand sum, a listed miss left out); the budgets of 2026-12-21 are 0.432% / 1.174% (small), 0.389% / 6.043% (medium) and 0.771% / 20.225% (large) on totals and couplings, the medium and large couplings over a quarter through truncation and snap misses; stands on signoff/pending as farad-window:label:medium, farad-window:label:large, farad-window:label:snap and farad-window:review:R2
    * - U3
      - Two label workers on two cores run at about half the speed of one alone, so a stage budgeted at single-process rates runs over.
      - minor
@@ -236,7 +236,7 @@ The medium and large classes were counted on the nested pair before any of them 
      - With every shape edge a line, the G/2 of one master's 3 µm sub-domain holds 18 to 25 M unknowns in a medium array window and 27 to 51 M in a large one (``bl_1_41`` of ``t07_08_l1``: 50.5 M, about 29 GB), and a medium window's whole domain 32 to 42 M. No medium array master fits the 15 M limit, and the large bit lines do not fit the machine.
      - critical
      - In array windows, a shape whose box lies more than 0.5 µm from every shape of the master has its edges moved to the nearest line of a 0.1 µm lattice or of the near shapes' edges. The pitch lies below the narrowest width and space of li1 to met2, so no moved shape vanishes or meets a neighbour. Snapping cuts the sub-domains 1.4- to 2.2-fold: medium array masters 10.1 to 14.9 M, large array masters 12.2 to 27.2 M, a medium window's whole domain 15.3 to 22.3 M.
-     - ``tests/test_subdomains.py`` (far shapes move onto the lattice and near ones stay, the nested pair stays exact on a clipped sub-domain, only array windows snap); ``scripts/snapping.py`` (run of 2026-12-21) against every shape drawn: ``bl_1_44`` of ``t07_08_m1`` moves by 0.000% on its total and 0.120% on its couplings of at least 1%
+     - ``tests/test_subdomains.py`` (far shapes move onto the lattice and near ones stay, the nested pair stays exact on a clipped sub-domain, only array windows snap); ``scripts/snapping.py`` (runs of 2026-12-21) against every shape drawn: ``bl_1_44`` of ``t07_08_m1`` moves by 0.000% on its total and 0.120% on its couplings of at least 1%, but ``wl_1_99_1`` moves 1.73% on its coupling to ``wl_0_99_1`` and ``wl_0_93_14`` of ``t03_07_l1`` 0.65% on its coupling to ``vssd1_1``, over a quarter of the limits; the snap stays, because the large masters do not fit without it, and its error enters the class budgets; stands on signoff/pending as farad-window:label:snap
    * - V2
      - A snapped shape can shrink to nothing or meet another conductor where the layout draws widths or spaces under the pitch. At a 0.2 µm pitch ``bl_0_41`` and ``br_0_41`` of ``t07_08_l1`` met, and the node-owner step stopped.
      - major
@@ -251,4 +251,4 @@ The medium and large classes were counted on the nested pair before any of them 
      - Outside the array the same snap moves couplings far past a quarter of the limits. In the decoder window ``t10_02_m1`` the couplings of ``decode_8`` to ``decode_9`` (2.5% of its total) and of ``Z_n1_134`` to ``vssd1_6`` (1.2%) moved by 10.1% and 12.3%, and the large decoder word line ``wl_1_12`` moved 0.32% on its total, because lines beyond 0.5 µm still carry couplings of 1 to 5% there and an edge moved by 0.05 µm changes their gap by up to a tenth.
      - major
      - Only array windows snap. The periphery's sub-domains keep every shape, and their larger counts are met by the class limits of the study.
-     - ``tests/test_subdomains.py::test_only_array_windows_snap``; ``scripts/snapping.py`` (run of 2026-12-21) on five medium and two large periphery masters: four of the seven miss, which the README lists
+     - ``tests/test_subdomains.py::test_only_array_windows_snap``; ``scripts/snapping.py`` (run of 2026-12-21) on five medium and two large periphery masters: five of the seven miss, which the README lists

@@ -1,6 +1,6 @@
 # farad-window
 
-farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists from the kit and as NLDM Liberty and Verilog characterised in ngspice at three corners. At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic. Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Everything else stands on `signoff/pending`.
+farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists from the kit and as NLDM Liberty and Verilog characterised in ngspice at three corners. At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic. Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
 
 ## What you need
 
@@ -33,8 +33,8 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 | `farad-window plan STUDY [--run RUN]` | `RUN/windows.json`, the tiles and windows of a study (`RUN` defaults to `build/runs/STUDY`) |
 | `farad-window cut RUN` | `RUN/win/ID.gds` and `RUN/win/ID.json` for each window, and `RUN/macro.l2n`, the macro's connectivity |
 | `farad-window extract RUN [--jobs N]` | `RUN/magic/ID.spice`, `ID.csv` and `ID.json` for each window, and a table of the windows |
-| `farad-window label RUN [--jobs N]` | `RUN/label/ID.npz` for each small window: the masters' extrapolated columns of the Maxwell matrix, their columns on G/2 and the step between the levels |
-| `farad-window compare RUN` | `RUN/compare.csv` and `RUN/compare_summary.csv`: Magic against the labels, with MAPE and MRSE |
+| `farad-window label RUN [--jobs N]` | `RUN/label/ID.npz` for each window: the masters' extrapolated columns of the Maxwell matrix, their columns on G/2 and the step between the levels |
+| `farad-window compare RUN` | `RUN/compare.csv` and `RUN/compare_summary.csv`: Magic against the labels, with MAPE and MRSE and each class's label error budget |
 
 Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/` and the Magic script in `magic/`.
 
@@ -279,11 +279,136 @@ These are runs of 2026-12-21 on this machine, with `h_far` 0.4 µm on both pairs
 | `t04_00_s1` | 0.4 | 2 528 762 | 14 791 714 | 0.110% (`s_en0_1`) | 29 | 0.264% (`s_en0_1` to `vssd1_2`) |
 | `t04_00_s1` | 0.8 | 1 848 986 | 14 791 714 | 0.159% (`s_en0_1`) | 29 | 0.677% (`s_en0_1` to `vssd1_2`) |
 
-These are the runs of 2026-12-21 on this machine, one process a label, with the CI masters of each window. 0.4 µm holds on both windows and 0.8 µm misses on both, so `h_far` is 0.4 µm. The label of `t06_05_s1` with `h_far` = `h` took 1400 s and peaked at 18.9 GB (586 bytes per unknown). The same run for `t04_07_s4`, whose G/2 with `h_far` = `h` holds 32 M unknowns too, was not made, so the choice rests on one of the two array windows (`farad-window:label:far` on the pending list).
+These are the runs of 2026-12-21 on this machine, one process a label, with the CI masters of each window. 0.4 µm holds on both windows and 0.8 µm misses on both, so `h_far` is 0.4 µm. The medium and large classes were measured on their sub-domains (see Far spacing by class). The label of `t06_05_s1` with `h_far` = `h` took 1400 s and peaked at 18.9 GB (586 bytes per unknown). The same run for `t04_07_s4`, whose G/2 with `h_far` = `h` holds 32 M unknowns too, was not made, so the choice rests on one of the two array windows (`farad-window:label:far` on the pending list).
 
 ### Medium and large windows
 
-The sub-domains of medium and large windows have no measured truncation error for labels of this release: the figures of the first sub-domain runs were measured on the grid that this release replaced, and `tech/sky130A/truncation.toml` was removed with it. `label` therefore refuses every medium and large window and names the class, and `scripts/truncation.py` is ready to measure them again on the nested pair (`farad-window:label:medium`, `farad-window:label:large` and `farad-window:review:R2` on the pending list).
+In a medium or large window each master is solved on its own sub-domain, its bounding box grown by 3 µm in x and y and clipped to the domain. Every shape edge is a grid line, so the bit-cell array fills a sub-domain with lines about 0.03 µm apart, and G/2 halves that again. In the array windows the shapes far from the master are therefore snapped. A shape whose box lies more than 0.5 µm from every shape of the master (the larger of the gaps along x and along y) has its edges moved to the nearest line of a 0.1 µm lattice from the sub-domain's corner or of the near shapes' edges. The pitch lies below the narrowest width and space of li1 to met2, so no moved shape vanishes or meets a neighbour where the layout keeps to those rules. Where it would, the shape keeps its drawn edges. 45° shapes and the master's own shapes are never moved, and both levels of the pair see the same snapped shapes, so the pair stays nested. The windows of the other regions are not snapped, because their couplings reach farther: in a decoder window the same snap moved couplings of 2 to 5% of a master's total by 8 to 12% (see the snapping runs below). Snapping cuts the sub-domains of the default study's array windows 1.4- to 2.2-fold (G/2 unknowns, counted without solving):
+
+| window | master | every shape drawn | far shapes snapped |
+|---|---|---|---|
+| `t07_08_m1` | `bl_1_44` | 18 468 097 | 10 149 677 |
+| `t07_08_m1` | `bl_0_46` | 21 765 557 | 10 077 599 |
+| `t07_08_m1` | `br_0_46` | 21 375 452 | 12 644 012 |
+| `t07_08_m1` | `wl_1_99_1` | 25 470 263 | 14 896 913 |
+| `t03_07_m1` | `br_0_6` | 22 237 646 | 12 573 082 |
+| `t03_07_m1` | `wl_1_84_1` | 23 527 875 | 14 314 507 |
+| `t03_07_m1` | `wl_1_85_1` | 25 470 038 | 14 842 638 |
+| `t03_07_m1` | `wl_0_87_1` | 20 742 984 | 13 549 006 |
+| `t07_08_l1` | `bl_1_41` | 50 505 519 | 26 443 761 |
+| `t07_08_l1` | `br_0_42` | 46 164 655 | 25 104 497 |
+| `t07_08_l1` | `br_1_42` | 37 896 177 | 22 798 433 |
+| `t07_08_l1` | `wl_0_99` | 41 758 194 | 27 182 682 |
+| `t03_07_l1` | `bl_1_0` | 47 420 500 | 25 174 584 |
+| `t03_07_l1` | `br_1_5` | 26 826 013 | 19 350 323 |
+| `t03_07_l1` | `wl_0_93_14` | 19 971 665 | 12 226 361 |
+
+The same count over every medium and large master of the default study, with the array windows snapped and the others drawn, gives the limits that the study needs:
+
+| class | region | masters | G/2 unknowns, least / median / most | over 15 M | over 28 M | over 32 M | sum |
+|---|---|---|---|---|---|---|---|
+| medium | array | 32 | 5.8 / 12.5 / 16.8 M | 3 | 0 | 0 | 392 M |
+| medium | decoder | 32 | 1.3 / 6.2 / 30.0 M | 6 | 1 | 0 | 281 M |
+| medium | column | 32 | 0.5 / 11.4 / 37.1 M | 13 | 8 | 4 | 475 M |
+| medium | control | 22 | 0.9 / 2.6 / 16.4 M | 2 | 0 | 0 | 94 M |
+| large | array | 24 | 12.2 / 25.2 / 31.8 M | 23 | 5 | 0 | 603 M |
+| large | decoder | 12 | 3.2 / 9.8 / 77.8 M | 3 | 2 | 1 | 196 M |
+| large | column | 8 | 8.2 / 18.4 / 65.5 M | 5 | 3 | 3 | 246 M |
+| large | control | 10 | 3.7 / 4.4 / 47.1 M | 4 | 4 | 4 | 186 M |
+
+The study sets its unknown limit per class for this (see Default study). Where a master of the default study's periphery lies over its class's limit, `label` refuses it and stops, so the study cannot yet be labelled whole (`farad-window:label:limits` on the pending list).
+
+`scripts/snapping.py` labels masters on their sub-domains with every shape drawn and with the far shapes snapped, and holds the change to a quarter of the label-accuracy limits, 0.125% on totals and 0.5% on couplings of at least 1% (runs of 2026-12-21 on this machine, one process a label):
+
+| class | window | master | margin (µm) | G/2 unknowns snapped | drawn | shapes snapped | core-s snapped | drawn | worst total | couplings ≥ 1% | worst coupling |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| medium | `t07_08_m1` | `bl_1_44` | 1.5 | 8 312 736 | 13 115 528 | 119 | 263 | 528 | 0.000% | 13 | 0.120% (`bl_1_44` to `n9_7742`) |
+| medium | `t07_08_m1` | `wl_1_99_1` | 1 | 9 077 123 | 10 510 361 | 59 | 325 | 385 | 0.001% | 13 | 1.726% (`wl_1_99_1` to `wl_0_99_1`) |
+| large | `t03_07_l1` | `wl_0_93_14` | 1 | 6 208 638 | 7 515 244 | 64 | 219 | 281 | 0.006% | 9 | 0.650% (`wl_0_93_14` to `vssd1_1`) |
+| medium | `t10_02_m1` | `wl_en1` | 3 | 7 602 741 | 10 222 043 | 85 | 305 | 379 | 0.116% | 7 | 1.255% (`wl_en1` to `vssd1_1`) |
+| medium | `t10_02_m1` | `decode_8` | 3 | 4 354 697 | 8 016 279 | 136 | 133 | 346 | 0.024% | 6 | 10.133% (`decode_8` to `decode_9`) |
+| medium | `t10_02_m1` | `Z_n1_134` | 3 | 5 393 500 | 8 518 837 | 117 | 150 | 311 | 0.033% | 6 | 12.345% (`Z_n1_134` to `vssd1_6`) |
+| medium | `t00_00_m1` | `clk_buf` | 3 | 2 877 570 | 3 388 804 | 10 | 81 | 103 | 0.085% | 3 | 3.604% (`clk_buf` to `vssd1`) |
+| medium | `t00_00_m1` | `s_en0` | 3 | 3 997 970 | 4 083 748 | 2 | 81 | 77 | 0.007% | 3 | 0.145% (`s_en0` to `vccd1`) |
+| large | `t10_02_l1` | `wl_1_12` | 3 | 3 782 065 | 4 321 209 | 42 | 83 | 88 | 0.320% | 4 | 4.986% (`wl_1_12` to `wl_1_11`) |
+| large | `t00_00_l1` | `s_en0` | 3 | 3 757 065 | 3 757 065 | 0 | 94 | 84 | 0.000% | 0 | 0.000% |
+
+In the array the snap moves no total by more than 0.006%, but two of its three masters miss on a coupling: `wl_1_99_1` to the other port's word line `wl_0_99_1` (1.6% of its total) by 1.73%, and `wl_0_93_14` to `vssd1_1` by 0.65%. The drawn labels were run on margins of 1 and 1.5 µm so that each fits one worker. In the decoder and control windows five of seven masters miss, by up to 12.3% on a coupling, so no periphery window is snapped. The array keeps the snap, because without it the large masters do not fit the machine, and its measured error enters the class budgets below (`farad-window:label:snap` on the pending list).
+
+### Truncation
+
+`scripts/truncation.py` labels each master on its 3 µm sub-domain and on a reference, the whole domain for a medium window and a 6 µm margin for a large one, both with the same snap, and holds the change to the same quarter. It writes the worst change per class, and each miss, to `tech/sky130A/truncation.toml`, which `label` requires. Runs of 2026-12-21 on this machine:
+
+| class | window | master | G/2 unknowns | reference | reference G/2 unknowns | total change | couplings ≥ 1% | worst coupling change |
+|---|---|---|---|---|---|---|---|---|
+| medium | `t07_08_m1` | `bl_1_44` | 10 149 677 | whole domain | 16 359 323 | 0.002% | 13 | 0.036% (`bl_1_44` to `bl_0_44`) |
+| medium | `t07_08_m1` | `wl_1_99_1` | 14 896 913 | whole domain | 22 329 821 | 0.052% | 13 | 3.292% (`wl_1_99_1` to `wl_0_99_1`) |
+| large | `t03_07_l1` | `br_1_5` | 19 350 323 | 6 µm margin | 24 127 270 | 0.007% | 32 | 0.079% (`br_1_5` to `n6_991`) |
+| large | `t03_07_l1` | `wl_0_93_14` | 12 226 361 | 6 µm margin | 20 212 493 | 0.370% | 9 | 18.472% (`wl_0_93_14` to `wl_1_92`) |
+
+The large class misses on the 0.2 µm strip of word line `wl_0_93_14` along the top edge of `t03_07_l1`, whose total moves 0.370% and whose couplings to `vssd1_1` and `wl_1_92` move 2.9% and 18.5%, while the bit line `br_1_5` holds. The medium class misses on the coupling of `wl_1_99_1` to the other port's word line `wl_0_99_1`, 1.6% of its total, which moves by 3.29% against the whole domain. That coupling also moves by 1.73% when the master's far shapes are snapped (see above), and the snap lattice starts at each domain's corner, so the sub-domain and the whole domain snap `wl_0_99_1` to different lines. Part of the 3.29% is therefore the snap and not the truncation, which a lattice fixed to the window would separate. `compare` leaves each listed miss out of its counts. Of the eight medium masters of the two windows, two (`bl_1_44` and `wl_1_99_1` of `t07_08_m1`) were measured against the whole domain in this session, and six were not. Of the eight large masters, the 6 µm references of six hold 32.7 to 37.8 M unknowns, about 20 to 23 GB, over what one worker holds here, so only `br_1_5` and `wl_0_93_14` were measured, and `wl_1_90` (29.5 M at 3 µm) was not run (`farad-window:label:medium`, `farad-window:label:large` and `farad-window:review:R2` on the pending list).
+
+### Far spacing by class
+
+`scripts/far_spacing.py` compares each master's sub-domain label at `h_far` 0.4 µm with one at `h_far` = `h`, with the margin narrowed where the reference would not fit one worker:
+
+| class | window | master | margin (µm) | G/2 unknowns | with `h_far` = `h` | worst total | couplings ≥ 1% | worst coupling |
+|---|---|---|---|---|---|---|---|---|
+| medium | `t07_08_m1` | `bl_1_44` | 1 | 7 560 864 | 20 692 086 | 0.014% (`bl_1_44`) | 13 | 0.115% (`bl_1_44` to `vssd1_1`) |
+| large | `t03_07_l1` | `wl_0_93_14` | 1 | 6 208 638 | 23 056 592 | 0.031% (`wl_0_93_14`) | 9 | 0.114% (`wl_0_93_14` to `vssd1_1`) |
+| large | `t10_02_l1` | `wl_1_12` | 1.5 | 2 648 760 | 13 072 678 | 0.073% (`wl_1_12`) | 3 | 0.193% (`wl_1_12` to `wl_1_11`) |
+
+These are runs of 2026-12-21 on this machine. 0.4 µm holds where it was measured, so every class keeps the small windows' `h_far`.
+
+### Large bit lines
+
+The bit lines of the default study's large array windows, which the graded grid refused, are labelled on their 3 µm sub-domains with the far shapes snapped. Each needs 19 to 27 M unknowns on G/2, over the default limit of 15 M, and 11 to 16 GB, so the study lets a large sub-domain hold 32 M and runs it alone:
+
+| window | master | G/2 unknowns | shapes snapped | iterations on G / G/2 | core-s | peak (MB) |
+|---|---|---|---|---|---|---|
+| `t07_08_l1` | `bl_1_41` | 26 443 761 | 968 | 18 / 14 | 1066 | 15092 |
+| `t07_08_l1` | `br_0_42` | 25 104 497 | 810 | 18 / 13 | 804 | 14311 |
+| `t07_08_l1` | `br_1_42` | 22 798 433 | 591 | 17 / 14 | 839 | 13114 |
+| `t03_07_l1` | `bl_1_0` | 25 174 584 | 822 | 17 / 14 | 910 | 14352 |
+| `t03_07_l1` | `br_1_5` | 19 350 323 | 396 | 16 / 14 | 730 | 11050 |
+
+These come from the truncation runs of 2026-12-21, one process a label, with at most one other label beside it. The ways out were measured against the error budget before this choice:
+
+| way out | unknowns of the large array masters | cost | error |
+|---|---|---|---|
+| every shape drawn | 20.0 to 50.5 M (`bl_1_41`) | 29 GB for `bl_1_41`, over the machine | none |
+| far shapes snapped, 3 µm margin | 12.2 to 27.2 M | 7 to 16 GB, 478 to 1066 core-s a master, one worker alone above 15 M | up to 1.73% on a coupling (`wl_1_99_1` to `wl_0_99_1`, medium) and 0.65% on a large master (`wl_0_93_14` to `vssd1_1`), 0.12% on `bl_1_44` |
+| far shapes snapped, 1.5 µm margin | 7.5 to 20.0 M (counted) | still over 15 M for all but `wl_0_93_14` | truncation against 3 µm not run |
+| a higher limit alone | as above | one worker on the 23 GB machine, so a large master's label takes 8 to 18 minutes of wall time with the other cores idle | that of the snap and the truncation |
+
+Snapping is needed on this machine, and with it a limit of 32 M for the large class.
+
+### Cost
+
+Core-seconds on this machine (8 cores, 23 GB, one thread a process, the solver's `STRENGTH` 0.01), against RWCap's times in the CapBench paper (section 3.4, its table of runtimes, Sky130HD, 32 threads a job, times 32):
+
+| class | window | masters labelled | core-s per master | core-s per window | peak (MB) | RWCap core-s per window |
+|---|---|---|---|---|---|---|
+| medium | `t07_08_m1` | 3 of 4 (`bl_0_46`, `bl_1_44`, `wl_1_99_1`) | 331 to 534 | 1208 for 3 (about 1611 for 4) | 8603 | 1276 |
+| medium | `t03_07_m1` | 1 of 4 (`br_0_6`) | 463 | 463 for 1 (about 1853 for 4) | 7290 | 1276 |
+| large | `t07_08_l1` | 4 of 4 (`bl_1_41`, `br_0_42`, `br_1_42`, `wl_0_99`) | 804 to 1066 | 3724 | 15634 | 2781 |
+| large | `t03_07_l1` | 3 of 4 (`bl_1_0`, `br_1_5`, `wl_0_93_14`) | 478 to 910 | 2118 for 3 (about 2825 for 4) | 14352 | 2781 |
+
+RWCap's figures cover every net of a window, held to a 0.5% variance of its random walk, while the kit's cover four masters on the nested pair, extrapolated. In the array windows the kit's four masters cost about 1.3 to 1.5 times RWCap's whole window, so per net the kit costs many times more. The periphery masters of the snapping runs above took 77 to 379 core-s each with every shape drawn.
+
+### Error budget
+
+Each label's error budget is the sum of four worst cases, each measured where the table says. `tech/sky130A/label_budget.toml` holds it by class, and `compare` prints it beside Magic's error by class (column `label_budget` of `compare_summary.csv`).
+
+| part, totals / couplings | small | medium | large |
+|---|---|---|---|
+| extrapolation, on the references | 0.322% / 0.910% | 0.322% / 0.910% | 0.322% / 0.910% |
+| far spacing, `h_far` 0.4 µm against `h` | 0.110% / 0.264% | 0.014% / 0.115% | 0.073% / 0.193% |
+| truncation | 0 / 0 (solved whole) | 0.052% / 3.292% | 0.370% / 18.472% |
+| snapping of far shapes | 0 / 0 (none) | 0.001% / 1.726% | 0.006% / 0.650% |
+| budget, totals / couplings of at least 1% | 0.432% / 1.174% | 0.389% / 6.043% | 0.771% / 20.225% |
+
+The extrapolation's part is the worst of the wire pair and the two crops, which every class shares. The other parts of the medium and large classes rest on one to three masters each, and their couplings are dominated by the misses listed under Truncation and Snapping, which `compare` leaves out of its counts but the budget keeps. `compare` stops on a window of a class that the table lacks.
 
 ### Conformal layers
 
@@ -301,7 +426,7 @@ Each layer is drawn as capiche draws it, the conductor's box grown by the layer'
 
 `farad-window compare RUN` compares Magic with the labels. For each labelled master and each of its capacitances (its total, its capacitance to the substrate and each coupling that either side reports) it writes a row of `RUN/compare.csv` with the window, size class and region, both conductors' nets and main layers, Magic's value and the label in fF, and the relative error e = (C_Magic − C_label) / C_label. A coupling that one side does not report is 0 on that side.
 
-MAPE and MRSE follow the CapBench paper (section 4.1, equation 4): MAPE is the mean of |e| and MRSE the mean of e². They are taken over totals and, apart, over couplings whose label is at least 1% of the master's total, for all masters and per size class, main layer and region, and written to `RUN/compare_summary.csv`. Rows to the substrate are reported but not counted. A window without a label is listed and left out. A Magic table whose totals do not equal their parts, a malformed line, or a label whose conductors differ from the manifest stops the step.
+MAPE and MRSE follow the CapBench paper (section 4.1, equation 4): MAPE is the mean of |e| and MRSE the mean of e². They are taken over totals and, apart, over couplings whose label is at least 1% of the master's total, for all masters and per size class, main layer and region, and written to `RUN/compare_summary.csv`. Rows to the substrate are reported but not counted, and neither is a coupling that `tech/sky130A/truncation.toml` lists as a truncation miss. Each group of the summary carries the label error budget of its size class (the largest of its classes where it spans several), from `tech/sky130A/label_budget.toml` (see Error budget). A window without a label is listed and left out. A Magic table whose totals do not equal their parts, a malformed line, a label whose conductors differ from the manifest, or a budget table that is missing, garbled or lacks a class of the run stops the step.
 
 ## Cells
 
