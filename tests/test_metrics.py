@@ -193,7 +193,7 @@ def budget(tmp_path, monkeypatch):
 
 def test_summary_carries_the_class_budget_against_a_hand_sum(run, budget):
     result = compare_run(run, log=print)
-    # Add the parts by hand: 0.3% + 0.1% + 0 + 0.02% on totals, 0.9% + 0.25% + 0 + 0.01% on couplings
+    # Expect the sum of the four parts: 0.3% + 0.1% + 0 + 0.02% on totals, 0.9% + 0.25% + 0 + 0.01% on couplings
     assert result["summary"][("total", "size", "small")]["budget"] == pytest.approx(0.0042, abs=1e-12)
     assert result["summary"][("coupling", "all", "all")]["budget"] == pytest.approx(0.0116, abs=1e-12)
     written = {(row["kind"], row["group"], row["value"]): row for row in read_rows(run / "compare_summary.csv")}
