@@ -10,7 +10,6 @@ from grid_tasks import memory_default, run_tasks, window_masters  # noqa: E402
 
 from farad_window.extraction.label import (H, LABEL_VERSION, SNAP_DISTANCE, SNAP_PITCH, class_grid,  # noqa: E402
                                            truncation_path)
-from farad_window.extraction.metrics import relative_error  # noqa: E402
 from farad_window.extraction.reference import COUPLING_LIMIT, SHARE, TOTAL_LIMIT, worst_errors  # noqa: E402
 from farad_window.extraction.solver import UNKNOWN_LIMIT  # noqa: E402
 from farad_window.extraction.stack import stack_path  # noqa: E402
@@ -21,23 +20,6 @@ SHARE_OF_LIMITS = 0.25
 # Take the RWCap times of the CapBench paper (section 3.4, table 3, Sky130HD, 32 threads a job)
 RWCAP_S = {"small": 25.54, "medium": 39.89, "large": 86.90}
 RWCAP_THREADS = 32
-
-
-def coupling_misses(matrix, reference, limit: float) -> list:
-    """Return (master, other, share of the total, change) for each coupling of at least SHARE of its
-    master's total that moves by more than limit."""
-    misses = []
-    for master in reference.masters:
-        total = reference.total(master)
-        for other in reference.names:
-            coupling = reference.coupling(master, other) if other != master else 0.0
-            if other == master or coupling < SHARE * total:
-                continue
-            mine = matrix.coupling(master, other) if other in matrix.names else 0.0
-            change = relative_error(mine, coupling)
-            if abs(change) > limit:
-                misses.append((master, other, coupling / total, change))
-    return misses
 
 
 def main(argv=None):
@@ -113,10 +95,7 @@ def main(argv=None):
         entry["total"] = max(entry["total"], errors.total)
         entry["coupling"] = max(entry["coupling"], errors.coupling)
         entry["masters"] += 1
-        if errors.total > limits[0]:
-            misses.append((size, window_id, master, "total", 1.0, relative_error(matrix.total(master),
-                                                                                  reference.total(master))))
-        misses += [(size, window_id, *miss) for miss in coupling_misses(matrix, reference, limits[1])]
+        misses += [(size, window_id, *miss) for miss in errors.misses(*limits)]
         print(f"| {size} | {window_id} | {master} | {margin:g} | {meta['domains'][0]['unknowns']} | {against} | "
               f"{reference_meta['domains'][0]['unknowns']} | {100 * errors.total:.3f}% | {errors.couplings} | "
               f"{100 * errors.coupling:.3f}% ({errors.coupling_at}) |")

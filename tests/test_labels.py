@@ -210,6 +210,26 @@ def test_worst_errors_gather_labels_in_either_order(first, second):
     assert errors.holds(0.0041, 0.02) and not errors.holds(0.0039, 0.02)
 
 
+@pytest.mark.parametrize("limit, listed", [(0.0099, True), (0.0101, False)])
+def test_misses_list_a_coupling_just_past_its_limit(limit, listed):
+    # Scale a's couplings by 1.01: a to b and a to d move by 1%, and a's total is unchanged
+    errors = worst_errors(two_master_matrix(scale_a=1.01), two_master_matrix())
+    misses = errors.misses(0.001, limit)
+    print(misses)
+    assert sorted((master, other) for master, other, _, _ in misses) == ([("a", "b"), ("a", "d")] if listed else [])
+    for _, other, share, change in misses:
+        assert change == pytest.approx(0.01, rel=1e-9)
+        assert share == pytest.approx({"b": 2.0, "d": 3.0}[other] / 10.0)
+
+
+@pytest.mark.parametrize("limit, listed", [(0.0049, True), (0.0051, False)])
+def test_misses_list_a_total_just_past_its_limit_with_its_sign(limit, listed):
+    errors = worst_errors(two_master_matrix(total_a=0.995), two_master_matrix())
+    misses = errors.misses(limit, 1.0)
+    print(misses)
+    assert misses == ([("a", "total", 1.0, pytest.approx(-0.005, rel=1e-9))] if listed else [])
+
+
 def test_worst_errors_count_a_coupling_that_is_gone():
     reference = two_master_matrix()
     # Drop conductor d from the label, as a sub-domain that does not reach it would

@@ -246,3 +246,16 @@ def test_coupling_that_missed_its_truncation_quarter_is_left_out(run, budget):
     assert counted[("wl_0_62", "bl_1_34")] == "0" and counted[("bl_1_34", "wl_0_62")] == "1"
     assert result["summary"][("coupling", "all", "all")]["count"] == 1
     assert any("wl_0_62 to bl_1_34 left out" in line for line in lines)
+
+
+def test_total_that_missed_its_truncation_quarter_stays_counted(run, budget):
+    (budget.parent / "truncation.toml").write_text(
+        "[small]\nmargin = 3.0\nh_max = 0.07\nh_far = 0.4\nsnap_distance = 0.5\nsnap_pitch = 0.1\nversion = 2\n"
+        f'total = 0.002\ncoupling = 0.0\n\n[[small.miss]]\nwindow = "{LABELLED}"\nmaster = "wl_0_62"\n'
+        'capacitance = "total"\nshare = 1.0\nchange = 0.002\n')
+    lines = []
+    compare_run(run, log=lines.append)
+    print("\n".join(lines))
+    rows = read_rows(run / "compare.csv")
+    assert [row["counted"] for row in rows if row["kind"] == "total" and row["master"] == "wl_0_62"] == ["1"]
+    assert not any("left out" in line for line in lines)

@@ -247,8 +247,7 @@ def solve_domains(problem: Problem, masters: list, margin: float | None, limit: 
                 raise
             say_line(f"  {part.name}: the shared grid holds {refusal.unknowns} unknowns on G/2, over the "
                      f"limit of {limit}; each master is solved alone")
-            whole = problem if margin is None else part
-            parts = [(whole, [master], f", master {master}") for master in part_masters] + parts
+            parts = [(problem, [master], f", master {master}") for master in part_masters] + parts
             continue
         label = CapMatrix(part.conductors, extrapolate(lower.matrix.matrix, upper.matrix.matrix), part_masters)
         check_signs(label, lower.matrix, upper.matrix, f"{part.name}{what}")

@@ -237,12 +237,16 @@ def summary_text(summary: dict) -> str:
 
 
 def truncation_misses(table: dict) -> set:
-    """Return the (window, master, capacitance) of each coupling whose truncation error missed its quarter."""
+    """Return the (window, master, capacitance) of each coupling whose truncation error missed its quarter.
+
+    A miss of a total is left in the counts: the class's budget carries it.
+    """
     misses = set()
     for size, entry in table.items():
         for miss in entry.get("miss", []):
             try:
-                misses.add((miss["window"], miss["master"], miss["capacitance"]))
+                if miss["capacitance"] != "total":
+                    misses.add((miss["window"], miss["master"], miss["capacitance"]))
             except (KeyError, TypeError) as error:
                 raise FlowError(f"a miss of the {size} class in the truncation table lacks {error}") from error
     return misses

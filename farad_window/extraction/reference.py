@@ -3,7 +3,7 @@
 import hashlib
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -83,9 +83,16 @@ class Errors:
     coupling_at: str = ""
     totals: int = 0
     couplings: int = 0
+    # Keep (master, capacitance, share of the total, signed change) of each value measured
+    changes: list = field(default_factory=list)
 
     def holds(self, total_limit: float = TOTAL_LIMIT, coupling_limit: float = COUPLING_LIMIT) -> bool:
         return self.total <= total_limit and self.coupling <= coupling_limit
+
+    def misses(self, total_limit: float, coupling_limit: float) -> list:
+        """Return the changes past their limit: a total's capacitance is "total", with share 1."""
+        return [change for change in self.changes
+                if abs(change[3]) > (total_limit if change[1] == "total" else coupling_limit)]
 
     def line(self) -> str:
         return (f"{self.totals} totals, worst {100 * self.total:.3f}% ({self.total_at}); {self.couplings} "
@@ -105,7 +112,9 @@ def worst_errors(matrix: CapMatrix, reference: CapMatrix, share: float = SHARE, 
         total = reference.total(master)
         if not total > 0:
             raise FlowError(f"the reference total of {master} is {total:g} F, not above zero")
-        change = abs(relative_error(matrix.total(master), total))
+        signed = relative_error(matrix.total(master), total)
+        change = abs(signed)
+        errors.changes.append((master, "total", 1.0, signed))
         errors.totals += 1
         if change > errors.total or not errors.total_at:
             errors.total, errors.total_at = change, master
@@ -115,7 +124,9 @@ def worst_errors(matrix: CapMatrix, reference: CapMatrix, share: float = SHARE, 
             coupling = reference.coupling(master, other)
             if coupling >= share * total:
                 mine = matrix.coupling(master, other) if other in matrix.names else 0.0
-                change = abs(relative_error(mine, coupling))
+                signed = relative_error(mine, coupling)
+                change = abs(signed)
+                errors.changes.append((master, other, coupling / total, signed))
                 errors.couplings += 1
                 if change > errors.coupling or not errors.coupling_at:
                     errors.coupling, errors.coupling_at = change, f"{master} to {other}"
