@@ -350,11 +350,15 @@ def read_label(path: Path, part: str = "columns") -> tuple[CapMatrix, dict]:
         raise FlowError(f"a label has no part {part}; it has {', '.join(PARTS)}")
     try:
         with np.load(path, allow_pickle=False) as data:
-            matrix = CapMatrix([str(name) for name in data["names"]], data[part],
-                               [str(name) for name in data["masters"]])
-            meta = json.loads(str(data["meta"]))
+            missing = [key for key in ("names", "masters", part, "meta") if key not in data.files]
+            if not missing:
+                matrix = CapMatrix([str(name) for name in data["names"]], data[part],
+                                   [str(name) for name in data["masters"]])
+                meta = json.loads(str(data["meta"]))
     except (OSError, KeyError, ValueError, zipfile.BadZipFile, FlowError) as error:
         raise FlowError(f"cannot read label {path}: {error}") from error
+    if missing:
+        raise FlowError(f"label {path} has no {missing[0]} part")
     return matrix, meta
 
 
