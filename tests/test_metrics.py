@@ -3,6 +3,7 @@
 import csv
 import json
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,10 +12,11 @@ from farad_window import FlowError
 from farad_window.extraction.capmatrix import CapMatrix
 from farad_window.extraction.magic import csv_text
 from farad_window.extraction.metrics import compare_run, errors_summary, relative_error
-from farad_window.extraction.label import write_label
+from farad_window.extraction.label import ORDER, write_label
 
 FF = 1e-15
-LABELLED, UNLABELLED = "t01_02_s1", "t03_04_s1"
+LABELLED, EMPTY = "t01_02_s1", "t03_04_s1"
+OFFSETS = Path(__file__).parent / "cases" / "plate_offsets.toml"
 CONDUCTORS = [("wl_0_62", "bank/wl_0_62", "met1"), ("bl_1_34", "bank/bl_1_34", "met2"),
               ("vssd1_1", "top/vssd1", "li1")]
 NAMES = [name for name, _, _ in CONDUCTORS]
@@ -33,25 +35,47 @@ def label_matrix():
     return CapMatrix(NAMES, columns, ["wl_0_62", "bl_1_34"])
 
 
-@pytest.fixture
-def run(tmp_path):
-    """Make a run folder with one labelled window and one without a label."""
-    windows = [{"id": LABELLED, "size": "small", "region": "array"},
-               {"id": UNLABELLED, "size": "small", "region": "decoder"}]
-    (tmp_path / "windows.json").write_text(json.dumps({"windows": windows}))
-    for folder in ("win", "magic", "label"):
-        (tmp_path / folder).mkdir()
+def step_matrix():
+    """Step from G to G/2 of the label, unequal in every element."""
+    columns = np.array([[-0.31, 0.0042], [0.0037, -0.16], [0.0029, 0.0]]) * FF
+    return CapMatrix(NAMES, columns, ["wl_0_62", "bl_1_34"])
 
-    # Write the manifests, Magic's tables and the one label
+
+def write_run_label(path, step=True):
+    """Write the label of the labelled window, its G/2 columns, and its step unless told not to."""
+    label, steps = label_matrix(), step_matrix()
+    fine = CapMatrix(NAMES, label.matrix - steps.matrix / (2 ** ORDER - 1), label.masters)
+    write_label(path, label, {"window": LABELLED}, fine, steps if step else None)
+
+
+def make_run(path):
+    """Make a run folder with one labelled window and one whose label has no masters."""
+    windows = [{"id": LABELLED, "size": "small", "region": "array"},
+               {"id": EMPTY, "size": "small", "region": "decoder"}]
+    (path / "windows.json").write_text(json.dumps({"study": "test", "windows": windows}))
+    for folder in ("win", "magic", "label"):
+        (path / folder).mkdir()
+
+    # Write the manifests, Magic's tables and the labels
     conductors = [{"name": name, "net": net, "main_layer": layer, "layers": [layer]}
                   for name, net, layer in CONDUCTORS]
-    for window in (LABELLED, UNLABELLED):
-        (tmp_path / "win" / f"{window}.json").write_text(
+    for window in (LABELLED, EMPTY):
+        (path / "win" / f"{window}.json").write_text(
             json.dumps({"id": window, "conductors": conductors}))
-        (tmp_path / "magic" / f"{window}.csv").write_text(
+        (path / "magic" / f"{window}.csv").write_text(
             csv_text(window, NAMES, magic_matrix(), "8.3.629", "ngspice()", "sha256:0"))
-    write_label(tmp_path / "label" / f"{LABELLED}.npz", label_matrix(), {"window": LABELLED})
-    return tmp_path
+    write_run_label(path / "label" / f"{LABELLED}.npz")
+    write_label(path / "label" / f"{EMPTY}.npz", CapMatrix([], np.zeros((0, 0))), {"window": EMPTY})
+    return path
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    """Make the run folder, and point compare at the test's plate offsets."""
+    import farad_window.extraction.report as report
+
+    monkeypatch.setattr(report, "offsets_path", lambda stack_file: OFFSETS)
+    return make_run(tmp_path)
 
 
 def read_rows(path):
@@ -110,8 +134,8 @@ def test_compare_fake_run(run):
     assert {(row["window"], row["size"], row["region"]) for row in rows} == {(LABELLED, "small", "array")}
     assert [row["master_net"] for row in rows[:4]] == ["bank/wl_0_62"] * 4
     assert rows[2]["other_net"] == "bank/bl_1_34" and rows[1]["other_net"] == ""
-    assert result["labelled"] == [LABELLED] and result["unlabelled"] == [UNLABELLED]
-    assert f"{UNLABELLED}: not labelled" in lines
+    assert result["compared"] == [LABELLED, EMPTY]
+    assert f"{EMPTY}: 0 masters labelled, 0 rows" in lines
     assert result["rows"] == 8
 
     # Check the summary in the result and in its file
@@ -129,15 +153,6 @@ def test_compare_fake_run(run):
     written = {(row["kind"], row["group"], row["value"]): row for row in read_rows(run / "compare_summary.csv")}
     assert set(written) == set(summary)
     assert float(written[("total", "all", "all")]["mape"]) == pytest.approx(0.0835, rel=1e-5)
-
-
-def test_run_without_labels_counts_nothing(run):
-    (run / "label" / f"{LABELLED}.npz").unlink()
-    result = compare_run(run)
-    text = (run / "compare.csv").read_text()
-    print(f"{result}\n{text}")
-    assert result["unlabelled"] == [LABELLED, UNLABELLED] and result["summary"] == {}
-    assert text.count("\n") == 1
 
 
 @pytest.mark.parametrize("case, before, after", [

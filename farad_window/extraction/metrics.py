@@ -17,8 +17,9 @@ FEMTO = 1e-15
 GROUPS = ("all", "size", "layer", "region")
 TOTAL_TOLERANCE = 1e-4
 COUNTED_SHARE = 0.01            # a coupling counts from 1% of its master's label total
+SIZES = ("small", "medium", "large")
 COLUMNS = ["window", "size", "region", "master", "master_net", "master_layer", "kind", "other",
-           "other_net", "other_layer", "magic_fF", "label_fF", "error", "counted"]
+           "other_net", "other_layer", "magic_fF", "label_fF", "label_step_fF", "error", "counted"]
 
 
 BUDGET_PARTS = ("extrapolation", "far", "truncation", "snapping")
@@ -158,11 +159,14 @@ def read_magic_table(path: Path, names: list) -> CapMatrix:
 
 
 def compare_window(window: dict, conductors: list, magic: CapMatrix, label: CapMatrix,
-                   where: Path) -> list:
-    """Return the rows of one window, a group of them per labelled master."""
+                   step: CapMatrix, where: Path) -> list:
+    """Return the rows of one window, a group of them per labelled master, each with the label's step
+    from G to G/2."""
     names = [conductor["name"] for conductor in conductors]
     if set(label.names) - set(names) or (label.masters and set(label.names) != set(names)):
         raise FlowError(f"{where} does not hold the conductors of the window manifest")
+    if step.names != label.names or step.masters != label.masters:
+        raise FlowError(f"{where}: the step part does not hold the conductors and masters of the label")
     by_name = {conductor["name"]: conductor for conductor in conductors}
     rows = []
     for master in sorted(label.masters, key=names.index):
@@ -174,9 +178,11 @@ def compare_window(window: dict, conductors: list, magic: CapMatrix, label: CapM
             if other in label_couplings or other in magic_couplings:
                 cases.append(("coupling", other, magic_couplings.get(other, 0.0),
                               label_couplings.get(other, 0.0)))
+        steps = [step.total(master), step.ground(master)]
+        steps += [step.coupling(master, other) for _, other, _, _ in cases[2:]]
 
         # Make a row per case, and count it by kind
-        for kind, other, magic_value, label_value in cases:
+        for (kind, other, magic_value, label_value), step_value in zip(cases, steps):
             error = relative_error(magic_value, label_value)
             if error is None or kind == "ground":
                 counted = 0
@@ -191,7 +197,7 @@ def compare_window(window: dict, conductors: list, magic: CapMatrix, label: CapM
                          "other_net": partner.get("net", ""),
                          "other_layer": partner.get("main_layer", ""),
                          "magic_fF": magic_value / FEMTO, "label_fF": label_value / FEMTO,
-                         "error": error, "counted": counted})
+                         "label_step_fF": step_value / FEMTO, "error": error, "counted": counted})
     return rows
 
 
@@ -202,7 +208,8 @@ def rows_text(rows: list) -> str:
     for row in rows:
         error = "" if row["error"] is None else f"{row['error']:.6f}"
         writer.writerow([row[key] for key in COLUMNS[:10]]
-                        + [f"{row['magic_fF']:.6f}", f"{row['label_fF']:.6f}", error, row["counted"]])
+                        + [f"{row[key]:.6f}" for key in ("magic_fF", "label_fF", "label_step_fF")]
+                        + [error, row["counted"]])
     return buffer.getvalue()
 
 
@@ -252,44 +259,81 @@ def truncation_misses(table: dict) -> set:
     return misses
 
 
-def compare_run(run: Path, log=print) -> dict:
-    """Compare Magic with the labels of every labelled window into RUN/compare.csv."""
-    run = Path(run)
-    windows = sorted(read_windows(run)["windows"], key=lambda window: window["id"])
-    rows, labelled, unlabelled = [], [], []
-    budget = read_budget(budget_path(stack_path()))
-    left_out = truncation_misses(read_truncation(truncation_path(stack_path())))
+def missing_results(run: Path, windows: list) -> list:
+    """Return a line for each window that lacks its label or its Magic table."""
+    lines = []
+    for window in windows:
+        for what, path in (("label", run / "label" / f"{window['id']}.npz"),
+                           ("Magic table", run / "magic" / f"{window['id']}.csv")):
+            if not path.is_file():
+                lines.append(f"window {window['id']} has no {what} {path}")
+    return lines
 
-    # Compare each labelled window
+
+def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
+    """Compare Magic with the labels of every window of the given size classes into RUN/compare.csv,
+    RUN/report.md and RUN/histograms/."""
+    from .report import offsets_path, read_offsets, write_report
+
+    run = Path(run)
+    plan = read_windows(run)
+    windows = sorted((window for window in plan["windows"] if window["size"] in sizes),
+                     key=lambda window: window["id"])
+    others = len(plan["windows"]) - len(windows)
+    sources = {"budget": budget_path(stack_path()), "truncation": truncation_path(stack_path()),
+               "offsets": offsets_path(stack_path())}
+    budget = read_budget(sources["budget"])
+    truncation = read_truncation(sources["truncation"])
+    left_out = truncation_misses(truncation)
+    offsets = read_offsets(sources["offsets"])
+
+    # Stop before any work when a selected window lacks a result
+    missing = missing_results(run, windows)
+    if missing:
+        shown = "; ".join(missing[:10]) + (f"; and {len(missing) - 10} more" if len(missing) > 10 else "")
+        raise FlowError(f"{shown}; run 'farad-window extract' and 'farad-window label' first, or compare only "
+                        f"the size classes that are done")
+    if others:
+        log(f"{others} windows of other size classes left out")
+
+    # Compare each window
+    rows, compared = [], []
     for window in windows:
         label_path = run / "label" / f"{window['id']}.npz"
-        if not label_path.is_file():
-            unlabelled.append(window["id"])
-            log(f"{window['id']}: not labelled")
-            continue
         conductors = read_manifest(run / "win" / f"{window['id']}.json")
         names = [conductor["name"] for conductor in conductors]
         magic = read_magic_table(run / "magic" / f"{window['id']}.csv", names)
         label, _ = read_label(label_path)
-        found = compare_window(window, conductors, magic, label, label_path)
+        # Read the step only where there are masters, since label writes none for an empty window
+        step = label
+        if label.masters:
+            try:
+                step, _ = read_label(label_path, "step")
+            except FlowError as error:
+                raise FlowError(f"window {window['id']}: {error}; the report needs the step from G to G/2 "
+                                f"of each label, so label the window again") from error
+        found = compare_window(window, conductors, magic, label, step, label_path)
         for row in found:
             if row["counted"] and (row["window"], row["master"], row["other"]) in left_out:
                 row["counted"] = 0
                 log(f"{window['id']}: {row['master']} to {row['other']} left out, its truncation error is over "
                     f"its quarter of the label limits")
         rows.extend(found)
-        labelled.append(window["id"])
+        compared.append(window["id"])
         log(f"{window['id']}: {len(label.masters)} masters labelled, {len(found)} rows")
 
-    # Write the rows and the summary
+    # Write the rows, the summary and the report
     summary = summarise(rows, budget)
     write_atomic(run / "compare.csv", rows_text(rows))
     write_atomic(run / "compare_summary.csv", summary_text(summary))
-    log(f"{len(labelled)} windows labelled, {len(unlabelled)} not labelled, {len(rows)} rows")
+    log(f"{len(compared)} windows compared, {len(rows)} rows")
     if summary:
         log(f"{'kind':<9} {'group':<16} {'count':>6} {'MAPE %':>8} {'MRSE':>10} {'label budget %':>15}")
     for (kind, group, value), figures in summary.items():
         name = group if group == "all" else f"{group} {value}"
         log(f"{kind:<9} {name:<16} {figures['count']:>6} {figures['mape'] * 100:>8.3f} "
             f"{figures['mrse']:>10.3e} {figures['budget'] * 100:>15.3f}")
-    return {"summary": summary, "labelled": labelled, "unlabelled": unlabelled, "rows": len(rows)}
+    written = write_report(run, plan, windows, rows, summary, budget, truncation, offsets, sources)
+    for path in written:
+        log(f"wrote {path}")
+    return {"summary": summary, "compared": compared, "rows": len(rows), "report": written}

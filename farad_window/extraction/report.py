@@ -1,0 +1,321 @@
+"""Report of the compare step"""
+
+import io
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .. import FlowError
+from ..study import read_toml, write_atomic
+from .label import MARGINS
+from .metrics import SIZES
+from .stack import ROOT
+
+PAPER = "CapBench: A Multi-PDK Dataset for Machine-Learning-Based Post-Layout Capacitance Extraction"
+LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
+OFFSET_PAIRS = (("met1", "substrate"), ("met2", "substrate"), ("met3", "substrate"), ("met4", "substrate"),
+                ("met5", "substrate"), ("met2", "met1"), ("met3", "met2"), ("met4", "met3"), ("met5", "met4"))
+OFFSET_KEYS = ("upper", "lower", "magic_fF", "label_fF", "offset")
+# Let a pair's offset differ from its own plate values by the rounding of the printed values
+OFFSET_TOLERANCE = 1e-3
+WORST_COUNT = 10
+PNG_LIMIT = 100_000     # bytes per histogram
+BINS = 30
+
+
+def offsets_path(stack_file: Path) -> Path:
+    return Path(stack_file).parent / "plate_offsets.toml"
+
+
+def read_offsets(path: Path) -> list:
+    """Return Magic against the solver on wide plates, one entry per layer pair in OFFSET_PAIRS order."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no plate offsets; run scripts/plate_offsets.py, since the report prints "
+                        f"them beside Magic's error")
+    table = read_toml(path, "plate offset table")
+    unknown = sorted(set(table) - {"pair"})
+    if unknown:
+        raise FlowError(f"{path}: unknown key {unknown[0]}; the file holds [[pair]] tables only")
+    pairs = table.get("pair")
+    if not isinstance(pairs, list) or not pairs:
+        raise FlowError(f"{path}: no [[pair]] table")
+
+    # Check each pair's keys, values and offset
+    found = {}
+    for number, pair in enumerate(pairs, 1):
+        where = f"{path}: pair {number}"
+        if not isinstance(pair, dict):
+            raise FlowError(f"{where} is not a table")
+        missing = [key for key in OFFSET_KEYS if key not in pair]
+        extra = sorted(set(pair) - set(OFFSET_KEYS))
+        if missing or extra:
+            raise FlowError(f"{where}: " + (f"no {missing[0]}" if missing else f"unknown key {extra[0]}"))
+        upper, lower = pair["upper"], pair["lower"]
+        if (upper, lower) not in OFFSET_PAIRS:
+            raise FlowError(f"{where}: {upper!r} over {lower!r} is not one of the layer pairs")
+        if (upper, lower) in found:
+            raise FlowError(f"{where}: second pair of {upper} over {lower}")
+        for key in ("magic_fF", "label_fF", "offset"):
+            value = pair[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise FlowError(f"{where}: {key} must be a number, not {value!r}")
+            if key != "offset" and not value > 0:
+                raise FlowError(f"{where}: {key} must be above 0, not {value!r}")
+        expected = (pair["magic_fF"] - pair["label_fF"]) / pair["label_fF"]
+        if abs(pair["offset"] - expected) > OFFSET_TOLERANCE:
+            raise FlowError(f"{where}: offset {pair['offset']} is not (magic_fF - label_fF) / label_fF = "
+                            f"{expected:.6f}")
+        found[(upper, lower)] = {key: pair[key] for key in OFFSET_KEYS}
+    absent = [pair for pair in OFFSET_PAIRS if pair not in found]
+    if absent:
+        raise FlowError(f"{path}: no pair of {absent[0][0]} over {absent[0][1]}")
+    return [found[pair] for pair in OFFSET_PAIRS]
+
+
+def ordered(values, order) -> list:
+    """Return values in the given order, any others after them by name."""
+    return sorted(set(values), key=lambda value: (order.index(value) if value in order else len(order), value))
+
+
+def shown(path: Path) -> str:
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT.resolve()))
+    except ValueError:
+        return str(path)
+
+
+def percent(share: float, digits: int = 2) -> str:
+    return f"{share * 100:.{digits}f}"
+
+
+def figure_cells(figures: dict | None) -> list:
+    """Return the count, MAPE and MRSE cells of a group, all empty where it has nothing counted."""
+    if figures is None:
+        return ["", "", ""]
+    return [str(figures["count"]), percent(figures["mape"]), f"{figures['mrse']:.3e}"]
+
+
+def table_lines(header: list, rows: list, text_columns: int = 1) -> list:
+    """Return a Markdown table, its first text_columns aligned left and the numbers right."""
+    rule = ["---"] * text_columns + ["---:"] * (len(header) - text_columns)
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join(rule) + "|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def group_table(summary: dict, group: str, values: list, heading: str) -> list:
+    """Return the MAPE and MRSE table of one grouping, a row per value."""
+    header = [heading, "masters", "MAPE (%)", "MRSE", "couplings", "MAPE (%)", "MRSE"]
+    rows = [[value] + figure_cells(summary.get(("total", group, value)))
+            + figure_cells(summary.get(("coupling", group, value))) for value in values]
+    return table_lines(header, rows)
+
+
+def worst_masters(rows: list, count: int = WORST_COUNT) -> list:
+    """Return the total rows of the masters with the largest |e|, ties in window and then conductor order."""
+    totals = [row for row in rows if row["kind"] == "total" and row["error"] is not None]
+    return sorted(totals, key=lambda row: (-abs(row["error"]), row["window"], row["master"]))[:count]
+
+
+def error_bar_rows(summary: dict, sizes: list, budget: dict, truncation: dict, truncation_file: Path) -> list:
+    """Return a row per size class: Magic's MAPE beside the label budget and the truncation figures."""
+    rows = []
+    for size in sizes:
+        if size not in budget:
+            raise FlowError(f"the label error budget has no {size} class")
+        entry = truncation.get(size)
+        if MARGINS.get(size) is not None and entry is None:
+            raise FlowError(f"{truncation_file}: no {size} class, whose windows are labelled on sub-domains")
+        row = [size]
+        for kind in ("total", "coupling"):
+            figures = summary.get((kind, "size", size))
+            cut = "whole window" if MARGINS.get(size) is None else percent(entry[kind], 3)
+            row += ["" if figures is None else str(figures["count"]),
+                    "" if figures is None else percent(figures["mape"]), percent(budget[size][kind], 3), cut]
+        rows.append(row)
+    return rows
+
+
+def project_commit(root: Path = ROOT) -> str | None:
+    """Return the project's commit, noting uncommitted changes, or None where git cannot tell."""
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "HEAD"], capture_output=True, text=True,
+                              timeout=30)
+        if head.returncode != 0:
+            return None
+        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                                capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+    commit = head.stdout.strip()
+    if status.returncode == 0 and status.stdout.strip():
+        commit += " with uncommitted changes"
+    return commit
+
+
+def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict, budget: dict,
+                truncation: dict, offsets: list, sources: dict, histograms: list) -> str:
+    sizes = ordered((window["size"] for window in windows), SIZES)
+    regions = ordered((window["region"] for window in windows), ())
+    layers = ordered((row["master_layer"] for row in rows if row["kind"] == "total"), LAYERS)
+    masters = sum(1 for row in rows if row["kind"] == "total")
+    lines = ["# Magic against the field solver", "",
+             "This report compares Magic's capacitance extraction of each window with the field solver's label of "
+             "the same geometry. The relative error of a capacitance is e = (C_Magic − C_label) / C_label, so a "
+             "negative e means that Magic reads low. Every value behind the tables is in `compare.csv`, one row "
+             "per capacitance, where `label_step_fF` is the step of the label from G to G/2 and serves as its own "
+             "error estimate.", ""]
+
+    # Tables of MAPE and MRSE
+    lines += ["## MAPE and MRSE", "",
+              f"MAPE and MRSE are defined as in the CapBench paper ({PAPER}, section 4.1, equation 4), with the "
+              "label as the reference: MAPE is the mean of |e| and MRSE the mean of e². Every master's total is "
+              "counted. A coupling is counted where its label is at least 1% of the master's total and the "
+              "truncation table does not list it as a miss. A cell with no master or coupling in it is left "
+              "empty.", ""]
+    total, coupling = summary.get(("total", "all", "all")), summary.get(("coupling", "all", "all"))
+    if total:
+        lines += [f"Over all {total['count']} masters, MAPE of the totals is {percent(total['mape'])}% and MRSE "
+                  f"{total['mrse']:.3e}."
+                  + (f" Over {coupling['count']} couplings, MAPE is {percent(coupling['mape'])}% and MRSE "
+                     f"{coupling['mrse']:.3e}." if coupling else " No coupling is counted."), ""]
+    else:
+        lines += ["No master was compared.", ""]
+    for group, values, heading, title in (("size", sizes, "size class", "By size class"),
+                                          ("layer", layers, "main layer", "By main layer of the master"),
+                                          ("region", regions, "region", "By region")):
+        lines += [f"### {title}", ""] + group_table(summary, group, values, heading) + [""]
+    lines += ["Histograms of e are in `histograms/`, with the totals in the upper panel and the counted "
+              "couplings in the lower one: " + ", ".join(f"`{name}`" for name in histograms) + ".", ""]
+
+    # Coefficient offsets
+    lines += ["## Coefficient offsets", "",
+              "Magic's plate coefficients come from the foundry's PEX models, not from the solver's stack, so part "
+              "of the error above is an offset of the coefficients and not of the geometry. The table gives Magic "
+              "against the solver on wide plates of each layer pair, where the closed form holds, from "
+              f"`{shown(sources['offsets'])}`. A negative offset means that Magic reads low.", ""]
+    lines += table_lines(["upper plate", "lower plate", "Magic (fF)", "label (fF)", "offset (%)"],
+                         [[pair["upper"], pair["lower"], f"{pair['magic_fF']:.4f}", f"{pair['label_fF']:.4f}",
+                           f"{pair['offset'] * 100:+.2f}"] for pair in offsets], 2) + [""]
+
+    # Worst masters
+    worst = worst_masters(rows)
+    lines += ["## Worst masters", "",
+              f"The {len(worst)} masters with the largest |e| of the total, of {masters} compared, with equal "
+              "errors in order of window and conductor:", ""]
+    lines += table_lines(["window", "conductor", "net", "main layer", "Magic (fF)", "label (fF)", "e (%)"],
+                         [[row["window"], row["master"], row["master_net"], row["master_layer"],
+                           f"{row['magic_fF']:.4f}", f"{row['label_fF']:.4f}", f"{row['error'] * 100:+.2f}"]
+                          for row in worst], 4) + [""]
+
+    # Error bar of the labels
+    lines += ["## Error bar of the labels", "",
+              "Each label carries an error budget per size class, the sum of the worst cases of the "
+              "extrapolation, the far spacing, the truncation and the snapping that were measured for the class "
+              f"(`{shown(sources['budget'])}`). The truncation columns give the largest change of a total and of "
+              "a counted coupling when a sub-domain was widened, as measured in "
+              f"`{shown(sources['truncation'])}`, and are already part of the budget. A class whose windows are "
+              "solved whole has no truncation. Where Magic's MAPE lies well above the budget, the error is "
+              "Magic's. Within the budget, Magic cannot be told from the label.", ""]
+    lines += table_lines(["size class", "masters", "Magic MAPE (%)", "label budget (%)", "truncation (%)",
+                          "couplings", "Magic MAPE (%)", "label budget (%)", "truncation (%)"],
+                         error_bar_rows(summary, sizes, budget, truncation, sources["truncation"])) + [""]
+
+    # Context from the CapBench paper
+    lines += ["## Context", "",
+              f"The CapBench paper ({PAPER}, section 3.4) checked its RWCap labels against a commercial "
+              "finite-element field solver on 2,295 small windows of routed standard-cell designs. RWCap's mean "
+              "error was below 1% on totals and about 2% on couplings in each of its three kits, and 0.41% on "
+              "totals and 1.71% on couplings on its 423 Sky130HD windows. OpenRCX with the default rule decks of "
+              "OpenROAD showed mean relative errors of the totals close to 20% on the Sky130HD nets of the same "
+              "small windows. Those figures come from other layouts, tools and references, so take them as a "
+              "scale for Magic's error and not as a limit.", ""]
+
+    # Run
+    commit = project_commit()
+    lines += ["## Run", "",
+              f"Run `{Path(run).name}` of study `{plan.get('study', 'unknown')}` compared {masters} masters in "
+              f"{len(windows)} windows of the size classes {', '.join(sizes) or 'none'}. "
+              + (f"The project was at commit `{commit}`." if commit else
+                 "The project's commit was not known, because git could not tell it."), ""]
+    return "\n".join(lines)
+
+
+def check_png(path: Path, limit: int = PNG_LIMIT) -> None:
+    size = Path(path).stat().st_size
+    if size > limit:
+        raise FlowError(f"{path} is {size} bytes, over the {limit}-byte limit of a histogram")
+
+
+def histogram(path: Path, title: str, totals: list, couplings: list) -> None:
+    """Write a PNG of e with the totals and the couplings in two panels."""
+    if not totals and not couplings:
+        raise FlowError(f"no total and no coupling of {title} to plot in {path}")
+    try:
+        from matplotlib.backends.backend_agg import FigureCanvasAgg
+        from matplotlib.figure import Figure
+        from matplotlib.ticker import MaxNLocator
+    except ImportError as error:
+        raise FlowError(f"cannot draw {path}: {error}; run scripts/setup.sh") from error
+
+    # Draw each panel on bins of its own, since a coupling that one tool misses lies at -100%
+    figure = Figure(figsize=(6, 4.5), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots(2, 1)
+    for axis, name, errors, color in ((axes[0], "totals", totals, "tab:blue"),
+                                      (axes[1], "couplings of at least 1% of the total", couplings, "tab:orange")):
+        if errors:
+            axis.hist(np.array(errors) * 100, bins=BINS, color=color)
+            axis.set_xlabel("e = (C_Magic - C_label) / C_label (%)", fontsize=8)
+            axis.axvline(0.0, color="black", linewidth=0.8)
+            axis.yaxis.set_major_locator(MaxNLocator(integer=True))
+        else:
+            axis.text(0.5, 0.5, "none", transform=axis.transAxes, ha="center", va="center")
+            axis.set_xticks([])
+            axis.set_yticks([])
+        axis.set_ylabel("count")
+        axis.set_title(f"{name} ({len(errors)})", fontsize=9)
+    figure.suptitle(f"Magic against the labels, {title}", fontsize=10)
+    figure.tight_layout()
+
+    # Write the file and hold it to the size limit
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", metadata={"Software": None})
+    write_atomic(path, buffer.getvalue())
+    check_png(path)
+
+
+def write_histograms(folder: Path, rows: list, sizes: list) -> list:
+    """Write a histogram per master main layer and per size class; return the file names."""
+    folder.mkdir(exist_ok=True)
+    for old in folder.glob("*.png"):
+        old.unlink()
+    counted = [row for row in rows if row["counted"]]
+    layers = ordered((row["master_layer"] for row in rows if row["kind"] == "total"), LAYERS)
+    names = []
+    for key, values, prefix, what in (("master_layer", layers, "layer", "main layer"),
+                                      ("size", sizes, "size", "size class")):
+        for value in values:
+            chosen = [row for row in counted if row[key] == value]
+            name = f"{prefix}_{value}.png"
+            histogram(folder / name, f"{what} {value}", [row["error"] for row in chosen if row["kind"] == "total"],
+                      [row["error"] for row in chosen if row["kind"] == "coupling"])
+            names.append(name)
+    return names
+
+
+def write_report(run: Path, plan: dict, windows: list, rows: list, summary: dict, budget: dict,
+                 truncation: dict, offsets: list, sources: dict) -> list:
+    """Write RUN/report.md and RUN/histograms/; return the paths written."""
+    run = Path(run)
+    (run / "report.md").unlink(missing_ok=True)
+    sizes = ordered((window["size"] for window in windows), SIZES)
+    histograms = write_histograms(run / "histograms", rows, sizes)
+    text = report_text(run, plan, windows, rows, summary, budget, truncation, offsets, sources,
+                       [f"histograms/{name}" for name in histograms])
+    write_atomic(run / "report.md", text)
+    return [run / "report.md"] + [run / "histograms" / name for name in histograms]
