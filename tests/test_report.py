@@ -1,0 +1,168 @@
+"""Report of the compare step"""
+
+import json
+import re
+
+import pytest
+
+from farad_window import FlowError
+from farad_window.extraction import report
+from farad_window.extraction.metrics import compare_run, relative_error, summarise
+from farad_window.extraction.label import read_label
+
+from test_metrics import EMPTY, FF, LABELLED, OFFSETS, read_rows, run, write_run_label  # noqa: F401
+
+BUDGET = {"small": {"total": 0.004, "coupling": 0.01}}
+
+
+def total_row(window, master, error, size="small", layer="met1", region="array"):
+    return {"window": window, "size": size, "region": region, "master": master, "master_net": f"top/{master}",
+            "master_layer": layer, "kind": "total", "other": "", "magic_fF": 1.0 + error, "label_fF": 1.0,
+            "error": error, "counted": 1}
+
+
+def cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def test_mape_and_mrse_against_a_hand_sum():
+    errors = [relative_error(magic * FF, label * FF) for magic, label in ((1.1, 1.0), (0.95, 1.0), (2.0, 1.6))]
+    rows = [total_row("t00_00_s1", f"wl_{number}", error) for number, error in enumerate(errors)]
+    table = report.group_table(summarise(rows, BUDGET), "size", ["small"], "size class")
+    print(f"errors {errors}\n" + "\n".join(table))
+    # Expect MAPE (0.1 + 0.05 + 0.25) / 3 = 13.33% and MRSE (0.01 + 0.0025 + 0.0625) / 3 = 0.025
+    assert errors == pytest.approx([0.1, -0.05, 0.25])
+    assert cells(table[2]) == ["small", "3", "13.33", "2.500e-02", "", "", ""]
+
+
+def test_cell_without_a_master_is_empty(run):
+    compare_run(run, log=print)
+    text = (run / "report.md").read_text()
+    decoder = [line for line in text.splitlines() if line.startswith("| decoder |")]
+    print(f"region row of the window without masters: {decoder}")
+    assert len(decoder) == 1 and cells(decoder[0]) == ["decoder"] + [""] * 6
+
+    # Check a layer with totals and no counted coupling
+    table = report.group_table(summarise([total_row("t00_00_s1", "wl_0", 0.02, layer="met2")], BUDGET),
+                               "layer", ["met2"], "main layer")
+    print(table[2])
+    assert cells(table[2]) == ["met2", "1", "2.00", "4.000e-04", "", "", ""]
+
+
+@pytest.mark.parametrize("title", ["main layer met3", "size class large"])
+def test_histogram_without_data_fails_naming_its_group(tmp_path, title):
+    path = tmp_path / "empty.png"
+    with pytest.raises(FlowError, match=title) as caught:
+        report.histogram(path, title, [], [])
+    print(f"{title} -> {caught.value}")
+    assert not path.exists()
+
+
+def test_histogram_over_the_size_limit_fails(tmp_path):
+    path = tmp_path / "layer_met1.png"
+    report.histogram(path, "main layer met1", [0.01, -0.02, 0.03], [])
+    size = path.stat().st_size
+    print(f"histogram of three totals: {size} bytes")
+    assert size <= report.PNG_LIMIT
+    report.check_png(path, limit=size)
+    with pytest.raises(FlowError, match=re.escape(f"{path} is {size} bytes, over the {size - 1}-byte limit")):
+        report.check_png(path, limit=size - 1)
+
+
+@pytest.mark.parametrize("folder, suffix, what", [("label", "npz", "label"), ("magic", "csv", "Magic table")])
+def test_window_without_a_result_fails_naming_it(run, folder, suffix, what):
+    (run / folder / f"{EMPTY}.{suffix}").unlink()
+    with pytest.raises(FlowError, match=f"window {EMPTY} has no {what}") as caught:
+        compare_run(run)
+    print(f"{folder}/{EMPTY}.{suffix} removed -> {caught.value}")
+    assert not (run / "report.md").exists()
+
+
+def test_window_of_a_class_not_selected_needs_no_result(run):
+    plan = json.loads((run / "windows.json").read_text())
+    plan["windows"].append({"id": "t05_05_m1", "size": "medium", "region": "array"})
+    (run / "windows.json").write_text(json.dumps(plan))
+    lines = []
+    result = compare_run(run, log=lines.append, sizes=("small",))
+    print("\n".join(lines))
+    assert result["compared"] == [LABELLED, EMPTY]
+    assert "1 windows of other size classes left out" in lines
+    with pytest.raises(FlowError, match="window t05_05_m1 has no label"):
+        compare_run(run)
+
+
+def test_worst_masters_in_both_orders():
+    # Give twelve masters unequal errors, and two of them an equal |e| of opposite sign
+    errors = [0.01, -0.30, 0.07, 0.12, -0.12, 0.02, -0.05, 0.50, 0.03, -0.09, 0.2, 0.004]
+    rows = [total_row(f"t0{number % 3}_00_s1", f"net_{number:02d}", error) for number, error in enumerate(errors)]
+    rows.append({**rows[0], "kind": "coupling", "other": "net_01", "error": 0.9})
+    forward = [(row["window"], row["master"]) for row in report.worst_masters(rows)]
+    backward = [(row["window"], row["master"]) for row in report.worst_masters(list(reversed(rows)))]
+    print(f"forward  {forward}\nbackward {backward}")
+    assert forward == backward
+    assert len(forward) == 10
+    assert forward[:6] == [("t01_00_s1", "net_07"), ("t01_00_s1", "net_01"), ("t01_00_s1", "net_10"),
+                           ("t00_00_s1", "net_03"), ("t01_00_s1", "net_04"), ("t00_00_s1", "net_09")]
+    assert ("t02_00_s1", "net_11") not in forward and ("t00_00_s1", "net_00") not in forward
+
+
+def test_step_column_against_the_label_file(run):
+    compare_run(run, log=print)
+    rows = {(row["master"], row["kind"], row["other"]): row for row in read_rows(run / "compare.csv")}
+    step, _ = read_label(run / "label" / f"{LABELLED}.npz", "step")
+    print(f"wl_0_62 total step {rows[('wl_0_62', 'total', '')]['label_step_fF']} fF, in the file "
+          f"{step.total('wl_0_62') / FF:.6f} fF")
+    # Expect wl_0_62's diagonal element of the step part, -0.31 fF, and for its coupling to bl_1_34 the
+    # element of bl's row negated, -0.0037 fF
+    assert rows[("wl_0_62", "total", "")]["label_step_fF"] == "-0.310000"
+    assert rows[("wl_0_62", "coupling", "bl_1_34")]["label_step_fF"] == "-0.003700"
+    assert float(rows[("bl_1_34", "ground", "substrate")]["label_step_fF"]) == pytest.approx(
+        step.ground("bl_1_34") / FF, abs=1e-6)
+
+
+def test_label_without_a_step_fails(run):
+    write_run_label(run / "label" / f"{LABELLED}.npz", step=False)
+    with pytest.raises(FlowError, match=f"window {LABELLED}: label .* has no step part") as caught:
+        compare_run(run)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("case, before, after", [
+    ("missing file", None, None),
+    ("not TOML", 'upper = "met1"', "upper = met1"),
+    ("pair without its offset", "offset = -0.05\n", ""),
+    ("string for a number", "magic_fF = 19.0", 'magic_fF = "19.0"'),
+    ("offset just past its plate values", "offset = -0.05\n", "offset = -0.0511\n"),
+    ("unknown layer pair", 'lower = "met4"', 'lower = "met2"'),
+    ("pair left out", '[[pair]]\nupper = "met5"\nlower = "met4"\nmagic_fF = 90.0\nlabel_fF = 90.0\noffset = 0.0\n', ""),
+    ("unknown table", '[[pair]]\nupper = "met5"\nlower = "met4"', '[[plate]]\nupper = "met5"\nlower = "met4"'),
+])
+def test_bad_plate_offsets_fail_naming_the_path(run, monkeypatch, case, before, after):
+    path = run / "plate_offsets.toml"
+    if before is not None:
+        text = OFFSETS.read_text()
+        assert before in text
+        path.write_text(text.replace(before, after, 1))
+    monkeypatch.setattr(report, "offsets_path", lambda stack_file: path)
+    with pytest.raises(FlowError, match=re.escape(str(path))) as caught:
+        compare_run(run)
+    print(f"{case} -> {caught.value}")
+
+
+def test_offset_just_inside_its_plate_values_is_read(tmp_path):
+    path = tmp_path / "plate_offsets.toml"
+    path.write_text(OFFSETS.read_text().replace("offset = -0.05\n", "offset = -0.0509\n", 1))
+    pairs = report.read_offsets(path)
+    print(f"met2 over substrate: {pairs[1]}")
+    assert (pairs[1]["upper"], pairs[1]["lower"], pairs[1]["offset"]) == ("met2", "substrate", -0.0509)
+
+
+def test_report_without_git_says_the_commit_was_not_known(run, monkeypatch):
+    def no_git(*args, **kwargs):
+        raise FileNotFoundError("git")
+
+    monkeypatch.setattr(report.subprocess, "run", no_git)
+    compare_run(run, log=lambda line: None)
+    last = (run / "report.md").read_text().strip().splitlines()[-1]
+    print(last)
+    assert "commit was not known" in last
