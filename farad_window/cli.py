@@ -65,7 +65,7 @@ def run_label(args):
 def run_compare(args):
     from .extraction.metrics import compare_run
 
-    compare_run(Path(args.run))
+    compare_run(Path(args.run), sizes=tuple(args.size or ("small", "medium", "large")))
 
 
 def main(argv=None):
@@ -111,8 +111,11 @@ def main(argv=None):
                       help="label only the windows of this size class (repeat for more; default: all)")
     step.set_defaults(action=run_label)
 
-    step = steps.add_parser("compare", help="Magic against the labels: RUN/compare.csv")
+    step = steps.add_parser("compare", help="Magic against the labels: RUN/compare.csv, RUN/report.md and "
+                                            "RUN/histograms/")
     step.add_argument("run", help="run folder that holds magic/ and label/")
+    step.add_argument("--size", action="append", choices=("small", "medium", "large"),
+                      help="compare only the windows of this size class (repeat for more; default: all)")
     step.set_defaults(action=run_compare)
 
     args = parser.parse_args(argv)
