@@ -34,7 +34,7 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 | `farad-window cut RUN` | `RUN/win/ID.gds` and `RUN/win/ID.json` for each window, and `RUN/macro.l2n`, the macro's connectivity |
 | `farad-window extract RUN [--jobs N]` | `RUN/magic/ID.spice`, `ID.csv` and `ID.json` for each window, and a table of the windows |
 | `farad-window label RUN [--jobs N]` | `RUN/label/ID.npz` for each window: the masters' extrapolated columns of the Maxwell matrix, their columns on G/2 and the step between the levels |
-| `farad-window compare RUN` | `RUN/compare.csv` and `RUN/compare_summary.csv`: Magic against the labels, with MAPE and MRSE and each class's label error budget |
+| `farad-window compare RUN [--size CLASS]` | `RUN/compare.csv`, `RUN/compare_summary.csv`, `RUN/report.md` and `RUN/histograms/*.png`: Magic against the labels, with MAPE and MRSE, the plate offsets and each class's label error budget |
 
 Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/` and the Magic script in `magic/`.
 
@@ -424,9 +424,24 @@ Each layer is drawn as capiche draws it, the conductor's box grown by the layer'
 
 ## Compare
 
-`farad-window compare RUN` compares Magic with the labels. For each labelled master and each of its capacitances (its total, its capacitance to the substrate and each coupling that either side reports) it writes a row of `RUN/compare.csv` with the window, size class and region, both conductors' nets and main layers, Magic's value and the label in fF, and the relative error e = (C_Magic − C_label) / C_label. A coupling that one side does not report is 0 on that side.
+`farad-window compare RUN` compares Magic with the labels. For each labelled master and each of its capacitances (its total, its capacitance to the substrate and each coupling that either side reports) it writes a row of `RUN/compare.csv` with the window, size class and region, both conductors' nets and main layers, Magic's value and the label in fF, the label's step from G to G/2 in fF (`label_step_fF`, the `step` part of the label file and the label's own error estimate), and the relative error e = (C_Magic − C_label) / C_label. A coupling that one side does not report is 0 on that side.
 
-MAPE and MRSE follow the CapBench paper (section 4.1, equation 4): MAPE is the mean of |e| and MRSE the mean of e². They are taken over totals and, apart, over couplings whose label is at least 1% of the master's total, for all masters and per size class, main layer and region, and written to `RUN/compare_summary.csv`. Rows to the substrate are reported but not counted, and neither is a coupling that `tech/sky130A/truncation.toml` lists as a truncation miss. Each group of the summary carries the label error budget of its size class (the largest of its classes where it spans several), from `tech/sky130A/label_budget.toml` (see Error budget). A window without a label is listed and left out. A Magic table whose totals do not equal their parts, a malformed line, a label whose conductors differ from the manifest, or a budget table that is missing, garbled or lacks a class of the run stops the step.
+MAPE and MRSE follow the CapBench paper (section 4.1, equation 4): MAPE is the mean of |e| and MRSE the mean of e². They are taken over totals and, apart, over couplings whose label is at least 1% of the master's total, for all masters and per size class, main layer and region, and written to `RUN/compare_summary.csv`. Rows to the substrate are reported but not counted, and neither is a coupling that `tech/sky130A/truncation.toml` lists as a truncation miss. Each group of the summary carries the label error budget of its size class (the largest of its classes where it spans several), from `tech/sky130A/label_budget.toml` (see Error budget). A Magic table whose totals do not equal their parts, a malformed line, a label whose conductors differ from the manifest, or a budget table that is missing, garbled or lacks a class of the run stops the step.
+
+`compare` covers every window of `windows.json`, or those of the size classes that you give with `--size`. A window among them without its label or its Magic table stops the step before anything is written, with each such window named, and so does a label with masters but no `step` part (labels written before the step was kept must be labelled again).
+
+`RUN/report.md` is written for the reader of the run and holds, in this order:
+
+- MAPE and MRSE of the totals and of the counted couplings per size class, main layer and region, each with its count, and an empty cell where a group holds nothing counted
+- the coefficient offsets from `tech/sky130A/plate_offsets.toml`
+- the ten masters with the largest |e| of the total, equal errors in order of window and conductor
+- each class's label error budget and the truncation figures of `tech/sky130A/truncation.toml` beside Magic's MAPE
+- the CapBench paper's figures for RWCap and OpenRCX (section 3.4) as context
+- the run's name and the project's commit, or a note that the commit was not known
+
+`RUN/histograms/` holds a PNG of e per master main layer (`layer_LAYER.png`) and per size class (`size_CLASS.png`), totals and counted couplings in two panels. A histogram with nothing to draw, or one over 100 kB, stops the step.
+
+`tech/sky130A/plate_offsets.toml` holds Magic against the solver on wide plates, one `[[pair]]` per layer pair (met1 to met5 over the substrate, and met2 over met1 up to met5 over met4), each with `upper`, `lower`, `magic_fF`, `label_fF` and `offset` = (magic − label) / label. `scripts/plate_offsets.py` writes it. A missing file, a pair that is missing, repeated or unknown, a key that is missing or unknown, a value that is not a number, or an offset more than 0.001 from its own plate values stops the step with the file named. Until the file is generated, `compare` stops on every run.
 
 ## Cells
 
