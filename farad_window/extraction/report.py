@@ -170,7 +170,7 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
              "per capacitance, where `label_step_fF` is the step of the label from G to G/2 and serves as its own "
              "error estimate.", ""]
 
-    # Tables of MAPE and MRSE
+    # Tabulate MAPE and MRSE by group
     lines += ["## MAPE and MRSE", "",
               f"MAPE and MRSE are defined as in the CapBench paper ({PAPER}, section 4.1, equation 4), with the "
               "label as the reference: MAPE is the mean of |e| and MRSE the mean of e². Every master's total is "
@@ -192,7 +192,7 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
     lines += ["Histograms of e are in `histograms/`, with the totals in the upper panel and the counted "
               "couplings in the lower one: " + ", ".join(f"`{name}`" for name in histograms) + ".", ""]
 
-    # Coefficient offsets
+    # List the coefficient offsets
     lines += ["## Coefficient offsets", "",
               "Magic's plate coefficients come from the foundry's PEX models, not from the solver's stack, so part "
               "of the error above is an offset of the coefficients and not of the geometry. The table gives Magic "
@@ -202,7 +202,7 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
                          [[pair["upper"], pair["lower"], f"{pair['magic_fF']:.4f}", f"{pair['label_fF']:.4f}",
                            f"{pair['offset'] * 100:+.2f}"] for pair in offsets], 2) + [""]
 
-    # Worst masters
+    # List the worst masters
     worst = worst_masters(rows)
     lines += ["## Worst masters", "",
               f"The {len(worst)} masters with the largest |e| of the total, of {masters} compared, with equal "
@@ -212,12 +212,12 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
                            f"{row['magic_fF']:.4f}", f"{row['label_fF']:.4f}", f"{row['error'] * 100:+.2f}"]
                           for row in worst], 4) + [""]
 
-    # Error bar of the labels
+    # Set the label budget beside Magic's error
     lines += ["## Error bar of the labels", "",
               "Each label carries an error budget per size class, the sum of the worst cases of the "
               "extrapolation, the far spacing, the truncation and the snapping that were measured for the class "
               f"(`{shown(sources['budget'])}`). The truncation columns give the largest change of a total and of "
-              "a counted coupling when a sub-domain was widened, as measured in "
+              "a counted coupling between a sub-domain and a wider domain, as measured in "
               f"`{shown(sources['truncation'])}`, and are already part of the budget. A class whose windows are "
               "solved whole has no truncation. Where Magic's MAPE lies well above the budget, the error is "
               "Magic's. Within the budget, Magic cannot be told from the label.", ""]
@@ -225,7 +225,7 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
                           "couplings", "Magic MAPE (%)", "label budget (%)", "truncation (%)"],
                          error_bar_rows(summary, sizes, budget, truncation, sources["truncation"])) + [""]
 
-    # Context from the CapBench paper
+    # Quote the CapBench paper's figures
     lines += ["## Context", "",
               f"The CapBench paper ({PAPER}, section 3.4) checked its RWCap labels against a commercial "
               "finite-element field solver on 2,295 small windows of routed standard-cell designs. RWCap's mean "
@@ -235,7 +235,7 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
               "small windows. Those figures come from other layouts, tools and references, so take them as a "
               "scale for Magic's error and not as a limit.", ""]
 
-    # Run
+    # Name the run and the commit
     commit = project_commit()
     lines += ["## Run", "",
               f"Run `{Path(run).name}` of study `{plan.get('study', 'unknown')}` compared {masters} masters in "
