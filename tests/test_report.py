@@ -89,6 +89,9 @@ def test_window_of_a_class_not_selected_needs_no_result(run):
     assert "1 windows of other size classes left out" in lines
     with pytest.raises(FlowError, match="window t05_05_m1 has no label"):
         compare_run(run)
+    with pytest.raises(FlowError, match="holds no window of the size classes large") as caught:
+        compare_run(run, sizes=("large",))
+    print(caught.value)
 
 
 def test_worst_masters_in_both_orders():

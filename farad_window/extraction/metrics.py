@@ -280,6 +280,8 @@ def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
     windows = sorted((window for window in plan["windows"] if window["size"] in sizes),
                      key=lambda window: window["id"])
     others = len(plan["windows"]) - len(windows)
+    if not windows:
+        raise FlowError(f"{run / 'windows.json'} holds no window of the size classes {', '.join(sizes)}")
     sources = {"budget": budget_path(stack_path()), "truncation": truncation_path(stack_path()),
                "offsets": offsets_path(stack_path())}
     budget = read_budget(sources["budget"])
