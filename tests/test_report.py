@@ -137,7 +137,8 @@ def test_label_without_a_step_fails(run):
     ("string for a number", "magic_fF = 19.0", 'magic_fF = "19.0"'),
     ("offset just past its plate values", "offset = -0.05\n", "offset = -0.0511\n"),
     ("unknown layer pair", 'lower = "met4"', 'lower = "met2"'),
-    ("pair left out", '[[pair]]\nupper = "met5"\nlower = "met4"\nmagic_fF = 90.0\nlabel_fF = 90.0\noffset = 0.0\n', ""),
+    ("pair left out", OFFSETS.read_text()[OFFSETS.read_text().index('[[pair]]\nupper = "met5"\nlower = "met4"'):], ""),
+    ("edge offset just past its edge values", "edge_offset = 0.1\n", "edge_offset = 0.1011\n"),
     ("unknown table", '[[pair]]\nupper = "met5"\nlower = "met4"', '[[plate]]\nupper = "met5"\nlower = "met4"'),
 ])
 def test_bad_plate_offsets_fail_naming_the_path(run, monkeypatch, case, before, after):

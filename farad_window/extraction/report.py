@@ -17,7 +17,11 @@ PAPER = "CapBench: A Multi-PDK Dataset for Machine-Learning-Based Post-Layout Ca
 LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
 OFFSET_PAIRS = (("met1", "substrate"), ("met2", "substrate"), ("met3", "substrate"), ("met4", "substrate"),
                 ("met5", "substrate"), ("met2", "met1"), ("met3", "met2"), ("met4", "met3"), ("met5", "met4"))
-OFFSET_KEYS = ("upper", "lower", "magic_fF", "label_fF", "offset")
+OFFSET_KEYS = ("upper", "lower", "magic_fF", "label_fF", "offset", "magic_area", "label_area", "closed_form_area",
+               "area_offset", "magic_edge", "label_edge", "edge_offset", "open_edge", "open_edge_offset")
+# Each offset and the two values it compares
+OFFSET_RATIOS = {"offset": ("magic_fF", "label_fF"), "area_offset": ("magic_area", "label_area"),
+                 "edge_offset": ("magic_edge", "label_edge"), "open_edge_offset": ("magic_edge", "open_edge")}
 # Let a pair's offset differ from its own plate values by the rounding of the printed values
 OFFSET_TOLERANCE = 1e-3
 WORST_COUNT = 10
@@ -58,16 +62,16 @@ def read_offsets(path: Path) -> list:
             raise FlowError(f"{where}: {upper!r} over {lower!r} is not one of the layer pairs")
         if (upper, lower) in found:
             raise FlowError(f"{where}: second pair of {upper} over {lower}")
-        for key in ("magic_fF", "label_fF", "offset"):
+        for key in OFFSET_KEYS[2:]:
             value = pair[key]
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise FlowError(f"{where}: {key} must be a number, not {value!r}")
-            if key != "offset" and not value > 0:
+            if key not in OFFSET_RATIOS and not value > 0:
                 raise FlowError(f"{where}: {key} must be above 0, not {value!r}")
-        expected = (pair["magic_fF"] - pair["label_fF"]) / pair["label_fF"]
-        if abs(pair["offset"] - expected) > OFFSET_TOLERANCE:
-            raise FlowError(f"{where}: offset {pair['offset']} is not (magic_fF - label_fF) / label_fF = "
-                            f"{expected:.6f}")
+        for key, (magic, label) in OFFSET_RATIOS.items():
+            expected = (pair[magic] - pair[label]) / pair[label]
+            if abs(pair[key] - expected) > OFFSET_TOLERANCE:
+                raise FlowError(f"{where}: {key} {pair[key]} is not ({magic} - {label}) / {label} = {expected:.6f}")
         found[(upper, lower)] = {key: pair[key] for key in OFFSET_KEYS}
     absent = [pair for pair in OFFSET_PAIRS if pair not in found]
     if absent:
@@ -196,11 +200,23 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
     lines += ["## Coefficient offsets", "",
               "Magic's plate coefficients come from the foundry's PEX models, not from the solver's stack, so part "
               "of the error above is an offset of the coefficients and not of the geometry. The table gives Magic "
-              "against the solver on wide plates of each layer pair, where the closed form holds, from "
-              f"`{shown(sources['offsets'])}`. A negative offset means that Magic reads low.", ""]
-    lines += table_lines(["upper plate", "lower plate", "Magic (fF)", "label (fF)", "offset (%)"],
-                         [[pair["upper"], pair["lower"], f"{pair['magic_fF']:.4f}", f"{pair['label_fF']:.4f}",
-                           f"{pair['offset'] * 100:+.2f}"] for pair in offsets], 2) + [""]
+              "against the solver on straight strips of each layer pair, split into an area part per square "
+              "micron and an edge part per micron of edge, from "
+              f"`{shown(sources['offsets'])}`. The solver's area part is the plate's closed form, so the area offset "
+              "is the offset of Magic's area coefficient alone. The edge part depends on the domain: the first "
+              "solver value is taken in a window's own domain (walls 2 µm beside the plates, 2 µm above the highest "
+              "metal), the second in an open one (16 µm beside and above). The plate columns add both parts for a "
+              "20 µm square plate that fills a window, corners left out. A negative offset means that Magic reads low.",
+              ""]
+    lines += table_lines(["upper plate", "lower plate", "area, Magic / solver (aF/µm²)", "area offset (%)",
+                          "edge, Magic / window / open (aF/µm)", "edge offset, window / open (%)",
+                          "plate, Magic / label (fF)", "plate offset (%)"],
+                         [[pair["upper"], pair["lower"], f"{pair['magic_area']:.3f} / {pair['label_area']:.3f}",
+                           f"{pair['area_offset'] * 100:+.2f}",
+                           f"{pair['magic_edge']:.2f} / {pair['label_edge']:.2f} / {pair['open_edge']:.2f}",
+                           f"{pair['edge_offset'] * 100:+.1f} / {pair['open_edge_offset'] * 100:+.1f}",
+                           f"{pair['magic_fF']:.3f} / {pair['label_fF']:.3f}", f"{pair['offset'] * 100:+.2f}"]
+                          for pair in offsets], 2) + [""]
 
     # List the worst masters
     worst = worst_masters(rows)
