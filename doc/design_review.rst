@@ -71,7 +71,7 @@ This table keeps every finding of the first design review, which was made before
      - Magic's coefficients come from the foundry's PEX models and not from the solver's stack. They differ by up to 9.7% (met4 over met3) and 9.3% (met2 over met1), so about −9% on a word line would be charged to Magic's geometry.
      - major
      - The report gives the coefficient offset per layer pair, from wide plates, next to the geometry error on windows.
-     - not built yet: study report (later issue, not filed); stands on signoff/pending as farad-window:review:R11
+     - ``scripts/plate_offsets.py`` writes the offsets per layer pair (run of 2026-12-21), and ``compare`` prints them in ``report.md``; ``tests/test_report.py`` (a missing or garbled table stops the step); ``tests/test_plates.py`` (the area and edge split by hand, and the closed form of met1 over the substrate)
    * - R12
      - The doubled-permittivity fault moves the plate-over-substrate case only if the doubled dielectric lies below met1. The SPEF totals check compared two values that both passed through ``capmatrix`` and could not see double-counted coupling.
      - major
@@ -252,3 +252,21 @@ The medium and large classes were counted on the nested pair before any of them 
      - major
      - Only array windows snap. The periphery's sub-domains keep every shape, and their larger counts are met by the class limits of the study.
      - ``tests/test_subdomains.py::test_only_array_windows_snap``; ``scripts/snapping.py`` (run of 2026-12-21) on five medium and two large periphery masters: five of the seven miss, which the README lists
+
+The coefficient offsets of the report were measured on wide strips, and the window's own domain turned out to be a case of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 31 20
+
+   * - \#
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - V5
+     - The domain's Neumann walls stand 2 µm beside the window and 2 µm above its highest metal. A conductor along the window's edge has its fringe field to the substrate cut there, while Magic counts its fringe in full. On a strip over the substrate 2 µm from the walls, the solver's edge part is 32.0 aF/µm for met1 and 12.1 for met5, against 58.1 and 39.0 with the walls 16 µm away, so the report would charge up to a few tens of percent of such a conductor's total to Magic.
+     - major
+     - None yet. The report prints Magic's edge part against both domains, and the finding stands on the pending list until the comparison leaves out, or reports apart, the masters within reach of a wall.
+     - ``scripts/plate_offsets.py`` (run of 2026-12-21, see the README, Coefficient offsets); stands on signoff/pending as farad-window:review:V5
+
