@@ -53,10 +53,14 @@ def run_extract(args):
         print(line)
 
 
-def run_label(args):
+def one_thread():
     # Keep each solve on one thread; workers share the cores
     for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ.setdefault(name, "1")
+
+
+def run_label(args):
+    one_thread()
     from .extraction.label import label_run
 
     label_run(Path(args.run), jobs=args.jobs, sizes=tuple(args.size or ("small", "medium", "large")))
@@ -66,6 +70,13 @@ def run_compare(args):
     from .extraction.metrics import compare_run
 
     compare_run(Path(args.run))
+
+
+def run_study(args):
+    one_thread()
+    from .study import run_study
+
+    run_study(Path(args.study), Path(args.run) if args.run else None, args.kit, jobs=args.jobs)
 
 
 def main(argv=None):
@@ -106,7 +117,7 @@ def main(argv=None):
     step = steps.add_parser("label", help="label each window's masters with the field solver into RUN/label/")
     step.add_argument("run", help="run folder that holds win/")
     step.add_argument("--jobs", type=int, default=0,
-                      help="windows at once (default: as many as cores and the memory limit allow)")
+                      help="windows at once at most (default: cores; the study's memory budget also holds)")
     step.add_argument("--size", action="append", choices=("small", "medium", "large"),
                       help="label only the windows of this size class (repeat for more; default: all)")
     step.set_defaults(action=run_label)
@@ -114,6 +125,14 @@ def main(argv=None):
     step = steps.add_parser("compare", help="Magic against the labels: RUN/compare.csv")
     step.add_argument("run", help="run folder that holds magic/ and label/")
     step.set_defaults(action=run_compare)
+
+    step = steps.add_parser("study", help="plan, cut, extract, label and compare a study, resuming a stopped run")
+    step.add_argument("study", help="study file, such as studies/ci.toml")
+    step.add_argument("--run", help="run folder (default: build/runs/STUDY)")
+    step.add_argument("--jobs", type=int, default=0,
+                      help="Magic processes and label workers at most (default: cores; label workers "
+                           "also stay within the study's memory budget)")
+    step.set_defaults(action=run_study)
 
     args = parser.parse_args(argv)
     try:

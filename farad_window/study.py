@@ -3,6 +3,7 @@
 import hashlib
 import json
 import os
+import time
 import tomllib
 from pathlib import Path
 
@@ -37,7 +38,7 @@ def read_study(path: Path) -> dict:
     path = Path(path)
     study = read_toml(path, "study")
 
-    known = {"name", "seed", "tiles", "limits", "masters", "unknowns", "spacing", "window"}
+    known = {"name", "seed", "tiles", "limits", "masters", "unknowns", "spacing", "memory", "window"}
     unknown = sorted(set(study) - known)
     if unknown:
         raise FlowError(f"study {path}: unknown key {', '.join(unknown)}")
@@ -75,6 +76,11 @@ def read_study(path: Path) -> dict:
     if spacing is not None and (isinstance(spacing, bool) or not isinstance(spacing, (int, float))
                                 or not 0.001 <= spacing <= 1.0):
         raise FlowError(f"study {path}: spacing must be a length in um from 0.001 to 1")
+
+    # Check the label workers' memory budget in bytes, whose default the label step sets from the machine
+    memory = study.get("memory")
+    if memory is not None and (not isinstance(memory, int) or isinstance(memory, bool) or memory < 1):
+        raise FlowError(f"study {path}: memory must be a count of bytes, an integer of at least 1")
 
     # Check the fixed windows, which may name their masters
     for number, window in enumerate(study.get("window", []), 1):
@@ -125,3 +131,33 @@ def read_windows(run: Path) -> dict:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise FlowError(f"{path}: {error}") from error
+
+
+def run_study(study_path: Path, run: Path | None = None, kit_name: str | None = None, jobs: int = 0,
+              log=print) -> dict:
+    """Plan, cut, extract, label and compare a study in its run folder; return the comparison.
+
+    Every step skips the windows that it finished before from the same inputs,
+    so a stopped study starts again where it stopped.
+    """
+    from .extraction import label, magic, metrics, windows
+    from .kit import open_kit
+
+    study_path = Path(study_path)
+    run = Path(run or f"build/runs/{study_path.stem}")
+    read_study(study_path)
+    kit = open_kit(kit_name)
+    steps = [("plan", lambda: windows.plan(kit, study_path, run, log)),
+             ("cut", lambda: windows.cut(kit, run, log)),
+             ("extract", lambda: magic.extract_run(run, kit, jobs=jobs, log=log)),
+             ("label", lambda: label.label_run(run, jobs=jobs, log=log)),
+             ("compare", lambda: metrics.compare_run(run, log=log))]
+    begin = time.monotonic()
+    result = None
+    for number, (name, step) in enumerate(steps, 1):
+        log(f"study: [{number}/{len(steps)}] {name} {run}")
+        start = time.monotonic()
+        result = step()
+        log(f"study: [{number}/{len(steps)}] {name} done in {time.monotonic() - start:.1f} s")
+    log(f"study: {study_path} done in {time.monotonic() - begin:.1f} s, results in {run}")
+    return result

@@ -13,17 +13,12 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 from farad_window import FlowError
 from farad_window.extraction.grid import count_unknowns, halved, make_grid, node_owners, snap_far
-from farad_window.extraction.label import (peak_memory_mb, read_label, solve_domains, sub_problem,
-                                           window_problem, write_label)
+from farad_window.extraction.label import (memory_default as memory_bytes, memory_need, packed, peak_memory_mb,
+                                           read_label, solve_domains, sub_problem, window_problem, write_label)
 from farad_window.extraction.stack import read_stack
 from farad_window.extraction.windows import window_masters as select_masters
 from farad_window.study import read_windows
 
-
-# Estimate a solve's peak memory from its G/2 unknowns: the runs of 2026-12-20 and 2026-12-21 saw
-# 558 to 590 bytes an unknown on 9.8 to 23 M unknowns and 730 on 1.7 M
-MEMORY_PER_UNKNOWN = 590
-MEMORY_BASE = 0.3e9     # bytes
 
 
 def window_masters(run: Path, window_id: str):
@@ -67,8 +62,8 @@ def run_task(task: dict) -> dict:
     return meta
 
 
-def need_of(task: dict) -> float:
-    return MEMORY_BASE + task["unknowns"] * MEMORY_PER_UNKNOWN
+def need_of(task: dict) -> int:
+    return memory_need(task["unknowns"])
 
 
 def run_tasks(tasks: list, memory_gb: float, jobs: int, queue: str | None = None) -> tuple[dict, dict]:
@@ -103,18 +98,13 @@ def run_tasks(tasks: list, memory_gb: float, jobs: int, queue: str | None = None
             waiting.append(task)
             print(f"{task['name']}: {task['unknowns']} unknowns, about {need_of(task) / 1e9:.1f} GB", flush=True)
     budget = memory_gb * 1e9
-    # Start the largest first, so that the small ones fill the room left beside it
-    waiting.sort(key=lambda task: -task["unknowns"])
     with ProcessPoolExecutor(max_workers=jobs, max_tasks_per_child=1) as pool:
         running = {}
         while waiting or running:
             used = sum(need_of(task) for task in running.values())
-            for task in list(waiting):
-                need = need_of(task)
-                if len(running) < jobs and (not running or used + need <= budget):
-                    waiting.remove(task)
-                    running[pool.submit(run_task, task)] = task
-                    used += need
+            for task in packed(waiting, need_of, len(running), used, budget, jobs, alone=True):
+                waiting.remove(task)
+                running[pool.submit(run_task, task)] = task
             finished, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in finished:
                 task = running.pop(future)
@@ -148,8 +138,8 @@ def open_run(args) -> tuple[Path, Path, float, list]:
 
 
 def memory_default() -> float:
-    """Return 85% of the machine's memory in GB."""
-    return 0.85 * os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 1e9
+    """Return the label step's default budget in GB, a share of the machine's memory."""
+    return memory_bytes() / 1e9
 
 
 def main(argv=None):

@@ -14,7 +14,8 @@ import numpy as np
 from .. import FlowError
 from ..study import digest, read_toml, read_windows, unknown_limit, write_atomic
 from .capmatrix import CapMatrix
-from .grid import NEAR, SNAP, Grid, Prism, Problem, box_of, halved, make_grid, refined, snap_far
+from .grid import (NEAR, SNAP, Grid, Prism, Problem, box_of, count_unknowns, halved, make_grid, refined,
+                   snap_far)
 from .solver import TOLERANCE, UNKNOWN_LIMIT, Refused, Result, owners_within, solve
 from .stack import Stack, read_stack, stack_path
 
@@ -35,7 +36,11 @@ ORDER = 4 / 3
 ROUND_OFF = 1e-6
 MARGIN = 2.0            # um of domain beyond the window on each side
 HEADROOM = 2.0          # um of domain above the top of the highest conductor layer
-BYTES_PER_UNKNOWN = 700
+# Estimate a domain's peak memory from its G/2 unknowns: the runs of 2026-12-20 and 2026-12-21 saw
+# 558 to 590 bytes an unknown on 9.8 to 23 M unknowns and 730 on 1.7 M, which the base covers
+MEMORY_PER_UNKNOWN = 590        # bytes
+MEMORY_BASE = 300_000_000       # bytes
+MEMORY_SHARE = 0.85     # of the machine's memory, the label workers' budget when the study gives none
 LABEL_VERSION = 2       # bump when a label changes for the same inputs
 # Give each master of a medium or large window its own sub-domain, its box grown by the class's
 # margin. In the bit-cell array, move the shapes farther than SNAP_DISTANCE from the master onto a
@@ -216,6 +221,42 @@ class Labels:
         return CapMatrix(self.fine.names, self.fine.matrix - self.coarse.matrix, self.fine.masters)
 
 
+def domain_parts(problem: Problem, masters: list, margin: float | None) -> list:
+    """Return the domains of a label, each with its masters and its name's suffix: one shared domain
+    (margin None) or a sub-domain a master."""
+    if margin is None:
+        return [(problem, list(masters), "" if len(masters) > 1 else f", master {masters[0]}")]
+    return [(sub_problem(problem, master, margin), [master], "") for master in masters]
+
+
+def alone_parts(problem: Problem, masters: list) -> list:
+    """Return the domains of masters that a shared grid cannot hold: the whole domain for each alone."""
+    return [(problem, [master], f", master {master}") for master in masters]
+
+
+def largest_domain(problem: Problem, masters: list, margin: float | None, limit: int = UNKNOWN_LIMIT,
+                   snap: tuple | None = None) -> tuple[str, int]:
+    """Return the name and the G/2 unknowns of the largest domain that solve_domains would solve,
+    counted without solving. A domain over the limit is refused as the solve would refuse it."""
+    parts = domain_parts(problem, masters, margin)
+    largest = ("", 0)
+    while parts:
+        part, part_masters, what = parts.pop(0)
+        if snap is not None:
+            part, _ = snap_far(part, part_masters, *snap)
+        try:
+            owner = owners_within(part, halved(make_grid(part, part_masters)), limit, f"{what} on G/2")
+        except Refused:
+            if margin is not None or len(part_masters) == 1:
+                raise
+            parts = alone_parts(problem, part_masters) + parts
+            continue
+        unknowns = count_unknowns(owner)
+        if unknowns > largest[1]:
+            largest = (f"{part.name}{what}", unknowns)
+    return largest
+
+
 def solve_domains(problem: Problem, masters: list, margin: float | None, limit: int = UNKNOWN_LIMIT,
                   log=None, snap: tuple | None = None) -> Labels:
     """Label the masters on G and G/2: on one shared domain (margin None) or each on its own sub-domain.
@@ -226,10 +267,7 @@ def solve_domains(problem: Problem, masters: list, margin: float | None, limit: 
     its masters first.
     """
     say_line = log or (lambda line: None)
-    if margin is None:
-        parts = [(problem, list(masters), "" if len(masters) > 1 else f", master {masters[0]}")]
-    else:
-        parts = [(sub_problem(problem, master, margin), [master], "") for master in masters]
+    parts = domain_parts(problem, masters, margin)
     names = problem.conductors
     columns = {key: np.zeros((len(names), len(masters))) for key in ("label", "coarse", "fine")}
     substrate = np.zeros(len(masters))
@@ -247,7 +285,7 @@ def solve_domains(problem: Problem, masters: list, margin: float | None, limit: 
                 raise
             say_line(f"  {part.name}: the shared grid holds {refusal.unknowns} unknowns on G/2, over the "
                      f"limit of {limit}; each master is solved alone")
-            parts = [(problem, [master], f", master {master}") for master in part_masters] + parts
+            parts = alone_parts(problem, part_masters) + parts
             continue
         label = CapMatrix(part.conductors, extrapolate(lower.matrix.matrix, upper.matrix.matrix), part_masters)
         check_signs(label, lower.matrix, upper.matrix, f"{part.name}{what}")
@@ -409,31 +447,63 @@ def peak_memory_mb() -> float:
     return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
 
 
-def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: float) -> dict:
-    """Label one window's masters unless a label of the same inputs is there; return its record.
-
-    A small window's masters share one domain; in a medium or large window each
-    master has its own sub-domain.
-    """
+def window_inputs(run: Path, window: dict, stack: Stack, h_max: float) -> dict:
+    """Return what a window's label is made from: its manifest, masters, grid settings, the digest of
+    them all and the label file."""
     from .windows import window_masters
 
-    stack = read_stack(Path(stack_file))
     manifest_path = run / "win" / f"{window['id']}.json"
     if not manifest_path.is_file():
         raise FlowError(f"window {window['id']}: {manifest_path} is missing; run 'farad-window cut' first")
     manifest = json.loads(manifest_path.read_text())
     masters = window_masters(manifest["conductors"], window, window["seed"])
     settings = class_grid(window["size"], h_max, window["region"])
+    return {"manifest": manifest, "masters": masters, "settings": settings,
+            "inputs": label_inputs(manifest_path, stack, masters, h_max, settings),
+            "out": run / "label" / f"{window['id']}.npz"}
+
+
+def finished(out: Path, inputs: str) -> dict | None:
+    """Return the figures of a label made from the same inputs, or None."""
+    if not out.is_file():
+        return None
+    try:
+        _, meta = read_label(out)
+    except FlowError:
+        return None
+    return {**meta, "skipped": True} if meta.get("inputs") == inputs else None
+
+
+def window_need(run: Path, window: dict, stack_file: str, limit: int, h_max: float) -> dict:
+    """Return a window's finished label, or its largest domain with the G/2 unknowns and bytes that
+    it needs, counted without solving."""
+    stack = read_stack(Path(stack_file))
+    given = window_inputs(run, window, stack, h_max)
+    done = finished(given["out"], given["inputs"])
+    if done is not None:
+        return {"finished": done}
+    if not given["masters"]:
+        return {"domain": window["id"], "unknowns": 0, "bytes": memory_need(0)}
+    settings = given["settings"]
+    problem = window_problem(given["manifest"], stack, h_max, settings["h_far"])
+    domain, unknowns = largest_domain(problem, given["masters"], settings["margin"], limit, settings["snap"])
+    return {"domain": domain, "unknowns": unknowns, "bytes": memory_need(unknowns)}
+
+
+def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: float) -> dict:
+    """Label one window's masters unless a label of the same inputs is there; return its record.
+
+    A small window's masters share one domain; in a medium or large window each
+    master has its own sub-domain.
+    """
+    stack = read_stack(Path(stack_file))
+    given = window_inputs(run, window, stack, h_max)
+    manifest, masters, inputs, out = given["manifest"], given["masters"], given["inputs"], given["out"]
+    settings = given["settings"]
     h_far, margin = settings["h_far"], settings["margin"]
-    inputs = label_inputs(manifest_path, stack, masters, h_max, settings)
-    out = run / "label" / f"{window['id']}.npz"
-    if out.is_file():
-        try:
-            _, meta = read_label(out)
-            if meta.get("inputs") == inputs:
-                return {**meta, "skipped": True}
-        except FlowError:
-            pass
+    done = finished(out, inputs)
+    if done is not None:
+        return done
     if not masters:
         meta = {"window": window["id"], "inputs": inputs, "masters": [], "unknowns": 0,
                 "iterations": [], "asymmetry": 0.0, "setup_s": 0.0, "solve_s": [], "time_s": 0.0,
@@ -462,23 +532,104 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
     return meta
 
 
-def default_jobs(limit: int) -> int:
-    """Return as many workers as cores, and no more than the memory holds at the unknown limit."""
-    cores = len(os.sched_getaffinity(0))
-    try:
-        memory = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES")
-    except (ValueError, OSError):
-        return 1
-    return max(1, min(cores, memory // (BYTES_PER_UNKNOWN * limit)))
+def memory_need(unknowns: int) -> int:
+    """Return the bytes that the label of a domain of this many G/2 unknowns holds at its peak."""
+    return MEMORY_BASE + MEMORY_PER_UNKNOWN * unknowns
+
+
+def memory_default() -> int:
+    """Return the label workers' budget in bytes where the study gives none."""
+    return int(MEMORY_SHARE * os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES"))
+
+
+def memory_budget(plan: dict, path: Path) -> int:
+    """Return the bytes that a run's label workers may hold at once, or stop on a garbled value."""
+    memory = plan.get("memory")
+    if memory is None:
+        return memory_default()
+    if not isinstance(memory, int) or isinstance(memory, bool) or memory < 1:
+        raise FlowError(f"{path}: memory must be a count of bytes, an integer of at least 1, not {memory!r}")
+    return memory
+
+
+def packed(waiting: list, need, running: int, used: int, budget: int, jobs: int, alone: bool = False) -> list:
+    """Return the waiting tasks to start now.
+
+    The largest need goes first and smaller ones fill the room beside it, while
+    workers are free and the needs of the tasks running and started stay within
+    the budget. With alone, a task over the budget starts when nothing else runs.
+    """
+    chosen = []
+    for task in sorted(waiting, key=lambda task: -need(task)):
+        if running + len(chosen) >= jobs:
+            break
+        size = need(task)
+        if used + size <= budget or (alone and running + len(chosen) == 0):
+            chosen.append(task)
+            used += size
+    return chosen
+
+
+def default_jobs() -> int:
+    return len(os.sched_getaffinity(0))
 
 
 def say(line: str) -> None:
     print(line, flush=True)
 
 
+def gigabytes(count: int) -> str:
+    return f"{count / 1e9:.2f} GB"
+
+
+def count_needs(run: Path, windows: list, stack_file: str, h_max: float, budget: int, jobs: int, log) -> tuple:
+    """Count each window's largest domain in workers; return the finished labels and the needs of the rest.
+
+    Every window over its unknown limit or over the memory budget is named in
+    one refusal, before any solve starts.
+    """
+    done, needs, refused = {}, {}, []
+    pool = ProcessPoolExecutor(max_workers=jobs)
+    try:
+        counts = [(pool.submit(window_need, run, window, stack_file, window["limit"], h_max), window)
+                  for window in windows]
+        for future, window in counts:
+            try:
+                need = future.result()
+            except Refused as refusal:
+                refused.append(str(refusal))
+                continue
+            except FlowError:
+                raise
+            except Exception as error:
+                raise FlowError(f"window {window['id']}: counting its unknowns failed: "
+                                f"{type(error).__name__}: {error}") from error
+            if "finished" in need:
+                done[window["id"]] = need["finished"]
+                log(f"label: [{len(done)}/{len(windows)}] {window['id']} done before, skipped")
+                continue
+            log(f"label: {window['id']} counted, largest domain {need['domain']} holds {need['unknowns']} "
+                f"unknowns on G/2 and needs {gigabytes(need['bytes'])}")
+            if need["bytes"] > budget:
+                refused.append(f"window {window['id']}: domain {need['domain']} needs {need['bytes']} bytes "
+                               f"({need['unknowns']} unknowns on G/2), over the memory budget of {budget} bytes")
+            needs[window["id"]] = need
+    finally:
+        pool.shutdown(cancel_futures=True)
+    if refused:
+        raise FlowError(f"label: {len(refused)} of {len(windows)} windows refused before any solve: "
+                        + "; ".join(refused))
+    return done, needs
+
+
 def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "large")) -> list:
-    """Label the windows of a run folder into RUN/label/ID.npz, those of the given size classes."""
+    """Label the windows of a run folder into RUN/label/ID.npz, those of the given size classes.
+
+    Each window's largest domain is counted first, and a window starts only
+    when its need and those of the windows running fit the run's memory budget.
+    """
     plan = read_windows(run)
+    budget = memory_budget(plan, run / "windows.json")
     h_max = plan.get("spacing") or H
     stack_file = str(stack_path())
     read_stack(Path(stack_file))
@@ -497,26 +648,38 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
         if settings["margin"] is not None:
             check_truncation(table, table_path, window, h_max, settings)
         windows.append({**window, "seed": plan["seed"], "limit": unknown_limit(plan, window["size"])})
-    limit = max((window["limit"] for window in windows), default=unknown_limit(plan, "small"))
-    jobs = jobs or default_jobs(limit)
+    jobs = jobs or default_jobs()
     limits = ", ".join(f"{size} {unknown_limit(plan, size)}" for size in ("small", "medium", "large"))
-    log(f"label: {len(windows)} windows, {jobs} at once, unknown limit on G/2 {limits}, G of {h_max} um "
+    log(f"label: {len(windows)} windows, at most {jobs} at once within a memory budget of {budget} bytes "
+        f"({gigabytes(budget)}), unknown limit on G/2 {limits}, G of {h_max} um "
         f"near the masters and h_far farther than {NEAR} um ("
         + ", ".join(f"{size} {class_grid(size, h_max, 'array')['h_far']}" for size in FAR_SPACINGS) + " um), "
         f"extrapolated with order {ORDER:.4g}"
         + (f"; {left_out} windows of other size classes left out" if left_out else ""))
-    records = {}
-    queue = list(windows)
-    # Keep no more windows in flight than workers, so a failure stops the run soon, and give
-    # each window a fresh worker, so its peak memory is its own
+    records, needs = count_needs(run, windows, stack_file, h_max, budget, jobs, log)
+    waiting = [window for window in windows if window["id"] in needs]
+
+    def need(window):
+        return needs[window["id"]]["bytes"]
+
+    # Give each window a fresh worker, so its peak memory is its own, and start none beyond the
+    # budget, so a failure stops the run soon
     with ProcessPoolExecutor(max_workers=jobs, max_tasks_per_child=1) as pool:
         running = {}
-        while queue or running:
-            while queue and len(running) < jobs:
-                window = queue.pop(0)
+        while waiting or running:
+            used = sum(need(window) for window in running.values())
+            for window in packed(waiting, need, len(running), used, budget, jobs):
+                waiting.remove(window)
                 running[pool.submit(label_window, run, window, stack_file, window["limit"], h_max)] = window
-            finished, _ = wait(running, return_when=FIRST_COMPLETED)
-            for future in finished:
+                used += need(window)
+                log(f"label: {window['id']} started, domain {needs[window['id']]['domain']} needs "
+                    f"{gigabytes(need(window))}, {len(running)} running with {gigabytes(used)} of "
+                    f"{gigabytes(budget)}")
+            if not running:
+                raise FlowError(f"label: no window fits the memory budget of {budget} bytes, "
+                                f"{len(waiting)} waiting")
+            ended, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in ended:
                 window = running.pop(future)
                 try:
                     record = future.result()
@@ -530,9 +693,8 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
                 if record.get("skipped"):
                     log(f"{done} done before, skipped")
                 else:
-                    log(f"{done} {len(record['masters'])} masters, {record['unknowns']} unknowns on G/2"
+                    log(f"{done} done, {len(record['masters'])} masters, {record['unknowns']} unknowns on G/2"
                         f"{' (largest sub-domain)' if record.get('margin') else ''}, "
                         f"iterations {record['iterations']}, asymmetry {record['asymmetry']:.1e}, "
                         f"{record['time_s']:.1f} s, peak {record.get('peak_mb', 0):.0f} MB")
-    records = [records[window["id"]] for window in windows]
-    return records
+    return [records[window["id"]] for window in windows]
