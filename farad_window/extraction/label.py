@@ -588,8 +588,11 @@ def count_needs(run: Path, windows: list, stack_file: str, h_max: float, budget:
     Every window over its unknown limit or over the memory budget is named in
     one refusal, before any solve starts.
     """
+    import multiprocessing
+
+    # Start the counters as the label workers start, so both see the same modules
     done, needs, refused = {}, {}, []
-    pool = ProcessPoolExecutor(max_workers=jobs)
+    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("spawn"))
     try:
         counts = [(pool.submit(window_need, run, window, stack_file, window["limit"], h_max), window)
                   for window in windows]
