@@ -35,8 +35,26 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 | `farad-window extract RUN [--jobs N]` | `RUN/magic/ID.spice`, `ID.csv` and `ID.json` for each window, and a table of the windows |
 | `farad-window label RUN [--jobs N]` | `RUN/label/ID.npz` for each window: the masters' extrapolated columns of the Maxwell matrix, their columns on G/2 and the step between the levels |
 | `farad-window compare RUN` | `RUN/compare.csv` and `RUN/compare_summary.csv`: Magic against the labels, with MAPE and MRSE and each class's label error budget |
+| `farad-window study STUDY [--run RUN] [--jobs N]` | everything from `plan` to `compare` in one run folder (see Study command) |
 
 Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/` and the Magic script in `magic/`.
+
+## Study command
+
+`farad-window study STUDY` runs `plan`, `cut`, `extract`, `label` and `compare` on one run folder, `build/runs/STUDY` unless you give `--run`. Every step keeps one result per window and skips a window whose result was made from the same inputs, so when a study has been stopped, you run the same command again and it goes on where it stopped. `plan` runs every time and writes the same `windows.json` for the same study file and macro. `--jobs N` caps the Magic processes and the label workers at once (default: the cores). The study prints its progress as it goes:
+
+| line | printed when |
+|---|---|
+| `study: [4/5] label RUN` | a step starts |
+| `label: ID counted, largest domain D holds N unknowns on G/2 and needs X GB` | a window's need is known |
+| `label: ID started, domain D needs X GB, K running with Y GB of B GB` | a window is given a worker |
+| `label: [k/n] ID done, ..., T s, peak P MB` | a window's label is written |
+| `label: [k/n] ID done before, skipped` (`cut` and `extract`: `skipped, finished`) | a window was finished before from the same inputs |
+| `study: [4/5] label done in T s` | a step ends |
+
+The label workers share a memory budget, the study's `memory` key, in bytes. Before it solves anything, `label` counts the G/2 unknowns of each window's largest domain. In a small window that is the whole window, or each master alone on it where the shared grid is over the unknown limit. In a medium or large window it is the largest master's sub-domain. A window needs 0.3 GB plus 590 bytes per unknown of that domain, the estimate that the scripts of chosen grids have used since the label runs of 2026-12-20 and 2026-12-21. Note that the peaks that the label files and the tables here give in MB are MiB (the worker's `ru_maxrss` over 1024), and that 590 is those peaks per unknown read as MB. In bytes the estimate lies within 1.1% of the measured peaks of the five large bit lines and of `t04_07_s4`, 0.7% below that of `t06_05_s1` (7.50 against 7.55 GB) and 11% below that of `t04_00_s1` (1.79 against 2.01 GB, 2.5 M unknowns), from the peaks of the truncation runs of 2026-12-21 and of the CI run of 846838c, so a budget set close to the machine's memory can be overrun by that much. The windows start largest first, and smaller ones fill the room beside those running, so the needs of the windows running never add up to more than the budget. A window whose need alone is over the budget, or whose domain is over its unknown limit, is refused before any window starts. The step then stops and names every refused window with its domain and, for the budget, both byte counts, so you can raise `memory` or leave the window out.
+
+Without `memory` the budget is 85% of the machine's physical memory, about 21.5 GB on the 8-core machine of these runs. That leaves room for the main process, the system and the estimate's shortfall on small domains, and it holds the 19.2 GB that a domain at the default study's large limit of 32 M unknowns needs. A fixed number of bytes would suit one machine only. The budget does not enter a label's inputs, so a study resumed with another budget keeps its finished windows.
 
 ## Windows
 
@@ -73,8 +91,9 @@ A study file in `studies/` chooses the windows. You can list windows one by one,
 | `[masters]` | masters per window of a size class, such as `small = 4` (default 4) |
 | `unknowns` | the most unknowns that the finer grid G/2 of one solver domain may have (default 15 000 000), one for every class or a table by size class such as `[unknowns]` with `large = 28000000` |
 | `spacing` | the largest cell `h` of G near the masters in µm (default 0.07) |
+| `memory` | the bytes that the label workers may hold at once, an integer such as `memory = 21_000_000_000` (default: 85% of the machine's memory, see Study command) |
 
-An unknown key, region or size class, a missing seed, a master list that is empty or names a conductor twice, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array, each with a word line and a bit line as masters, and one over a sense amplifier with four masters.
+An unknown key, region or size class, a missing seed, a `memory` that is not an integer of at least 1, a master list that is empty or names a conductor twice, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array, each with a word line and a bit line as masters, and one over a sense amplifier with four masters.
 
 ### Cut
 
@@ -197,7 +216,7 @@ For each master the solver sets the master to 1 V and every other conductor and 
 
 In a small window all masters share one grid, whose fine zone is the union of theirs, as long as its G/2 fits the study's unknown limit (`unknowns`, 15 000 000 by default). Otherwise each master is solved alone on the window's domain with its own fine zone, and the step says so. In the bit-cell array the shape edges, more than the fine zones, set the size of the grid, so sharing saves most of the cost: the two CI masters of `t06_05_s1` need 12.2 M unknowns on one G/2 together, against 8.3 M (`bl_1_35`) and 9.8 M (`wl_0_64`) each alone (counted without solving). In a medium or large window each master is solved on its own sub-domain, its bounding box grown by the class's margin in x and y and clipped to the domain, with its far shapes snapped (see Medium and large windows). The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class for the run's `h`, `h_far`, margin, snap and label version.
 
-The step counts the G/2 of every domain before it assembles anything and refuses one over the limit, naming the window, the master where the domain is one master's, and the count. A lower bound refuses a grid far over the limit before its node array is made. Each window runs in a worker of its own, so the peak memory in its label is its own.
+The step counts the G/2 of every domain before it assembles anything and refuses one over the limit, naming the window, the master where the domain is one master's, and the count. A lower bound refuses a grid far over the limit before its node array is made. The counts are made in workers before any window is solved, and they set which windows run at once (see Study command). Each window runs in a worker of its own, so the peak memory in its label is its own.
 
 ### Masters
 
