@@ -318,3 +318,15 @@ def test_study_with_a_garbled_memory_key_stops_before_any_step(tmp_path, study):
     with pytest.raises(FlowError, match="memory must be a count of bytes"):
         run_study(path, make_run(tmp_path / "run", [1.0]), jobs=1, log=print)
     assert called == []
+
+
+def test_study_command_with_a_garbled_memory_key_exits_naming_the_key(tmp_path, study, capsys):
+    from farad_window.cli import main
+
+    path, called = study
+    path.write_text('seed = 3\nmemory = "lots"\n[tiles]\narray = 1\n')
+    code = main(["study", str(path), "--run", str(tmp_path / "run"), "--jobs", "1"])
+    error = capsys.readouterr().err
+    print(f"exit {code}: {error}")
+    assert code == 1 and "farad-window study: error:" in error and "memory must be a count of bytes" in error
+    assert called == []
