@@ -36,8 +36,10 @@ ORDER = 4 / 3
 ROUND_OFF = 1e-6
 MARGIN = 2.0            # um of domain beyond the window on each side
 HEADROOM = 2.0          # um of domain above the top of the highest conductor layer
-# Estimate a domain's peak memory from its G/2 unknowns: the runs of 2026-12-20 and 2026-12-21 saw
-# 558 to 590 bytes an unknown on 9.8 to 23 M unknowns and 730 on 1.7 M, which the base covers
+# Estimate a domain's peak memory from its G/2 unknowns. The runs of 2026-12-20 and 2026-12-21
+# peaked at 558 to 590 MiB per million unknowns on 9.8 to 23 M, which is 585 to 619 bytes an
+# unknown, so the estimate falls up to 1% short of a large domain's peak and 11% short of that of
+# t04_00_s1 (2.5 M); the default budget leaves the rest of the memory for that
 MEMORY_PER_UNKNOWN = 590        # bytes
 MEMORY_BASE = 300_000_000       # bytes
 MEMORY_SHARE = 0.85     # of the machine's memory, the label workers' budget when the study gives none
