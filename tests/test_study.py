@@ -2,6 +2,7 @@
 
 import json
 import re
+from pathlib import Path
 
 import pytest
 
@@ -330,3 +331,16 @@ def test_study_command_with_a_garbled_memory_key_exits_naming_the_key(tmp_path, 
     print(f"exit {code}: {error}")
     assert code == 1 and "farad-window study: error:" in error and "memory must be a count of bytes" in error
     assert called == []
+
+
+@pytest.mark.parametrize("line, budget", [("memory = 21_000_000_000\n", 21_000_000_000), ("", None)])
+def test_plan_copies_the_memory_key_for_the_label_step(tmp_path, line, budget):
+    from farad_window.kit import open_kit
+
+    path = tmp_path / "ci_memory.toml"
+    path.write_text(line + Path("studies/ci.toml").read_text())
+    windows.plan(open_kit(), path, tmp_path / "run", log=print)
+    plan = json.loads((tmp_path / "run" / "windows.json").read_text())
+    print(f"windows.json memory: {plan['memory']}")
+    assert plan["memory"] == budget
+    assert label.memory_budget(plan, tmp_path / "run" / "windows.json") == (budget or label.memory_default())
