@@ -92,7 +92,7 @@ def reference(args) -> int:
               "orders": orders.tolist(), "fitted": fitted.tolist(),
               "method": "Richardson estimate of the three finest levels with the order fitted per value",
               "run": f"{time.strftime('%Y-%m-%d')} on this machine, {time.perf_counter() - start:.0f} s, "
-                     f"peak {peak_memory_mb():.0f} MB"}
+                     f"peak {peak_memory_mb():.0f} MiB"}
     out = write_reference(path, matrix, fields)
     print(f"crops: wrote {out}")
     return 0

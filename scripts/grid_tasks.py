@@ -110,7 +110,7 @@ def run_tasks(tasks: list, memory_gb: float, jobs: int, queue: str | None = None
                 task = running.pop(future)
                 meta = future.result()
                 done[task["name"]] = read_label(Path(task["out"]))
-                print(f"{task['name']}: done in {meta['time_s']:.0f} s, peak {meta['peak_mb']:.0f} MB, "
+                print(f"{task['name']}: done in {meta['time_s']:.0f} s, peak {meta['peak_mb']:.0f} MiB, "
                       f"{len(done)} of {len(tasks)}", flush=True)
     return done, refused
 

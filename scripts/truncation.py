@@ -107,7 +107,7 @@ def main(argv=None):
 
     # Report the cost of each sub-domain label next to RWCap's per window
     print("\n| class | window | master | G/2 unknowns | shapes snapped | set-up on G and G/2 (s) | solves (s) | "
-          "core-s | peak (MB) |")
+          "core-s | peak (MiB) |")
     print("|---|---|---|---|---|---|---|---|---|")
     windows = {}
     for size, window_id, master, name, _ in pairs:
@@ -121,7 +121,7 @@ def main(argv=None):
         solves = sum(sum(level["solve_s"]) for level in domain["levels"])
         print(f"| {size} | {window_id} | {master} | {domain['unknowns']} | {domain.get('snapped', 0)} | "
               f"{setup:.0f} | {solves:.0f} | {domain['cpu_s']:.0f} | {meta['peak_mb']:.0f} |")
-    print("\n| class | window | masters | core-s per window | core-s per master | peak (MB) | "
+    print("\n| class | window | masters | core-s per window | core-s per master | peak (MiB) | "
           "RWCap core-s per window |")
     print("|---|---|---|---|---|---|---|")
     for (size, window_id), figures in windows.items():

@@ -36,12 +36,12 @@ ORDER = 4 / 3
 ROUND_OFF = 1e-6
 MARGIN = 2.0            # um of domain beyond the window on each side
 HEADROOM = 2.0          # um of domain above the top of the highest conductor layer
-# Estimate a domain's peak memory from its G/2 unknowns. The runs of 2026-12-20 and 2026-12-21
-# peaked at 558 to 590 MiB per million unknowns on 9.8 to 23 M, which is 585 to 619 bytes an
-# unknown, so the estimate falls up to 1% short of a large domain's peak and 11% short of that of
-# t04_00_s1 (2.5 M); the default budget leaves the rest of the memory for that
-MEMORY_PER_UNKNOWN = 590        # bytes
-MEMORY_BASE = 300_000_000       # bytes
+# Estimate a domain's peak memory from its G/2 unknowns so that it lies at or above every peak
+# measured in the runs of 2026-12-20 and 2026-12-21: 2.0 GB on 2.5 M unknowns (t04_00_s1), 3.1 GB
+# on 4.1 M and 15.8 to 16.4 GB on 26 to 27 M (large bit lines), which is 585 to 619 bytes an
+# unknown above 9 M
+MEMORY_PER_UNKNOWN = 620        # bytes
+MEMORY_BASE = 600_000_000       # bytes
 MEMORY_SHARE = 0.85     # of the machine's memory, the label workers' budget when the study gives none
 LABEL_VERSION = 2       # bump when a label changes for the same inputs
 # Give each master of a medium or large window its own sub-domain, its box grown by the class's
@@ -447,7 +447,7 @@ def check_truncation(table: dict, path: Path, window: dict, h_max: float, settin
 
 
 def peak_memory_mb() -> float:
-    """Return this process's peak resident memory in MB."""
+    """Return this process's peak resident memory in MiB (2**20 bytes); the key peak_mb holds it."""
     import resource
 
     return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
@@ -705,5 +705,5 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
                     log(f"{done} done, {len(record['masters'])} masters, {record['unknowns']} unknowns on G/2"
                         f"{' (largest sub-domain)' if record.get('margin') else ''}, "
                         f"iterations {record['iterations']}, asymmetry {record['asymmetry']:.1e}, "
-                        f"{record['time_s']:.1f} s, peak {record.get('peak_mb', 0):.0f} MB")
+                        f"{record['time_s']:.1f} s, peak {record.get('peak_mb', 0):.0f} MiB")
     return [records[window["id"]] for window in windows]

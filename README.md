@@ -48,11 +48,11 @@ Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the 
 | `study: [4/5] label RUN` | a step starts |
 | `label: ID counted, largest domain D holds N unknowns on G/2 and needs X GB` | a window's need is known |
 | `label: ID started, domain D needs X GB, K running with Y GB of B GB` | a window is given a worker |
-| `label: [k/n] ID done, ..., T s, peak P MB` | a window's label is written |
+| `label: [k/n] ID done, ..., T s, peak P MiB` | a window's label is written |
 | `label: [k/n] ID done before, skipped` (`cut` and `extract`: `skipped, finished`) | a window was finished before from the same inputs |
 | `study: [4/5] label done in T s` | a step ends |
 
-The label workers share a memory budget, the study's `memory` key, in bytes. Before it solves anything, `label` counts the G/2 unknowns of each window's largest domain. In a small window that is the whole window, or each master alone on it where the shared grid is over the unknown limit. In a medium or large window it is the largest master's sub-domain. A window needs 0.3 GB plus 590 bytes per unknown of that domain, the estimate that the scripts of chosen grids have used since the label runs of 2026-12-20 and 2026-12-21. Note that the peaks that the label files and the tables here give in MB are MiB (the worker's `ru_maxrss` over 1024), and that 590 is those peaks per unknown read as MB. In bytes the estimate lies within 1.1% of the measured peaks of the five large bit lines and of `t04_07_s4`, 0.7% below that of `t06_05_s1` (7.50 against 7.55 GB) and 11% below that of `t04_00_s1` (1.79 against 2.01 GB, 2.5 M unknowns), from the peaks of the truncation runs of 2026-12-21 and of the CI run of 846838c, so a budget set close to the machine's memory can be overrun by that much. The windows start largest first, and smaller ones fill the room beside those running, so the needs of the windows running never add up to more than the budget. A window whose need alone is over the budget, or whose domain is over its unknown limit, is refused before any window starts. The step then stops and names every refused window with its domain and, for the budget, both byte counts, so you can raise `memory` or leave the window out.
+The label workers share a memory budget, the study's `memory` key, in bytes. Before it solves anything, `label` counts the G/2 unknowns of each window's largest domain. In a small window that is the whole window, or each master alone on it where the shared grid is over the unknown limit. In a medium or large window it is the largest master's sub-domain. A window needs 0.6 GB plus 620 bytes per unknown of that domain. That estimate lies at or above every peak measured in the label runs of 2026-12-20 and 2026-12-21, from 2.0 GB on 2.5 M unknowns (`t04_00_s1` in the CI run of 846838c) to 15.8 to 16.4 GB on 26 to 27 M (the large bit lines, truncation runs), and 585 to 619 bytes an unknown above 9 M. Note that the peaks that the label files and the tables here give are MiB (the worker's `ru_maxrss` over 1024). The windows start largest first, and smaller ones fill the room beside those running, so the needs of the windows running never add up to more than the budget. A window whose need alone is over the budget, or whose domain is over its unknown limit, is refused before any window starts. The step then stops and names every refused window with its domain and, for the budget, both byte counts, so you can raise `memory` or leave the window out.
 
 Without `memory` the budget is 85% of the machine's physical memory, about 21.5 GB on the 8-core machine of these runs. That leaves room for the main process, the system and the estimate's shortfall on small domains, and it holds the 19.2 GB that a domain at the default study's large limit of 32 M unknowns needs. A fixed number of bytes would suit one machine only. The budget does not enter a label's inputs, so a study resumed with another budget keeps its finished windows.
 
@@ -138,13 +138,13 @@ No met4 lies in these windows. The largest couplings in `t06_05_s1` are those of
 
 `.ci/run` labels each CI window from G, with cells of at most 0.07 µm within 0.5 µm of the masters and 0.4 µm elsewhere, and from G/2, two windows at a time on the 2 cores (CI run of commit 846838c on a clean clone, pinned to 2 cores):
 
-| window | masters | G/2 grid | G/2 unknowns | G unknowns | G/2 set-up (s) | each G/2 solve (s) | iterations on G / G/2 | largest asymmetry | label (s) | peak (MB) |
+| window | masters | G/2 grid | G/2 unknowns | G unknowns | G/2 set-up (s) | each G/2 solve (s) | iterations on G / G/2 | largest asymmetry | label (s) | peak (MiB) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | `t06_05_s1` | `bl_1_35`, `wl_0_64` | 327 x 379 x 113 | 12 195 591 | 1 501 948 | 191.8 | 213.2 to 213.3 | 17-18 / 14 | 2.9e-11 | 689.3 | 7197 |
 | `t04_07_s4` | `br_1_17`, `wl_1_95` | 317 x 383 x 113 | 11 942 182 | 1 471 448 | 185.6 | 192.2 to 197.2 | 18-19 / 13-14 | 1.0e-09 | 646.7 | 6966 |
 | `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 129 x 201 x 101 | 2 528 762 | 318 118 | 27.1 | 29.5 to 34.1 | 18-19 / 14-17 | 6.4e-10 | 179.0 | 1917 |
 
-On the array windows the G/2 set-up takes about 16 µs per unknown and each G/2 solve about 17 µs per unknown, started from G's potential, and a worker peaked at 590 bytes per G/2 unknown. The three windows need 1515 worker-seconds, so on two workers the label and compare stage took 830 s, over the 12 minutes that the architecture gives the windows stage (`farad-window:ci:windows` on the pending list). The totals that `compare` found:
+On the array windows the G/2 set-up takes about 16 µs per unknown and each G/2 solve about 17 µs per unknown, started from G's potential, and a worker peaked at about 620 bytes per G/2 unknown. The three windows need 1515 worker-seconds, so on two workers the label and compare stage took 830 s, over the 12 minutes that the architecture gives the windows stage (`farad-window:ci:windows` on the pending list). The totals that `compare` found:
 
 | window | master | main layer | Magic (fF) | label (fF) | G/2 (fF) | step from G to G/2 | e |
 |---|---|---|---|---|---|---|---|
@@ -272,8 +272,8 @@ The 3-D crops in `tests/cases/crops/` are 1.5 µm squares cut from CI windows by
 
 | crop | masters | unknowns of G, G/2, G/4 and G/8 | reference run | label from 0.14 µm: worst total / coupling | G/2 unknowns from 0.07 µm | label from 0.07 µm: worst total / coupling |
 |---|---|---|---|---|---|---|
-| `array` | `wl_0_64`, `bl_1_35` | 58 920 / 470 398 / 3 754 926 / 29 997 766 | 2449 s, peak 16811 MB | 0.573% (`bl_1_35`) / 1.349% (`bl_1_35` to `br_1_35`) | 1 249 890 | 0.322% (`bl_1_35`) / 0.566% (`bl_1_35` to `br_1_35`) |
-| `column` | `bl_out_8`, `br_out_8`, `vssd1_2` | 47 095 / 368 386 / 2 912 428 / 23 158 624 | 1304 s, peak 13744 MB | 0.175% (`bl_out_8`) / 2.748% (`br_out_8` to `n12_25`) | 1 387 262 | 0.292% (`bl_out_8`) / 0.910% (`br_out_8` to `n12_25`) |
+| `array` | `wl_0_64`, `bl_1_35` | 58 920 / 470 398 / 3 754 926 / 29 997 766 | 2449 s, peak 16811 MiB | 0.573% (`bl_1_35`) / 1.349% (`bl_1_35` to `br_1_35`) | 1 249 890 | 0.322% (`bl_1_35`) / 0.566% (`bl_1_35` to `br_1_35`) |
+| `column` | `bl_out_8`, `br_out_8`, `vssd1_2` | 47 095 / 368 386 / 2 912 428 / 23 158 624 | 1304 s, peak 13744 MiB | 0.175% (`bl_out_8`) / 2.748% (`br_out_8` to `n12_25`) | 1 387 262 | 0.292% (`bl_out_8`) / 0.910% (`br_out_8` to `n12_25`) |
 
 The references were written on 2026-12-21 on this machine, and the labels come from `scripts/crops.py spacing` run the same day, which labels each crop as the label step does, with `h_far` 0.4 µm. Every value of the array crop took its fitted order, between 1.02 and 1.63, and every value of the column crop but one, between 0.74 and 1.52. The one, the coupling of `bl_out_8` to `vssd1_1` (2.85% of its total), changes by less than 0.01 aF from G/4 to G/8, which puts its fitted order above 3, so its finest pair is extrapolated with the fixed order. From 0.14 µm the array crop misses on a total and the column crop on a coupling, and from 0.07 µm both hold, so `h` is 0.07 µm. `tests/test_accuracy.py` repeats the labels from 0.07 µm in every CI run.
 
@@ -383,7 +383,7 @@ These are runs of 2026-12-21 on this machine. 0.4 µm holds where it was measure
 
 The bit lines of the default study's large array windows, which the graded grid refused, are labelled on their 3 µm sub-domains with the far shapes snapped. Each needs 19 to 27 M unknowns on G/2, over the default limit of 15 M, and 11 to 16 GB, so the study lets a large sub-domain hold 32 M and runs it alone:
 
-| window | master | G/2 unknowns | shapes snapped | iterations on G / G/2 | core-s | peak (MB) |
+| window | master | G/2 unknowns | shapes snapped | iterations on G / G/2 | core-s | peak (MiB) |
 |---|---|---|---|---|---|---|
 | `t07_08_l1` | `bl_1_41` | 26 443 761 | 968 | 18 / 14 | 1066 | 15092 |
 | `t07_08_l1` | `br_0_42` | 25 104 497 | 810 | 18 / 13 | 804 | 14311 |
@@ -406,7 +406,7 @@ Snapping is needed on this machine, and with it a limit of 32 M for the large cl
 
 Core-seconds on this machine (8 cores, 23 GB, one thread a process, the solver's `STRENGTH` 0.01), against RWCap's times in the CapBench paper (section 3.4, its table of runtimes, Sky130HD, 32 threads a job, times 32):
 
-| class | window | masters labelled | core-s per master | core-s per window | peak (MB) | RWCap core-s per window |
+| class | window | masters labelled | core-s per master | core-s per window | peak (MiB) | RWCap core-s per window |
 |---|---|---|---|---|---|---|
 | medium | `t07_08_m1` | 3 of 4 (`bl_0_46`, `bl_1_44`, `wl_1_99_1`) | 331 to 534 | 1208 for 3 (about 1611 for 4) | 8603 | 1276 |
 | medium | `t03_07_m1` | 1 of 4 (`br_0_6`) | 463 | 463 for 1 (about 1853 for 4) | 7290 | 1276 |
