@@ -248,11 +248,17 @@ def test_missing_budget_fails(run, budget):
         compare_run(run)
 
 
-def test_coupling_that_missed_its_truncation_quarter_is_left_out(run, budget):
+def write_truncation_miss(budget, capacitance: str, share: float, change: float):
+    """Write a small class's truncation table beside the budget with one miss of wl_0_62."""
+    total, coupling = (change, 0.0) if capacitance == "total" else (0.0, change)
     (budget.parent / "truncation.toml").write_text(
         "[small]\nmargin = 3.0\nh_max = 0.07\nh_far = 0.4\nsnap_distance = 0.5\nsnap_pitch = 0.1\nversion = 2\n"
-        f'total = 0.0\ncoupling = 0.03\n\n[[small.miss]]\nwindow = "{LABELLED}"\nmaster = "wl_0_62"\n'
-        'capacitance = "bl_1_34"\nshare = 0.0101\nchange = 0.03\n')
+        f'total = {total}\ncoupling = {coupling}\n\n[[small.miss]]\nwindow = "{LABELLED}"\nmaster = "wl_0_62"\n'
+        f'capacitance = "{capacitance}"\nshare = {share}\nchange = {change}\n')
+
+
+def test_coupling_that_missed_its_truncation_quarter_is_left_out(run, budget):
+    write_truncation_miss(budget, "bl_1_34", 0.0101, 0.03)
     lines = []
     result = compare_run(run, log=lines.append)
     print("\n".join(lines))
@@ -264,10 +270,7 @@ def test_coupling_that_missed_its_truncation_quarter_is_left_out(run, budget):
 
 
 def test_total_that_missed_its_truncation_quarter_stays_counted(run, budget):
-    (budget.parent / "truncation.toml").write_text(
-        "[small]\nmargin = 3.0\nh_max = 0.07\nh_far = 0.4\nsnap_distance = 0.5\nsnap_pitch = 0.1\nversion = 2\n"
-        f'total = 0.002\ncoupling = 0.0\n\n[[small.miss]]\nwindow = "{LABELLED}"\nmaster = "wl_0_62"\n'
-        'capacitance = "total"\nshare = 1.0\nchange = 0.002\n')
+    write_truncation_miss(budget, "total", 1.0, 0.002)
     lines = []
     compare_run(run, log=lines.append)
     print("\n".join(lines))
