@@ -54,7 +54,7 @@ Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the 
 
 The label workers share a memory budget, the study's `memory` key, in bytes. Before it solves anything, `label` counts the G/2 unknowns of each window's largest domain. In a small window that is the whole window, or each master alone on it where the shared grid is over the unknown limit. In a medium or large window it is the largest master's sub-domain. A window needs 0.6 GB plus 620 bytes per unknown of that domain. That estimate lies at or above every peak measured in the label runs of 2026-12-20 and 2026-12-21, from 2.0 GB on 2.5 M unknowns (`t04_00_s1` in the CI run of 846838c) to 15.8 to 16.4 GB on 26 to 27 M (the large bit lines, truncation runs), and 585 to 619 bytes an unknown above 9 M. Note that the peaks that the label files and the tables here give are MiB (the worker's `ru_maxrss` over 1024). The windows start largest first, and smaller ones fill the room beside those running, so the needs of the windows running never add up to more than the budget. A window whose need alone is over the budget, or whose domain is over its unknown limit, is refused before any window starts. The step then stops and names every refused window with its domain and, for the budget, both byte counts, so you can raise `memory` or leave the window out.
 
-Without `memory` the budget is 85% of the machine's physical memory, about 21.5 GB on the 8-core machine of these runs. That leaves room for the main process, the system and the estimate's shortfall on small domains, and it holds the 19.2 GB that a domain at the default study's large limit of 32 M unknowns needs. A fixed number of bytes would suit one machine only. The budget does not enter a label's inputs, so a study resumed with another budget keeps its finished windows.
+Without `memory` the budget is 85% of the machine's physical memory, about 21.5 GB on the 8-core machine of these runs. That leaves room for the main process and the system, and it holds the 20.4 GB that a domain at the default study's large limit of 32 M unknowns needs. A fixed number of bytes would suit one machine only. The budget does not enter a label's inputs, so a study resumed with another budget keeps its finished windows.
 
 ## Windows
 
@@ -361,7 +361,13 @@ In the array the snap moves no total by more than 0.006%, but two of its three m
 | class | window | master | G/2 unknowns | reference | reference G/2 unknowns | total change | couplings ≥ 1% | worst coupling change |
 |---|---|---|---|---|---|---|---|---|
 | medium | `t07_08_m1` | `bl_1_44` | 10 149 677 | whole domain | 16 359 323 | 0.002% | 13 | 0.036% (`bl_1_44` to `bl_0_44`) |
+| medium | `t07_08_m1` | `bl_0_46` | 10 077 599 | whole domain | 15 341 047 | 0.000% | 10 | 0.325% (`bl_0_46` to `bl_1_46`) |
+| medium | `t07_08_m1` | `br_0_46` | 12 644 012 | whole domain | 18 185 299 | 0.002% | 22 | 0.035% (`br_0_46` to `wl_0_103_1`) |
 | medium | `t07_08_m1` | `wl_1_99_1` | 14 896 913 | whole domain | 22 329 821 | 0.052% | 13 | 3.292% (`wl_1_99_1` to `wl_0_99_1`) |
+| medium | `t03_07_m1` | `br_0_6` | 12 573 082 | whole domain | 17 536 034 | 0.000% | 16 | 0.023% (`br_0_6` to `vssd1_1`) |
+| medium | `t03_07_m1` | `wl_1_84_1` | 14 314 507 | whole domain | 21 718 968 | 0.054% | 8 | 4.622% (`wl_1_84_1` to `wl_0_84_1`) |
+| medium | `t03_07_m1` | `wl_1_85_1` | 14 842 638 | whole domain | 21 800 126 | 0.060% | 8 | 15.394% (`wl_1_85_1` to `wl_0_85_1`) |
+| medium | `t03_07_m1` | `wl_0_87_1` | 13 549 006 | whole domain | 21 978 426 | 0.055% | 9 | 3.446% (`wl_0_87_1` to `wl_1_87_1`) |
 | large | `t03_07_l1` | `br_1_5` | 19 350 323 | 6 µm margin | 24 127 270 | 0.007% | 32 | 0.079% (`br_1_5` to `n6_991`) |
 | large | `t03_07_l1` | `wl_0_93_14` | 12 226 361 | 6 µm margin | 20 212 493 | 0.370% | 9 | 18.472% (`wl_0_93_14` to `wl_1_92`) |
 
@@ -374,10 +380,12 @@ The large class misses on the 0.2 µm strip of word line `wl_0_93_14` along the 
 | class | window | master | margin (µm) | G/2 unknowns | with `h_far` = `h` | worst total | couplings ≥ 1% | worst coupling |
 |---|---|---|---|---|---|---|---|---|
 | medium | `t07_08_m1` | `bl_1_44` | 1 | 7 560 864 | 20 692 086 | 0.014% (`bl_1_44`) | 13 | 0.115% (`bl_1_44` to `vssd1_1`) |
+| medium | `t00_00_m1` | `clk_buf` | 3 | 3 388 804 | 23 707 496 | 0.119% (`clk_buf`) | 3 | 0.331% (`clk_buf` to `vssd1`) |
+| medium | `t00_00_m1` | `s_en0` | 3 | 4 083 748 | 19 054 038 | 0.085% (`s_en0`) | 3 | 0.136% (`s_en0` to `vccd1`) |
 | large | `t03_07_l1` | `wl_0_93_14` | 1 | 6 208 638 | 23 056 592 | 0.031% (`wl_0_93_14`) | 9 | 0.114% (`wl_0_93_14` to `vssd1_1`) |
 | large | `t10_02_l1` | `wl_1_12` | 1.5 | 2 648 760 | 13 072 678 | 0.073% (`wl_1_12`) | 3 | 0.193% (`wl_1_12` to `wl_1_11`) |
 
-These are runs of 2026-12-21 on this machine. 0.4 µm holds where it was measured, so every class keeps the small windows' `h_far`.
+These are runs of 2026-12-21 on this machine. The control window's masters were labelled on the class's own 3 µm sub-domain, drawn, as `label` solves the periphery. 0.4 µm holds where it was measured, `clk_buf` with 0.006% to spare on its total, so every class keeps the small windows' `h_far`.
 
 ### Large bit lines
 
