@@ -15,6 +15,7 @@ CLASSES = ("large", "medium", "small")
 # Masters per window of each size class, and the solver's largest domain in unknowns
 MASTERS = {"large": 4, "medium": 4, "small": 4}
 UNKNOWNS = 15_000_000
+OVER_LIMIT = ("stop", "leave out")     # what the label step does with a window over its limit or budget
 
 
 def unknown_limit(plan: dict, size: str) -> int:
@@ -38,7 +39,8 @@ def read_study(path: Path) -> dict:
     path = Path(path)
     study = read_toml(path, "study")
 
-    known = {"name", "seed", "tiles", "limits", "masters", "unknowns", "spacing", "memory", "window"}
+    known = {"name", "seed", "tiles", "limits", "masters", "unknowns", "spacing", "memory", "over_limit",
+             "window"}
     unknown = sorted(set(study) - known)
     if unknown:
         raise FlowError(f"study {path}: unknown key {', '.join(unknown)}")
@@ -81,6 +83,11 @@ def read_study(path: Path) -> dict:
     memory = study.get("memory")
     if memory is not None and (not isinstance(memory, int) or isinstance(memory, bool) or memory < 1):
         raise FlowError(f"study {path}: memory must be a count of bytes, an integer of at least 1")
+
+    # Check what the label step does with a window that it cannot hold
+    over_limit = study.setdefault("over_limit", OVER_LIMIT[0])
+    if over_limit not in OVER_LIMIT:
+        raise FlowError(f"study {path}: over_limit must be \"stop\" or \"leave out\", not {over_limit!r}")
 
     # Check the fixed windows, which may name their masters
     for number, window in enumerate(study.get("window", []), 1):

@@ -226,6 +226,24 @@ def test_memory_key_of_one_byte_is_read_and_its_absence_leaves_the_default(tmp_p
     assert read_study(path).get("memory") is None
 
 
+@pytest.mark.parametrize("value", ['"leave_out"', '"Stop"', '""', "true", '["stop"]'])
+def test_garbled_over_limit_key_fails_naming_the_key(tmp_path, value):
+    path = tmp_path / "garbled.toml"
+    path.write_text(f"seed = 1\nover_limit = {value}\n[tiles]\narray = 1\n")
+    with pytest.raises(FlowError, match=r"garbled.toml: over_limit must be \"stop\" or \"leave out\"") as caught:
+        read_study(path)
+    print(f"over_limit = {value}: {caught.value}")
+
+
+@pytest.mark.parametrize("line, mode", [('over_limit = "leave out"\n', "leave out"),
+                                        ('over_limit = "stop"\n', "stop"), ("", "stop")])
+def test_over_limit_key_is_read_and_its_absence_means_stop(tmp_path, line, mode):
+    path = tmp_path / "study.toml"
+    path.write_text(f"seed = 1\n{line}[tiles]\narray = 1\n")
+    print(f"{line.strip() or 'no over_limit'}: {read_study(path)['over_limit']}")
+    assert read_study(path)["over_limit"] == mode
+
+
 @pytest.mark.parametrize("value", ["21 GB", 0, 2.1e10, True])
 def test_garbled_memory_in_the_run_folder_fails_naming_the_key(tmp_path, value):
     run = make_run(tmp_path / "run", [1.0], memory=value)
@@ -333,14 +351,16 @@ def test_study_command_with_a_garbled_memory_key_exits_naming_the_key(tmp_path, 
     assert called == []
 
 
-@pytest.mark.parametrize("line, budget", [("memory = 21_000_000_000\n", 21_000_000_000), ("", None)])
-def test_plan_copies_the_memory_key_for_the_label_step(tmp_path, line, budget):
+@pytest.mark.parametrize("line, budget, over_limit", [
+    ('memory = 21_000_000_000\nover_limit = "leave out"\n', 21_000_000_000, "leave out"), ("", None, "stop")])
+def test_plan_copies_the_memory_and_over_limit_keys_for_the_label_step(tmp_path, line, budget, over_limit):
     from farad_window.kit import open_kit
 
     path = tmp_path / "ci_memory.toml"
     path.write_text(line + Path("studies/ci.toml").read_text())
     windows.plan(open_kit(), path, tmp_path / "run", log=print)
     plan = json.loads((tmp_path / "run" / "windows.json").read_text())
-    print(f"windows.json memory: {plan['memory']}")
+    print(f"windows.json memory: {plan['memory']}, over_limit: {plan['over_limit']}")
     assert plan["memory"] == budget
+    assert plan["over_limit"] == over_limit
     assert label.memory_budget(plan, tmp_path / "run" / "windows.json") == (budget or label.memory_default())

@@ -233,13 +233,16 @@ def assemble(owner: np.ndarray, coefficients: list, count: int):
 class Refused(FlowError):
     """A grid over the unknown limit, refused before it is assembled."""
 
-    def __init__(self, message: str, unknowns: int):
+    def __init__(self, message: str, unknowns: int, exact: bool = True, domain: str = "", limit: int = 0):
         super().__init__(message)
         self.unknowns = unknowns
+        self.exact = exact      # False where unknowns is the lower bound of the quick count
+        self.domain = domain
+        self.limit = limit
 
-    # Rebuild with both arguments when a worker process hands the refusal back
+    # Rebuild with every argument when a worker process hands the refusal back
     def __reduce__(self):
-        return type(self), (str(self), self.unknowns)
+        return type(self), (str(self), self.unknowns, self.exact, self.domain, self.limit)
 
 
 def owners_within(problem: Problem, grid: Grid, limit: int, what: str = "") -> np.ndarray:
@@ -252,11 +255,12 @@ def owners_within(problem: Problem, grid: Grid, limit: int, what: str = "") -> n
     fewest = fewest_unknowns(problem, grid)
     if fewest > limit:
         raise Refused(f"{problem.name}{what}: at least {fewest} unknowns on {size}, over the limit of {limit}",
-                      fewest)
+                      fewest, exact=False, limit=limit)
     owner = node_owners(problem, grid)
     unknowns = count_unknowns(owner)
     if unknowns > limit:
-        raise Refused(f"{problem.name}{what}: {unknowns} unknowns on {size}, over the limit of {limit}", unknowns)
+        raise Refused(f"{problem.name}{what}: {unknowns} unknowns on {size}, over the limit of {limit}", unknowns,
+                      limit=limit)
     return owner
 
 

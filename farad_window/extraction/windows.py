@@ -232,6 +232,7 @@ def plan(kit: Kit, study_path: Path, run: Path, log=print) -> dict:
 
     plan = {"study": study["name"], "seed": study["seed"], "unknowns": study["unknowns"],
             "spacing": study.get("spacing"), "memory": study.get("memory"),
+            "over_limit": study["over_limit"],
             "macro": MACRO, "macro_gds": str(kit.macro_gds), "bbox": bbox,
             "usable": [round(v, 4) for v in usable],
             "tile": TILE, "regions": boxes, "tiles": tiles, "windows": windows}
