@@ -154,6 +154,104 @@ def test_window_over_its_unknown_limit_is_refused_before_any_solve(tmp_path):
     assert not any(" started," in line for line in lines)
 
 
+# Windows left out
+
+def set_plan(run, **keys):
+    plan = json.loads((run / "windows.json").read_text())
+    plan.update(keys)
+    (run / "windows.json").write_text(json.dumps(plan))
+    return plan
+
+
+def left_out_run(folder, mode="leave out"):
+    """Make two small windows and set the unknown limit one below the larger one's count; return the run
+    and the larger window's need."""
+    run = make_run(folder, [1.0, 1.5])
+    needs = {window: need_of(run, window) for window in ("t00_00_s1", "t01_00_s1")}
+    larger = max(needs, key=lambda window: needs[window]["unknowns"])
+    smaller = min(needs, key=lambda window: needs[window]["unknowns"])
+    assert needs[smaller]["unknowns"] < needs[larger]["unknowns"]
+    set_plan(run, unknowns=needs[larger]["unknowns"] - 1, over_limit=mode)
+    return run, larger, smaller, needs[larger]
+
+
+def record_of(run, window_id):
+    return json.loads(label.left_out_path(run, window_id).read_text())
+
+
+@pytest.mark.parametrize("mode", ["leave out", "stop"])
+def test_window_one_unknown_over_its_limit_is_left_out_or_stops_the_step(tmp_path, mode):
+    run, larger, smaller, need = left_out_run(tmp_path / "run", mode)
+    limit = need["unknowns"] - 1
+
+    # Put a stale label where the window to be left out stands, which the step must remove
+    (run / "label").mkdir()
+    (run / "label" / f"{larger}.npz").write_bytes(b"stale")
+    lines = []
+    if mode == "stop":
+        with pytest.raises(FlowError) as caught:
+            label.label_run(run, jobs=1, log=lines.append)
+        print("\n".join(lines) + f"\n{caught.value}")
+        assert re.search(f"{larger}, master bl_0_1 on G/2: (at least )?{need['unknowns']} unknowns .* "
+                         f"over the limit of {limit}$", str(caught.value))
+        assert not label.left_out_path(run, larger).exists()
+        return
+    records = label.label_run(run, jobs=1, log=lines.append)
+    print("\n".join(lines))
+    record = record_of(run, larger)
+    print(f"record {record}")
+    plan = json.loads((run / "windows.json").read_text())
+    window = next(window for window in plan["windows"] if window["id"] == larger)
+
+    # Expect the count of the domain, which the quick lower bound that refuses it may already reach
+    assert record == {"window": larger, "reason": "unknown limit", "domain": need["domain"],
+                      "unknowns": need["unknowns"], "at_least": record["at_least"], "limit": limit,
+                      "inputs": label.label_digest(run, plan, window)}
+    assert isinstance(record["at_least"], bool)
+    assert (f"label: {larger} left out, domain {need['domain']} holds {'at least ' * record['at_least']}"
+            f"{need['unknowns']} unknowns on G/2, over the limit of {limit}") in lines
+    assert [record["window"] for record in records] == [smaller]
+    assert (run / "label" / f"{smaller}.npz").is_file() and not (run / "label" / f"{larger}.npz").exists()
+    assert not label.left_out_path(run, smaller).exists()
+
+
+@pytest.mark.parametrize("short, left_out", [(1, True), (0, False)])
+def test_window_one_byte_over_the_budget_is_left_out_and_at_its_need_labelled(tmp_path, short, left_out):
+    run = make_run(tmp_path / "run", [1.0, 1.5])
+    needs = {window: need_of(run, window) for window in ("t00_00_s1", "t01_00_s1")}
+    larger = max(needs, key=lambda window: needs[window]["bytes"])
+    budget = needs[larger]["bytes"] - short
+    set_plan(run, memory=budget, over_limit="leave out")
+    lines = []
+    records = label.label_run(run, jobs=1, log=lines.append)
+    print("\n".join(lines))
+    assert (run / "label" / f"{larger}.npz").is_file() is not left_out
+    assert label.left_out_path(run, larger).is_file() is left_out
+    assert len(records) == (1 if left_out else 2)
+    if left_out:
+        record = record_of(run, larger)
+        print(f"record {record}")
+        assert (record["reason"], record["bytes"], record["budget"]) == ("memory budget", budget + 1, budget)
+        assert (record["domain"], record["unknowns"]) == (needs[larger]["domain"], needs[larger]["unknowns"])
+        assert f"label: {larger} left out, domain {record['domain']} needs {budget + 1} bytes" in "\n".join(lines)
+
+
+def test_rerun_with_a_higher_limit_labels_the_window_left_out_and_removes_its_record(tmp_path):
+    run, larger, smaller, need = left_out_run(tmp_path / "run")
+    label.label_run(run, jobs=1, log=print)
+    assert label.left_out_path(run, larger).is_file()
+
+    # Raise the limit to exactly the window's count
+    set_plan(run, unknowns=need["unknowns"])
+    lines = []
+    records = label.label_run(run, jobs=1, log=lines.append)
+    print("\n".join(lines))
+    assert f"label: [1/2] {smaller} done before, skipped" in lines
+    assert events(lines) == [("started", larger), ("done", larger)]
+    assert sorted(record["window"] for record in records) == sorted([larger, smaller])
+    assert (run / "label" / f"{larger}.npz").is_file() and not label.left_out_path(run, larger).exists()
+
+
 # Two windows within one budget
 
 @pytest.mark.parametrize("sides", [[1.0, 1.5], [1.5, 1.0]])
@@ -249,6 +347,15 @@ def test_garbled_memory_in_the_run_folder_fails_naming_the_key(tmp_path, value):
     run = make_run(tmp_path / "run", [1.0], memory=value)
     with pytest.raises(FlowError, match=r"windows.json: memory must be a count of bytes"):
         label.label_run(run, jobs=1, log=print)
+
+
+@pytest.mark.parametrize("value", ["leave_out", "", None, 1])
+def test_garbled_over_limit_in_the_run_folder_fails_naming_the_key(tmp_path, value):
+    run = make_run(tmp_path / "run", [1.0])
+    set_plan(run, over_limit=value)
+    with pytest.raises(FlowError, match=r"windows.json: over_limit must be") as caught:
+        label.label_run(run, jobs=1, log=print)
+    print(f"over_limit {value!r}: {caught.value}")
 
 
 def test_run_without_a_budget_takes_the_default(tmp_path):

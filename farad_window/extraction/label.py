@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import FlowError
-from ..study import digest, read_toml, read_windows, unknown_limit, write_atomic
+from ..study import OVER_LIMIT, digest, read_toml, read_windows, unknown_limit, write_atomic
 from .capmatrix import CapMatrix
 from .grid import (NEAR, SNAP, Grid, Prism, Problem, box_of, count_unknowns, halved, make_grid, refined,
                    snap_far)
@@ -248,8 +248,9 @@ def largest_domain(problem: Problem, masters: list, margin: float | None, limit:
             part, _ = snap_far(part, part_masters, *snap)
         try:
             owner = owners_within(part, halved(make_grid(part, part_masters)), limit, f"{what} on G/2")
-        except Refused:
+        except Refused as refusal:
             if margin is not None or len(part_masters) == 1:
+                refusal.domain = f"{part.name}{what}"
                 raise
             parts = alone_parts(problem, part_masters) + parts
             continue
@@ -482,18 +483,33 @@ def finished(out: Path, inputs: str) -> dict | None:
 
 def window_need(run: Path, window: dict, stack_file: str, limit: int, h_max: float) -> dict:
     """Return a window's finished label, or its largest domain with the G/2 unknowns and bytes that
-    it needs, counted without solving."""
+    it needs, counted without solving, and the digest of its label inputs.
+
+    A domain over the unknown limit comes back under "refused", with the
+    refusal's message and figures.
+    """
     stack = read_stack(Path(stack_file))
     given = window_inputs(run, window, stack, h_max)
-    done = finished(given["out"], given["inputs"])
+    inputs = given["inputs"]
+    done = finished(given["out"], inputs)
     if done is not None:
         return {"finished": done}
     if not given["masters"]:
-        return {"domain": window["id"], "unknowns": 0, "bytes": memory_need(0)}
+        return {"domain": window["id"], "unknowns": 0, "bytes": memory_need(0), "inputs": inputs}
     settings = given["settings"]
     problem = window_problem(given["manifest"], stack, h_max, settings["h_far"])
-    domain, unknowns = largest_domain(problem, given["masters"], settings["margin"], limit, settings["snap"])
-    return {"domain": domain, "unknowns": unknowns, "bytes": memory_need(unknowns)}
+    try:
+        domain, unknowns = largest_domain(problem, given["masters"], settings["margin"], limit, settings["snap"])
+    except Refused as refusal:
+        return {"refused": {"message": str(refusal), "domain": refusal.domain, "unknowns": refusal.unknowns,
+                            "at_least": not refusal.exact, "limit": refusal.limit}, "inputs": inputs}
+    return {"domain": domain, "unknowns": unknowns, "bytes": memory_need(unknowns), "inputs": inputs}
+
+
+def label_digest(run: Path, plan: dict, window: dict) -> str:
+    """Return the digest of a window's label inputs as the label step takes them from windows.json."""
+    stack = read_stack(stack_path())
+    return window_inputs(Path(run), {**window, "seed": plan["seed"]}, stack, plan.get("spacing") or H)["inputs"]
 
 
 def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: float) -> dict:
@@ -558,6 +574,59 @@ def memory_budget(plan: dict, path: Path) -> int:
     return memory
 
 
+def over_limit(plan: dict, path: Path) -> str:
+    """Return what the label step does with a window it cannot hold, "stop" or "leave out"."""
+    mode = plan.get("over_limit", OVER_LIMIT[0])
+    if mode not in OVER_LIMIT:
+        raise FlowError(f"{path}: over_limit must be \"stop\" or \"leave out\", not {mode!r}")
+    return mode
+
+
+# Windows left out
+
+REASONS = {"unknown limit": ("limit",), "memory budget": ("budget", "bytes")}
+LEFT_OUT_KEYS = ("window", "reason", "domain", "unknowns", "at_least", "inputs")
+
+
+def left_out_path(run: Path, window_id: str) -> Path:
+    return Path(run) / "label" / f"{window_id}.left_out.json"
+
+
+def left_out_line(record: dict) -> str:
+    """Return why a window was left out, in the words of the label step's refusal."""
+    unknowns = f"{'at least ' if record['at_least'] else ''}{record['unknowns']} unknowns on G/2"
+    if record["reason"] == "unknown limit":
+        return f"domain {record['domain']} holds {unknowns}, over the limit of {record['limit']}"
+    return (f"domain {record['domain']} needs {record['bytes']} bytes ({unknowns}), over the memory budget of "
+            f"{record['budget']} bytes")
+
+
+def read_left_out(path: Path) -> dict:
+    """Read a window's left-out record, or stop naming the file."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise FlowError(f"cannot read the left-out record {path}: {error}") from error
+    if not isinstance(record, dict):
+        raise FlowError(f"left-out record {path} is not a JSON object")
+    reason = record.get("reason")
+    if reason not in REASONS:
+        raise FlowError(f"left-out record {path}: reason must be one of {', '.join(REASONS)}, not {reason!r}")
+    for key in LEFT_OUT_KEYS + REASONS[reason]:
+        value = record.get(key)
+        if key in ("window", "domain", "inputs", "reason"):
+            right = isinstance(value, str) and value != ""
+        elif key == "at_least":
+            right = isinstance(value, bool)
+        else:
+            right = isinstance(value, int) and not isinstance(value, bool) and value >= 0
+        if not right:
+            raise FlowError(f"left-out record {path}: {key} is missing or not of its kind ({value!r})")
+    if record["window"] != Path(path).name.removesuffix(".left_out.json"):
+        raise FlowError(f"left-out record {path} is that of window {record['window']}")
+    return record
+
+
 def packed(waiting: list, need, running: int, used: int, budget: int, jobs: int, alone: bool = False) -> list:
     """Return the waiting tasks to start now.
 
@@ -588,16 +657,19 @@ def gigabytes(count: int) -> str:
     return f"{count / 1e9:.2f} GB"
 
 
-def count_needs(run: Path, windows: list, stack_file: str, h_max: float, budget: int, jobs: int, log) -> tuple:
-    """Count each window's largest domain in workers; return the finished labels and the needs of the rest.
+def count_needs(run: Path, windows: list, stack_file: str, h_max: float, budget: int, jobs: int, log,
+                leave_out: bool = False) -> tuple:
+    """Count each window's largest domain in workers; return the finished labels, the needs of the
+    windows to label and the records of those left out.
 
     Every window over its unknown limit or over the memory budget is named in
-    one refusal, before any solve starts.
+    one refusal, before any solve starts, unless leave_out is set; then each
+    such window gets a left-out record instead.
     """
     import multiprocessing
 
     # Start the counters as the label workers start, so both see the same modules
-    done, needs, refused = {}, {}, []
+    done, needs, refused, records = {}, {}, [], []
     pool = ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("spawn"))
     try:
         counts = [(pool.submit(window_need, run, window, stack_file, window["limit"], h_max), window)
@@ -605,9 +677,6 @@ def count_needs(run: Path, windows: list, stack_file: str, h_max: float, budget:
         for future, window in counts:
             try:
                 need = future.result()
-            except Refused as refusal:
-                refused.append(str(refusal))
-                continue
             except FlowError:
                 raise
             except Exception as error:
@@ -617,38 +686,53 @@ def count_needs(run: Path, windows: list, stack_file: str, h_max: float, budget:
                 done[window["id"]] = need["finished"]
                 log(f"label: [{len(done)}/{len(windows)}] {window['id']} done before, skipped")
                 continue
+            if "refused" in need:
+                refusal = need["refused"]
+                refused.append(refusal["message"])
+                records.append({"window": window["id"], "reason": "unknown limit", "domain": refusal["domain"],
+                                "unknowns": refusal["unknowns"], "at_least": refusal["at_least"],
+                                "limit": refusal["limit"], "inputs": need["inputs"]})
+                continue
             log(f"label: {window['id']} counted, largest domain {need['domain']} holds {need['unknowns']} "
                 f"unknowns on G/2 and needs {gigabytes(need['bytes'])}")
             if need["bytes"] > budget:
                 refused.append(f"window {window['id']}: domain {need['domain']} needs {need['bytes']} bytes "
                                f"({need['unknowns']} unknowns on G/2), over the memory budget of {budget} bytes")
+                records.append({"window": window["id"], "reason": "memory budget", "domain": need["domain"],
+                                "unknowns": need["unknowns"], "at_least": False, "budget": budget,
+                                "bytes": need["bytes"], "inputs": need["inputs"]})
+                continue
             needs[window["id"]] = need
     finally:
         pool.shutdown(cancel_futures=True)
-    if refused:
+    if refused and not leave_out:
         raise FlowError(f"label: {len(refused)} of {len(windows)} windows refused before any solve: "
                         + "; ".join(refused))
-    return done, needs
+    return done, needs, records
 
 
 def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "large")) -> list:
-    """Label the windows of a run folder into RUN/label/ID.npz, those of the given size classes.
+    """Label the windows of a run folder into RUN/label/ID.npz, those of the given size classes;
+    return the records of the windows labelled.
 
     Each window's largest domain is counted first, and a window starts only
     when its need and those of the windows running fit the run's memory budget.
+    A window over its unknown limit or the budget stops the step, or where
+    windows.json says "leave out", gets RUN/label/ID.left_out.json instead.
     """
     plan = read_windows(run)
     budget = memory_budget(plan, run / "windows.json")
+    mode = over_limit(plan, run / "windows.json")
     h_max = plan.get("spacing") or H
     stack_file = str(stack_path())
     read_stack(Path(stack_file))
     table_path = truncation_path(stack_file)
     table = read_truncation(table_path)
     (run / "label").mkdir(exist_ok=True)
-    windows, left_out = [], 0
+    windows, others = [], 0
     for window in plan["windows"]:
         if window["size"] not in sizes:
-            left_out += 1
+            others += 1
             continue
         if "masters" not in window:
             raise FlowError(f"{run / 'windows.json'} gives window {window['id']} no master count; "
@@ -663,10 +747,22 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
         f"({gigabytes(budget)}), unknown limit on G/2 {limits}, G of {h_max} um "
         f"near the masters and h_far farther than {NEAR} um ("
         + ", ".join(f"{size} {class_grid(size, h_max, 'array')['h_far']}" for size in FAR_SPACINGS) + " um), "
-        f"extrapolated with order {ORDER:.4g}"
-        + (f"; {left_out} windows of other size classes left out" if left_out else ""))
-    records, needs = count_needs(run, windows, stack_file, h_max, budget, jobs, log)
+        f"extrapolated with order {ORDER:.4g}; a window over its limit or the budget "
+        + ("is left out" if mode == "leave out" else "stops the step")
+        + (f"; {others} windows of other size classes left out" if others else ""))
+    records, needs, left_out = count_needs(run, windows, stack_file, h_max, budget, jobs, log,
+                                           leave_out=mode == "leave out")
+
+    # Record each window left out in place of its label, and drop the record of each that fits now.
+    # The old file goes before the new one is written, so a stopped step never leaves both.
+    for record in left_out:
+        (run / "label" / f"{record['window']}.npz").unlink(missing_ok=True)
+        write_atomic(left_out_path(run, record["window"]), json.dumps(record, indent=1, sort_keys=True) + "\n")
+        log(f"label: {record['window']} left out, {left_out_line(record)}")
+    for window_id in [*records, *needs]:
+        left_out_path(run, window_id).unlink(missing_ok=True)
     waiting = [window for window in windows if window["id"] in needs]
+    total = len(records) + len(needs)
 
     def need(window):
         return needs[window["id"]]["bytes"]
@@ -698,7 +794,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
                     raise FlowError(f"window {window['id']}: the solver failed: "
                                     f"{type(error).__name__}: {error}") from error
                 records[window["id"]] = record
-                done = f"label: [{len(records)}/{len(windows)}] {window['id']}"
+                done = f"label: [{len(records)}/{total}] {window['id']}"
                 if record.get("skipped"):
                     log(f"{done} done before, skipped")
                 else:
@@ -706,4 +802,4 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
                         f"{' (largest sub-domain)' if record.get('margin') else ''}, "
                         f"iterations {record['iterations']}, asymmetry {record['asymmetry']:.1e}, "
                         f"{record['time_s']:.1f} s, peak {record.get('peak_mb', 0):.0f} MiB")
-    return [records[window["id"]] for window in windows]
+    return [records[window["id"]] for window in windows if window["id"] in records]
