@@ -170,3 +170,100 @@ def test_report_without_git_says_the_commit_was_not_known(run, monkeypatch):
     last = (run / "report.md").read_text().strip().splitlines()[-1]
     print(last)
     assert "commit was not known" in last
+
+
+# Windows left out by the label step
+
+@pytest.fixture
+def left_out(tmp_path, monkeypatch):
+    """Label two small windows with the larger one unknown over its limit, so the label step leaves it out."""
+    from test_study import left_out_run
+
+    from farad_window.extraction import label
+
+    monkeypatch.setattr(report, "offsets_path", lambda stack_file: OFFSETS)
+    run, larger, smaller, need = left_out_run(tmp_path / "run")
+    label.label_run(run, jobs=1, log=print)
+    return run, larger, smaller, need
+
+
+def test_compare_lists_a_window_left_out_and_leaves_it_out_of_the_counts(left_out):
+    run, larger, smaller, need = left_out
+    lines = []
+    result = compare_run(run, log=lines.append)
+    print("\n".join(lines))
+    assert result["compared"] == [smaller] and result["left_out"] == [larger]
+    assert result["summary"][("total", "all", "all")]["count"] == 1
+    assert {row["window"] for row in read_rows(run / "compare.csv")} == {smaller}
+    assert any(line.startswith("1 windows compared, ") and line.endswith(", 1 windows left out by the label step")
+               for line in lines)
+
+    # Check the section, its place after the MAPE tables and the run's line
+    text = (run / "report.md").read_text()
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    print("\n".join(headings))
+    assert headings.index("## Windows left out") == headings.index("## MAPE and MRSE") + 1
+    row = next(line for line in text.splitlines() if line.startswith(f"| {larger} |"))
+    print(row)
+    assert re.fullmatch(f"(at least )?{need['unknowns']}", cells(row)[5])
+    assert cells(row)[:5] + cells(row)[6:] == [larger, "small", "array", "unknown limit", f"`{need['domain']}`",
+                                               f"limit {need['unknowns'] - 1} unknowns"]
+    assert "and left out 1 windows that the label step could not hold" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_left_out_rows_give_each_reason_its_bound_in_window_order(reverse):
+    records = [{"window": "t03_01_l1", "size": "large", "region": "decoder", "reason": "memory budget",
+                "domain": "t03_01_l1/wl_en0", "unknowns": 3_000, "at_least": False,
+                "budget": 600_001_859, "bytes": 600_001_860},
+               {"window": "t02_01_m1", "size": "medium", "region": "control", "reason": "unknown limit",
+                "domain": "t02_01_m1/clk_buf", "unknowns": 2_001, "at_least": True, "limit": 2_000}]
+    rows = report.left_out_rows(list(reversed(records)) if reverse else records)
+    print("\n".join(" | ".join(row) for row in rows))
+    assert rows == [["t02_01_m1", "medium", "control", "unknown limit", "`t02_01_m1/clk_buf`", "at least 2001",
+                     "limit 2000 unknowns"],
+                    ["t03_01_l1", "large", "decoder", "memory budget", "`t03_01_l1/wl_en0`", "3000",
+                     "needs 600001860 B of 600001859 B"]]
+
+
+def test_compare_with_a_stale_left_out_record_fails_naming_the_window(left_out):
+    run, larger, _, _ = left_out
+
+    # Change the window's manifest, as a new cut would, so its label inputs change
+    manifest = run / "win" / f"{larger}.json"
+    manifest.write_text(manifest.read_text() + "\n")
+    with pytest.raises(FlowError, match=f"window {larger} has no label .* is stale") as caught:
+        compare_run(run)
+    print(caught.value)
+    assert not (run / "report.md").exists()
+
+
+@pytest.mark.parametrize("case, text", [
+    ("not JSON", "{"),
+    ("no inputs", '{"window": "WINDOW", "reason": "unknown limit", "domain": "d", "unknowns": 9, '
+                  '"at_least": false, "limit": 8}'),
+    ("unknown reason", '{"window": "WINDOW", "reason": "too big", "domain": "d", "unknowns": 9, '
+                       '"at_least": false, "limit": 8, "inputs": "sha256:0"}'),
+    ("memory budget without the need", '{"window": "WINDOW", "reason": "memory budget", "domain": "d", '
+                                       '"unknowns": 9, "at_least": false, "budget": 8, "inputs": "sha256:0"}'),
+])
+def test_compare_with_a_garbled_left_out_record_fails_naming_the_file(left_out, case, text):
+    from farad_window.extraction.label import left_out_path
+
+    run, larger, _, _ = left_out
+    path = left_out_path(run, larger)
+    path.write_text(text.replace("WINDOW", larger))
+    with pytest.raises(FlowError, match=re.escape(str(path))) as caught:
+        compare_run(run)
+    print(f"{case} -> {caught.value}")
+
+
+def test_compare_with_a_label_and_a_left_out_record_of_one_window_fails_naming_it(left_out):
+    from farad_window.extraction.label import left_out_path
+
+    run, larger, smaller, _ = left_out
+    record = json.loads(left_out_path(run, larger).read_text())
+    left_out_path(run, smaller).write_text(json.dumps({**record, "window": smaller}))
+    with pytest.raises(FlowError, match=f"window {smaller} has both a label") as caught:
+        compare_run(run)
+    print(caught.value)

@@ -9,7 +9,8 @@ from pathlib import Path
 from .. import FlowError
 from ..study import read_toml, read_windows, write_atomic
 from .capmatrix import CapMatrix
-from .label import read_label, read_truncation, truncation_path
+from .label import (label_digest, left_out_line, left_out_path, read_label, read_left_out, read_truncation,
+                    truncation_path)
 from .magic import HEADER, SUBSTRATE
 from .stack import stack_path
 
@@ -259,15 +260,32 @@ def truncation_misses(table: dict) -> set:
     return misses
 
 
-def missing_results(run: Path, windows: list) -> list:
-    """Return a line for each window that lacks its label or its Magic table."""
-    lines = []
+def missing_results(run: Path, plan: dict, windows: list) -> tuple[list, dict]:
+    """Return a line for each window that lacks its label or its Magic table, and the left-out records
+    of the windows that the label step left out from their present inputs.
+
+    A left-out record made from other inputs than the window's present ones is
+    stale and counts as no label. A garbled record stops the step.
+    """
+    lines, left_out = [], {}
     for window in windows:
-        for what, path in (("label", run / "label" / f"{window['id']}.npz"),
-                           ("Magic table", run / "magic" / f"{window['id']}.csv")):
-            if not path.is_file():
-                lines.append(f"window {window['id']} has no {what} {path}")
-    return lines
+        label_file, record_file = run / "label" / f"{window['id']}.npz", left_out_path(run, window["id"])
+        if record_file.is_file():
+            record = read_left_out(record_file)
+            if label_file.is_file():
+                lines.append(f"window {window['id']} has both a label {label_file} and a left-out record "
+                             f"{record_file}")
+            elif record["inputs"] != label_digest(run, plan, window):
+                lines.append(f"window {window['id']} has no label {label_file}, and its left-out record "
+                             f"{record_file} is stale, made from other label inputs")
+            else:
+                left_out[window["id"]] = record
+        elif not label_file.is_file():
+            lines.append(f"window {window['id']} has no label {label_file}")
+        magic_file = run / "magic" / f"{window['id']}.csv"
+        if not magic_file.is_file():
+            lines.append(f"window {window['id']} has no Magic table {magic_file}")
+    return lines, left_out
 
 
 def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
@@ -286,21 +304,25 @@ def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
                "offsets": offsets_path(stack_path())}
     budget = read_budget(sources["budget"])
     truncation = read_truncation(sources["truncation"])
-    left_out = truncation_misses(truncation)
+    misses = truncation_misses(truncation)
     offsets = read_offsets(sources["offsets"])
 
     # Stop before any work when a selected window lacks a result
-    missing = missing_results(run, windows)
+    missing, left_out = missing_results(run, plan, windows)
     if missing:
         shown = "; ".join(missing[:10]) + (f"; and {len(missing) - 10} more" if len(missing) > 10 else "")
         raise FlowError(f"{shown}; run 'farad-window extract' and 'farad-window label' first, or compare only "
                         f"the size classes that are done")
     if others:
         log(f"{others} windows of other size classes left out")
+    for window_id, record in left_out.items():
+        log(f"{window_id}: left out by the label step, {left_out_line(record)}")
 
     # Compare each window
     rows, compared = [], []
     for window in windows:
+        if window["id"] in left_out:
+            continue
         label_path = run / "label" / f"{window['id']}.npz"
         conductors = read_manifest(run / "win" / f"{window['id']}.json")
         names = [conductor["name"] for conductor in conductors]
@@ -316,7 +338,7 @@ def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
                                 f"of each label, so label the window again") from error
         found = compare_window(window, conductors, magic, label, step, label_path)
         for row in found:
-            if row["counted"] and (row["window"], row["master"], row["other"]) in left_out:
+            if row["counted"] and (row["window"], row["master"], row["other"]) in misses:
                 row["counted"] = 0
                 log(f"{window['id']}: {row['master']} to {row['other']} left out, its truncation error is over "
                     f"its quarter of the label limits")
@@ -328,14 +350,19 @@ def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
     summary = summarise(rows, budget)
     write_atomic(run / "compare.csv", rows_text(rows))
     write_atomic(run / "compare_summary.csv", summary_text(summary))
-    log(f"{len(compared)} windows compared, {len(rows)} rows")
+    log(f"{len(compared)} windows compared, {len(rows)} rows"
+        + (f", {len(left_out)} windows left out by the label step" if left_out else ""))
     if summary:
         log(f"{'kind':<9} {'group':<16} {'count':>6} {'MAPE %':>8} {'MRSE':>10} {'label budget %':>15}")
     for (kind, group, value), figures in summary.items():
         name = group if group == "all" else f"{group} {value}"
         log(f"{kind:<9} {name:<16} {figures['count']:>6} {figures['mape'] * 100:>8.3f} "
             f"{figures['mrse']:>10.3e} {figures['budget'] * 100:>15.3f}")
-    written = write_report(run, plan, windows, rows, summary, budget, truncation, offsets, sources)
+    absent = [{**left_out[window["id"]], "size": window["size"], "region": window["region"]}
+              for window in windows if window["id"] in left_out]
+    written = write_report(run, plan, [window for window in windows if window["id"] not in left_out], rows,
+                           summary, budget, truncation, offsets, sources, absent)
     for path in written:
         log(f"wrote {path}")
-    return {"summary": summary, "compared": compared, "rows": len(rows), "report": written}
+    return {"summary": summary, "compared": compared, "left_out": list(left_out), "rows": len(rows),
+            "report": written}

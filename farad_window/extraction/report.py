@@ -144,6 +144,20 @@ def error_bar_rows(summary: dict, sizes: list, budget: dict, truncation: dict, t
     return rows
 
 
+def left_out_rows(left_out: list) -> list:
+    """Return a row per window that the label step left out, in window order."""
+    rows = []
+    for record in sorted(left_out, key=lambda record: record["window"]):
+        unknowns = f"{'at least ' if record['at_least'] else ''}{record['unknowns']}"
+        if record["reason"] == "unknown limit":
+            bound = f"limit {record['limit']} unknowns"
+        else:
+            bound = f"needs {record['bytes']} B of {record['budget']} B"
+        rows.append([record["window"], record["size"], record["region"], record["reason"], f"`{record['domain']}`",
+                     unknowns, bound])
+    return rows
+
+
 def project_commit(root: Path = ROOT) -> str | None:
     """Return the project's commit, noting uncommitted changes, or None where git cannot tell."""
     try:
@@ -162,7 +176,7 @@ def project_commit(root: Path = ROOT) -> str | None:
 
 
 def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict, budget: dict,
-                truncation: dict, offsets: list, sources: dict, histograms: list) -> str:
+                truncation: dict, offsets: list, sources: dict, histograms: list, left_out: list = ()) -> str:
     sizes = ordered((window["size"] for window in windows), SIZES)
     regions = ordered((window["region"] for window in windows), ())
     layers = ordered((row["master_layer"] for row in rows if row["kind"] == "total"), LAYERS)
@@ -195,6 +209,18 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
         lines += [f"### {title}", ""] + group_table(summary, group, values, heading) + [""]
     lines += ["Histograms of e are in `histograms/`, with the totals in the upper panel and the counted "
               "couplings in the lower one: " + ", ".join(f"`{name}`" for name in histograms) + ".", ""]
+
+    # List the windows that the label step left out
+    lines += ["## Windows left out", ""]
+    if left_out:
+        lines += [f"The label step left out {len(left_out)} windows, because the largest G/2 domain of each lay "
+                  "over its class's unknown limit or needed more memory than the study's budget. They have no "
+                  "label, so they are neither compared nor counted above. Unknowns given as at least a count are "
+                  "the quick lower bound that refused the domain.", ""]
+        lines += table_lines(["window", "size class", "region", "reason", "largest domain", "G/2 unknowns",
+                              "limit or need"], left_out_rows(left_out), 5) + [""]
+    else:
+        lines += ["No window was left out by the label step.", ""]
 
     # List the coefficient offsets
     lines += ["## Coefficient offsets", "",
@@ -255,7 +281,9 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
     commit = project_commit()
     lines += ["## Run", "",
               f"Run `{Path(run).name}` of study `{plan.get('study', 'unknown')}` compared {masters} masters in "
-              f"{len(windows)} windows of the size classes {', '.join(sizes) or 'none'}. "
+              f"{len(windows)} windows of the size classes {', '.join(sizes) or 'none'}"
+              + (f", and left out {len(left_out)} windows that the label step could not hold. " if left_out
+                 else ". ")
               + (f"The project was at commit `{commit}`." if commit else
                  "The project's commit was not known, because git could not tell it."), ""]
     return "\n".join(lines)
@@ -325,13 +353,14 @@ def write_histograms(folder: Path, rows: list, sizes: list) -> list:
 
 
 def write_report(run: Path, plan: dict, windows: list, rows: list, summary: dict, budget: dict,
-                 truncation: dict, offsets: list, sources: dict) -> list:
-    """Write RUN/report.md and RUN/histograms/; return the paths written."""
+                 truncation: dict, offsets: list, sources: dict, left_out: list = ()) -> list:
+    """Write RUN/report.md and RUN/histograms/ for the windows compared and those left out; return the
+    paths written."""
     run = Path(run)
     (run / "report.md").unlink(missing_ok=True)
     sizes = ordered((window["size"] for window in windows), SIZES)
     histograms = write_histograms(run / "histograms", rows, sizes)
     text = report_text(run, plan, windows, rows, summary, budget, truncation, offsets, sources,
-                       [f"histograms/{name}" for name in histograms])
+                       [f"histograms/{name}" for name in histograms], left_out)
     write_atomic(run / "report.md", text)
     return [run / "report.md"] + [run / "histograms" / name for name in histograms]
