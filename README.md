@@ -50,9 +50,12 @@ Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the 
 | `label: ID started, domain D needs X GB, K running with Y GB of B GB` | a window is given a worker |
 | `label: [k/n] ID done, ..., T s, peak P MiB` | a window's label is written |
 | `label: [k/n] ID done before, skipped` (`cut` and `extract`: `skipped, finished`) | a window was finished before from the same inputs |
+| `label: ID left out, domain D holds N unknowns on G/2, over the limit of L` | a window is left out (`over_limit = "leave out"`) |
 | `study: [4/5] label done in T s` | a step ends |
 
 The label workers share a memory budget, the study's `memory` key, in bytes. Before it solves anything, `label` counts the G/2 unknowns of each window's largest domain. In a small window that is the whole window, or each master alone on it where the shared grid is over the unknown limit. In a medium or large window it is the largest master's sub-domain. A window needs 0.6 GB plus 620 bytes per unknown of that domain. That estimate lies at or above every peak measured in the label runs of 2026-12-20 and 2026-12-21, from 2.0 GB on 2.5 M unknowns (`t04_00_s1` in the CI run of 846838c) to 15.8 to 16.4 GB on 26 to 27 M (the large bit lines, truncation runs), and 585 to 619 bytes an unknown above 9 M. Note that the peaks that the label files and the tables here give are MiB (the worker's `ru_maxrss` over 1024). The windows start largest first, and smaller ones fill the room beside those running, so the needs of the windows running never add up to more than the budget. A window whose need alone is over the budget, or whose domain is over its unknown limit, is refused before any window starts. The step then stops and names every refused window with its domain and, for the budget, both byte counts, so you can raise `memory` or leave the window out.
+
+If you set `over_limit = "leave out"` in the study file, `label` labels the other windows instead of stopping. For each refused window it writes `RUN/label/ID.left_out.json` in place of the label and prints a line. The record holds the reason (`unknown limit` or `memory budget`), the domain, its G/2 unknowns, the limit or the budget and the need in bytes, and the digest of the window's label inputs. Where the quick lower bound of the count refused the domain, the unknowns are that bound and `at_least` is true. When you run the study again with a higher limit or budget, a window that now fits is labelled and its record removed. `compare` leaves the window out of its rows and counts and lists it in the report (see Compare).
 
 Without `memory` the budget is 85% of the machine's physical memory, about 21.5 GB on the 8-core machine of these runs. That leaves room for the main process and the system, and it holds the 20.4 GB that a domain at the default study's large limit of 32 M unknowns needs. A fixed number of bytes would suit one machine only. The budget does not enter a label's inputs, so a study resumed with another budget keeps its finished windows.
 
@@ -92,8 +95,9 @@ A study file in `studies/` chooses the windows. You can list windows one by one,
 | `unknowns` | the most unknowns that the finer grid G/2 of one solver domain may have (default 15 000 000), one for every class or a table by size class such as `[unknowns]` with `large = 28000000` |
 | `spacing` | the largest cell `h` of G near the masters in µm (default 0.07) |
 | `memory` | the bytes that the label workers may hold at once, an integer such as `memory = 21_000_000_000` (default: 85% of the machine's memory, see Study command) |
+| `over_limit` | what `label` does with a window over its unknown limit or the memory budget: `"stop"` (default) stops the step, `"leave out"` labels the others and records the window as left out (see Study command) |
 
-An unknown key, region or size class, a missing seed, a `memory` that is not an integer of at least 1, a master list that is empty or names a conductor twice, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array, each with a word line and a bit line as masters, and one over a sense amplifier with four masters.
+An unknown key, region or size class, a missing seed, a `memory` that is not an integer of at least 1, an `over_limit` other than `"stop"` and `"leave out"`, a master list that is empty or names a conductor twice, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array, each with a word line and a bit line as masters, and one over a sense amplifier with four masters.
 
 ### Cut
 
@@ -455,11 +459,12 @@ Each layer is drawn as capiche draws it, the conductor's box grown by the layer'
 
 MAPE and MRSE follow the CapBench paper (section 4.1, equation 4): MAPE is the mean of |e| and MRSE the mean of e². They are taken over totals and, apart, over couplings whose label is at least 1% of the master's total, for all masters and per size class, main layer and region, and written to `RUN/compare_summary.csv`. Rows to the substrate are reported but not counted, and neither is a coupling that `tech/sky130A/truncation.toml` lists as a truncation miss. Each group of the summary carries the label error budget of its size class (the largest of its classes where it spans several), from `tech/sky130A/label_budget.toml` (see Error budget). A Magic table whose totals do not equal their parts, a malformed line, a label whose conductors differ from the manifest, or a budget table that is missing, garbled or lacks a class of the run stops the step.
 
-`compare` covers every window of `windows.json`, or those of the size classes that you give with `--size`. A window among them without its label or its Magic table stops the step before anything is written, with each such window named, and so does a label with masters but no `step` part (labels written before the step was kept must be labelled again).
+`compare` covers every window of `windows.json`, or those of the size classes that you give with `--size`. A window among them without its label or its Magic table stops the step before anything is written, with each such window named, and so does a label with masters but no `step` part (labels written before the step was kept must be labelled again). A window that `label` left out is neither compared nor counted, as long as its left-out record carries the digest of the window's present label inputs. A record of other inputs is stale and stops the step as a missing label would, and a garbled record, or a label and a record of the same window, stops it too.
 
 `RUN/report.md` is written for the reader of the run and holds, in this order:
 
 - MAPE and MRSE of the totals and of the counted couplings per size class, main layer and region, each with its count, and an empty cell where a group holds nothing counted
+- the windows that `label` left out, with size class, region, reason, domain, G/2 unknowns and the limit or the need
 - the coefficient offsets from `tech/sky130A/plate_offsets.toml`
 - the ten masters with the largest |e| of the total, equal errors in order of window and conductor
 - each class's label error budget and the truncation figures of `tech/sky130A/truncation.toml` beside Magic's MAPE
