@@ -21,7 +21,7 @@ This table keeps every finding of the first design review, which was made before
      - The whole domain of a large window holds 35 to 95 million unknowns (25 to 60 GB), so its sub-domain truncation error cannot be measured and no large label can be used.
      - critical
      - Truncation is measured against whole domains on medium windows and by 3 µm against 6 µm margins on large ones. A domain over the study's unknown limit (15 million by default) is refused before assembly with its count.
-     - ``tests/test_solver.py::test_unknown_limit_refuses_one_past``, ``tests/test_grid.py::test_sub_domain_one_unknown_past_the_limit_is_refused`` and ``tests/test_labels.py`` (a window's G/2 one unknown over the limit); ``scripts/truncation.py`` (runs of 2026-12-21) on the nested pair with the far shapes snapped: ``bl_1_44`` and ``wl_1_99_1`` of ``t07_08_m1`` against the whole domain (worst 0.052% on totals, 3.292% on couplings) and ``br_1_5`` and ``wl_0_93_14`` of ``t03_07_l1`` by 3 against 6 µm margins (0.370%, 18.472%, both on the 0.2 µm strip ``wl_0_93_14``); the other medium masters were not run and the other large masters' 6 µm references do not fit one worker, so the row stays on signoff/pending as farad-window:review:R2
+     - ``tests/test_solver.py::test_unknown_limit_refuses_one_past``, ``tests/test_grid.py::test_sub_domain_one_unknown_past_the_limit_is_refused`` and ``tests/test_labels.py`` (a window's G/2 one unknown over the limit); ``scripts/truncation.py`` (runs of 2026-12-21) on the nested pair with the far shapes snapped: the eight masters of ``t07_08_m1`` and ``t03_07_m1`` against the whole domain (worst 0.060% on totals; bit lines 0.325% on couplings; each word line misses on its coupling to the other port's word line, 3.3 to 15.4%) and seven of the eight masters of ``t07_08_l1`` and ``t03_07_l1`` by 3 against 6 µm margins (bit lines 0.007% on totals and 0.130% on couplings at most; ``wl_0_99`` 3.0% and ``wl_0_93_14`` 18.5% on a coupling, ``wl_0_93_14`` 0.370% on its total); ``wl_1_90`` was not run, so the row stays on signoff/pending as farad-window:review:R2
    * - R3
      - A 20 µm array window is crossed by 44 to 50 word and bit lines, all of them masters, against a cap of 40. Each such sub-domain needs about 17 GB.
      - major
@@ -118,7 +118,7 @@ A second review read the architecture and the specification and raised the cases
      - A word line across a large window needs a 6 µm margin run on about 24 by 12.3 µm, which holds 16 to 29 million unknowns against the 15 million limit. The run is refused, so the large class loses its word and bit lines, the nets that the study always selects.
      - major
      - ``h_max`` applies only near the master and the grid coarsens elsewhere, with the error of that measured on small windows. The 6 µm domain must fit the unknown limit before the large class is settled.
-     - ``tests/test_grid.py`` (cells of at most ``h`` within 0.5 µm of a master and of ``h_far`` elsewhere); on the nested pair with the far shapes snapped the word lines of the default study's large array windows hold 27.2 M (``wl_0_99``) and 29.5 M (``wl_1_90``) unknowns with a 3 µm margin and 35.3 M (``wl_0_99``) with 6 µm; the study lets a large sub-domain hold 32 M, one worker alone, and ``wl_0_99`` was labelled in 1015 core-s at 15.6 GB (``scripts/truncation.py``, run of 2026-12-21); its 6 µm reference does not fit (farad-window:label:large)
+     - ``tests/test_grid.py`` (cells of at most ``h`` within 0.5 µm of a master and of ``h_far`` elsewhere); on the nested pair with the far shapes snapped the word lines of the default study's large array windows hold 27.2 M (``wl_0_99``) and 29.5 M (``wl_1_90``) unknowns with a 3 µm margin and 35.3 M (``wl_0_99``) with 6 µm; the study lets a large sub-domain hold 32 M, and ``wl_0_99`` was labelled in 1015 core-s at 15.6 GiB on 3 µm and in 1096 s at 20.1 GiB on 6 µm, one worker alone (``scripts/truncation.py``, runs of 2026-12-21); ``wl_1_90`` was not run (farad-window:label:large)
 
 Building the solver and its graded grid raised more cases, each shown by a run. The nested pair of this release closes them.
 
@@ -204,7 +204,7 @@ The review of the extrapolated labels found five more cases, each with a run or 
      - A medium or large label was used once its truncation was measured, with no bound, and truncation moved couplings of at least 1% by 3 to 20% on the old grid.
      - major
      - Each class gets an error budget of the extrapolation's error plus the far spacing's, the truncation's and the snap's, each of the last three held to a quarter of the limits, and ``compare`` prints it beside Magic's error. ``label`` refuses a class whose truncation is not in ``tech/sky130A/truncation.toml`` for the run's settings, and ``compare`` leaves out each coupling listed there as a miss.
-     - ``tests/test_subdomains.py`` and ``tests/test_solver.py`` (a table without the class, or measured with other settings, is refused), ``tests/test_metrics.py`` (the budget against a hand sum, a listed miss left out); the budgets of 2026-12-21 are 0.432% / 1.174% (small), 0.389% / 6.043% (medium) and 0.771% / 20.225% (large) on totals and couplings, the medium and large couplings over a quarter through truncation and snap misses; stands on signoff/pending as farad-window:label:medium, farad-window:label:large, farad-window:label:snap and farad-window:review:R2
+     - ``tests/test_subdomains.py`` and ``tests/test_solver.py`` (a table without the class, or measured with other settings, is refused), ``tests/test_metrics.py`` (the budget against a hand sum, a listed miss left out, a total's miss kept); the budgets of 2026-12-21 are 0.432% / 1.174% (small), 0.502% / 1.726% (medium) and 0.771% / 1.730% (large) on totals and on the couplings that compare counts; the couplings that miss their quarter through truncation are listed and left out, and the snap's misses fall on the same couplings; stands on signoff/pending as farad-window:label:medium, farad-window:label:large, farad-window:label:snap and farad-window:review:R2
    * - U3
      - Two label workers on two cores run at about half the speed of one alone, so a stage budgeted at single-process rates runs over.
      - minor
@@ -246,7 +246,7 @@ The medium and large classes were counted on the nested pair before any of them 
      - The large class's reference with a 6 µm margin holds 24 to 38 M unknowns snapped (``bl_1_41`` 37.8 M, about 23 GB), so the truncation of most large masters cannot be measured on this machine, and their own 3 µm sub-domains hold 19 to 27 M, over the default limit.
      - major
      - The study's unknown limit can be set per size class, and the large class's truncation is measured on the masters whose 6 µm reference fits one worker alone. The masters that do not fit are listed.
-     - ``tests/test_masters.py`` and ``tests/test_solver.py`` (a limit per class is read and applied); ``scripts/truncation.py`` (see the README, Medium and large windows); the masters not measured stand on signoff/pending as farad-window:label:large
+     - ``tests/test_masters.py`` and ``tests/test_solver.py`` (a limit per class is read and applied); ``scripts/truncation.py`` (runs of 2026-12-21, see the README, Truncation): the 6 µm references of seven large masters, up to 37.8 M unknowns (``bl_1_41``, 1360 s, 21.0 GiB, one worker alone with nothing beside it); ``wl_1_90`` was not run and stands on signoff/pending as farad-window:label:large
    * - V4
      - Outside the array the same snap moves couplings far past a quarter of the limits. In the decoder window ``t10_02_m1`` the couplings of ``decode_8`` to ``decode_9`` (2.5% of its total) and of ``Z_n1_134`` to ``vssd1_6`` (1.2%) moved by 10.1% and 12.3%, and the large decoder word line ``wl_1_12`` moved 0.32% on its total, because lines beyond 0.5 µm still carry couplings of 1 to 5% there and an edge moved by 0.05 µm changes their gap by up to a tenth.
      - major
