@@ -25,7 +25,7 @@ def wire(name, layer, x0, x1, length):
 
 
 def make_run(folder, sides, size="small", memory=None):
-    """Write a run folder by hand: one window per side, two met1 wires and an li1 stub in each, with
+    """Write a run folder directly: one window per side, two met1 wires and an li1 stub in each, with
     Magic's table of made-up values beside it, as cut and extract would leave them."""
     folder.mkdir(parents=True, exist_ok=True)
     for part in ("win", "magic"):
@@ -401,7 +401,7 @@ def test_study_stopped_after_its_second_window_resumes_to_the_same_comparison(tm
     Real: the study command's steps and their order, the label step (counting,
     scheduling, skipping and tiny solves of under 0.1 M unknowns) and compare.
     Stubbed: the kit, plan, cut and extract, whose windows, manifests and
-    Magic tables (made-up values) are written by hand into the run folders.
+    Magic tables (made-up values) are written directly into the run folders.
     """
     path, called = study
     sides = [1.0, 1.5, 1.2]

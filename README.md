@@ -380,7 +380,7 @@ In the array the snap moves no total by more than 0.006%, but two of its three m
 | large | `t03_07_l1` | `br_1_5` | 19 350 323 | 6 µm margin | 24 127 270 | 0.007% | 32 | 0.079% (`br_1_5` to `n6_991`) |
 | large | `t03_07_l1` | `wl_0_93_14` | 12 226 361 | 6 µm margin | 20 212 493 | 0.370% | 9 | 18.472% (`wl_0_93_14` to `wl_1_92`) |
 
-Every bit line holds, with no total moving by more than 0.007% and no coupling by more than 0.325%. Every word line misses on one coupling, its coupling to the other port's word line of the same row (`wl_1_R` to `wl_0_R`), which is 1.4 to 1.6% of its total and moves by 3.0 to 15.4% from the sub-domain to its reference. The totals of the word lines hold, except that of the 0.2 µm strip `wl_0_93_14` along the top edge of `t03_07_l1`, which moves 0.370%, and whose couplings to `vssd1_1` and `wl_1_92` move 2.9% and 18.5%. The sub-domain's lattice for the far shapes starts at its own corner, so a probe fixed the lattice to the layout's origin for `wl_1_99_1` and its whole domain. The coupling then moved 3.259% instead of 3.292%, so the misses are the truncation's and not the snap's. `compare` leaves each listed coupling miss out of its counts, and the budget below carries the worst change of the couplings kept (0.365% medium, 0.480% large).
+Every bit line holds, with no total moving by more than 0.007% and no coupling by more than 0.325%. Every word line but one misses on one coupling, its coupling to the other port's word line of the same row (`wl_1_R` to `wl_0_R`), which is 1.4 to 1.6% of its total and moves by 3.0 to 15.4% from the sub-domain to its reference. The exception is the 0.2 µm strip `wl_0_93_14` along the top edge of `t03_07_l1`, whose total moves 0.370% and whose couplings to `vssd1_1` and to `wl_1_92` of the next row move 2.9% and 18.5%. The other word lines' totals hold. `compare` leaves a miss out only in the window where it was measured, so the same kind of coupling in other array windows is counted (`farad-window:label:truncation:kind`). The sub-domain's lattice for the far shapes starts at its own corner, so a probe fixed the lattice to the layout's origin for `wl_1_99_1` and its whole domain. The coupling then moved 3.259% instead of 3.292%, so the misses are the truncation's and not the snap's. `compare` leaves each listed coupling miss out of its counts, and the budget below carries the worst change of the couplings kept (0.365% medium, 0.480% large).
 
 A wider margin was not chosen for either class. For a medium array window the whole domain, the reference here, holds 15.3 to 22.0 M unknowns on G/2 and took 522 to 699 s a master at 8.7 to 12.5 GiB, within the medium limit, but the periphery's whole domains hold 32 to 42 M with every shape drawn, over it, and a margin per region with its own truncation entry is not built. For a large window the 6 µm margin holds 32.7 to 37.8 M for the bit lines, over the large limit of 32 M, and took 1096 to 1360 s at 18.1 to 21.0 GiB, one worker alone on this machine. `wl_1_90` of `t03_07_l1` (29.5 M at 3 µm) was not run (`farad-window:label:large`).
 
