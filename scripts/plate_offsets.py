@@ -34,7 +34,8 @@ OVERHANG = 3.0             # um, least
 # open one (walls 16 um beside and above the plates), to show what the walls take
 DOMAINS = {"label": (MARGIN, HEADROOM), "open": (16.0, 16.0)}   # um beside, um above
 LIMIT = 4_000_000          # unknowns on G/2
-CHECK = 0.02               # largest share between the solver's area part and the closed form
+# Hold the solver's area part to the closed form within the limit of the solver's closed-form cases
+CHECK = 0.005
 
 
 def gap(stack, upper: str, lower: str) -> float:
