@@ -63,7 +63,8 @@ def run_label(args):
     one_thread()
     from .extraction.label import label_run
 
-    label_run(Path(args.run), jobs=args.jobs, sizes=tuple(args.size or ("small", "medium", "large")))
+    label_run(Path(args.run), jobs=args.jobs, sizes=tuple(args.size or ("small", "medium", "large")),
+              only=args.window, hostfile=args.hostfile, ranks=args.ranks)
 
 
 def run_compare(args):
@@ -120,6 +121,10 @@ def main(argv=None):
                       help="windows at once at most (default: cores; the study's memory budget also holds)")
     step.add_argument("--size", action="append", choices=("small", "medium", "large"),
                       help="label only the windows of this size class (repeat for more; default: all)")
+    step.add_argument("--window", metavar="ID", help="label only this window, such as t06_05_s1")
+    step.add_argument("--hostfile", metavar="FILE",
+                      help="an MPI host file: solve each domain on the ranks that it places, one window at a time")
+    step.add_argument("--ranks", type=int, default=0, help="ranks of each domain with --hostfile")
     step.set_defaults(action=run_label)
 
     step = steps.add_parser("compare", help="Magic against the labels: RUN/compare.csv, RUN/report.md and "

@@ -261,7 +261,6 @@ def test_label_repeats_bit_for_bit_and_leaves_the_caller_generator_alone(stack):
 
 
 def test_warm_start_gives_the_same_label_in_fewer_iterations(stack):
-    from farad_window.extraction.grid import refined
     from farad_window.extraction.solver import solve
 
     problem = two_far_masters(stack)
@@ -269,7 +268,7 @@ def test_warm_start_gives_the_same_label_in_fewer_iterations(stack):
     fine = halved(coarse)
     lower = solve(problem, ["a"], grid=coarse, keep=True)
     cold = solve(problem, ["a"], grid=fine)
-    warm = solve(problem, ["a"], grid=fine, initial=refined(lower.potentials, fine))
+    warm = solve(problem, ["a"], grid=fine, start=lower.potentials)
     print(f"G/2 iterations: {cold.iterations} cold, {warm.iterations} from G")
     assert warm.iterations[0] < cold.iterations[0]
     assert warm.matrix.total("a") == pytest.approx(cold.matrix.total("a"), rel=1e-6)

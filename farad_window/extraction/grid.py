@@ -331,18 +331,21 @@ def nested_footprint(polygon, grid: Grid) -> tuple[slice, slice, np.ndarray]:
     return fine_rows, fine_columns, fine
 
 
-def node_owners(problem: Problem, grid: Grid) -> np.ndarray:
+def node_owners(problem: Problem, grid: Grid, whole: bool = True) -> np.ndarray:
     """Return each node's conductor index, len(conductors) for the substrate plane, -1 when free.
 
     A Manhattan shape's edges lie on grid lines, so it is marked by its
     outline on every level. A shape with a 45 degree edge keeps the staircase
     of the grid's root. Two conductors that touch, and a conductor that no node
-    reaches, stop the step.
+    reaches, stop the step. A grid that is one rank's block of the domain
+    (whole False) may miss conductors, which the solver then checks over
+    every block.
     """
     index = {name: number for number, name in enumerate(problem.conductors)}
     substrate = len(problem.conductors)
     owner = np.full(grid.shape, -1, dtype=np.int32)
-    if problem.substrate:
+    # Mark the substrate plane z = 0, which a block cut along z may not hold
+    if problem.substrate and grid.z[0] <= SNAP:
         owner[:, :, 0] = substrate
     for prism in problem.prisms:
         number = index[prism.conductor]
@@ -363,14 +366,24 @@ def node_owners(problem: Problem, grid: Grid) -> np.ndarray:
                             f"{problem.conductors[others[0]]} touch; they would be one node")
         block[hit] = number
 
-    # Stop on a conductor that no grid node reaches
+    if whole:
+        check_reached(problem, present_owners(owner, substrate))
+    return owner
+
+
+def present_owners(owner: np.ndarray, substrate: int) -> np.ndarray:
+    """Return which conductors, and last the substrate, own at least one node."""
     present = np.zeros(substrate + 1, dtype=bool)
     present[np.unique(owner[owner >= 0])] = True
+    return present
+
+
+def check_reached(problem: Problem, present: np.ndarray) -> None:
+    """Stop on a conductor that no grid node reaches."""
     missing = [name for name, seen in zip(problem.conductors, present) if not seen]
     if missing:
         raise FlowError(f"{problem.name}: conductor {missing[0]} is floating: no grid node lies on it"
                         + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""))
-    return owner
 
 
 def grown(polygon: np.ndarray, width: float) -> np.ndarray:

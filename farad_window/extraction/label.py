@@ -2,7 +2,9 @@
 
 import io
 import json
+import math
 import os
+import sys
 import time
 import zipfile
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -14,9 +16,9 @@ import numpy as np
 from .. import FlowError
 from ..study import OVER_LIMIT, digest, read_toml, read_windows, unknown_limit, write_atomic
 from .capmatrix import CapMatrix
-from .grid import (NEAR, SNAP, Grid, Prism, Problem, box_of, count_unknowns, halved, make_grid, refined,
+from .grid import (NEAR, SNAP, Grid, Prism, Problem, box_of, count_unknowns, halved, make_grid,
                    snap_far)
-from .solver import TOLERANCE, UNKNOWN_LIMIT, Refused, Result, owners_within, solve
+from .solver import ENGINE, TOLERANCE, UNKNOWN_LIMIT, Refused, Result, mark, one_rank, owners_within, solve
 from .stack import Stack, read_stack, stack_path
 
 # Set h by the 3-D crops (scripts/crops.py spacing, run of 2026-12-21): the coarsest spacing whose
@@ -42,6 +44,7 @@ HEADROOM = 2.0          # um of domain above the top of the highest conductor la
 # unknown above 9 M
 MEMORY_PER_UNKNOWN = 620        # bytes
 MEMORY_BASE = 600_000_000       # bytes
+MEMORY_PER_RANK = 300_000_000   # bytes, each rank after the first
 MEMORY_SHARE = 0.85     # of the machine's memory, the label workers' budget when the study gives none
 LABEL_VERSION = 2       # bump when a label changes for the same inputs
 # Give each master of a medium or large window its own sub-domain, its box grown by the class's
@@ -87,22 +90,24 @@ def family(problem: Problem, masters, levels: int = 2, axes=(0, 1, 2)) -> list[G
 
 
 def solve_levels(problem: Problem, masters: list, grids: list, limit: int = UNKNOWN_LIMIT, log=None,
-                 what: str = "") -> list[Result]:
+                 what: str = "", comm=None, progress=None) -> list[Result]:
     """Solve the masters on each grid of a nested family, G first in the list.
 
     The finest grid is counted, and refused when over the limit, before any
     level is solved. Each level after G starts from the potentials of the one
     before it, interpolated onto its nodes, which saves about a fifth of the
-    iterations.
+    iterations. comm holds the ranks that share each solve; without it the
+    levels are solved in this process.
     """
+    comm = comm or one_rank()
     finest = len(grids) - 1
-    owner = owners_within(problem, grids[finest], limit, f"{what} on {level_name(finest)}")
-    results, initial = [], None
+    marked = mark(problem, grids[finest], comm, limit, f"{what} on {level_name(finest)}")
+    results, start = [], None
     for number, grid in enumerate(grids):
-        result = solve(problem, masters, limit, log, grid=grid, owner=owner if number == finest else None,
-                       what=f"{what} on {level_name(number)}", initial=initial, keep=number < finest)
-        initial = None if number == finest else refined(result.potentials, grids[number + 1])
-        result.potentials = None
+        result = solve(problem, masters, limit, log, grid=grid, what=f"{what} on {level_name(number)}",
+                       start=start, keep=number < finest, comm=comm, progress=progress,
+                       marked=marked if number == finest else None)
+        start, result.potentials = result.potentials, None
         results.append(result)
     return results
 
@@ -189,8 +194,9 @@ class Domain:
     masters: list
     box: tuple
     levels: list
-    cpu_s: float
+    cpu_s: float            # processor seconds of this process and of the ranks it started
     snapped: int = 0        # far shapes moved onto the lattice
+    wall_s: float = 0.0
 
     @property
     def unknowns(self) -> int:
@@ -198,13 +204,24 @@ class Domain:
 
     def record(self) -> dict:
         return {"name": self.name, "masters": self.masters, "box": [round(value, 6) for value in self.box],
-                "unknowns": self.unknowns, "cpu_s": round(self.cpu_s, 3), "snapped": self.snapped,
+                "unknowns": self.unknowns, "cpu_s": round(self.cpu_s, 3), "wall_s": round(self.wall_s, 3),
+                "snapped": self.snapped, "ranks": self.ranks, "peak_mb": round(self.peak_mb, 1),
                 "levels": [{"level": level_name(number), "unknowns": result.unknowns, "grid": list(result.shape),
                             "iterations": result.iterations, "residuals": result.residuals,
                             "setup_s": round(result.setup_s, 3),
                             "solve_s": [round(value, 3) for value in result.solve_s],
-                            "asymmetry": result.asymmetry}
+                            "asymmetry": result.asymmetry, "ranks": result.ranks,
+                            "peak_mb": [round(value, 1) for value in result.peak_mb]}
                            for number, result in enumerate(self.levels)]}
+
+    @property
+    def ranks(self) -> int:
+        return self.levels[-1].ranks
+
+    @property
+    def peak_mb(self) -> float:
+        """Return the sum of the ranks' peak resident memory in MiB, each taken over both levels."""
+        return float(sum(self.levels[-1].peak_mb))
 
 
 @dataclass
@@ -261,13 +278,14 @@ def largest_domain(problem: Problem, masters: list, margin: float | None, limit:
 
 
 def solve_domains(problem: Problem, masters: list, margin: float | None, limit: int = UNKNOWN_LIMIT,
-                  log=None, snap: tuple | None = None) -> Labels:
+                  log=None, snap: tuple | None = None, launcher=None) -> Labels:
     """Label the masters on G and G/2: on one shared domain (margin None) or each on its own sub-domain.
 
     Where the shared grid's G/2 is over the limit, each master is solved alone
     on the whole domain with its own fine zone. With snap (a distance and a
     pitch), each domain's far shapes are moved onto the pitch lattice round
-    its masters first.
+    its masters first. Each domain is solved on the launcher's ranks where one
+    is given, else in this process.
     """
     say_line = log or (lambda line: None)
     parts = domain_parts(problem, masters, margin)
@@ -277,12 +295,15 @@ def solve_domains(problem: Problem, masters: list, margin: float | None, limit: 
     domains = []
     while parts:
         part, part_masters, what = parts.pop(0)
-        begin = time.process_time()
+        begin, wall = cpu_seconds(), time.perf_counter()
         moved = 0
         if snap is not None:
             part, moved = snap_far(part, part_masters, *snap)
         try:
-            lower, upper = solve_levels(part, part_masters, family(part, part_masters), limit, log, what)
+            if launcher is None:
+                lower, upper = solve_levels(part, part_masters, family(part, part_masters), limit, log, what)
+            else:
+                lower, upper = launcher.solve_levels(part, part_masters, limit=limit, log=log, what=what)
         except Refused as refusal:
             if margin is not None or len(part_masters) == 1:
                 raise
@@ -300,9 +321,18 @@ def solve_domains(problem: Problem, masters: list, margin: float | None, limit: 
             columns["fine"][rows, at] = upper.matrix.matrix[:, column]
             substrate[at] = extrapolate(lower.substrate[column], upper.substrate[column])
         domains.append(Domain(part.name, part_masters, tuple(part.domain[:4]), [lower, upper],
-                              time.process_time() - begin, moved))
+                              cpu_seconds() - begin, moved, time.perf_counter() - wall))
     matrices = {key: CapMatrix(names, value, masters) for key, value in columns.items()}
     return Labels(matrices["label"], matrices["coarse"], matrices["fine"], substrate, domains)
+
+
+def cpu_seconds() -> float:
+    """Return the processor seconds of this process and of the child processes that it has waited for,
+    which hold an mpirun job's ranks."""
+    import resource
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 # Windows
@@ -512,12 +542,17 @@ def label_digest(run: Path, plan: dict, window: dict) -> str:
     return window_inputs(Path(run), {**window, "seed": plan["seed"]}, stack, plan.get("spacing") or H)["inputs"]
 
 
-def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: float) -> dict:
+def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: float, cores=None,
+                 hostfile: str | None = None, ranks: int = 1) -> dict:
     """Label one window's masters unless a label of the same inputs is there; return its record.
 
     A small window's masters share one domain; in a medium or large window each
-    master has its own sub-domain.
+    master has its own sub-domain. Each domain is solved under mpirun, one rank
+    on each of cores, or on ranks ranks placed by a host file; with neither the
+    domains are solved in this process.
     """
+    from .ranks import Launcher
+
     stack = read_stack(Path(stack_file))
     given = window_inputs(run, window, stack, h_max)
     manifest, masters, inputs, out = given["manifest"], given["masters"], given["inputs"], given["out"]
@@ -532,11 +567,17 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
                 "grid": [0, 0, 0], "h_max": h_max, "h_far": h_far, "margin": margin, "domains": []}
         write_label(out, CapMatrix([], np.zeros((0, 0))), meta)
         return meta
+    launcher = None
+    if cores or hostfile:
+        launcher = Launcher(len(cores) if cores else ranks, run / "label" / f"{window['id']}.ranks",
+                            tuple(cores) if cores else None, hostfile)
     start = time.perf_counter()
     # Print the grid and each master's solve as they come, from the worker
     labels = solve_domains(window_problem(manifest, stack, h_max, h_far), masters, margin, limit,
-                           log=lambda line: print(f"label:{line}", flush=True), snap=settings["snap"])
+                           log=lambda line: print(f"label:{line}", flush=True), snap=settings["snap"],
+                           launcher=launcher)
     domains = labels.domains
+    own_mb = peak_memory_mb()
     meta = {"window": window["id"], "inputs": inputs, "masters": masters,
             "unknowns": max(domain.unknowns for domain in domains),
             "grid": list(domains[0].levels[-1].shape),
@@ -547,16 +588,19 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
                         for value in result.solve_s],
             "cpu_s": round(sum(domain.cpu_s for domain in domains), 3),
             "time_s": round(time.perf_counter() - start, 3), "h_max": h_max, "h_far": h_far, "margin": margin,
-            "snap": settings["snap"],
-            "order": ORDER, "peak_mb": round(peak_memory_mb(), 1), "domains": [domain.record() for domain in domains],
+            "snap": settings["snap"], "order": ORDER, "engine": ENGINE,
+            "ranks": max(domain.ranks for domain in domains), "cores": list(cores) if cores else None,
+            "peak_mb": round(own_mb if launcher is None else own_mb + max(domain.peak_mb for domain in domains), 1),
+            "domains": [domain.record() for domain in domains],
             "substrate_fF": [float(value * 1e15) for value in labels.substrate]}
     write_label(out, labels.matrix, meta, labels.fine, labels.step)
     return meta
 
 
-def memory_need(unknowns: int) -> int:
-    """Return the bytes that the label of a domain of this many G/2 unknowns holds at its peak."""
-    return MEMORY_BASE + MEMORY_PER_UNKNOWN * unknowns
+def memory_need(unknowns: int, ranks: int = 1) -> int:
+    """Return the bytes that the label of a domain of this many G/2 unknowns holds at its peak on so
+    many ranks."""
+    return MEMORY_BASE + MEMORY_PER_RANK * (ranks - 1) + MEMORY_PER_UNKNOWN * unknowns
 
 
 def memory_default() -> int:
@@ -627,21 +671,25 @@ def read_left_out(path: Path) -> dict:
     return record
 
 
-def packed(waiting: list, need, running: int, used: int, budget: int, jobs: int, alone: bool = False) -> list:
+def packed(waiting: list, need, running: int, used: int, budget: int, jobs: int, alone: bool = False,
+           share=None, free: int = 0) -> list:
     """Return the waiting tasks to start now.
 
     The largest need goes first and smaller ones fill the room beside it, while
     workers are free and the needs of the tasks running and started stay within
     the budget. With alone, a task over the budget starts when nothing else runs.
+    With share, each task also takes that many of the free cores.
     """
     chosen = []
     for task in sorted(waiting, key=lambda task: -need(task)):
         if running + len(chosen) >= jobs:
             break
         size = need(task)
-        if used + size <= budget or (alone and running + len(chosen) == 0):
+        cores = share(task) if share else 0
+        if (used + size <= budget or (alone and running + len(chosen) == 0)) and (not share or cores <= free):
             chosen.append(task)
             used += size
+            free -= cores
     return chosen
 
 
@@ -711,27 +759,60 @@ def count_needs(run: Path, windows: list, stack_file: str, h_max: float, budget:
     return done, needs, records
 
 
-def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "large")) -> list:
-    """Label the windows of a run folder into RUN/label/ID.npz, those of the given size classes;
-    return the records of the windows labelled.
+def ranks_cap(plan: dict, path: Path, cores: int) -> int:
+    """Return the most ranks that one domain may take: the plan's ranks key, else every core."""
+    ranks = plan.get("ranks")
+    if ranks is None:
+        return cores
+    if not isinstance(ranks, int) or isinstance(ranks, bool) or ranks < 1:
+        raise FlowError(f"{path}: ranks must be a count of at least 1, not {ranks!r}")
+    return ranks
+
+
+def core_share(need: int, budget: int, cores: int, cap: int) -> int:
+    """Return the cores that a window's ranks take: its share of the memory budget times the cores,
+    rounded up, at least one and at most cap.
+
+    The share depends on the window and the machine alone, never on what else
+    runs, so a window is solved on the same ranks in every run and its label
+    repeats bit for bit.
+    """
+    return max(1, min(cap, cores, math.ceil(cores * need / budget)))
+
+
+def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "large"), only: str | None = None,
+              hostfile: str | None = None, ranks: int = 0) -> list:
+    """Label the windows of a run folder into RUN/label/ID.npz, those of the given size classes or the
+    one window only; return the records of the windows labelled.
 
     Each window's largest domain is counted first, and a window starts only
-    when its need and those of the windows running fit the run's memory budget.
-    A window over its unknown limit or the budget stops the step, or where
-    windows.json says "leave out", gets RUN/label/ID.left_out.json instead.
+    when its need and those of the windows running fit the run's memory budget
+    and its share of the cores is free. Its domains are solved under mpirun on
+    those cores. A window over its unknown limit or the budget stops the step,
+    or where windows.json says "leave out", gets RUN/label/ID.left_out.json
+    instead. With a host file, windows are solved one at a time on ranks ranks
+    placed by it, and the budget of this machine does not apply.
     """
     plan = read_windows(run)
     budget = memory_budget(plan, run / "windows.json")
     mode = over_limit(plan, run / "windows.json")
+    machine = sorted(os.sched_getaffinity(0))
+    cap = ranks_cap(plan, run / "windows.json", len(machine))
+    if hostfile:
+        if not ranks:
+            raise FlowError("label: a host file needs --ranks, the ranks of each domain")
+        budget = sys.maxsize
     h_max = plan.get("spacing") or H
     stack_file = str(stack_path())
     read_stack(Path(stack_file))
     table_path = truncation_path(stack_file)
     table = read_truncation(table_path)
     (run / "label").mkdir(exist_ok=True)
+    if only is not None and only not in [window["id"] for window in plan["windows"]]:
+        raise FlowError(f"{run / 'windows.json'} has no window {only}")
     windows, others = [], 0
     for window in plan["windows"]:
-        if window["size"] not in sizes:
+        if window["size"] not in sizes or (only is not None and window["id"] != only):
             others += 1
             continue
         if "masters" not in window:
@@ -741,15 +822,17 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
         if settings["margin"] is not None:
             check_truncation(table, table_path, window, h_max, settings)
         windows.append({**window, "seed": plan["seed"], "limit": unknown_limit(plan, window["size"])})
-    jobs = jobs or default_jobs()
+    jobs = 1 if hostfile else jobs or default_jobs()
     limits = ", ".join(f"{size} {unknown_limit(plan, size)}" for size in ("small", "medium", "large"))
-    log(f"label: {len(windows)} windows, at most {jobs} at once within a memory budget of {budget} bytes "
-        f"({gigabytes(budget)}), unknown limit on G/2 {limits}, G of {h_max} um "
-        f"near the masters and h_far farther than {NEAR} um ("
+    where = (f"on {ranks} ranks a domain placed by {hostfile}" if hostfile else
+             f"within a memory budget of {budget} bytes ({gigabytes(budget)}) and {len(machine)} cores, "
+             f"at most {cap} ranks a domain")
+    log(f"label: {len(windows)} windows, at most {jobs} at once {where}, unknown limit on G/2 {limits}, "
+        f"G of {h_max} um near the masters and h_far farther than {NEAR} um ("
         + ", ".join(f"{size} {class_grid(size, h_max, 'array')['h_far']}" for size in FAR_SPACINGS) + " um), "
         f"extrapolated with order {ORDER:.4g}; a window over its limit or the budget "
         + ("is left out" if mode == "leave out" else "stops the step")
-        + (f"; {others} windows of other size classes left out" if others else ""))
+        + (f"; {others} windows of other size classes left out" if others and only is None else ""))
     records, needs, left_out = count_needs(run, windows, stack_file, h_max, budget, jobs, log,
                                            leave_out=mode == "leave out")
 
@@ -764,20 +847,38 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
     waiting = [window for window in windows if window["id"] in needs]
     total = len(records) + len(needs)
 
+    # Give each window its share of the cores, fewer where the ranks' own memory would pass the budget
+    shares = {}
+    for window in waiting:
+        need = needs[window["id"]]
+        share = core_share(need["bytes"], budget, len(machine), cap)
+        while share > 1 and memory_need(need["unknowns"], share) > budget:
+            share -= 1
+        shares[window["id"]] = ranks if hostfile else share
+
     def need(window):
-        return needs[window["id"]]["bytes"]
+        return memory_need(needs[window["id"]]["unknowns"], shares[window["id"]])
+
+    def share(window):
+        return 0 if hostfile else shares[window["id"]]
 
     # Give each window a fresh worker, so its peak memory is its own, and start none beyond the
     # budget, so a failure stops the run soon
+    free = list(machine)
     with ProcessPoolExecutor(max_workers=jobs, max_tasks_per_child=1) as pool:
         running = {}
         while waiting or running:
-            used = sum(need(window) for window in running.values())
-            for window in packed(waiting, need, len(running), used, budget, jobs):
+            used = sum(need(window) for window, _ in running.values())
+            for window in packed(waiting, need, len(running), used, budget, jobs, share=share, free=len(free)):
                 waiting.remove(window)
-                running[pool.submit(label_window, run, window, stack_file, window["limit"], h_max)] = window
+                cores, free = free[:share(window)], free[share(window):]
+                running[pool.submit(label_window, run, window, stack_file, window["limit"], h_max,
+                                    cores or None, hostfile, shares[window["id"]])] = (window, cores)
                 used += need(window)
-                log(f"label: {window['id']} started, domain {needs[window['id']]['domain']} needs "
+                placed = f"{ranks} ranks by {hostfile}" if hostfile else \
+                    f"{len(cores)} rank{'s' if len(cores) > 1 else ''} on core{'s' if len(cores) > 1 else ''} " \
+                    + ",".join(map(str, cores))
+                log(f"label: {window['id']} started on {placed}, domain {needs[window['id']]['domain']} needs "
                     f"{gigabytes(need(window))}, {len(running)} running with {gigabytes(used)} of "
                     f"{gigabytes(budget)}")
             if not running:
@@ -785,7 +886,8 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
                                 f"{len(waiting)} waiting")
             ended, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in ended:
-                window = running.pop(future)
+                window, cores = running.pop(future)
+                free = sorted(free + cores)
                 try:
                     record = future.result()
                 except FlowError:
@@ -801,5 +903,6 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
                     log(f"{done} done, {len(record['masters'])} masters, {record['unknowns']} unknowns on G/2"
                         f"{' (largest sub-domain)' if record.get('margin') else ''}, "
                         f"iterations {record['iterations']}, asymmetry {record['asymmetry']:.1e}, "
-                        f"{record['time_s']:.1f} s, peak {record.get('peak_mb', 0):.0f} MiB")
+                        f"{record['time_s']:.1f} s on {record.get('ranks', 1)} ranks, "
+                        f"peak {record.get('peak_mb', 0):.0f} MiB")
     return [records[window["id"]] for window in windows if window["id"] in records]

@@ -1,27 +1,30 @@
 """Finite-volume field solver"""
 
+import resource
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 import scipy.sparse as sparse
 
 from .. import FlowError
 from .capmatrix import CapMatrix
-from .grid import Grid, Problem, count_unknowns, fewest_unknowns, footprint, grown, make_grid, node_owners
+from .grid import (Grid, Problem, check_reached, count_unknowns, fewest_unknowns, footprint, grown, make_grid,
+                   node_owners, present_owners, refined)
 from .stack import EPSILON0
 
-TOLERANCE = 1e-8        # relative residual of each solve
+TOLERANCE = 1e-8        # relative residual of each solve, against the right-hand side
 MAX_ITERATIONS = 400
-# Drop connections weaker than this share in the AMG hierarchy: on a graded window grid
-# (scripts/amg_strength.py on t04_00_s1 at h_far 0.4 um, run of 2026-12-20) one solve took
-# 17 iterations and 12.2 s against 45 and 21.2 s with pyamg's default of 0, for a set-up of
-# 7.6 s against 6.1 s
-STRENGTH = 0.01
 UNKNOWN_LIMIT = 15_000_000
-# Seed the random start vector of pyamg's spectral-radius estimate, which it draws from NumPy's
-# global generator, so that a label repeats bit for bit
-AMG_SEED = 20261221
+# Precondition CG with hypre's BoomerAMG. HMIS coarsening with a strong threshold of 0.25 and
+# two levels of aggressive coarsening hold the hierarchy near 570 bytes an unknown; without
+# them it needs about 1,100. On the G/2 of t04_00_s1 (2.5 M unknowns, one rank, probe of
+# 2026-12-21) these settings took 5.1 s to set up and 7.9 to 10.1 s a solve in 21 to 23
+# iterations, against 21.7 s and 7 iterations for the same without aggressive coarsening.
+AMG = {"coarsen_type": "HMIS", "strong_threshold": 0.25, "agg_nl": 2, "interp_type": "ext+i", "P_max": 4}
+OPTIONS_PREFIX = "farad_"
+ENGINE = "PETSc CG, hypre BoomerAMG"
+PACKAGES = "python3-petsc4py, python3-mpi4py and openmpi-bin"
 
 
 # Permittivity
@@ -174,60 +177,221 @@ def edge_coefficients(grid: Grid, eps: tuple) -> list[np.ndarray]:
     return coefficients
 
 
-# Assembly and solve
+# PETSc and MPI
 
-def assemble(owner: np.ndarray, coefficients: list, count: int):
-    """Return the free-node matrix, the free-to-conductor couplings and the conductor-to-conductor ones.
+def petsc():
+    """Return petsc4py's PETSc module, or stop naming the Debian packages that bring it."""
+    try:
+        import petsc4py
 
-    count is the number of fixed bodies, the substrate included.
+        petsc4py.init([])
+        from petsc4py import PETSc
+    except ImportError as error:
+        raise FlowError(f"the solver needs PETSc with hypre through petsc4py ({error}); install the Debian "
+                        f"packages {PACKAGES} and run scripts/setup.sh") from error
+    return PETSc
+
+
+def world():
+    """Return the communicator of every rank of this job: one rank in-process, more under mpirun."""
+    petsc()
+    from mpi4py import MPI
+
+    return MPI.COMM_WORLD
+
+
+def one_rank():
+    petsc()
+    from mpi4py import MPI
+
+    return MPI.COMM_SELF
+
+
+def agreed(comm, step):
+    """Run step on every rank and return its value; where a rank fails, every rank raises the
+    first failing rank's error, so no rank waits alone in a later collective call."""
+    try:
+        value, error = step(), None
+    except Exception as caught:
+        value, error = None, caught
+    errors = comm.allgather(None if error is None else wrapped(error, comm.rank, comm.size))
+    for failed in errors:
+        if failed is not None:
+            raise failed
+    return value
+
+
+def wrapped(error: Exception, rank: int, size: int) -> Exception:
+    """Return an error that pickles, naming the rank where the job has more than one."""
+    if isinstance(error, FlowError):
+        return error
+    where = f" on rank {rank} of {size}" if size > 1 else ""
+    return FlowError(f"the solver failed{where}: {type(error).__name__}: {error}")
+
+
+def summed(comm, value: np.ndarray) -> np.ndarray:
+    """Return the sum of every rank's array, added in rank order so that it repeats bit for bit."""
+    parts = comm.allgather(value)
+    total = np.zeros_like(parts[0])
+    for part in parts:
+        total += part
+    return total
+
+
+# Blocks of rows
+
+def blocks(shape: tuple, ranks: int) -> tuple[int, list]:
+    """Return the axis that the ranks' blocks cut, the one with the most nodes, and each rank's planes
+    (first, one past the last) along it."""
+    axis = int(np.argmax(shape))
+    planes = shape[axis]
+    if ranks > planes:
+        raise FlowError(f"{ranks} ranks cannot share the {planes} planes of a {' x '.join(map(str, shape))} grid")
+    bounds = [planes * rank // ranks for rank in range(ranks + 1)]
+    return axis, list(zip(bounds[:-1], bounds[1:]))
+
+
+def slab(grid: Grid, axis: int, first: int, last: int) -> Grid:
+    """Return the planes first to last - 1 of a grid along an axis, with the grid's parent kept for
+    the staircase of 45 degree edges."""
+    lines = [grid.x, grid.y, grid.z]
+    lines[axis] = lines[axis][first:last]
+    return Grid(*lines, parent=grid.parent)
+
+
+def in_frame(array: np.ndarray, axis: int) -> np.ndarray:
+    """Return a node or edge array with the cut axis first, the order in which rows are numbered."""
+    return np.moveaxis(array, axis, 0)
+
+
+@dataclass
+class Block:
+    """One rank's rows: its planes along the cut axis, with a ghost plane on each side where the
+    domain goes on."""
+
+    axis: int
+    first: int              # first own plane in the domain
+    last: int               # one past the last own plane
+    low: int                # first plane held, the ghost below where there is one
+    high: int               # one past the last plane held
+    row: int = 0            # global number of the first own row
+    rows: int = 0           # own rows
+
+    @property
+    def own(self) -> slice:
+        return slice(self.first - self.low, self.last - self.low)
+
+
+def block_of(grid: Grid, rank: int, size: int) -> Block:
+    axis, bounds = blocks(grid.shape, size)
+    first, last = bounds[rank]
+    return Block(axis, first, last, max(first - 1, 0), min(last + 1, grid.shape[axis]))
+
+
+def number_rows(free: np.ndarray, block: Block) -> np.ndarray:
+    """Return the global row of each free node that the block holds, ghost planes included, and -1
+    for fixed nodes. Rows run in C order with the cut axis first, block after block."""
+    number = np.full(free.shape, -1, dtype=np.int32)
+    own = block.own
+    number[own][free[own]] = block.row + np.arange(block.rows, dtype=np.int32)
+    if block.low < block.first:
+        below = free[0]
+        count = int(below.sum())
+        number[0][below] = block.row - count + np.arange(count, dtype=np.int32)
+    if block.high > block.last:
+        above = free[-1]
+        number[-1][above] = block.row + block.rows + np.arange(int(above.sum()), dtype=np.int32)
+    return number
+
+
+# Neighbours of a row in the order of their column numbers: each axis below, the node, each axis above
+STENCIL = ((0, -1), (1, -1), (2, -1), None, (2, 1), (1, 1), (0, 1))
+
+
+def neighbour_slices(shape: tuple, block: Block, axis: int, step: int) -> tuple:
+    """Return the slices of the own planes that have a neighbour one step along an axis, of those
+    neighbours, and of the edges between them, all in the frame with the cut axis first."""
+    own, nodes, edges = [slice(None)] * 3, [block.own, slice(None), slice(None)], [block.own, slice(None),
+                                                                                     slice(None)]
+    base = block.first - block.low if axis == 0 else 0
+    count = block.last - block.first if axis == 0 else shape[axis]
+    start, stop = max(0, -(base + step)), min(count, shape[axis] - base - step)
+    own[axis] = slice(start, stop)
+    nodes[axis] = slice(base + start + step, base + stop + step)
+    edges[axis] = slice(base + start + min(step, 0), base + stop + min(step, 0))
+    return tuple(own), tuple(nodes), tuple(edges)
+
+
+@dataclass
+class System:
+    """One rank's rows of the free-node matrix in CSR form, with their couplings to the fixed bodies."""
+
+    indptr: np.ndarray
+    indices: np.ndarray     # global columns
+    values: np.ndarray
+    links: sparse.csr_matrix    # own rows by fixed bodies
+    direct: np.ndarray      # fixed bodies coupled to each other through the block's own edges
+
+
+def assemble_block(owner: np.ndarray, coefficients: list, count: int, block: Block) -> System:
+    """Return the block's rows of the free-node matrix, its couplings to the fixed bodies and the
+    direct couplings between bodies.
+
+    owner and coefficients are in the frame with the cut axis first and hold
+    the block's planes with their ghosts. count is the number of fixed bodies,
+    the substrate included. An edge between two fixed bodies is counted by the
+    block that holds its lower node.
     """
     free = owner < 0
-    number = np.full(owner.shape, -1, dtype=np.int32)
-    unknowns = int(free.sum())
-    number[free] = np.arange(unknowns, dtype=np.int32)
-    diagonal = np.zeros(unknowns)
-    rows, columns, values = [], [], []
-    link_rows, link_columns, link_values = [], [], []
+    number = number_rows(free, block)
+    own_owner = owner[block.own]
+    rows_free = free[block.own]
+    shape = owner.shape
+    columns = np.full((block.rows, len(STENCIL)), -1, dtype=np.int32)
+    values = np.zeros((block.rows, len(STENCIL)))
+    diagonal = np.zeros(block.rows)
+    link_rows, link_bodies, link_values = [], [], []
     direct = np.zeros((count, count))
-    for axis, coefficient in enumerate(coefficients):
-        low = [slice(None)] * 3
-        high = [slice(None)] * 3
-        low[axis] = slice(0, -1)
-        high[axis] = slice(1, None)
-        owner_a, owner_b = owner[tuple(low)], owner[tuple(high)]
-        number_a, number_b = number[tuple(low)], number[tuple(high)]
-        free_a, free_b = owner_a < 0, owner_b < 0
+    for slot, direction in enumerate(STENCIL):
+        if direction is None:
+            continue
+        axis, step = direction
+        own, nodes, edges = neighbour_slices(shape, block, axis, step)
+        coefficient = np.zeros(own_owner.shape)
+        coefficient[own] = coefficients[axis][edges]
+        other = np.full(own_owner.shape, -2, dtype=np.int32)
+        other[own] = owner[nodes]
+        other_row = np.full(own_owner.shape, -1, dtype=np.int32)
+        other_row[own] = number[nodes]
 
-        # Couple free nodes to each other
-        both = free_a & free_b
-        g = coefficient[both]
-        rows += [number_a[both], number_b[both]]
-        columns += [number_b[both], number_a[both]]
-        values += [-g, -g]
-        np.add.at(diagonal, number_a[free_a], coefficient[free_a])
-        np.add.at(diagonal, number_b[free_b], coefficient[free_b])
+        # Couple each free row to its free neighbour, and to a fixed one through the right-hand side
+        g, body, row = coefficient[rows_free], other[rows_free], other_row[rows_free]
+        diagonal += g
+        both = body == -1
+        columns[both, slot] = row[both]
+        values[both, slot] = -g[both]
+        fixed = body >= 0
+        link_rows.append(np.nonzero(fixed)[0].astype(np.int32))
+        link_bodies.append(body[fixed])
+        link_values.append(g[fixed])
+        del g, body, row
 
-        # Couple free nodes to fixed ones
-        for free_side, fixed_owner, free_number in ((free_a & ~free_b, owner_b, number_a),
-                                                    (free_b & ~free_a, owner_a, number_b)):
-            link_rows.append(free_number[free_side])
-            link_columns.append(fixed_owner[free_side])
-            link_values.append(coefficient[free_side])
-
-        # Couple fixed nodes of different bodies directly
-        pair = ~free_a & ~free_b & (owner_a != owner_b)
-        np.add.at(direct, (owner_a[pair], owner_b[pair]), coefficient[pair])
-        np.add.at(direct, (owner_b[pair], owner_a[pair]), coefficient[pair])
-
-    rows.append(np.arange(unknowns))
-    columns.append(np.arange(unknowns))
-    values.append(diagonal)
-    matrix = sparse.csr_matrix((np.concatenate(values), (np.concatenate(rows), np.concatenate(columns))),
-                               shape=(unknowns, unknowns))
+        # Couple fixed bodies across the edges above their own nodes, once each
+        if step > 0:
+            pair = (own_owner >= 0) & (other >= 0) & (own_owner != other)
+            np.add.at(direct, (own_owner[pair], other[pair]), coefficient[pair])
+            np.add.at(direct, (other[pair], own_owner[pair]), coefficient[pair])
+        del coefficient, other, other_row
+    centre = STENCIL.index(None)
+    columns[:, centre] = block.row + np.arange(block.rows, dtype=np.int32)
+    values[:, centre] = diagonal
+    present = columns >= 0
+    indptr = np.zeros(block.rows + 1, dtype=np.int64)
+    np.cumsum(present.sum(axis=1), out=indptr[1:])
     links = sparse.csr_matrix((np.concatenate(link_values),
-                               (np.concatenate(link_rows), np.concatenate(link_columns))),
-                              shape=(unknowns, count))
-    return matrix, links, direct
+                               (np.concatenate(link_rows), np.concatenate(link_bodies))),
+                              shape=(block.rows, count))
+    return System(indptr, columns[present], values[present], links, direct)
 
 
 class Refused(FlowError):
@@ -245,22 +409,30 @@ class Refused(FlowError):
         return type(self), (str(self), self.unknowns, self.exact, self.domain, self.limit)
 
 
-def owners_within(problem: Problem, grid: Grid, limit: int, what: str = "") -> np.ndarray:
-    """Return the grid's node owners, or refuse a grid of more than limit unknowns.
+def size_of(grid: Grid) -> str:
+    return f"a {grid.shape[0]} x {grid.shape[1]} x {grid.shape[2]} grid"
 
-    A lower bound, every node in a shape's bounding box taken as fixed, refuses
-    a grid far too large before its node array is made.
-    """
-    size = f"a {grid.shape[0]} x {grid.shape[1]} x {grid.shape[2]} grid"
+
+def check_fewest(problem: Problem, grid: Grid, limit: int, what: str = "") -> None:
+    """Refuse a grid whose lower bound of unknowns, every node in a shape's box taken as fixed, is
+    over the limit, before any node array is made."""
     fewest = fewest_unknowns(problem, grid)
     if fewest > limit:
-        raise Refused(f"{problem.name}{what}: at least {fewest} unknowns on {size}, over the limit of {limit}",
-                      fewest, exact=False, limit=limit)
-    owner = node_owners(problem, grid)
-    unknowns = count_unknowns(owner)
+        raise Refused(f"{problem.name}{what}: at least {fewest} unknowns on {size_of(grid)}, over the limit of "
+                      f"{limit}", fewest, exact=False, limit=limit)
+
+
+def check_count(problem: Problem, grid: Grid, unknowns: int, limit: int, what: str = "") -> None:
     if unknowns > limit:
-        raise Refused(f"{problem.name}{what}: {unknowns} unknowns on {size}, over the limit of {limit}", unknowns,
-                      limit=limit)
+        raise Refused(f"{problem.name}{what}: {unknowns} unknowns on {size_of(grid)}, over the limit of {limit}",
+                      unknowns, limit=limit)
+
+
+def owners_within(problem: Problem, grid: Grid, limit: int, what: str = "") -> np.ndarray:
+    """Return the grid's node owners, or refuse a grid of more than limit unknowns."""
+    check_fewest(problem, grid, limit, what)
+    owner = node_owners(problem, grid)
+    check_count(problem, grid, count_unknowns(owner), limit, what)
     return owner
 
 
@@ -275,82 +447,185 @@ class Result:
     setup_s: float
     solve_s: list
     asymmetry: float
+    ranks: int = 1
+    peak_mb: list = field(default_factory=list)     # each rank's peak resident memory, MiB
     potentials: np.ndarray | None = None    # each master's potential on every node, where kept
 
 
+def peak_mb() -> float:
+    """Return this process's peak resident memory in MiB."""
+    return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
+
+
+def start_slab(start: np.ndarray, grid: Grid, block: Block) -> np.ndarray:
+    """Return the potentials of the parent grid, start, interpolated onto the block's planes of grid."""
+    axis = block.axis
+    parent_lines = (grid.parent.x, grid.parent.y, grid.parent.z)[axis]
+    lines = (grid.x, grid.y, grid.z)[axis]
+    if len(lines) == len(parent_lines):
+        first, last, offset = block.low, block.high, block.low
+    else:
+        first, last = block.low // 2, min(len(parent_lines), block.high // 2 + 1)
+        offset = 2 * first
+    piece = np.take(start, range(first, last), axis=axis)
+    target = [grid.x, grid.y, grid.z]
+    target[axis] = lines[offset:offset + (2 * (last - first) - 1 if len(lines) != len(parent_lines)
+                                          else last - first)]
+    values = refined(piece, Grid(*target))
+    return np.take(values, range(block.low - offset, block.high - offset), axis=axis)
+
+
+@dataclass
+class Marked:
+    """One rank's block of a grid with its node owners, and the unknowns of every block."""
+
+    block: Block
+    held: Grid              # the block's planes with their ghosts
+    framed: np.ndarray      # node owners of held, cut axis first
+    unknowns: int
+
+
+def mark(problem: Problem, grid: Grid, comm, limit: int = UNKNOWN_LIMIT, what: str = "") -> Marked:
+    """Mark each rank's block of a grid, check its conductors and count its unknowns over every block,
+    or refuse a grid over the limit."""
+    check_fewest(problem, grid, limit, what)
+    rank, size = comm.rank, comm.size
+    block = block_of(grid, rank, size)
+    held = slab(grid, block.axis, block.low, block.high)
+    owner = agreed(comm, lambda: node_owners(problem, held, whole=False))
+    check_reached(problem, summed(comm, present_owners(owner, len(problem.conductors)).astype(np.int64)) > 0)
+    framed = in_frame(owner, block.axis)
+    block.rows = count_unknowns(framed[block.own])
+    counts = comm.allgather(block.rows)
+    block.row = sum(counts[:rank])
+    unknowns = sum(counts)
+    check_count(problem, grid, unknowns, limit, what)
+    return Marked(block, held, framed, unknowns)
+
+
 def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None, grid: Grid | None = None,
-          owner: np.ndarray | None = None, what: str = "", initial: np.ndarray | None = None,
-          keep: bool = False) -> Result:
+          what: str = "", start: np.ndarray | None = None, keep: bool = False, comm=None,
+          progress=None, marked: Marked | None = None) -> Result:
     """Solve one domain on one grid with each master at 1 V in turn and return the Maxwell matrix columns.
 
     The grid is the problem's own unless one is given, and what names it in
-    messages (such as " on G/2"). Each solve starts from initial, the masters'
-    potentials on every node, where given; keep returns the potentials.
+    messages (such as " on G/2"). comm holds the ranks that share the solve,
+    each assembling and holding only its own block of rows; without it the
+    solve runs in this process on one rank. Each solve starts from start, the
+    masters' potentials on the grid's parent, where given; keep returns the
+    potentials on every node, to every rank. progress, where given, is told
+    each master before its solve; marked is the grid's marking where made.
     """
-    import pyamg
-
+    PETSc = petsc()
+    comm = comm or one_rank()
+    size = comm.size
+    say = log if log and comm.rank == 0 else (lambda line: None)
     names = problem.conductors
     unknown = sorted(set(masters) - set(names))
     if unknown:
         raise FlowError(f"{problem.name}: master {unknown[0]} is not a conductor of the domain")
-    start = time.perf_counter()
+    begin = time.perf_counter()
     grid = grid if grid is not None else make_grid(problem, masters)
-    owner = owner if owner is not None else owners_within(problem, grid, limit, what)
-    unknowns = count_unknowns(owner)
-    if log:
-        log(f"  {problem.name}{what}: grid {grid.shape[0]} x {grid.shape[1]} x {grid.shape[2]}, "
-            f"{unknowns} unknowns")
-    coefficients = edge_coefficients(grid, permittivity(problem, grid))
-    count = len(names) + 1
-    matrix, links, direct = assemble(owner, coefficients, count)
-    del coefficients
-    free = owner < 0
-    potentials = np.zeros(grid.shape + (len(masters),)) if keep else None
-    state = np.random.get_state()
-    np.random.seed(AMG_SEED)
-    try:
-        solver = pyamg.smoothed_aggregation_solver(matrix, symmetry="symmetric",
-                                                   strength=("symmetric", {"theta": STRENGTH}))
-    finally:
-        np.random.set_state(state)
-    setup_s = time.perf_counter() - start
+    marked = marked or mark(problem, grid, comm, limit, what)
+    block, held, framed, unknowns = marked.block, marked.held, marked.framed, marked.unknowns
+    substrate = len(names)
+    say(f"  {problem.name}{what}: grid {grid.shape[0]} x {grid.shape[1]} x {grid.shape[2]}, {unknowns} unknowns"
+        + (f", {size} ranks cutting along {'xyz'[block.axis]}" if size > 1 else ""))
+
+    # Assemble the block's rows
+    def build():
+        coefficients = edge_coefficients(held, permittivity(problem, held))
+        frame = [in_frame(coefficient, block.axis) for coefficient in coefficients]
+        order = [block.axis] + [axis for axis in range(3) if axis != block.axis]
+        return assemble_block(framed, [frame[axis] for axis in order], substrate + 1, block)
+    system = agreed(comm, build)
+    direct = summed(comm, system.direct)
+    reach = summed(comm, np.asarray(system.links.sum(axis=0)).ravel())
+    fixed = np.diag(direct.sum(axis=1)) - direct
+    first_guess = None if start is None else agreed(comm, lambda: in_frame(start_slab(start, grid, block),
+                                                                           block.axis)[block.own])
+    free_own = framed[block.own] < 0
+
+    # Set up CG with BoomerAMG on the ranks' matrix
+    petsc_comm = PETSc.Comm(comm)
+    matrix = PETSc.Mat().createAIJ(size=((block.rows, unknowns), (block.rows, unknowns)),
+                                   csr=(system.indptr.astype(PETSc.IntType), system.indices.astype(PETSc.IntType),
+                                        system.values), comm=petsc_comm)
+    matrix.assemble()
+    links = system.links
+    del system
+    ksp = PETSc.KSP().create(comm=petsc_comm)
+    ksp.setOptionsPrefix(OPTIONS_PREFIX)
+    ksp.setOperators(matrix)
+    ksp.setType(PETSc.KSP.Type.CG)
+    ksp.setNormType(PETSc.KSP.NormType.UNPRECONDITIONED)
+    preconditioner = ksp.getPC()
+    preconditioner.setType(PETSc.PC.Type.HYPRE)
+    preconditioner.setHYPREType("boomeramg")
+    options = PETSc.Options(OPTIONS_PREFIX)
+    for key, value in AMG.items():
+        options[f"pc_hypre_boomeramg_{key}"] = value
+    ksp.setTolerances(rtol=TOLERANCE, atol=0.0, max_it=MAX_ITERATIONS)
+    ksp.setFromOptions()
+    for key in AMG:
+        options.delValue(f"pc_hypre_boomeramg_{key}")
+    ksp.setUp()
+    setup_s = time.perf_counter() - begin
 
     # Solve each master's column; a solve that stops short is an error
-    reach = np.asarray(links.sum(axis=0)).ravel()
-    fixed = np.diag(direct.sum(axis=1)) - direct
-    columns = np.zeros((count, len(masters)))
+    right, potential, residual_vector = matrix.createVecRight(), matrix.createVecLeft(), matrix.createVecLeft()
+    columns = np.zeros((substrate + 1, len(masters)))
+    held_potentials = np.zeros(free_own.shape + (len(masters),)) if keep else None
     iterations, residuals, solve_s = [], [], []
     for column, master in enumerate(masters):
-        begin = time.perf_counter()
+        started = time.perf_counter()
         k = names.index(master)
-        right = links[:, k].toarray().ravel()
-        history = []
-        guess = None if initial is None else initial[..., column][free]
-        potential = solver.solve(right, x0=guess, tol=TOLERANCE, accel="cg", maxiter=MAX_ITERATIONS,
-                                 residuals=history)
-        residual = np.linalg.norm(right - matrix @ potential) / np.linalg.norm(right)
-        # Go on from the result once where pyamg stopped on its own measure above the limit
-        if np.isfinite(residual) and residual > TOLERANCE:
-            more = []
-            potential = solver.solve(right, x0=potential, tol=TOLERANCE / 2, accel="cg",
-                                     maxiter=MAX_ITERATIONS, residuals=more)
-            history += more[1:]
-            residual = np.linalg.norm(right - matrix @ potential) / np.linalg.norm(right)
-        if not np.isfinite(residual) or residual > TOLERANCE:
-            raise FlowError(f"{problem.name}{what}: the solve for {master} stopped at a relative residual "
-                            f"of {residual:.2e} after {len(history) - 1} iterations")
-        charge = -(links.T @ potential) + fixed[:, k]
+        if progress:
+            progress(what, master)
+        right.setArray(links[:, k].toarray().ravel())
+        if first_guess is None:
+            potential.set(0.0)
+        else:
+            potential.setArray(first_guess[..., column][free_own])
+        ksp.setInitialGuessNonzero(first_guess is not None)
+        done = 0
+        for attempt in range(2):
+            ksp.solve(right, potential)
+            done += ksp.getIterationNumber()
+            matrix.mult(potential, residual_vector)
+            residual_vector.aypx(-1.0, right)
+            residual = residual_vector.norm() / right.norm()
+            # Go on once from the result where CG met its own measure of the residual but not the true one
+            if ksp.getConvergedReason() < 0 or not np.isfinite(residual) or residual <= TOLERANCE:
+                break
+            ksp.setInitialGuessNonzero(True)
+        reason = ksp.getConvergedReason()
+        if reason < 0 or not np.isfinite(residual) or residual > TOLERANCE:
+            names_of = {value: key for key, value in vars(PETSc.KSP.ConvergedReason).items()
+                        if isinstance(value, int)}
+            raise FlowError(f"{problem.name}{what}: the solve for {master} stopped at a relative residual of "
+                            f"{residual:.2e} after {done} iterations ({names_of.get(reason, reason)}"
+                            f"{f', {size} ranks' if size > 1 else ''})")
+        values = potential.getArray()
+        charge = summed(comm, -(links.T @ values))
+        charge += fixed[:, k]
         charge[k] += reach[k]
         columns[:, column] = charge
         if keep:
-            potentials[..., column][owner == k] = 1.0
-            potentials[..., column][free] = potential
-        iterations.append(len(history) - 1)
+            held_potentials[..., column][framed[block.own] == k] = 1.0
+            held_potentials[..., column][free_own] = values
+        iterations.append(done)
         residuals.append(float(residual))
-        solve_s.append(time.perf_counter() - begin)
-        if log:
-            log(f"  {problem.name}{what}: {master} {len(history) - 1} iterations, "
-                f"{solve_s[-1]:.1f} s, total {charge[k] * 1e15:.4f} fF")
+        solve_s.append(time.perf_counter() - started)
+        say(f"  {problem.name}{what}: {master} {done} iterations, {solve_s[-1]:.1f} s, "
+            f"total {charge[k] * 1e15:.4f} fF")
+    ksp.destroy()
+    matrix.destroy()
+    for vector in (right, potential, residual_vector):
+        vector.destroy()
+    potentials = None
+    if keep:
+        potentials = np.moveaxis(np.concatenate(comm.allgather(held_potentials), axis=0), 0, block.axis)
     result = CapMatrix(names, columns[:-1], masters)
     return Result(result, columns[-1], unknowns, grid.shape, iterations, residuals, setup_s, solve_s,
-                  result.asymmetry(), potentials)
+                  result.asymmetry(), size, comm.allgather(peak_mb()), potentials)
