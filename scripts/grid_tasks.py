@@ -17,7 +17,7 @@ from farad_window.extraction.label import (memory_default as memory_bytes, memor
                                            read_label, solve_domains, sub_problem, window_problem, write_label)
 from farad_window.extraction.stack import read_stack
 from farad_window.extraction.windows import window_masters as select_masters
-from farad_window.study import read_windows
+from farad_window.runs import read_windows
 
 
 

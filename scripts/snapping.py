@@ -10,7 +10,7 @@ from grid_tasks import memory_default, run_tasks, window_masters  # noqa: E402
 
 from farad_window.extraction.label import H, SNAP_DISTANCE, SNAP_PITCH, class_grid  # noqa: E402
 from farad_window.extraction.reference import COUPLING_LIMIT, TOTAL_LIMIT, Errors, worst_errors  # noqa: E402
-from farad_window.study import read_windows  # noqa: E402
+from farad_window.runs import read_windows  # noqa: E402
 
 # Hold the snapping's effect to a quarter of the label-accuracy limits, as the far spacing's
 SHARE_OF_LIMITS = 0.25

@@ -13,7 +13,7 @@ from farad_window.extraction.label import (H, LABEL_VERSION, SNAP_DISTANCE, SNAP
 from farad_window.extraction.reference import COUPLING_LIMIT, SHARE, TOTAL_LIMIT, worst_errors  # noqa: E402
 from farad_window.extraction.solver import UNKNOWN_LIMIT  # noqa: E402
 from farad_window.extraction.stack import stack_path  # noqa: E402
-from farad_window.study import read_windows  # noqa: E402
+from farad_window.runs import read_windows  # noqa: E402
 
 # Hold the truncation to a quarter of the label-accuracy limits
 SHARE_OF_LIMITS = 0.25

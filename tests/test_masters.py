@@ -8,7 +8,7 @@ import pytest
 
 from farad_window import FlowError
 from farad_window.kit import open_kit
-from farad_window.study import MASTERS, UNKNOWNS, read_study
+from farad_window.runs import MASTERS, UNKNOWNS, read_study
 from farad_window.extraction.windows import draw_masters, is_crossing_line, plan, window_masters
 
 SIDE = 4.5
@@ -246,7 +246,7 @@ def test_plan_keeps_named_masters(tmp_path):
 
 
 def test_unknown_limit_by_size_class(tmp_path):
-    from farad_window.study import unknown_limit
+    from farad_window.runs import unknown_limit
 
     path = tmp_path / "classes.toml"
     path.write_text("seed = 1\n[unknowns]\nlarge = 28000000\n[tiles]\narray = 1\n")

@@ -10,7 +10,8 @@ from farad_window import FlowError
 from farad_window.extraction import label, magic, windows
 from farad_window.extraction.capmatrix import CapMatrix
 from farad_window.extraction.magic import csv_text
-from farad_window.study import read_study, run_study
+from farad_window.runs import read_study
+from farad_window.study import run_study
 
 FF = 1e-15
 MASTERS = ["bl_0_1"]

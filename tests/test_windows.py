@@ -11,7 +11,7 @@ import pytest
 from farad_window import FlowError
 from farad_window.cli import main
 from farad_window.kit import open_kit
-from farad_window.study import read_study
+from farad_window.runs import read_study
 from farad_window.extraction.windows import (LAYERS, connectivity, cut, cut_window, inner_point, make_window,
                                              name_pieces, plan, remove_slivers, select_windows)
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import FlowError
-from ..study import OVER_LIMIT, digest, read_toml, read_windows, unknown_limit, write_atomic
+from ..runs import OVER_LIMIT, digest, read_toml, read_windows, unknown_limit, write_atomic
 from .capmatrix import CapMatrix
 from .grid import (NEAR, SNAP, Grid, Prism, Problem, box_of, count_unknowns, halved, make_grid, refined,
                    snap_far)

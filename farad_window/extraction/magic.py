@@ -16,7 +16,7 @@ import numpy as np
 from .. import FlowError
 from ..kit import Kit
 from ..spice import logical_lines, parse_value
-from ..study import digest, read_windows, write_atomic
+from ..runs import digest, read_windows, write_atomic
 from .capmatrix import CapMatrix
 
 SCRIPT = Path(__file__).resolve().parents[2] / "magic/extract_window.tcl"

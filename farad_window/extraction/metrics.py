@@ -7,7 +7,7 @@ import math
 from pathlib import Path
 
 from .. import FlowError
-from ..study import read_toml, read_windows, write_atomic
+from ..runs import read_toml, read_windows, write_atomic
 from .capmatrix import CapMatrix
 from .label import (label_digest, left_out_line, left_out_path, read_label, read_left_out, read_truncation,
                     truncation_path)

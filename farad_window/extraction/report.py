@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import FlowError
-from ..study import read_toml, write_atomic
+from ..runs import read_toml, write_atomic
 from .label import MARGINS
 from .metrics import SIZES
 from .stack import ROOT

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import FlowError
-from ..study import read_toml
+from ..runs import read_toml
 
 EPSILON0 = 8.8541878128e-18      # vacuum permittivity, F/um
 ROOT = Path(__file__).resolve().parents[2]

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .. import FlowError
 from ..kit import MACRO, Kit
-from ..study import CLASSES, REGIONS, digest, read_study, read_windows, write_atomic
+from ..runs import CLASSES, REGIONS, digest, read_study, read_windows, write_atomic
 
 # Bump when the cut's output changes for the same inputs, so finished windows are cut again
 CUT_VERSION = 5

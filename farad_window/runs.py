@@ -1,0 +1,139 @@
+"""Run folders and study files"""
+
+import hashlib
+import json
+import os
+import tomllib
+from pathlib import Path
+
+from . import FlowError
+
+REGIONS = ("array", "decoder", "column", "control")
+CLASSES = ("large", "medium", "small")
+
+# Masters per window of each size class, and the solver's largest domain in unknowns
+MASTERS = {"large": 4, "medium": 4, "small": 4}
+UNKNOWNS = 15_000_000
+OVER_LIMIT = ("stop", "leave out")     # what the label step does with a window over its limit or budget
+
+
+def unknown_limit(plan: dict, size: str) -> int:
+    """Return a plan's unknown limit for the domains of a size class."""
+    limit = plan.get("unknowns", UNKNOWNS)
+    return limit.get(size, UNKNOWNS) if isinstance(limit, dict) else limit
+
+
+def read_toml(path: Path, what: str) -> dict:
+    """Read a TOML file, or stop naming what it should have been."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise FlowError(f"cannot read {what} {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{what} {path}: {error}") from error
+
+
+def read_study(path: Path) -> dict:
+    """Read a study file and check its keys; stop on anything it cannot use."""
+    path = Path(path)
+    study = read_toml(path, "study")
+
+    known = {"name", "seed", "tiles", "limits", "masters", "unknowns", "spacing", "memory", "over_limit",
+             "window"}
+    unknown = sorted(set(study) - known)
+    if unknown:
+        raise FlowError(f"study {path}: unknown key {', '.join(unknown)}")
+    study.setdefault("name", path.stem)
+    if not isinstance(study.get("seed"), int):
+        raise FlowError(f"study {path}: seed must be an integer")
+
+    # Check the sampled tiles, the count limits and the masters per window
+    for table, allowed, what, least in (("tiles", REGIONS, "region", 0),
+                                        ("limits", CLASSES, "size class", 0),
+                                        ("masters", CLASSES, "size class", 1)):
+        if not isinstance(study.get(table, {}), dict):
+            raise FlowError(f"study {path}: {table} must be a table")
+        for key, count in study.get(table, {}).items():
+            if key not in allowed:
+                raise FlowError(f"study {path}: unknown {what} {key} (known: {', '.join(allowed)})")
+            if not isinstance(count, int) or isinstance(count, bool) or count < least:
+                floor = f" of at least {least}" if least else ""
+                raise FlowError(f"study {path}: {table}.{key} must be a count{floor}")
+
+    # Fill in the default master count of each size class
+    study["masters"] = MASTERS | study.get("masters", {})
+
+    # Check the solver's unknown limit, one for every class or a table by size class
+    unknowns = study.setdefault("unknowns", UNKNOWNS)
+    limits = unknowns.items() if isinstance(unknowns, dict) else [("", unknowns)]
+    for size, limit in limits:
+        if size and size not in CLASSES:
+            raise FlowError(f"study {path}: unknown size class {size} in unknowns (known: {', '.join(CLASSES)})")
+        if not isinstance(limit, int) or isinstance(limit, bool) or limit < 1:
+            raise FlowError(f"study {path}: unknowns{'.' + size if size else ''} must be an integer of at least 1")
+
+    # Check the solver's grid spacing, which defaults to the solver's h_max
+    spacing = study.get("spacing")
+    if spacing is not None and (isinstance(spacing, bool) or not isinstance(spacing, (int, float))
+                                or not 0.001 <= spacing <= 1.0):
+        raise FlowError(f"study {path}: spacing must be a length in um from 0.001 to 1")
+
+    # Check the label workers' memory budget in bytes, whose default the label step sets from the machine
+    memory = study.get("memory")
+    if memory is not None and (not isinstance(memory, int) or isinstance(memory, bool) or memory < 1):
+        raise FlowError(f"study {path}: memory must be a count of bytes, an integer of at least 1")
+
+    # Check what the label step does with a window that it cannot hold
+    over_limit = study.setdefault("over_limit", OVER_LIMIT[0])
+    if over_limit not in OVER_LIMIT:
+        raise FlowError(f"study {path}: over_limit must be \"stop\" or \"leave out\", not {over_limit!r}")
+
+    # Check the fixed windows, which may name their masters
+    for number, window in enumerate(study.get("window", []), 1):
+        if not {"tile", "size", "slot"} <= set(window) <= {"tile", "size", "slot", "masters"}:
+            raise FlowError(f"study {path}: window {number} needs tile, size and slot, and may give masters")
+        if window["size"] not in CLASSES:
+            raise FlowError(f"study {path}: window {number} has unknown size class {window['size']}")
+        named = window.get("masters")
+        if named is not None and (not isinstance(named, list) or not named or len(set(named)) != len(named)
+                                  or not all(isinstance(name, str) and name for name in named)):
+            raise FlowError(f"study {path}: window {number} must name its masters as a list of distinct names")
+    if not study.get("tiles") and not study.get("window"):
+        raise FlowError(f"study {path}: selects no tiles and no windows")
+    return study
+
+
+def digest(*parts) -> str:
+    """Return a sha256 over bytes, paths (their contents) and JSON-able values."""
+    hasher = hashlib.sha256()
+    for part in parts:
+        if isinstance(part, Path):
+            hasher.update(part.read_bytes())
+        elif isinstance(part, bytes):
+            hasher.update(part)
+        else:
+            hasher.update(json.dumps(part, sort_keys=True).encode())
+        hasher.update(b"\0")
+    return "sha256:" + hasher.hexdigest()
+
+
+def write_atomic(path: Path, data) -> None:
+    """Write a file under a temporary name and rename it, so a crash leaves no half file."""
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.part")
+    if isinstance(data, bytes):
+        temporary.write_bytes(data)
+    else:
+        temporary.write_text(data)
+    os.replace(temporary, path)
+
+
+def read_windows(run: Path) -> dict:
+    """Read a run folder's windows.json."""
+    path = Path(run) / "windows.json"
+    if not path.is_file():
+        raise FlowError(f"{path} not found; run 'farad-window plan' first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}: {error}") from error
