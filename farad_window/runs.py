@@ -11,6 +11,10 @@ from . import FlowError
 REGIONS = ("array", "decoder", "column", "control")
 CLASSES = ("large", "medium", "small")
 
+# Compare and its report list the size classes from small to large. Keep this order apart from
+# CLASSES, because the plan takes its windows in that order.
+SIZES = ("small", "medium", "large")
+
 # Masters per window of each size class, and the solver's largest domain in unknowns
 MASTERS = {"large": 4, "medium": 4, "small": 4}
 UNKNOWNS = 15_000_000

@@ -7,7 +7,7 @@ import math
 from pathlib import Path
 
 from .. import FlowError
-from ..runs import read_toml, read_windows, write_atomic
+from ..runs import SIZES, read_toml, read_windows, write_atomic
 from .capmatrix import CapMatrix
 from .label import (label_digest, left_out_line, left_out_path, read_label, read_left_out, read_truncation,
                     truncation_path)
@@ -18,7 +18,6 @@ FEMTO = 1e-15
 GROUPS = ("all", "size", "layer", "region")
 TOTAL_TOLERANCE = 1e-4
 COUNTED_SHARE = 0.01            # a coupling counts from 1% of its master's label total
-SIZES = ("small", "medium", "large")
 COLUMNS = ["window", "size", "region", "master", "master_net", "master_layer", "kind", "other",
            "other_net", "other_layer", "magic_fF", "label_fF", "label_step_fF", "error", "counted"]
 

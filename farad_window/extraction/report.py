@@ -8,9 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import FlowError
-from ..runs import read_toml, write_atomic
+from ..runs import SIZES, read_toml, write_atomic
 from .label import MARGINS
-from .metrics import SIZES
 from .stack import ROOT
 
 PAPER = "CapBench: A Multi-PDK Dataset for Machine-Learning-Based Post-Layout Capacitance Extraction"
