@@ -270,3 +270,25 @@ The coefficient offsets of the report were measured on wide strips, and the wind
      - None yet. The report prints Magic's edge part against both domains, and the finding stands on the pending list until the comparison leaves out, or reports apart, the masters within reach of a wall.
      - ``scripts/plate_offsets.py`` (run of 2026-12-21, see the README, Coefficient offsets); stands on signoff/pending as farad-window:review:V5
 
+
+The solve on PETSc and hypre over MPI was reviewed together with the open domain, after probes on this machine. The rows of the parallel solve are below; those of the open domain come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 31 20
+
+   * - \#
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - W3
+     - As root, ``mpirun -n 1`` exits at once ("attempt to run as root"). Two concurrent two-rank jobs were both bound to cores 0 and 1, ``taskset`` did not move them, and four such jobs took 11.4 to 14.5 s against 3.9 to 4.9 s for one alone, so a share of cores given as a count would pile every worker onto the same cores.
+     - major
+     - Each window gets a list of cores that no other running window holds, passed as ``--map-by pe-list=...:ordered --bind-to core``, with ``--allow-run-as-root`` as root and ``--mca btl self,sm`` on one machine.
+     - ``tests/test_ranks.py::test_two_concurrent_workers_are_bound_to_disjoint_cores`` (two windows labelled at once, their bindings read from ``mpirun --report-bindings``) and ``test_bindings_of_two_concurrent_launchers``
+   * - W4
+     - A test of one against two ranks at 1e-9 would fail on real solves (1.1e-9 to 6e-8 between rank counts), and the closed-form cases put no conductor edge across a block boundary, so an assembly that drops the plane beyond its block would pass them.
+     - major
+     - The crops and ``t04_00_s1`` on 1, 2 and 3 ranks agree within 1e-7; a planted fault drops the planes beyond each block, and that test must catch it; each label file records its ranks.
+     - ``tests/test_ranks.py::test_same_labels_on_one_two_and_three_ranks``; the planted fault ``ghost_plane_dropped`` in ``signoff/sram.toml`` (the array crop on 2 ranks then misses by 0.5% on a total and 14% on a coupling)

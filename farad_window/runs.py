@@ -42,7 +42,7 @@ def read_study(path: Path) -> dict:
     path = Path(path)
     study = read_toml(path, "study")
 
-    known = {"name", "seed", "tiles", "limits", "masters", "unknowns", "spacing", "memory", "over_limit",
+    known = {"name", "seed", "tiles", "limits", "masters", "unknowns", "spacing", "memory", "ranks", "over_limit",
              "window"}
     unknown = sorted(set(study) - known)
     if unknown:
@@ -86,6 +86,11 @@ def read_study(path: Path) -> dict:
     memory = study.get("memory")
     if memory is not None and (not isinstance(memory, int) or isinstance(memory, bool) or memory < 1):
         raise FlowError(f"study {path}: memory must be a count of bytes, an integer of at least 1")
+
+    # Check the most ranks of one window, whose default is every core of the machine
+    ranks = study.get("ranks")
+    if ranks is not None and (not isinstance(ranks, int) or isinstance(ranks, bool) or ranks < 1):
+        raise FlowError(f"study {path}: ranks must be a count of at least 1, not {ranks!r}")
 
     # Check what the label step does with a window that it cannot hold
     over_limit = study.setdefault("over_limit", OVER_LIMIT[0])

@@ -31,7 +31,8 @@ def make_run(folder, sides, size="small", memory=None):
     folder.mkdir(parents=True, exist_ok=True)
     for part in ("win", "magic"):
         (folder / part).mkdir(exist_ok=True)
-    plan = {"study": "tiny", "seed": 3, "unknowns": 15_000_000, "spacing": 0.4, "windows": []}
+    # Solve each window on one rank, so that the budgets below hold the windows' needs alone
+    plan = {"study": "tiny", "seed": 3, "unknowns": 15_000_000, "spacing": 0.4, "ranks": 1, "windows": []}
     if memory is not None:
         plan["memory"] = memory
     for number, side in enumerate(sides):
@@ -325,6 +326,23 @@ def test_memory_key_of_one_byte_is_read_and_its_absence_leaves_the_default(tmp_p
     assert read_study(path).get("memory") is None
 
 
+@pytest.mark.parametrize("value", ["0", "-1", "1.5", "true", '"8"'])
+def test_garbled_ranks_key_fails_naming_the_key(tmp_path, value):
+    path = tmp_path / "garbled.toml"
+    path.write_text(f"seed = 1\nranks = {value}\n[tiles]\narray = 1\n")
+    with pytest.raises(FlowError, match=r"garbled.toml: ranks must be a count of at least 1") as caught:
+        read_study(path)
+    print(f"ranks = {value}: {caught.value}")
+
+
+def test_ranks_key_of_one_is_read_and_its_absence_leaves_every_core(tmp_path):
+    path = tmp_path / "study.toml"
+    path.write_text("seed = 1\nranks = 1\n[tiles]\narray = 1\n")
+    assert read_study(path)["ranks"] == 1
+    path.write_text("seed = 1\n[tiles]\narray = 1\n")
+    assert read_study(path).get("ranks") is None
+
+
 @pytest.mark.parametrize("value", ['"leave_out"', '"Stop"', '""', "true", '["stop"]'])
 def test_garbled_over_limit_key_fails_naming_the_key(tmp_path, value):
     path = tmp_path / "garbled.toml"
@@ -459,9 +477,11 @@ def test_study_command_with_a_garbled_memory_key_exits_naming_the_key(tmp_path, 
     assert called == []
 
 
-@pytest.mark.parametrize("line, budget, over_limit", [
-    ('memory = 21_000_000_000\nover_limit = "leave out"\n', 21_000_000_000, "leave out"), ("", None, "stop")])
-def test_plan_copies_the_memory_and_over_limit_keys_for_the_label_step(tmp_path, line, budget, over_limit):
+@pytest.mark.parametrize("line, budget, over_limit, ranks", [
+    ('memory = 21_000_000_000\nover_limit = "leave out"\nranks = 2\n', 21_000_000_000, "leave out", 2),
+    ("", None, "stop", None)])
+def test_plan_copies_the_memory_ranks_and_over_limit_keys_for_the_label_step(tmp_path, line, budget, over_limit,
+                                                                             ranks):
     from farad_window.kit import open_kit
 
     path = tmp_path / "ci_memory.toml"
@@ -471,4 +491,6 @@ def test_plan_copies_the_memory_and_over_limit_keys_for_the_label_step(tmp_path,
     print(f"windows.json memory: {plan['memory']}, over_limit: {plan['over_limit']}")
     assert plan["memory"] == budget
     assert plan["over_limit"] == over_limit
+    assert plan["ranks"] == ranks
     assert label.memory_budget(plan, tmp_path / "run" / "windows.json") == (budget or label.memory_default())
+    assert label.ranks_cap(plan, tmp_path / "run" / "windows.json", 8) == (ranks or 8)

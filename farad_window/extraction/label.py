@@ -18,7 +18,8 @@ from ..runs import OVER_LIMIT, digest, read_toml, read_windows, unknown_limit, w
 from .capmatrix import CapMatrix
 from .grid import (NEAR, SNAP, Grid, Prism, Problem, box_of, count_unknowns, halved, make_grid,
                    snap_far)
-from .solver import ENGINE, TOLERANCE, UNKNOWN_LIMIT, Refused, Result, mark, one_rank, owners_within, solve
+from .ranks import Launcher
+from .solver import ENGINE, TOLERANCE, UNKNOWN_LIMIT, Refused, family, level_name, owners_within, solve_levels
 from .stack import Stack, read_stack, stack_path
 
 # Set h by the 3-D crops (scripts/crops.py spacing, run of 2026-12-21): the coarsest spacing whose
@@ -38,13 +39,17 @@ ORDER = 4 / 3
 ROUND_OFF = 1e-6
 MARGIN = 2.0            # um of domain beyond the window on each side
 HEADROOM = 2.0          # um of domain above the top of the highest conductor layer
-# Estimate a domain's peak memory from its G/2 unknowns so that it lies at or above every peak
-# measured in the runs of 2026-12-20 and 2026-12-21: 2.0 GB on 2.5 M unknowns (t04_00_s1), 3.1 GB
-# on 4.1 M and 15.8 to 16.4 GB on 26 to 27 M (large bit lines), which is 585 to 619 bytes an
-# unknown above 9 M
-MEMORY_PER_UNKNOWN = 620        # bytes
+# Estimate a domain's peak memory from its G/2 unknowns and ranks so that it lies at or above every
+# peak measured with PETSc and hypre (scripts/cost.py and the CI windows, runs of 2026-12-21): on
+# one rank 1.57 GB on 2.5 M unknowns (t04_00_s1) to 14.9 GB on 26.4 M (bl_1_41), 564 to 593 bytes
+# an unknown above 12 M; on 3 to 8 ranks 2.6 GB (t04_00_s1, 8 ranks) to 19.0 GB (bl_1_41, 8
+# ranks), 696 to 731 bytes an unknown above 12 M. More ranks hold more, because each holds the
+# libraries, its ghost planes and the coarse level's potentials, and hypre's parallel hierarchy
+# is larger than its serial one.
 MEMORY_BASE = 600_000_000       # bytes
-MEMORY_PER_RANK = 300_000_000   # bytes, each rank after the first
+MEMORY_PER_UNKNOWN = 560        # bytes, on one rank
+MEMORY_PER_UNKNOWN_RANKS = 710  # bytes, on two ranks or more
+MEMORY_PER_RANK = 150_000_000   # bytes, each rank after the first
 MEMORY_SHARE = 0.85     # of the machine's memory, the label workers' budget when the study gives none
 LABEL_VERSION = 2       # bump when a label changes for the same inputs
 # Give each master of a medium or large window its own sub-domain, its box grown by the class's
@@ -75,41 +80,6 @@ def class_grid(size: str, h_max: float, region: str) -> dict:
 def extrapolate(coarse, fine, order: float = ORDER):
     """Return the Richardson extrapolation beyond the finer of two nested levels (G and G/2)."""
     return fine + (fine - coarse) / (2 ** order - 1)
-
-
-def level_name(number: int) -> str:
-    return "G" if number == 0 else f"G/{2 ** number}"
-
-
-def family(problem: Problem, masters, levels: int = 2, axes=(0, 1, 2)) -> list[Grid]:
-    """Return the problem's grid G and the grids that bisect it in turn, levels in all."""
-    grids = [make_grid(problem, masters)]
-    for _ in range(levels - 1):
-        grids.append(halved(grids[-1], axes))
-    return grids
-
-
-def solve_levels(problem: Problem, masters: list, grids: list, limit: int = UNKNOWN_LIMIT, log=None,
-                 what: str = "", comm=None, progress=None) -> list[Result]:
-    """Solve the masters on each grid of a nested family, G first in the list.
-
-    The finest grid is counted, and refused when over the limit, before any
-    level is solved. Each level after G starts from the potentials of the one
-    before it, interpolated onto its nodes, which saves about a fifth of the
-    iterations. comm holds the ranks that share each solve; without it the
-    levels are solved in this process.
-    """
-    comm = comm or one_rank()
-    finest = len(grids) - 1
-    marked = mark(problem, grids[finest], comm, limit, f"{what} on {level_name(finest)}")
-    results, start = [], None
-    for number, grid in enumerate(grids):
-        result = solve(problem, masters, limit, log, grid=grid, what=f"{what} on {level_name(number)}",
-                       start=start, keep=number < finest, comm=comm, progress=progress,
-                       marked=marked if number == finest else None)
-        start, result.potentials = result.potentials, None
-        results.append(result)
-    return results
 
 
 def check_signs(matrix: CapMatrix, coarse: CapMatrix, fine: CapMatrix, where: str) -> None:
@@ -543,16 +513,15 @@ def label_digest(run: Path, plan: dict, window: dict) -> str:
 
 
 def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: float, cores=None,
-                 hostfile: str | None = None, ranks: int = 1) -> dict:
+                 hostfile: str | None = None, ranks: int = 1, log=None) -> dict:
     """Label one window's masters unless a label of the same inputs is there; return its record.
 
     A small window's masters share one domain; in a medium or large window each
     master has its own sub-domain. Each domain is solved under mpirun, one rank
     on each of cores, or on ranks ranks placed by a host file; with neither the
-    domains are solved in this process.
+    domains are solved in this process. The solves' lines go to log, by
+    default to this worker's output.
     """
-    from .ranks import Launcher
-
     stack = read_stack(Path(stack_file))
     given = window_inputs(run, window, stack, h_max)
     manifest, masters, inputs, out = given["manifest"], given["masters"], given["inputs"], given["out"]
@@ -570,11 +539,11 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
     launcher = None
     if cores or hostfile:
         launcher = Launcher(len(cores) if cores else ranks, run / "label" / f"{window['id']}.ranks",
-                            tuple(cores) if cores else None, hostfile)
+                            tuple(cores) if cores else None, hostfile, bindings=bool(cores))
     start = time.perf_counter()
     # Print the grid and each master's solve as they come, from the worker
     labels = solve_domains(window_problem(manifest, stack, h_max, h_far), masters, margin, limit,
-                           log=lambda line: print(f"label:{line}", flush=True), snap=settings["snap"],
+                           log=log or (lambda line: print(f"label:{line}", flush=True)), snap=settings["snap"],
                            launcher=launcher)
     domains = labels.domains
     own_mb = peak_memory_mb()
@@ -600,7 +569,8 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
 def memory_need(unknowns: int, ranks: int = 1) -> int:
     """Return the bytes that the label of a domain of this many G/2 unknowns holds at its peak on so
     many ranks."""
-    return MEMORY_BASE + MEMORY_PER_RANK * (ranks - 1) + MEMORY_PER_UNKNOWN * unknowns
+    per_unknown = MEMORY_PER_UNKNOWN if ranks == 1 else MEMORY_PER_UNKNOWN_RANKS
+    return MEMORY_BASE + MEMORY_PER_RANK * (ranks - 1) + per_unknown * unknowns
 
 
 def memory_default() -> int:
@@ -769,15 +739,24 @@ def ranks_cap(plan: dict, path: Path, cores: int) -> int:
     return ranks
 
 
-def core_share(need: int, budget: int, cores: int, cap: int) -> int:
+def core_share(need: int, budget: int, cores: int) -> int:
     """Return the cores that a window's ranks take: its share of the memory budget times the cores,
-    rounded up, at least one and at most cap.
+    rounded up above half the budget and down below it, at least one.
 
-    The share depends on the window and the machine alone, never on what else
-    runs, so a window is solved on the same ranks in every run and its label
-    repeats bit for bit.
+    Windows whose needs fit the budget together then fit the cores together,
+    unless one of them gets its single core by the floor of one. The share
+    depends on the window and the machine alone, never on what else runs, so a
+    window is solved on the same ranks in every run and its label repeats bit
+    for bit.
     """
-    return max(1, min(cap, cores, math.ceil(cores * need / budget)))
+    share = cores * need / budget
+    return max(1, min(cores, math.ceil(share) if 2 * need > budget else math.floor(share)))
+
+
+def usable_cores(budget: int, cores: int, cap: int) -> int:
+    """Return the most ranks that a window may take: at most cap and the machine's cores, and no more
+    than the ranks whose own memory stays within half the budget."""
+    return max(1, min(cap, cores, 1 + budget // 2 // MEMORY_PER_RANK))
 
 
 def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "large"), only: str | None = None,
@@ -826,7 +805,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
     limits = ", ".join(f"{size} {unknown_limit(plan, size)}" for size in ("small", "medium", "large"))
     where = (f"on {ranks} ranks a domain placed by {hostfile}" if hostfile else
              f"within a memory budget of {budget} bytes ({gigabytes(budget)}) and {len(machine)} cores, "
-             f"at most {cap} ranks a domain")
+             f"at most {usable_cores(budget, len(machine), cap)} ranks a window")
     log(f"label: {len(windows)} windows, at most {jobs} at once {where}, unknown limit on G/2 {limits}, "
         f"G of {h_max} um near the masters and h_far farther than {NEAR} um ("
         + ", ".join(f"{size} {class_grid(size, h_max, 'array')['h_far']}" for size in FAR_SPACINGS) + " um), "
@@ -847,11 +826,15 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
     waiting = [window for window in windows if window["id"] in needs]
     total = len(records) + len(needs)
 
-    # Give each window its share of the cores, fewer where the ranks' own memory would pass the budget
+    # Give each window its share of the cores, from its need on many ranks over the budget less the
+    # memory of the ranks after the first, so that windows that fit together hold their ranks'
+    # memory too; fewer cores where that memory would still pass the budget
+    usable = usable_cores(budget, len(machine), cap)
     shares = {}
     for window in waiting:
         need = needs[window["id"]]
-        share = core_share(need["bytes"], budget, len(machine), cap)
+        spread = memory_need(need["unknowns"], 2) - MEMORY_PER_RANK
+        share = core_share(spread, budget - (usable - 1) * MEMORY_PER_RANK, usable)
         while share > 1 and memory_need(need["unknowns"], share) > budget:
             share -= 1
         shares[window["id"]] = ranks if hostfile else share
@@ -875,12 +858,14 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
                 running[pool.submit(label_window, run, window, stack_file, window["limit"], h_max,
                                     cores or None, hostfile, shares[window["id"]])] = (window, cores)
                 used += need(window)
-                placed = f"{ranks} ranks by {hostfile}" if hostfile else \
-                    f"{len(cores)} rank{'s' if len(cores) > 1 else ''} on core{'s' if len(cores) > 1 else ''} " \
-                    + ",".join(map(str, cores))
-                log(f"label: {window['id']} started on {placed}, domain {needs[window['id']]['domain']} needs "
-                    f"{gigabytes(need(window))}, {len(running)} running with {gigabytes(used)} of "
-                    f"{gigabytes(budget)}")
+                domain = needs[window["id"]]["domain"]
+                if hostfile:
+                    log(f"label: {window['id']} started, {ranks} ranks placed by {hostfile}, domain {domain}")
+                    continue
+                plural = "s" if len(cores) > 1 else ""
+                log(f"label: {window['id']} started, {len(cores)} rank{plural} on core{plural} "
+                    f"{','.join(map(str, cores))}, domain {domain} needs {gigabytes(need(window))}, "
+                    f"{len(running)} running with {gigabytes(used)} of {gigabytes(budget)}")
             if not running:
                 raise FlowError(f"label: no window fits the memory budget of {budget} bytes, "
                                 f"{len(waiting)} waiting")

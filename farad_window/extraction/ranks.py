@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .. import FlowError
 from .grid import Problem
+from .solver import UNKNOWN_LIMIT
 
 MPIRUN = "mpirun"
 MARK = "@solving\t"       # rank 0's line before each master's solve, read by the launcher
@@ -19,7 +20,7 @@ RESULT = "result.pickle"
 LOG = "mpirun.log"
 # Name the rank that mpirun saw end; its notice wraps over two lines
 ENDED = re.compile(r"process\s+rank\s+(\d+)\s+with\s+PID\s+(\d+)\s+on\s+node\s+(\S+)\s+exited\s+on\s+"
-                   r"signal\s+(\d+)(?:\s+\((\w+)\))?")
+                   r"signal\s+(\d+)(?:\s+\(([^)]*)\))?")
 STATUS = re.compile(r"process\s+rank\s+(\d+)\s+with\s+PID\s+(\d+)\s+on\s+node\s+(\S+)\s+exited\s+with\s+"
                     r"status\s+(\d+)")
 
@@ -38,7 +39,7 @@ class Launcher:
     folder: Path
     cores: tuple | None = None
     hostfile: str | None = None
-    bindings: bool = False      # have mpirun print where it bound each rank
+    bindings: bool = False      # have mpirun print where it binds each rank
 
     def __post_init__(self):
         if not isinstance(self.ranks, int) or isinstance(self.ranks, bool) or self.ranks < 1:
@@ -83,8 +84,8 @@ class Launcher:
             environment[name] = "1"
         return environment
 
-    def solve_levels(self, problem: Problem, masters: list, levels: int = 2, axes=(0, 1, 2), limit: int = 0,
-                     log=None, what: str = "") -> list:
+    def solve_levels(self, problem: Problem, masters: list, levels: int = 2, axes=(0, 1, 2),
+                     limit: int = UNKNOWN_LIMIT, log=None, what: str = "") -> list:
         """Solve the masters on the problem's nested family of grids on the ranks and return a Result a
         level, G first; stop with the domain, the master, the level and the rank named where a rank
         ends."""
@@ -99,16 +100,16 @@ class Launcher:
         with open(log_path, "w") as kept:
             kept.write(" ".join(line) + "\n")
             kept.flush()
-            process = subprocess.Popen(line, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                       env=self.environment(), cwd=os.getcwd())
-            for text in process.stdout:
-                kept.write(text)
-                kept.flush()
-                if text.startswith(MARK):
-                    solving = tuple(text[len(MARK):].rstrip("\n").split("\t", 1))
-                    continue
-                say(text.rstrip("\n"))
-            code = process.wait()
+            with subprocess.Popen(line, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                  env=self.environment(), cwd=os.getcwd()) as process:
+                for text in process.stdout:
+                    kept.write(text)
+                    kept.flush()
+                    if text.startswith(MARK):
+                        solving = tuple(text[len(MARK):].rstrip("\n").split("\t", 1))
+                        continue
+                    say(text.rstrip("\n"))
+                code = process.wait()
         if result.is_file():
             answer = pickle.loads(result.read_bytes())
             if "error" in answer:
@@ -119,8 +120,9 @@ class Launcher:
                 log_path.unlink()
                 return answer["results"]
         level, master = solving
-        where = f"{problem.name}{what}" + (f", the solve for {master}{level}" if master else "")
-        raise FlowError(f"{where}: {ended(log_path.read_text(), code)}; the ranks' log is {log_path}")
+        step = f"the solve for {master}{level}" if master else f"the set-up{level}" if level else "the start"
+        raise FlowError(f"{problem.name}{what}, {step}: {ended(log_path.read_text(), code)}; the ranks' log is "
+                        f"{log_path}")
 
 
 def ended(text: str, code: int) -> str:
@@ -140,8 +142,7 @@ def ended(text: str, code: int) -> str:
 
 def main(argv=None) -> int:
     """Solve one task file on the ranks of this job; rank 0 writes the result or the error beside it."""
-    from .label import family, solve_levels
-    from .solver import world
+    from .solver import family, solve_levels, world
 
     task_path = Path((argv or sys.argv[1:])[0])
     comm = world()
@@ -158,7 +159,8 @@ def main(argv=None) -> int:
     try:
         problem, masters = task["problem"], task["masters"]
         if comm.rank == 0:
-            log(f"  {problem.name}{task['what']}: {comm.size} ranks, PIDs {' '.join(map(str, pids))}")
+            log(f"  {problem.name}{task['what']}: {comm.size} rank{'s' if comm.size > 1 else ''}, "
+                f"PID{'s' if comm.size > 1 else ''} {' '.join(map(str, pids))}")
         grids = family(problem, masters, task["levels"], task["axes"])
         results = solve_levels(problem, masters, grids, task["limit"], log, task["what"], comm=comm,
                                progress=progress)

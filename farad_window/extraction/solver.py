@@ -9,8 +9,8 @@ import scipy.sparse as sparse
 
 from .. import FlowError
 from .capmatrix import CapMatrix
-from .grid import (Grid, Problem, check_reached, count_unknowns, fewest_unknowns, footprint, grown, make_grid,
-                   node_owners, present_owners, refined)
+from .grid import (Grid, Problem, check_reached, count_unknowns, fewest_unknowns, footprint, grown, halved,
+                   make_grid, node_owners, present_owners, refined)
 from .stack import EPSILON0
 
 TOLERANCE = 1e-8        # relative residual of each solve, against the right-hand side
@@ -525,6 +525,8 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None,
     if unknown:
         raise FlowError(f"{problem.name}: master {unknown[0]} is not a conductor of the domain")
     begin = time.perf_counter()
+    if progress:
+        progress(what, "")
     grid = grid if grid is not None else make_grid(problem, masters)
     marked = marked or mark(problem, grid, comm, limit, what)
     block, held, framed, unknowns = marked.block, marked.held, marked.framed, marked.unknowns
@@ -629,3 +631,40 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None,
     result = CapMatrix(names, columns[:-1], masters)
     return Result(result, columns[-1], unknowns, grid.shape, iterations, residuals, setup_s, solve_s,
                   result.asymmetry(), size, comm.allgather(peak_mb()), potentials)
+
+
+# Nested levels
+
+def level_name(number: int) -> str:
+    return "G" if number == 0 else f"G/{2 ** number}"
+
+
+def family(problem: Problem, masters, levels: int = 2, axes=(0, 1, 2)) -> list[Grid]:
+    """Return the problem's grid G and the grids that bisect it in turn, levels in all."""
+    grids = [make_grid(problem, masters)]
+    for _ in range(levels - 1):
+        grids.append(halved(grids[-1], axes))
+    return grids
+
+
+def solve_levels(problem: Problem, masters: list, grids: list, limit: int = UNKNOWN_LIMIT, log=None,
+                 what: str = "", comm=None, progress=None) -> list[Result]:
+    """Solve the masters on each grid of a nested family, G first in the list.
+
+    The finest grid is counted, and refused when over the limit, before any
+    level is solved. Each level after G starts from the potentials of the one
+    before it, interpolated onto its nodes, which saves about a fifth of the
+    iterations. comm holds the ranks that share each solve; without it the
+    levels are solved in this process.
+    """
+    comm = comm or one_rank()
+    finest = len(grids) - 1
+    marked = mark(problem, grids[finest], comm, limit, f"{what} on {level_name(finest)}")
+    results, start = [], None
+    for number, grid in enumerate(grids):
+        result = solve(problem, masters, limit, log, grid=grid, what=f"{what} on {level_name(number)}",
+                       start=start, keep=number < finest, comm=comm, progress=progress,
+                       marked=marked if number == finest else None)
+        start, result.potentials = result.potentials, None
+        results.append(result)
+    return results

@@ -231,7 +231,7 @@ def plan(kit: Kit, study_path: Path, run: Path, log=print) -> dict:
         window.setdefault("masters", study["masters"][window["size"]])
 
     plan = {"study": study["name"], "seed": study["seed"], "unknowns": study["unknowns"],
-            "spacing": study.get("spacing"), "memory": study.get("memory"),
+            "spacing": study.get("spacing"), "memory": study.get("memory"), "ranks": study.get("ranks"),
             "over_limit": study["over_limit"],
             "macro": MACRO, "macro_gds": str(kit.macro_gds), "bbox": bbox,
             "usable": [round(v, 4) for v in usable],

@@ -11,9 +11,11 @@ farad-window tells you how far Magic's capacitance extraction can be trusted on 
 | OpenSTA (`sta`) | sign-off's Liberty read | 3.1.0 |
 | KLayout (Python module `klayout`) | cell areas, the macro's connectivity and the window cut | 0.30 |
 | Magic | window extraction, and net extraction in a later step | 8.3.629 |
+| PETSc with hypre, through petsc4py | the field solver's conjugate gradients and BoomerAMG | PETSc 3.22.5, hypre 2.32.0, petsc4py 3.22.4 (Debian 13) |
+| Open MPI (`mpirun`), through mpi4py | the field solver's ranks | 5.0.7, mpi4py 4.0.3 (Debian 13) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off | 1.6c |
 
-The kit must lie under `$PDK_ROOT` (`sky130A` and `sky130_fd_bd_sram`). Python packages come from PyPI into `.venv`: NumPy, SciPy and pyamg (the solver), spicelib (raw files), klayout and pytest. Every package that the project asked for was served.
+The kit must lie under `$PDK_ROOT` (`sky130A` and `sky130_fd_bd_sram`). Python packages come from PyPI into `.venv`: NumPy and SciPy (the solver's assembly), spicelib (raw files), klayout, matplotlib and pytest. Every package that the project asked for was served. PETSc, hypre and Open MPI come from Debian, because their Python bindings must be built against the same libraries, and the set-up links Debian's `petsc4py` and `mpi4py` into `.venv`.
 
 ## Two commands
 
@@ -22,7 +24,7 @@ The kit must lie under `$PDK_ROOT` (`sky130A` and `sky130_fd_bd_sram`). Python p
 ./test.sh       # set-up and the project tests
 ```
 
-Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch` and `git` where they are missing. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, makes a fresh build, runs the sign-off and prints `signoff/pending`.
+Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch`, `git`, `python3-petsc4py`, `python3-mpi4py` and `openmpi-bin` where they are missing (without their recommended packages). The set-up stops, naming the packages, when `.venv` still cannot import `petsc4py` and `mpi4py` or `mpirun` is not on the path. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, makes a fresh build, runs the sign-off and prints `signoff/pending`.
 
 You can run the steps alone with the front end, which is installed in `.venv/bin/farad-window`:
 
@@ -33,7 +35,7 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 | `farad-window plan STUDY [--run RUN]` | `RUN/windows.json`, the tiles and windows of a study (`RUN` defaults to `build/runs/STUDY`) |
 | `farad-window cut RUN` | `RUN/win/ID.gds` and `RUN/win/ID.json` for each window, and `RUN/macro.l2n`, the macro's connectivity |
 | `farad-window extract RUN [--jobs N]` | `RUN/magic/ID.spice`, `ID.csv` and `ID.json` for each window, and a table of the windows |
-| `farad-window label RUN [--jobs N]` | `RUN/label/ID.npz` for each window: the masters' extrapolated columns of the Maxwell matrix, their columns on G/2 and the step between the levels |
+| `farad-window label RUN [--jobs N] [--window ID] [--hostfile FILE --ranks N]` | `RUN/label/ID.npz` for each window, or for one: the masters' extrapolated columns of the Maxwell matrix, their columns on G/2 and the step between the levels (see Ranks and cores) |
 | `farad-window compare RUN [--size CLASS]` | `RUN/compare.csv`, `RUN/compare_summary.csv`, `RUN/report.md` and `RUN/histograms/*.png`: Magic against the labels, with MAPE and MRSE, the plate offsets and each class's label error budget |
 | `farad-window study STUDY [--run RUN] [--jobs N]` | everything from `plan` to `compare` in one run folder (see Study command) |
 
@@ -47,17 +49,27 @@ Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the 
 |---|---|
 | `study: [4/5] label RUN` | a step starts |
 | `label: ID counted, largest domain D holds N unknowns on G/2 and needs X GB` | a window's need is known |
-| `label: ID started, domain D needs X GB, K running with Y GB of B GB` | a window is given a worker |
-| `label: [k/n] ID done, ..., T s, peak P MiB` | a window's label is written |
+| `label: ID started, R ranks on cores C, domain D needs X GB, K running with Y GB of B GB` | a window is given a worker and its cores |
+| `label: [k/n] ID done, ..., T s on R ranks, peak P MiB` | a window's label is written |
 | `label: [k/n] ID done before, skipped` (`cut` and `extract`: `skipped, finished`) | a window was finished before from the same inputs |
 | `label: ID left out, domain D holds N unknowns on G/2, over the limit of L` | a window is left out (`over_limit = "leave out"`) |
 | `study: [4/5] label done in T s` | a step ends |
 
-The label workers share a memory budget, the study's `memory` key, in bytes. Before it solves anything, `label` counts the G/2 unknowns of each window's largest domain. In a small window that is the whole window, or each master alone on it where the shared grid is over the unknown limit. In a medium or large window it is the largest master's sub-domain. A window needs 0.6 GB plus 620 bytes per unknown of that domain. That estimate lies at or above every peak measured in the label runs of 2026-12-20 and 2026-12-21, from 2.0 GB on 2.5 M unknowns (`t04_00_s1` in the CI run of 846838c) to 15.8 to 16.4 GB on 26 to 27 M (the large bit lines, truncation runs), and 585 to 619 bytes an unknown above 9 M. Note that the peaks that the label files and the tables here give are MiB (the worker's `ru_maxrss` over 1024). The windows start largest first, and smaller ones fill the room beside those running, so the needs of the windows running never add up to more than the budget. A window whose need alone is over the budget, or whose domain is over its unknown limit, is refused before any window starts. The step then stops and names every refused window with its domain and, for the budget, both byte counts, so you can raise `memory` or leave the window out.
+The label workers share a memory budget, the study's `memory` key, in bytes. Before it solves anything, `label` counts the G/2 unknowns of each window's largest domain. In a small window that is the whole window, or each master alone on it where the shared grid is over the unknown limit. In a medium or large window it is the largest master's sub-domain. On one rank a window needs 0.6 GB plus 560 bytes per unknown of that domain, and on more ranks 0.6 GB, 0.15 GB for each rank after the first and 710 bytes per unknown. Each rank holds the libraries, its ghost planes and the potentials of the coarser level, and hypre's hierarchy is larger in parallel, so the same domain takes more memory on more ranks. The estimate lies at or above every peak measured with the PETSc engine on 2026-12-21 (`scripts/cost.py` and the CI windows):
+
+| domain | G/2 unknowns | ranks | peak (MiB) | bytes per unknown | estimate (GB) |
+|---|---|---|---|---|---|
+| `t04_00_s1` | 2 528 762 | 1 / 2 / 8 | 1501 / 1941 / 2496 | 623 / 805 / 1035 | 2.02 / 2.55 / 3.45 |
+| `t06_05_s1` | 12 195 591 | 1 / 4 / 8 | 6892 / 8642 / 9079 | 593 / 743 / 781 | 7.43 / 9.71 / 10.31 |
+| `t04_07_s4` | 11 942 182 | 1 / 3 / 8 | 6739 / 8345 / 8868 | 592 / 733 / 779 | 7.29 / 9.38 / 10.13 |
+| `t07_08_m1/wl_1_99_1` | 14 896 913 | 1 / 8 | 8188 / 10600 | 576 / 746 | 8.94 / 12.23 |
+| `t07_08_l1/bl_1_41` | 26 443 761 | 1 / 8 | 14215 / 18134 | 564 / 719 | 15.41 / 20.42 |
+
+A peak is the sum over the ranks of each rank's `ru_maxrss` and, in the label step, the worker's own. The peaks are MiB (`ru_maxrss` over 1024). The windows start largest first, and smaller ones fill the room beside those running, so the needs of the windows running never add up to more than the budget. A window is also given its share of the cores (see Ranks and cores), and it starts only when that many cores are free. A window whose need on one rank is over the budget, or whose domain is over its unknown limit, is refused before any window starts. The step then stops and names every refused window with its domain and, for the budget, both byte counts, so you can raise `memory` or leave the window out.
 
 If you set `over_limit = "leave out"` in the study file, `label` labels the other windows instead of stopping. For each refused window it writes `RUN/label/ID.left_out.json` in place of the label and prints a line. The record holds the reason (`unknown limit` or `memory budget`), the domain, its G/2 unknowns, the limit or the budget and the need in bytes, and the digest of the window's label inputs. Where the quick lower bound of the count refused the domain, the unknowns are that bound and `at_least` is true. When you run the study again with a higher limit or budget, a window that now fits is labelled and its record removed. `compare` leaves the window out of its rows and counts and lists it in the report (see Compare).
 
-Without `memory` the budget is 85% of the machine's physical memory, about 21.5 GB on the 8-core machine of these runs. That leaves room for the main process and the system, and it holds the 20.4 GB that a domain at the default study's large limit of 32 M unknowns needs. A fixed number of bytes would suit one machine only. The budget does not enter a label's inputs, so a study resumed with another budget keeps its finished windows.
+Without `memory` the budget is 85% of the machine's physical memory, about 21.5 GB on the 8-core machine of these runs. That leaves room for the main process and the system, and it holds the 18.5 GB that a domain at the default study's large limit of 32 M unknowns needs on one rank. A fixed number of bytes would suit one machine only. The budget does not enter a label's inputs, so a study resumed with another budget keeps its finished windows.
 
 ## Windows
 
@@ -95,9 +107,10 @@ A study file in `studies/` chooses the windows. You can list windows one by one,
 | `unknowns` | the most unknowns that the finer grid G/2 of one solver domain may have (default 15 000 000), one for every class or a table by size class such as `[unknowns]` with `large = 28000000` |
 | `spacing` | the largest cell `h` of G near the masters in µm (default 0.07) |
 | `memory` | the bytes that the label workers may hold at once, an integer such as `memory = 21_000_000_000` (default: 85% of the machine's memory, see Study command) |
+| `ranks` | the most MPI ranks that one window's domains may take, such as `ranks = 4` (default: every core, see Ranks and cores) |
 | `over_limit` | what `label` does with a window over its unknown limit or the memory budget: `"stop"` (default) stops the step, `"leave out"` labels the others and records the window as left out (see Study command) |
 
-An unknown key, region or size class, a missing seed, a `memory` that is not an integer of at least 1, an `over_limit` other than `"stop"` and `"leave out"`, a master list that is empty or names a conductor twice, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array, each with a word line and a bit line as masters, and one over a sense amplifier with four masters.
+An unknown key, region or size class, a missing seed, a `memory` or `ranks` that is not an integer of at least 1, an `over_limit` other than `"stop"` and `"leave out"`, a master list that is empty or names a conductor twice, or more tiles than a region has stops `plan` with the file and the key. `studies/ci.toml` fixes the CI sample: two small windows inside the bit-cell array, each with a word line and a bit line as masters, and one over a sense amplifier with four masters.
 
 ### Cut
 
@@ -216,11 +229,51 @@ An extrapolated ground capacitance or coupling that lies below zero by more than
 
 ### Solve
 
-For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with conjugate gradients preconditioned by pyamg's smoothed aggregation to a relative residual of 1e-8, on G and on G/2, each level with its own AMG set-up shared by its masters. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.extraction.capmatrix`, the same code that reads Magic's table. A solve that does not reach the residual stops the step. G is solved first, and each G/2 solve starts from G's potential interpolated onto its nodes, which saved about a fifth of the iterations on `t04_00_s1` (16 against 20). pyamg draws the start vector of a spectral-radius estimate from NumPy's generator, which the solver seeds, so a label repeats bit for bit.
+For each master the solver sets the master to 1 V and every other conductor and the substrate to 0 V, and solves with PETSc's conjugate gradients preconditioned by hypre's BoomerAMG to a relative residual of 1e-8 against the right-hand side, on G and on G/2, each level with its own AMG set-up shared by its masters. After each solve the true residual is computed again, and a solve that stops short of it is continued once from where it stopped. A solve that still misses, diverges or meets an indefinite preconditioner stops the step and names the domain, the level, the master, the iterations and PETSc's reason. Each conductor's charge is the flux through the edges that leave it, which gives the master's column of the Maxwell matrix. Totals, ground and couplings are read from it through `farad_window.extraction.capmatrix`, the same code that reads Magic's table. G is solved first, and each G/2 solve starts from G's potential interpolated onto its nodes, which saves about a fifth of the iterations.
+
+BoomerAMG runs with HMIS coarsening, a strong threshold of 0.25, two levels of aggressive coarsening, extended+i interpolation and at most 4 entries a row of the interpolation (`AMG` in `farad_window.extraction.solver`). On the G/2 of `t04_00_s1` on one rank these settings took 5.1 s to set up and 8 to 10 s a solve in 21 to 23 iterations from zero. Without aggressive coarsening the set-up took 21.7 s and the hierarchy about 1,100 bytes an unknown, against about 600 (probes of 2026-12-21 on this machine, while three other labels ran).
+
+The engine replaced pyamg, whose smoothed aggregation the first releases used. Both engines labelled the three CI windows from the same cut (pyamg on one core a window, PETSc on 4, 3 and 1 ranks), and `scripts/same_labels.py` compared every total and every coupling of at least 1% of its master's total:
+
+| window | masters | ranks | worst total | couplings | worst coupling |
+|---|---|---|---|---|---|
+| `t06_05_s1` | `bl_1_35`, `wl_0_64` | 4 | 5.9e-10 (`wl_0_64`) | 28 | 2.7e-08 (`wl_0_64` to `br_0_34_2`) |
+| `t04_07_s4` | `br_1_17`, `wl_1_95` | 3 | 3.7e-09 (`br_1_17`) | 22 | 3.4e-08 (`br_1_17` to `br_0_17`) |
+| `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 1 | 1.7e-09 (`vssd1_1`) | 29 | 2.1e-08 (`s_en0_1` to `vssd1_2`) |
+
+Every value lies within 1e-7 relative, so the labels did not change beyond the solver's own tolerance and `LABEL_VERSION` stays at 2. A label file records its engine (`engine`), and a label without that key was made by pyamg.
 
 In a small window all masters share one grid, whose fine zone is the union of theirs, as long as its G/2 fits the study's unknown limit (`unknowns`, 15 000 000 by default). Otherwise each master is solved alone on the window's domain with its own fine zone, and the step says so. In the bit-cell array the shape edges, more than the fine zones, set the size of the grid, so sharing saves most of the cost: the two CI masters of `t06_05_s1` need 12.2 M unknowns on one G/2 together, against 8.3 M (`bl_1_35`) and 9.8 M (`wl_0_64`) each alone (counted without solving). In a medium or large window each master is solved on its own sub-domain, its bounding box grown by the class's margin in x and y and clipped to the domain, with its far shapes snapped (see Medium and large windows). The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class for the run's `h`, `h_far`, margin, snap and label version.
 
 The step counts the G/2 of every domain before it assembles anything and refuses one over the limit, naming the window, the master where the domain is one master's, and the count. A lower bound refuses a grid far over the limit before its node array is made. The counts are made in workers before any window is solved, and they set which windows run at once (see Study command). Each window runs in a worker of its own, so the peak memory in its label is its own.
+
+### Ranks and cores
+
+One domain's solve runs on one or more MPI ranks. Each rank marks, assembles and holds only its own block of rows, straight from the grid and the node owners of its planes, with one ghost plane on each side where the domain goes on. The rows are numbered in C order with the axis of the most grid planes first, so the blocks cut the domain across its longest axis into slabs of equal plane counts. The same code runs in-process on one rank, which the tests and scripts use, and under `mpirun -n R` on many, which the label step uses for every window.
+
+The label step gives each window a share of the cores as well as of the memory. A window's share is its need over the budget times the cores, rounded up where the need is more than half the budget and down where it is less, and at least one core. Windows whose needs fit the budget together then also fit the cores together, and a window that holds most of the memory gets most of the cores, so the cores are not left idle behind it. The budget for this share is taken less the memory that the ranks after the first take, so that this memory also fits. The share depends only on the window and the machine, never on what else is running, so a window is solved on the same number of ranks in every run and its label repeats bit for bit. Labels made on different numbers of ranks differ by up to about 6e-8 relative (see Solve and the rank test below).
+
+Each window gets its own list of cores, which no other running window holds, and its ranks are bound to them with `--map-by pe-list=...:ordered --bind-to core`. Open MPI binds every job from core 0 up and ignores `taskset`, so two jobs that were only given a count of cores would share the same ones. As root, `mpirun` also gets `--allow-run-as-root`, and on one machine `--mca btl self,sm`, without which every rank warns that TCP finds no pair of interfaces. `--jobs` still caps the windows at once, and the study's `ranks` key caps the ranks of one window. `mpirun` prints where it bound each rank, and those lines appear in the step's output. The ranks of a window work in `RUN/label/ID.ranks/`, which holds the task, the result and `mpirun.log`, and which is removed when the window is done.
+
+A missing `mpirun`, a rank that ends during a solve (a crash, or the kernel's out-of-memory killer), or a solve that stops short stops the step with the window, the domain, the level, the master where a solve had begun, and the rank and its signal or exit status as `mpirun` reported them. The ranks' log is kept, and no label file is written.
+
+`tests/test_ranks.py` labels the two crops and `t04_00_s1` in-process and on 2 and 3 ranks and holds every total and counted coupling to 1e-7 of the in-process label. The planted fault `ghost_plane_dropped` makes each rank leave out the planes beyond its block, and the labels on 2 ranks then miss by 0.5% on a total and 14% on a coupling of the array crop. The test's case of that crop is the fault's command in `signoff/sram.toml`. The tests also check that two windows labelled at once are bound to different cores (from `mpirun --report-bindings`), that the blocks cut a domain long in x along x and one long in y along y, and that a missing `mpirun` and a rank killed with SIGKILL stop the step without a label file.
+
+### More than one machine
+
+Windows are independent, so you can spread them over machines with your cluster's own scheduler, one `label` command a window:
+
+```
+farad-window label build/runs/default --window t07_08_l1
+```
+
+A domain that needs more memory than one machine has can run on the ranks of several. Give an MPI host file and the ranks of each domain, and `label` solves each domain of each window in turn on those ranks, placed by the host file and not bound by the kit:
+
+```
+farad-window label build/runs/default --window t07_08_l1 --hostfile hosts --ranks 16
+```
+
+With a host file the windows run one at a time, and the memory budget of the machine that runs `label` does not apply, so you must size the ranks to the memory of the machines yourself. Each rank must find the same checkout and `.venv` at the same path, and `mpirun` forwards `PYTHONPATH` and the thread settings. The host-file path was run on this machine only, with a file that names `localhost` with two slots (see Cost). No second machine was tried.
 
 ### Masters
 
@@ -235,7 +288,7 @@ Only some conductors of a window are solved, the masters. A study names them for
 | `columns` | the extrapolated Maxwell matrix columns of the masters in farads, a row per conductor |
 | `fine` | the same columns on G/2 |
 | `step` | G/2 less G, the label's error estimate |
-| `meta` | JSON: for each domain its name, masters, plan box, processor seconds and, per level, the grid, unknowns, iterations and final residual of each solve, set-up and solve times and asymmetry; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters of the label, the wall time, the worker's peak memory, the extrapolated substrate charge, `h_max` (the spacing `h`), `h_far`, margin, snap distance and pitch, the shapes snapped in each domain, order and the input digest |
+| `meta` | JSON: for each domain its name, masters, plan box, ranks, wall time, processor seconds of the worker and its ranks, the ranks' summed peak memory and, per level, the grid, unknowns, iterations and final residual of each solve, set-up and solve times, asymmetry and each rank's peak memory; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters of the label, the wall time, the engine, the ranks and cores, the peak memory (the worker's own plus the largest sum over a domain's ranks), the extrapolated substrate charge, `h_max` (the spacing `h`), `h_far`, margin, snap distance and pitch, the shapes snapped in each domain, order and the input digest |
 
 `label` skips a window whose file was made from the same manifest, stack, masters, spacings, margin, snap, order and label version, so a stopped run resumes. `compare` reads the `columns`.
 
@@ -423,16 +476,21 @@ Snapping is needed on this machine, and with it a limit of 32 M for the large cl
 
 ### Cost
 
-Core-seconds on this machine (8 cores, 23 GB, one thread a process, the solver's `STRENGTH` 0.01), against RWCap's times in the CapBench paper (section 3.4, its table of runtimes, Sky130HD, 32 threads a job, times 32):
+`scripts/cost.py` labels named masters of a run folder as the label step does, on one rank and on eight, each bound to its own cores, and holds the labels of the two rank counts to 1e-7 of each other. These are its runs of 2026-12-21 on this machine (8 cores, 23 GB, nothing else running), with RWCap's times from the CapBench paper (section 3.4, its table of runtimes, Sky130HD, 32 threads a job) taken times 32 for core-seconds:
 
-| class | window | masters labelled | core-s per master | core-s per window | peak (MiB) | RWCap core-s per window |
-|---|---|---|---|---|---|---|
-| medium | `t07_08_m1` | 4 of 4 | 331 to 534 | 1614 | 8603 | 1276 |
-| medium | `t03_07_m1` | 4 of 4 | 410 to 463 | 1739 | 8578 | 1276 |
-| large | `t07_08_l1` | 4 of 4 (`bl_1_41`, `br_0_42`, `br_1_42`, `wl_0_99`) | 804 to 1066 | 3724 | 15634 | 2781 |
-| large | `t03_07_l1` | 3 of 4 (`bl_1_0`, `br_1_5`, `wl_0_93_14`) | 478 to 910 | 2118 for 3 (about 2825 for 4) | 14352 | 2781 |
+| class | window | domain and masters | G/2 unknowns | 1 rank: wall (s) | 8 ranks: wall (s) | 8 ranks: core-s held | bytes per unknown, 1 / 8 ranks | pyamg core-s, earlier runs | RWCap core-s per window |
+|---|---|---|---|---|---|---|---|---|---|
+| small | `t06_05_s1` | whole window, `bl_1_35`, `wl_0_64` | 12 195 591 | 117.6 | 40.3 | 323 | 593 / 781 | 689 | 817 |
+| small | `t04_07_s4` | whole window, `br_1_17`, `wl_1_95` | 11 942 182 | 120.7 | 34.7 | 277 | 592 / 779 | 647 | 817 |
+| small | `t04_00_s1` | whole window, four masters | 2 528 762 | 38.2 | 9.4 | 76 | 623 / 1035 | 179 | 817 |
+| medium | `t07_08_m1` | sub-domain of `wl_1_99_1` | 14 896 913 | 102.7 | 28.2 | 226 | 576 / 746 | 331 to 534 a master of the window | 1276 |
+| large | `t07_08_l1` | sub-domain of `bl_1_41` | 26 443 761 | 181.9 | 53.0 | 424 | 564 / 719 | 1066 | 2781 |
 
-RWCap's figures cover every net of a window, held to a 0.5% variance of its random walk, while the kit's cover four masters on the nested pair, extrapolated. In the array windows the kit's four masters cost about 1.3 to 1.5 times RWCap's whole window, so per net the kit costs many times more. The periphery masters of the snapping runs above took 77 to 379 core-s each with every shape drawn.
+The pyamg figures are the label times of the CI run of 846838c (2 cores) and of the truncation runs (one process a label). The labels of one and eight ranks agreed within 3.5e-10 on totals and 3.2e-8 on couplings. On one rank a G/2 solve takes about 2.7 µs per unknown and the set-up with the assembly of both levels about 3.5 µs, so a master on its own sub-domain costs about 7 µs of one core per G/2 unknown, 4 to 6 times less than with pyamg. Eight ranks solve a domain 2.9 to 4.1 times faster than one, because the solve is bound by memory bandwidth, so the label step spreads a domain over more cores only where its memory would hold the other cores idle.
+
+Four masters of a medium array window now cost about 400 core-s on one rank, against RWCap's 1276 for the whole window, and four of a large one about 700, against 2781. RWCap's figures cover every net of a window to a 0.5% variance, while the kit's cover four masters on the nested pair, extrapolated, so per net the kit still costs more.
+
+The default study was not run under this engine. From these rates, its 118 medium and 54 large masters (1242 M and 1231 M unknowns on G/2, counted without solving for the truncation runs) need about 8,600 and 8,500 core-s on one rank, and its 56 small windows, whose largest domains hold 560 M unknowns (counted on 2026-12-21; 8 of them are solved master by master), about 9,000. The large masters hold 15 to 20 GB each, so they run one at a time on 7 or 8 ranks at about 40% efficiency, which alone takes about 50 minutes. The medium masters and the small windows, on 1 to 4 ranks beside each other at about 70% efficiency, take about another 50 minutes, so the whole study should take about 1 hour 45 minutes on this machine, within the 3 hours that it is given. The periphery masters over their class limits are left out and not counted here.
 
 ### Error budget
 
