@@ -14,10 +14,11 @@ import numpy as np  # noqa: E402
 
 from farad_window.extraction.capmatrix import CapMatrix  # noqa: E402
 from farad_window.extraction.label import (H_FAR, ORDER, clip_polygon, extrapolate, family,  # noqa: E402
-                                           level_name, peak_memory_mb, solve_domains, solve_levels,
+                                           level_name, solve_domains, solve_levels,
                                            window_problem)
 from farad_window.extraction.reference import (COUPLING_LIMIT, TOTAL_LIMIT, read_reference,  # noqa: E402
                                                three_level, worst_errors, write_reference)
+from farad_window.extraction.solver import peak_mb  # noqa: E402
 from farad_window.extraction.stack import read_stack  # noqa: E402
 
 CROPS = Path(__file__).resolve().parent.parent / "tests/cases/crops"
@@ -92,7 +93,7 @@ def reference(args) -> int:
               "orders": orders.tolist(), "fitted": fitted.tolist(),
               "method": "Richardson estimate of the three finest levels with the order fitted per value",
               "run": f"{time.strftime('%Y-%m-%d')} on this machine, {time.perf_counter() - start:.0f} s, "
-                     f"peak {peak_memory_mb():.0f} MiB"}
+                     f"peak {peak_mb():.0f} MiB"}
     out = write_reference(path, matrix, fields)
     print(f"crops: wrote {out}")
     return 0

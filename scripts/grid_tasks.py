@@ -13,8 +13,9 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 from farad_window import FlowError
 from farad_window.extraction.grid import count_unknowns, halved, make_grid, node_owners, snap_far
-from farad_window.extraction.label import (memory_default as memory_bytes, memory_need, packed, peak_memory_mb,
+from farad_window.extraction.label import (memory_default as memory_bytes, memory_need, packed,
                                            read_label, solve_domains, sub_problem, window_problem, write_label)
+from farad_window.extraction.solver import peak_mb
 from farad_window.extraction.stack import read_stack
 from farad_window.extraction.windows import window_masters as select_masters
 from farad_window.runs import read_windows
@@ -57,7 +58,7 @@ def run_task(task: dict) -> dict:
                            log=lambda line: print(f"{task['name']}:{line}", flush=True),
                            snap=tuple(task["snap"]) if task.get("snap") else None)
     meta = {**task, "domains": [domain.record() for domain in labels.domains],
-            "peak_mb": round(peak_memory_mb(), 1), "time_s": round(time.perf_counter() - start, 3)}
+            "peak_mb": round(peak_mb(), 1), "time_s": round(time.perf_counter() - start, 3)}
     write_label(Path(task["out"]), labels.matrix, meta, labels.fine, labels.step)
     return meta
 

@@ -304,3 +304,26 @@ def test_memory_need_against_a_hand_sum():
     assert memory_need(10_000_000) == 600_000_000 + 5_600_000_000
     assert memory_need(10_000_000, 4) == 600_000_000 + 3 * 150_000_000 + 7_100_000_000
     print(f"10 M unknowns: {memory_need(10_000_000)} bytes on one rank, {memory_need(10_000_000, 4)} on four")
+
+
+@pytest.mark.parametrize("axes", [(0, 1, 2), (0, 2)])
+@pytest.mark.parametrize("size", [1, 2, 3])
+def test_each_block_starts_from_the_coarse_potentials_refined_as_a_whole(axes, size):
+    """The blocks' start values, put side by side, are the refinement of the whole coarse grid."""
+    from farad_window.extraction.grid import Grid, halved, refined
+    from farad_window.extraction.solver import block_of, in_frame, start_slab
+
+    generator = np.random.default_rng(7)
+    coarse = Grid(np.cumsum(generator.uniform(0.1, 0.3, 9)), np.cumsum(generator.uniform(0.1, 0.3, 13)),
+                  np.cumsum(generator.uniform(0.1, 0.3, 6)))
+    fine = halved(coarse, axes)
+    start = generator.uniform(size=coarse.shape + (2,))
+    whole = refined(start, fine)
+    pieces = []
+    for rank in range(size):
+        block = block_of(fine, rank, size)
+        piece = start_slab(start, fine, block)
+        assert np.array_equal(in_frame(piece, block.axis), in_frame(whole, block.axis)[block.low:block.high])
+        pieces.append(in_frame(piece, block.axis)[block.own])
+    print(f"bisected axes {axes}, {size} blocks along axis {block.axis} of a {fine.shape} grid")
+    assert np.array_equal(np.concatenate(pieces), in_frame(whole, block_of(fine, 0, size).axis))

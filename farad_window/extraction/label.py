@@ -19,7 +19,8 @@ from .capmatrix import CapMatrix
 from .grid import (NEAR, SNAP, Grid, Prism, Problem, box_of, count_unknowns, halved, make_grid,
                    snap_far)
 from .ranks import Launcher
-from .solver import ENGINE, TOLERANCE, UNKNOWN_LIMIT, Refused, family, level_name, owners_within, solve_levels
+from .solver import (ENGINE, TOLERANCE, UNKNOWN_LIMIT, Refused, family, level_name, owners_within, peak_mb,
+                     solve_levels)
 from .stack import Stack, read_stack, stack_path
 
 # Set h by the 3-D crops (scripts/crops.py spacing, run of 2026-12-21): the coarsest spacing whose
@@ -447,13 +448,6 @@ def check_truncation(table: dict, path: Path, window: dict, h_max: float, settin
                         f"measured with " + ", ".join(differ))
 
 
-def peak_memory_mb() -> float:
-    """Return this process's peak resident memory in MiB (2**20 bytes); the key peak_mb holds it."""
-    import resource
-
-    return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
-
-
 def window_inputs(run: Path, window: dict, stack: Stack, h_max: float) -> dict:
     """Return what a window's label is made from: its manifest, masters, grid settings, the digest of
     them all and the label file."""
@@ -546,7 +540,7 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
                            log=log or (lambda line: print(f"label:{line}", flush=True)), snap=settings["snap"],
                            launcher=launcher)
     domains = labels.domains
-    own_mb = peak_memory_mb()
+    own_mb = peak_mb()
     meta = {"window": window["id"], "inputs": inputs, "masters": masters,
             "unknowns": max(domain.unknowns for domain in domains),
             "grid": list(domains[0].levels[-1].shape),
@@ -888,6 +882,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
                     log(f"{done} done, {len(record['masters'])} masters, {record['unknowns']} unknowns on G/2"
                         f"{' (largest sub-domain)' if record.get('margin') else ''}, "
                         f"iterations {record['iterations']}, asymmetry {record['asymmetry']:.1e}, "
-                        f"{record['time_s']:.1f} s on {record.get('ranks', 1)} ranks, "
+                        f"{record['time_s']:.1f} s on {record.get('ranks', 1)} rank"
+                        f"{'s' if record.get('ranks', 1) > 1 else ''}, "
                         f"peak {record.get('peak_mb', 0):.0f} MiB")
     return [records[window["id"]] for window in windows if window["id"] in records]

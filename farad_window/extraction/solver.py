@@ -210,6 +210,8 @@ def one_rank():
 def agreed(comm, step):
     """Run step on every rank and return its value; where a rank fails, every rank raises the
     first failing rank's error, so no rank waits alone in a later collective call."""
+    if comm.size == 1:
+        return step()
     try:
         value, error = step(), None
     except Exception as caught:

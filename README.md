@@ -153,15 +153,15 @@ These figures come from the windows stage of `.ci/run` on a clean clone, pinned 
 
 No met4 lies in these windows. The largest couplings in `t06_05_s1` are those of the port-1 word lines `wl_1_63` and `wl_1_64` to `vssd1_1`, 1.127 fF each.
 
-`.ci/run` labels each CI window from G, with cells of at most 0.07 µm within 0.5 µm of the masters and 0.4 µm elsewhere, and from G/2, two windows at a time on the 2 cores (CI run of commit 846838c on a clean clone, pinned to 2 cores):
+`.ci/run` labels each CI window from G, with cells of at most 0.07 µm within 0.5 µm of the masters and 0.4 µm elsewhere, and from G/2. On the 2 cores each window's memory gives it one rank, so two windows run at a time, each bound to its own core (CI run of commit 5dc524b on a clean clone, pinned to 2 cores):
 
 | window | masters | G/2 grid | G/2 unknowns | G unknowns | G/2 set-up (s) | each G/2 solve (s) | iterations on G / G/2 | largest asymmetry | label (s) | peak (MiB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `t06_05_s1` | `bl_1_35`, `wl_0_64` | 327 x 379 x 113 | 12 195 591 | 1 501 948 | 191.8 | 213.2 to 213.3 | 17-18 / 14 | 2.9e-11 | 689.3 | 7197 |
-| `t04_07_s4` | `br_1_17`, `wl_1_95` | 317 x 383 x 113 | 11 942 182 | 1 471 448 | 185.6 | 192.2 to 197.2 | 18-19 / 13-14 | 1.0e-09 | 646.7 | 6966 |
-| `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 129 x 201 x 101 | 2 528 762 | 318 118 | 27.1 | 29.5 to 34.1 | 18-19 / 14-17 | 6.4e-10 | 179.0 | 1917 |
+| `t06_05_s1` | `bl_1_35`, `wl_0_64` | 327 x 379 x 113 | 12 195 591 | 1 501 948 | 34.5 | 32.7 to 34.8 | 20-21 / 16-17 | 5.8e-11 | 115.4 | 6946 |
+| `t04_07_s4` | `br_1_17`, `wl_1_95` | 317 x 383 x 113 | 11 942 182 | 1 471 448 | 33.8 | 31.7 to 36.9 | 19-21 / 16-17 | 8.2e-11 | 116.4 | 6793 |
+| `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 129 x 201 x 101 | 2 528 762 | 318 118 | 5.6 | 5.2 to 5.9 | 19-20 / 17-19 | 1.6e-09 | 32.8 | 1556 |
 
-On the array windows the G/2 set-up takes about 16 µs per unknown and each G/2 solve about 17 µs per unknown, started from G's potential, and a worker peaked at about 620 bytes per G/2 unknown. The three windows need 1515 worker-seconds, so on two workers the label and compare stage took 830 s, over the 12 minutes that the architecture gives the windows stage (`farad-window:ci:windows` on the pending list). The totals that `compare` found:
+On the array windows the G/2 set-up, with the assembly, takes about 2.8 µs per unknown and each G/2 solve about 2.8 µs per unknown, started from G's potential, and a window peaked at about 570 bytes per G/2 unknown. The three windows need 265 worker-seconds, so on two workers the label and compare stage took 151 s, within the 12 minutes that the architecture gives the windows stage (830 s with pyamg in the CI run of 846838c). The labels of `t04_00_s1` from this run and from an earlier run on the 8-core machine, both on one rank, are equal bit for bit. The totals that `compare` found:
 
 | window | master | main layer | Magic (fF) | label (fF) | G/2 (fF) | step from G to G/2 | e |
 |---|---|---|---|---|---|---|---|
@@ -174,7 +174,7 @@ On the array windows the G/2 set-up takes about 16 µs per unknown and each G/2 
 | `t04_00_s1` | `br_out_8` | met1 | 0.7607 | 0.8361 | 0.8514 | −2.66% | −9.0% |
 | `t04_00_s1` | `s_en0_1` | met1 | 0.0502 | 0.1025 | 0.1065 | −5.42% | −51.0% |
 
-Over the 8 totals MAPE is 12.5% and MRSE 0.038, and over the 79 couplings of at least 1% MAPE is 39.2% and MRSE 0.248 (array 24.7% and 0.104, column 64.2% and 0.497). These are Magic against labels within 0.5% of their references, on a sample of 8 masters. The coefficient offsets, which come in a later issue, are not yet beside them. The step from G to G/2 is the label's own error estimate: the extrapolation adds 0.66 of it again beyond G/2. The labels of the array masters lie 3.2 to 3.4% below those of the graded 0.07 µm grid that CI used before (`wl_0_64` 1.4106 against 1.4599 fF, `bl_1_35` 1.8742 against 1.9362 fF), which was that grid's own error. As a check of scale, a lone 3 µm wide met1 wire over the substrate gives 159.6 aF/µm in the solver at 0.00875 µm and 158.5 aF/µm from Magic's area and perimeter coefficients (run of the first solver release).
+Over the 8 totals MAPE is 12.5% and MRSE 0.038, and over the 79 couplings of at least 1% MAPE is 39.2% and MRSE 0.248 (array 24.7% and 0.104, column 64.2% and 0.497), the same with both engines. These are Magic against labels within 0.5% of their references, on a sample of 8 masters. The coefficient offsets, which come in a later issue, are not yet beside them. The step from G to G/2 is the label's own error estimate: the extrapolation adds 0.66 of it again beyond G/2. The labels of the array masters lie 3.2 to 3.4% below those of the graded 0.07 µm grid that CI used before (`wl_0_64` 1.4106 against 1.4599 fF, `bl_1_35` 1.8742 against 1.9362 fF), which was that grid's own error. As a check of scale, a lone 3 µm wide met1 wire over the substrate gives 159.6 aF/µm in the solver at 0.00875 µm and 158.5 aF/µm from Magic's area and perimeter coefficients (run of the first solver release).
 
 Both array windows lose area to slivers, all of it within one minimum width of their edges. The design review asked that an interior array window lose none, so that test fails and stands on `signoff/pending` (`farad-window:review:R6`).
 
@@ -190,7 +190,7 @@ Both array windows lose area to slivers, all of it within one minimum width of t
 
 One small window (`t00_00_s4`) holds no conductor. Magic's nodes matched the cut's conductors in every other window, and no window took Magic longer than 1.02 s.
 
-The study lets a medium sub-domain hold 28 M unknowns on G/2 and a large one 32 M, so that every master of its array windows fits (see Medium and large windows). A large array master then needs about 19 GB and one worker alone.
+The study lets a medium sub-domain hold 28 M unknowns on G/2 and a large one 32 M, so that every master of its array windows fits (see Medium and large windows). A large array master then needs up to 18.5 GB on one rank, so it runs alone, on up to 8 ranks where its memory on them fits (`bl_1_41`, 26.4 M unknowns, 20.4 GB on 8 ranks by the estimate, see Study command).
 
 ## Labels
 
@@ -470,7 +470,7 @@ These come from the truncation runs of 2026-12-21, one process a label, with at 
 | every shape drawn | 20.0 to 50.5 M (`bl_1_41`) | 29 GB for `bl_1_41`, over the machine | none |
 | far shapes snapped, 3 µm margin | 12.2 to 27.2 M | 7 to 16 GB, 478 to 1066 core-s a master, one worker alone above 15 M | up to 1.73% on a coupling (`wl_1_99_1` to `wl_0_99_1`, medium) and 0.65% on a large master (`wl_0_93_14` to `vssd1_1`), 0.12% on `bl_1_44` |
 | far shapes snapped, 1.5 µm margin | 7.5 to 20.0 M (counted) | still over 15 M for all but `wl_0_93_14` | truncation against 3 µm not run |
-| a higher limit alone | as above | one worker on the 23 GB machine, so a large master's label takes 8 to 18 minutes of wall time with the other cores idle | that of the snap and the truncation |
+| a higher limit alone | as above | one worker on the 23 GB machine; with pyamg a large master's label took 8 to 18 minutes of wall time with the other cores idle, with PETSc on 8 ranks `bl_1_41` took 53 s (see Cost) | that of the snap and the truncation |
 
 Snapping is needed on this machine, and with it a limit of 32 M for the large class.
 
@@ -594,7 +594,7 @@ The Verilog views carry the function and a `specify` block whose delays are the 
 
 ## Results
 
-These figures come from the sign-off of the CI run of commit 846838c on a clean clone, pinned to 2 cores.
+These figures come from the sign-off of the CI run of commit 5dc524b on a clean clone, pinned to 2 cores.
 
 | check | result |
 |---|---|
@@ -603,22 +603,22 @@ These figures come from the sign-off of the CI run of commit 846838c on a clean 
 | arcs (delay, slew and pin capacitance against fresh ngspice runs, on and between grid points) | pass, 147 items |
 | reference (kit median) | not applicable: the kit ships no table for these cells at any corner |
 | rebuilt (committed `lib/` and `verilog/` against the build) | pass |
-| faults (five patches planted in a copy) | pass: `leaf_port_order` caught by logic on `wordline_driver`; `coupling_into_ground_twice`, `permittivity_doubled`, `lateral_coefficient_doubled` and `extrapolation_levels_swapped` caught by `test_two_plates`, `test_plate_over_substrate`, `test_lateral_plates_along_x` and `test_wire_pair_label_within_half_a_percent` |
+| faults (seven patches planted in a copy) | pass: `leaf_port_order` caught by logic on `wordline_driver`; `coupling_into_ground_twice`, `permittivity_doubled`, `lateral_coefficient_doubled`, `extrapolation_levels_swapped`, `snapped_shapes_left_touching` and `ghost_plane_dropped` caught by `test_two_plates`, `test_plate_over_substrate`, `test_lateral_plates_along_x`, `test_wire_pair_label_within_half_a_percent`, `test_far_shape_that_would_touch_another_conductor_keeps_its_edges` and `test_same_labels_on_one_two_and_three_ranks[array]` |
 | mapping (Yosys maps a 2-to-4 predecode to each library) | project test, pass; ABC's classic `map` is used because its default `&nf` mapper crashed on these libraries, which have no buffer cell |
 
-`.ci/run` on a clean clone of commit 846838c, pinned to 2 cores with an empty `HOME`, took 1751 s and printed the time of each stage. The budget is the architecture's; stages that are not built yet have no time.
+`.ci/run` on a clean clone of commit 5dc524b, pinned to 2 cores with an empty `HOME`, took 1114 s and printed the time of each stage. The budget is the architecture's; stages that are not built yet have no time.
 
 | stage | work | budget on 2 cores | measured on 2 cores |
 |---|---|---|---|
-| set-up and unit tests | venv, pip install, 303 tests with the closed-form, lateral, wire-pair and crop cases | 5 min and 5 min | 260 s |
-| windows | plan, cut and Magic extraction of 3 small windows, their labels from G and G/2, and compare | 12 min | 841 s |
+| set-up and unit tests | venv, pip install, 463 tests with the closed-form, lateral, wire-pair, crop and rank cases | 5 min and 5 min | 507 s |
+| windows | plan, cut and Magic extraction of 3 small windows, their labels from G and G/2, and compare | 12 min | 156 s |
 | nets | 1 word line and 1 bit line, extraction, reduction, SPEF | 8 min | not built |
-| cells | netlists and characterisation of the three drivers at three corners | 10 min | 601 s |
+| cells | netlists and characterisation of the three drivers at three corners | 10 min | 344 s |
 | benches and paths | reduced-model benches and timed paths (the Yosys map runs among the unit tests) | 5 min | not built |
-| sign-off | `signoff run signoff/sram.toml` with its five faults | 5 min | 49 s |
-| total | | 50 min | 1751 s |
+| sign-off | `signoff run signoff/sram.toml` with its seven faults | 5 min | 107 s |
+| total | | 50 min | 1114 s |
 
-The windows stage is 2 minutes over its share: each array window's labels take 650 to 690 s of one core, so the three windows need at least 758 s on two workers (`farad-window:ci:windows`). The cells stage, which this release does not change, took 601 s, one second over its 10 minutes, in that run; the CI runs of 16f26e3 and 2acae3e on 2026-12-21 took 563 and 550 s, within it, so it is no longer listed, but it lies close to its limit (519 to 624 s over the runs since the last release). The whole run stays within the 60 minutes that CI allows.
+With PETSc and hypre the windows stage takes 156 s, against 760 to 898 s with pyamg in the CI runs of 16f26e3 to 10516fc. The unit tests grew by about 3 minutes, most of it the rank cases, which label `t04_00_s1` and the two crops on 1, 2 and 3 ranks (3 ranks share the 2 cores). The cells stage took 344 s here, within its 10 minutes. The whole run stays within the 60 minutes that CI allows.
 
 The 8-core build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
 
