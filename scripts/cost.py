@@ -47,7 +47,7 @@ def main(argv=None) -> int:
         masters = [master for master in given["masters"] if not args.master or master in args.master]
         if not masters:
             raise FlowError(f"window {name} has none of the masters {args.master}")
-        problem = window_problem(given["manifest"], stack, h, settings["h_far"])
+        problem = window_problem(given["manifest"], stack, h, settings["h_far"], (settings["walls"], settings["ratio"]))
 
         # Solve each domain as the label step does, on each rank count in turn, bound to the first cores
         for part, part_masters, what in domain_parts(problem, masters, settings["margin"]):

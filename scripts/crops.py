@@ -13,7 +13,7 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np  # noqa: E402
 
 from farad_window.extraction.capmatrix import CapMatrix  # noqa: E402
-from farad_window.extraction.label import (H_FAR, ORDER, clip_polygon, extrapolate, family,  # noqa: E402
+from farad_window.extraction.label import (CLOSED, H_FAR, ORDER, clip_polygon, extrapolate, family,  # noqa: E402
                                            level_name, solve_domains, solve_levels,
                                            window_problem)
 from farad_window.extraction.reference import (COUPLING_LIMIT, TOTAL_LIMIT, read_reference,  # noqa: E402
@@ -62,7 +62,7 @@ def reference(args) -> int:
     path = CROPS / f"{args.name}.json"
     case = json.loads(path.read_text())
     masters = case["masters"]
-    problem = window_problem(case, read_stack(), args.spacing, args.far)
+    problem = window_problem(case, read_stack(), args.spacing, args.far, CLOSED)
     grids = family(problem, masters, args.levels)
     for number, grid in enumerate(grids):
         print(f"crops: {args.name} {level_name(number)}: {grid.shape[0]} x {grid.shape[1]} x {grid.shape[2]} grid",
@@ -108,7 +108,7 @@ def spacing(args) -> int:
         reference, record = read_reference(path)
         for h in (float(value) for value in args.spacings.split(",")):
             start = time.perf_counter()
-            labels = solve_domains(window_problem(case, read_stack(), h, max(args.far, h)), case["masters"], None,
+            labels = solve_domains(window_problem(case, read_stack(), h, max(args.far, h), CLOSED), case["masters"], None,
                                    limit=args.unknowns)
             errors = worst_errors(labels.matrix, reference)
             holds = errors.holds()

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from farad_window.extraction.label import H, H_FAR, extrapolate, family, read_case, solve_domains, \
+from farad_window.extraction.label import CLOSED, H, H_FAR, extrapolate, family, read_case, solve_domains, \
     solve_levels, window_problem
 from farad_window.extraction.reference import (COUPLING_LIMIT, TOTAL_LIMIT, read_reference, reference_path,
                                                worst_errors)
@@ -43,7 +43,8 @@ def test_crop_labels_within_limits(stack, name):
     case = CASES / "crops" / f"{name}.json"
     reference, record = read_reference(case)
     manifest = json.loads(case.read_text())
-    labels = solve_domains(window_problem(manifest, stack, H, H_FAR), manifest["masters"], None,
+    # Keep the walls where the reference had them: the crops measure the grid's error
+    labels = solve_domains(window_problem(manifest, stack, H, H_FAR, CLOSED), manifest["masters"], None,
                            log=print)
     errors = worst_errors(labels.matrix, reference)
     print(f"{name}: G/2 {labels.domains[0].unknowns} unknowns; against {reference_path(case).name} "

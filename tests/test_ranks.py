@@ -12,7 +12,7 @@ import pytest
 
 from farad_window import FlowError
 from farad_window.extraction.grid import Prism, Problem
-from farad_window.extraction.label import (H, H_FAR, core_share, label_run, label_window, packed, ranks_cap,
+from farad_window.extraction.label import (CLOSED, H, H_FAR, core_share, label_run, label_window, packed, ranks_cap,
                                            read_label, solve_domains, window_problem)
 from farad_window.extraction.ranks import Launcher, ended
 from farad_window.extraction.reference import SHARE, Errors, worst_errors
@@ -31,8 +31,8 @@ def stack():
     return read_stack()
 
 
-def labelled(manifest: dict, stack, launcher=None):
-    return solve_domains(window_problem(manifest, stack, H, H_FAR), manifest["masters"], None, log=print,
+def labelled(manifest: dict, stack, launcher=None, walls=None):
+    return solve_domains(window_problem(manifest, stack, H, H_FAR, walls), manifest["masters"], None, log=print,
                          launcher=launcher)
 
 
@@ -45,13 +45,15 @@ def machine_cores() -> list:
 @pytest.mark.parametrize("case", ["array", "column", "t04_00_s1"])
 def test_same_labels_on_one_two_and_three_ranks(stack, case, tmp_path):
     """The crops and a CI window labelled in this process and on 2 and 3 ranks under mpirun."""
-    path = CASES / ("windows" if case.startswith("t") else "crops") / f"{case}.json"
+    window = case.startswith("t")
+    path = CASES / ("windows" if window else "crops") / f"{case}.json"
     manifest = json.loads(path.read_text())
+    walls = None if window else CLOSED
     print(f"{case}: one rank in this process")
-    one = labelled(manifest, stack)
+    one = labelled(manifest, stack, walls=walls)
     for ranks in (2, 3):
         print(f"{case}: {ranks} ranks under mpirun")
-        many = labelled(manifest, stack, Launcher(ranks, tmp_path / f"ranks_{ranks}"))
+        many = labelled(manifest, stack, Launcher(ranks, tmp_path / f"ranks_{ranks}"), walls)
         errors = worst_errors(many.matrix, one.matrix, SHARE, Errors())
         print(f"{case}: {ranks} ranks against one: {errors.totals} totals, worst {errors.total:.2e} "
               f"({errors.total_at}); {errors.couplings} couplings, worst {errors.coupling:.2e} ({errors.coupling_at})")

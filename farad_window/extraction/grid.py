@@ -27,6 +27,22 @@ class Prism:
 
 
 @dataclass
+class Walls:
+    """Open space round a core box: cells that grow from its faces out to walls far away."""
+
+    distance: float         # um from the core to each wall that grows, beside and above
+    ratio: float            # each growing cell is this many times the one before it
+    core: tuple             # x0, x1, y0, y1, top: the window, and the top of its highest conductor layer
+    sides: tuple = (True, True, True, True)     # grow beyond low x, high x, low y, high y; else the face is a wall
+
+    def domain(self) -> tuple:
+        """Return the domain that the walls enclose: the core grown on its growing sides and above."""
+        x0, x1, y0, y1, top = self.core
+        low_x, high_x, low_y, high_y = (self.distance if side else 0.0 for side in self.sides)
+        return x0 - low_x, x1 + high_x, y0 - low_y, y1 + high_y, top + self.distance
+
+
+@dataclass
 class Problem:
     """One domain: conductors as prisms in a stratified stack."""
 
@@ -40,6 +56,7 @@ class Problem:
     lines: dict = field(default_factory=dict)    # extra grid lines per axis
     substrate: bool = True                       # the plane z = 0 is a conductor at 0 V
     h_far: float | None = None                   # largest cell elsewhere; None for h_max everywhere
+    walls: Walls | None = None                   # open space beyond the core; None for walls at the domain
 
 
 @dataclass
@@ -126,6 +143,17 @@ def refined(values: np.ndarray, grid: Grid) -> np.ndarray:
     return values
 
 
+def growing(start: float, step: int, first: float, ratio: float, distance: float) -> list:
+    """Return the lines from start outward (step +1 or -1): cells of first, first times ratio and so on,
+    the last one cut at distance from start."""
+    lines, size, reach = [], first, 0.0
+    while reach < distance - SNAP:
+        reach = min(reach + size, distance)
+        lines.append(start + step * reach)
+        size *= ratio
+    return lines
+
+
 def box_of(prism: Prism) -> np.ndarray:
     """Return a prism's bounding box as (x0, y0, z0, x1, y1, z1)."""
     low, high = prism.polygon.min(axis=0), prism.polygon.max(axis=0)
@@ -181,9 +209,47 @@ def make_grid(problem: Problem, masters=()) -> Grid:
         lines.update(problem.lines.get(axis, ()))
     clip = lambda values, low, high: [v for v in values if low - SNAP <= v <= high + SNAP]
     spans = zones(problem, masters) if problem.h_far is not None else [[], [], []]
+    if problem.walls is not None:
+        return Grid(*open_lines(problem, (xs, ys, zs), spans))
     axes = [axis_lines(clip(values, low, high), problem.h_max, span, problem.h_far)
             for values, low, high, span in zip((xs, ys, zs), (x0, y0, 0.0), (x1, y1, top), spans)]
     return Grid(*axes)
+
+
+def open_lines(problem: Problem, required: tuple, spans: list) -> list:
+    """Return the lines of each axis of a problem in open space.
+
+    Inside the core the lines follow the usual rules, and a master's fine zone
+    that reaches past a growing face keeps its cells of h_max there. Beyond
+    that, cells grow by the walls' ratio from h_far out to the walls, and above
+    the core every planar interface of the stack stays a line.
+    """
+    walls = problem.walls
+    x0, x1, y0, y1, top = problem.domain
+    core = walls.core
+    first = problem.h_far or problem.h_max
+    axes = []
+    for axis, (low, high) in enumerate(((x0, x1), (y0, y1), (0.0, top))):
+        if axis < 2:
+            core_low, core_high = core[2 * axis], core[2 * axis + 1]
+            grows = walls.sides[2 * axis], walls.sides[2 * axis + 1]
+        else:
+            core_low, core_high, grows = 0.0, core[4], (False, True)
+
+        # Widen the core to the fine zones that reach past a growing face
+        reach_low = min([core_low] + [start for start, _ in spans[axis]]) if grows[0] else core_low
+        reach_high = max([core_high] + [end for _, end in spans[axis]]) if grows[1] else core_high
+        inner_low, inner_high = max(low, reach_low), min(high, reach_high)
+        inside = [value for value in required[axis] if inner_low - SNAP <= value <= inner_high + SNAP]
+        lines = list(axis_lines(inside + [inner_low, inner_high, core_low, core_high], problem.h_max, spans[axis],
+                                problem.h_far))
+
+        # Grow the cells out to the walls, keeping the planar interfaces above the core
+        below = growing(inner_low, -1, first, walls.ratio, inner_low - low) if grows[0] else []
+        above = growing(inner_high, 1, first, walls.ratio, high - inner_high) if grows[1] else []
+        outside = [value for value in required[axis] if value > inner_high + SNAP] if axis == 2 else []
+        axes.append(merged(below[::-1] + lines + above + outside))
+    return axes
 
 
 # Far shapes
@@ -194,7 +260,7 @@ def snap_far(problem: Problem, masters, distance: float, pitch: float) -> tuple[
     A far shape is a Manhattan shape of another conductor whose bounding box
     lies more than distance from every box of a master's shapes. Each of its
     edges moves to the nearest of the lines of a pitch lattice from the
-    domain's corner and the edges of the near shapes, so it adds few lines of
+    window's corner and the edges of the near shapes, so it adds few lines of
     its own. A far shape that would shrink to nothing or touch another
     conductor keeps its drawn edges.
     """
@@ -211,8 +277,8 @@ def snap_far(problem: Problem, masters, distance: float, pitch: float) -> tuple[
     gap = np.maximum(np.maximum(gap_x, gap_y), 0.0).min(axis=1)
     far = (gap > distance) & ~is_master & np.array([manhattan(prism.polygon) for prism in prisms], dtype=bool)
 
-    # Snap far edges to the lattice and the near shapes' edges
-    x0, x1, y0, y1, _ = problem.domain
+    # Snap far edges to the lattice and the near shapes' edges, from the corner of the window's part
+    x0, x1, y0, y1, _ = problem.walls.core if problem.walls else problem.domain
     anchors = []
     for axis, (low, high) in enumerate(((x0, x1), (y0, y1))):
         lattice = low + pitch * np.arange(math.floor((high - low) / pitch + 1e-9) + 1)

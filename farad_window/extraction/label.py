@@ -8,7 +8,7 @@ import sys
 import time
 import zipfile
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +16,7 @@ import numpy as np
 from .. import FlowError
 from ..runs import OVER_LIMIT, digest, read_toml, read_windows, unknown_limit, write_atomic
 from .capmatrix import CapMatrix
-from .grid import (NEAR, SNAP, Grid, Prism, Problem, box_of, count_unknowns, halved, make_grid,
+from .grid import (NEAR, SNAP, Grid, Prism, Problem, Walls, box_of, count_unknowns, halved, make_grid,
                    snap_far)
 from .ranks import Launcher
 from .solver import (ENGINE, TOLERANCE, UNKNOWN_LIMIT, Refused, family, level_name, owners_within, peak_mb,
@@ -38,8 +38,15 @@ ORDER = 4 / 3
 # Let an extrapolated ground or coupling lie below zero by at most this share of its master's
 # total, the noise of solves that stop at a relative residual of 1e-8
 ROUND_OFF = 1e-6
-MARGIN = 2.0            # um of domain beyond the window on each side
-HEADROOM = 2.0          # um of domain above the top of the highest conductor layer
+# Let the cells grow from the window's faces and the top of its highest conductor layer by RATIO
+# out to walls WALLS away, because a wall is a mirror that takes part of a conductor's fringe to
+# the substrate (design review V5). Walls term of the run of 2026-12-21, see the README
+WALLS = 20.0            # um
+RATIO = 2.0
+# Keep the 3-D crops between the walls of the first releases, 2 um beside the window and above its
+# highest metal with cells of h_far, because their references were solved there and they measure
+# the grid's error; the walls term is measured apart
+CLOSED = (2.0, 1.0)
 # Estimate a domain's peak memory from its G/2 unknowns and ranks so that it lies at or above every
 # peak measured with PETSc and hypre (scripts/cost.py and the CI windows, runs of 2026-12-21): on
 # one rank 1.57 GB on 2.5 M unknowns (t04_00_s1) to 14.9 GB on 26.4 M (bl_1_41), 564 to 593 bytes
@@ -52,7 +59,7 @@ MEMORY_PER_UNKNOWN = 560        # bytes, on one rank
 MEMORY_PER_UNKNOWN_RANKS = 710  # bytes, on two ranks or more
 MEMORY_PER_RANK = 150_000_000   # bytes, each rank after the first
 MEMORY_SHARE = 0.85     # of the machine's memory, the label workers' budget when the study gives none
-LABEL_VERSION = 2       # bump when a label changes for the same inputs
+LABEL_VERSION = 3       # bump when a label changes for the same inputs
 # Give each master of a medium or large window its own sub-domain, its box grown by the class's
 # margin. In the bit-cell array, move the shapes farther than SNAP_DISTANCE from the master onto a
 # lattice of SNAP_PITCH, which lies below the narrowest width and space of li1 to met2, so a moved
@@ -67,13 +74,13 @@ FAR_SPACINGS = {"small": H_FAR, "medium": H_FAR, "large": H_FAR}   # um, h_far p
 
 
 def class_grid(size: str, h_max: float, region: str) -> dict:
-    """Return the grid settings of a window's size class and region: h_far, the sub-domain margin
-    and the snap."""
+    """Return the grid settings of a window's size class and region: h_far, the sub-domain margin,
+    the snap, and the walls' distance and ratio."""
     if size not in FAR_SPACINGS:
         raise FlowError(f"no grid settings for the size class {size}; the classes are {', '.join(FAR_SPACINGS)}")
     margin = MARGINS.get(size)
     snap = (SNAP_DISTANCE, SNAP_PITCH) if margin is not None and region in SNAP_REGIONS else None
-    return {"h_far": max(FAR_SPACINGS[size], h_max), "margin": margin, "snap": snap}
+    return {"h_far": max(FAR_SPACINGS[size], h_max), "margin": margin, "snap": snap, "walls": WALLS, "ratio": RATIO}
 
 
 # Nested levels
@@ -132,18 +139,23 @@ def area(polygon: np.ndarray) -> float:
 
 
 def sub_box(problem: Problem, master: str, margin: float) -> tuple:
-    """Return a master's sub-domain in plan: its bounding box grown by margin, clipped to the domain."""
+    """Return a master's sub-domain in plan: its bounding box grown by margin, clipped to the window in
+    open space, else to the domain."""
     boxes = [box_of(prism) for prism in problem.prisms if prism.conductor == master]
     if not boxes:
         raise FlowError(f"{problem.name}: master {master} is not a conductor of the domain")
     boxes = np.array(boxes)
-    x0, x1, y0, y1, _ = problem.domain
+    x0, x1, y0, y1, _ = problem.walls.core if problem.walls else problem.domain
     return (max(x0, boxes[:, 0].min() - margin), min(x1, boxes[:, 3].max() + margin),
             max(y0, boxes[:, 1].min() - margin), min(y1, boxes[:, 4].max() + margin))
 
 
 def sub_problem(problem: Problem, master: str, margin: float) -> Problem:
-    """Return the domain of one master: the shapes within its sub-domain, clipped to it."""
+    """Return the domain of one master: the shapes within its sub-domain, clipped to it.
+
+    In open space a face of the sub-domain that reaches the window's face takes
+    the window's growing cells, and one inside the window is a wall.
+    """
     box = sub_box(problem, master, margin)
     prisms, names = [], set()
     for prism in problem.prisms:
@@ -153,8 +165,15 @@ def sub_problem(problem: Problem, master: str, margin: float) -> Problem:
         prisms.append(Prism(prism.conductor, prism.layer, prism.bottom, prism.top, polygon))
         names.add(prism.conductor)
     conductors = [name for name in problem.conductors if name in names]
-    return Problem(f"{problem.name}/{master}", conductors, prisms, (*box, problem.domain[4]), problem.stack,
-                   problem.h_max, problem.resolve_conformal, substrate=problem.substrate, h_far=problem.h_far)
+    walls, domain = None, (*box, problem.domain[4])
+    if problem.walls is not None:
+        core = problem.walls.core
+        reach = (box[0] <= core[0] + SNAP, box[1] >= core[1] - SNAP, box[2] <= core[2] + SNAP, box[3] >= core[3] - SNAP)
+        sides = tuple(side and reaches for side, reaches in zip(problem.walls.sides, reach))
+        walls = replace(problem.walls, core=(*box, core[4]), sides=sides)
+        domain = walls.domain()
+    return Problem(f"{problem.name}/{master}", conductors, prisms, domain, problem.stack, problem.h_max,
+                   problem.resolve_conformal, substrate=problem.substrate, h_far=problem.h_far, walls=walls)
 
 
 @dataclass
@@ -308,14 +327,18 @@ def cpu_seconds() -> float:
 
 # Windows
 
-def window_problem(manifest: dict, stack: Stack, h_max: float = H, h_far: float | None = H_FAR) -> Problem:
-    """Return the domain of a cut window: the window grown by the margin, with its conductors."""
+def window_problem(manifest: dict, stack: Stack, h_max: float = H, h_far: float | None = H_FAR,
+                   walls: tuple = None) -> Problem:
+    """Return the domain of a cut window in open space: the window with its conductors, and cells that
+    grow from its faces and from the top of its highest conductor layer out to walls at a distance
+    (walls, a distance and a ratio; default WALLS and RATIO)."""
+    distance, ratio = walls or (WALLS, RATIO)
     side = manifest["window"]["side"]
     layers = manifest["conductor_layers"]
     for layer in layers + manifest.get("cut_layers", []):
         if layer not in stack.layers:
             raise FlowError(f"window {manifest['id']}: layer {layer} is not in {stack.path}")
-    top = max(stack.conductors[layer].top for layer in layers) + HEADROOM
+    top = max(stack.conductors[layer].top for layer in layers)
     prisms, names = [], []
     for conductor in manifest["conductors"]:
         names.append(conductor["name"])
@@ -327,15 +350,19 @@ def window_problem(manifest: dict, stack: Stack, h_max: float = H, h_far: float 
             for polygon in polygons:
                 prisms.append(Prism(conductor["name"], layer, height.bottom, height.top,
                                     np.asarray(polygon, dtype=float)))
-    return Problem(manifest["id"], names, prisms, (-MARGIN, side + MARGIN, -MARGIN, side + MARGIN, top),
-                   stack, h_max, h_far=h_far)
+    open_space = Walls(distance, ratio, (0.0, side, 0.0, side, top))
+    return Problem(manifest["id"], names, prisms, open_space.domain(), stack, h_max, h_far=h_far, walls=open_space)
 
 
-def read_case(path: Path, stack: Stack | None = None, h_max: float = H, h_far: float | None = None) -> Problem:
+def read_case(path: Path, stack: Stack | None = None, h_max: float = H, h_far: float | None = None,
+              walls: tuple = None) -> Problem:
     """Read a closed-form case: a domain and conductors drawn as boxes on stack layers.
 
     Cells grow to h_far away from the masters where h_far is given here or in
-    the case; without it h_max holds everywhere.
+    the case; without it h_max holds everywhere. A case with a [walls] table
+    lies in open space: its domain is the core, and cells grow beyond the faces
+    along the axes that the table's sides name, and above the domain, out to
+    walls at a distance and ratio (walls; default WALLS and RATIO).
     """
     path = Path(path)
     stack = stack or read_stack()
@@ -365,8 +392,16 @@ def read_case(path: Path, stack: Stack | None = None, h_max: float = H, h_far: f
     far = case.get("h_far") if h_far is None else h_far
     if far is not None and (isinstance(far, bool) or not isinstance(far, (int, float)) or far < h_max):
         raise FlowError(f"case {path}: h_far must be a length in um of at least h_max ({h_max})")
+    open_space = None
+    if "walls" in case:
+        sides = case["walls"].get("sides") if isinstance(case["walls"], dict) else None
+        if not isinstance(sides, list) or not sides or not set(sides) <= {"x", "y"}:
+            raise FlowError(f"case {path}: walls.sides must list the axes whose faces are open, \"x\" or \"y\"")
+        distance, ratio = walls or (WALLS, RATIO)
+        open_space = Walls(distance, ratio, domain, ("x" in sides,) * 2 + ("y" in sides,) * 2)
+        domain = open_space.domain()
     return Problem(case.get("name", path.stem), names, prisms, domain, stack, h_max, substrate=substrate,
-                   h_far=far)
+                   h_far=far, walls=open_space)
 
 
 PARTS = ("columns", "fine", "step")     # extrapolated, G/2, and G/2 less G
@@ -414,7 +449,7 @@ def truncation_path(stack_file: Path) -> Path:
     return Path(stack_file).parent / "truncation.toml"
 
 
-TRUNCATION_KEYS = ("margin", "h_max", "h_far", "snap_distance", "snap_pitch", "version", "total", "coupling")
+TRUNCATION_KEYS = ("margin", "h_max", "h_far", "snap_distance", "snap_pitch", "walls", "ratio", "total", "coupling")
 
 
 def read_truncation(path: Path) -> dict:
@@ -433,19 +468,59 @@ def read_truncation(path: Path) -> dict:
 
 
 def check_truncation(table: dict, path: Path, window: dict, h_max: float, settings: dict) -> None:
-    """Refuse a window whose size class has no truncation error measured with this grid and label version."""
+    """Refuse a window whose size class has no truncation error measured with this grid and these walls."""
     size = window["size"]
     entry = table.get(size)
     if entry is None:
         raise FlowError(f"window {window['id']}: the {size} class has no measured truncation error in {path}; "
                         f"run scripts/truncation.py first")
     wanted = {"h_max": h_max, "h_far": settings["h_far"], "margin": settings["margin"],
-              "snap_distance": SNAP_DISTANCE, "snap_pitch": SNAP_PITCH, "version": LABEL_VERSION}
+              "snap_distance": SNAP_DISTANCE, "snap_pitch": SNAP_PITCH, "walls": settings["walls"],
+              "ratio": settings["ratio"]}
     differ = [f"{key} {entry[key]} (the run's is {value})" for key, value in wanted.items()
               if abs(entry[key] - value) > 1e-9]
     if differ:
         raise FlowError(f"window {window['id']}: the truncation error of the {size} class in {path} was "
                         f"measured with " + ", ".join(differ))
+
+
+# Walls term
+
+WALLS_KEYS = ("walls", "ratio", "total", "coupling")
+
+
+def walls_path(stack_file: Path) -> Path:
+    return Path(stack_file).parent / "walls.toml"
+
+
+def read_walls(path: Path) -> dict:
+    """Read the measured walls term, one table per size class: the walls' distance and ratio, and the
+    largest change of a total and of a counted coupling when the distance is doubled."""
+    if not Path(path).is_file():
+        raise FlowError(f"{path}: no measured walls term; run scripts/walls.py first")
+    table = read_toml(Path(path), "walls table")
+    for size, entry in table.items():
+        if not isinstance(entry, dict):
+            raise FlowError(f"{path}: {size} must be a table")
+        for key in WALLS_KEYS:
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise FlowError(f"{path}: [{size}] {key} must be a number of at least 0, not {value!r}")
+    return table
+
+
+def check_walls(table: dict, path: Path, window: dict, settings: dict) -> None:
+    """Refuse a window whose size class has no walls term measured with these walls."""
+    size = window["size"]
+    entry = table.get(size)
+    if entry is None:
+        raise FlowError(f"window {window['id']}: the {size} class has no measured walls term in {path}; "
+                        f"run scripts/walls.py first")
+    differ = [f"{key} {entry[key]} (the run's is {settings[key]})" for key in ("walls", "ratio")
+              if abs(entry[key] - settings[key]) > 1e-9]
+    if differ:
+        raise FlowError(f"window {window['id']}: the walls term of the {size} class in {path} was measured with "
+                        + ", ".join(differ))
 
 
 def window_inputs(run: Path, window: dict, stack: Stack, h_max: float) -> dict:
@@ -491,7 +566,7 @@ def window_need(run: Path, window: dict, stack_file: str, limit: int, h_max: flo
     if not given["masters"]:
         return {"domain": window["id"], "unknowns": 0, "bytes": memory_need(0), "inputs": inputs}
     settings = given["settings"]
-    problem = window_problem(given["manifest"], stack, h_max, settings["h_far"])
+    problem = window_problem(given["manifest"], stack, h_max, settings["h_far"], (settings["walls"], settings["ratio"]))
     try:
         domain, unknowns = largest_domain(problem, given["masters"], settings["margin"], limit, settings["snap"])
     except Refused as refusal:
@@ -536,7 +611,8 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
                             tuple(cores) if cores else None, hostfile, bindings=bool(cores))
     start = time.perf_counter()
     # Print the grid and each master's solve as they come, from the worker
-    labels = solve_domains(window_problem(manifest, stack, h_max, h_far), masters, margin, limit,
+    labels = solve_domains(window_problem(manifest, stack, h_max, h_far, (settings["walls"], settings["ratio"])),
+                           masters, margin, limit,
                            log=log or (lambda line: print(f"label:{line}", flush=True)), snap=settings["snap"],
                            launcher=launcher)
     domains = labels.domains
@@ -780,6 +856,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
     read_stack(Path(stack_file))
     table_path = truncation_path(stack_file)
     table = read_truncation(table_path)
+    walls_table = read_walls(walls_path(stack_file))
     (run / "label").mkdir(exist_ok=True)
     if only is not None and only not in [window["id"] for window in plan["windows"]]:
         raise FlowError(f"{run / 'windows.json'} has no window {only}")
@@ -792,6 +869,7 @@ def label_run(run: Path, jobs: int = 0, log=say, sizes=("small", "medium", "larg
             raise FlowError(f"{run / 'windows.json'} gives window {window['id']} no master count; "
                             f"run 'farad-window plan' again")
         settings = class_grid(window["size"], h_max, window["region"])
+        check_walls(walls_table, walls_path(stack_file), window, settings)
         if settings["margin"] is not None:
             check_truncation(table, table_path, window, h_max, settings)
         windows.append({**window, "seed": plan["seed"], "limit": unknown_limit(plan, window["size"])})

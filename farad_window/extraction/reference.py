@@ -15,6 +15,8 @@ from .metrics import relative_error
 TOTAL_LIMIT = 0.005     # largest error of a label's total
 COUPLING_LIMIT = 0.02   # largest error of a coupling of at least SHARE of its master's total
 SHARE = 0.01
+# Hold each further term of a label's budget (far spacing, truncation, snap, walls) to this share of the limits
+QUARTER = 0.25
 # Take a fitted order only within these bounds; outside them the differences of the levels do not
 # fall like a power of the spacing, and the finest pair is extrapolated with the fixed order instead
 ORDERS = (0.5, 3.0)
@@ -133,3 +135,9 @@ def worst_errors(matrix: CapMatrix, reference: CapMatrix, share: float = SHARE, 
     if not math.isfinite(errors.total) or not math.isfinite(errors.coupling):
         raise FlowError("a label error is not finite")
     return errors
+
+
+def walls_misses(entry: dict) -> list:
+    """Return the kinds ("total", "coupling") of a class's walls term that lie past a quarter of their limit."""
+    limits = {"total": QUARTER * TOTAL_LIMIT, "coupling": QUARTER * COUPLING_LIMIT}
+    return [kind for kind, limit in limits.items() if entry[kind] > limit]

@@ -2,9 +2,14 @@
 #
 # The wires run along y through a thin domain with Neumann ends, so the field
 # is two-dimensional and the capacitance per length does not depend on the
-# domain's length. The domain reaches 2 um beyond the wires and above met1.
+# domain's length. The domain is the wires' extent up to the top of met1, in
+# open space: cells grow beside the wires along x and above met1 out to the
+# label step's walls.
 name = "wire_pair"
-domain = [-2.0, 2.42, 0.0, 0.01, 3.7361]
+domain = [0.0, 0.42, 0.0, 0.01, 1.7361]
+
+[walls]
+sides = ["x"]
 
 [[conductor]]
 name = "left"
