@@ -51,7 +51,7 @@ def main(argv=None):
                               "snap": grid["snap"] and list(grid["snap"]), "out": str(out / f"{name}.npz")})
                 names[far] = name
             cases.append((window["size"], stem, names))
-    done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue)
+    done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue, args.ranks)
     if refused:
         raise SystemExit(f"far_spacing: {', '.join(refused)} over the unknown limit; give a larger --unknowns")
     if args.no_reference:

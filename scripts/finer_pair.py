@@ -38,7 +38,7 @@ def main(argv=None):
     for task in tasks:
         if not Path(task["out"]).is_file():
             print(f"{task['name']}: {estimate(task)} unknowns on G/2", flush=True)
-    done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue)
+    done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue, args.ranks)
 
     # Compare each label with the one from the finer pair, on the finer label's masters, and hold
     # it to the label-accuracy limits; a pair that was not run fails the script

@@ -1,5 +1,6 @@
 """Solve window domains at chosen grids, as many at once as the memory holds"""
 
+import argparse
 import json
 import os
 import sys
@@ -15,6 +16,7 @@ from farad_window import FlowError
 from farad_window.extraction.grid import count_unknowns, halved, make_grid, node_owners, snap_far
 from farad_window.extraction.label import (memory_default as memory_bytes, memory_need, packed,
                                            read_label, solve_domains, sub_problem, window_problem, write_label)
+from farad_window.extraction.ranks import Launcher
 from farad_window.extraction.solver import peak_mb
 from farad_window.extraction.stack import read_stack
 from farad_window.extraction.windows import window_masters as select_masters
@@ -50,33 +52,84 @@ def estimate(task: dict) -> int:
     return count_unknowns(node_owners(problem, halved(make_grid(problem, task["masters"]))))
 
 
-def run_task(task: dict) -> dict:
-    """Label one task's domain on G and G/2 and write its columns and figures to its file."""
+def run_task(task: dict, cores: list) -> dict:
+    """Label one task's domain on G and G/2 and write its columns and figures to its file.
+
+    On one core the domain is solved in this worker, which is not pinned, so
+    the core only counts against the free ones. On more, each rank is bound to
+    one of the cores and the ranks work in OUT.ranks/ beside the task's file.
+    """
     start = time.perf_counter()
+    out = Path(task["out"])
+    launcher = Launcher(len(cores), out.with_suffix(".ranks"), tuple(cores)) if len(cores) > 1 else None
     problem = problem_of(task)
     labels = solve_domains(problem, task["masters"], None, task["limit"],
                            log=lambda line: print(f"{task['name']}:{line}", flush=True),
-                           snap=tuple(task["snap"]) if task.get("snap") else None)
-    meta = {**task, "domains": [domain.record() for domain in labels.domains],
-            "peak_mb": round(peak_mb(), 1), "time_s": round(time.perf_counter() - start, 3)}
-    write_label(Path(task["out"]), labels.matrix, meta, labels.fine, labels.step)
+                           snap=tuple(task["snap"]) if task.get("snap") else None, launcher=launcher)
+
+    # Count the ranks' peak beside the worker's own, as the label step does
+    own_mb = peak_mb()
+    ranks_mb = max(domain.peak_mb for domain in labels.domains) if launcher else 0.0
+    meta = {**task, "ranks": len(cores), "cores": list(cores),
+            "domains": [domain.record() for domain in labels.domains],
+            "peak_mb": round(own_mb + ranks_mb, 1), "time_s": round(time.perf_counter() - start, 3)}
+    write_label(out, labels.matrix, meta, labels.fine, labels.step)
+
+    # Remove the ranks' folder, which the launcher leaves empty after a solve
+    if launcher and not any(launcher.folder.iterdir()):
+        launcher.folder.rmdir()
     return meta
 
 
-def need_of(task: dict) -> int:
-    return memory_need(task["unknowns"])
+def rank_fault(ranks) -> str:
+    """Return why a count of ranks does not fit this process's cores, or "" where it fits."""
+    cores = len(os.sched_getaffinity(0))
+    if isinstance(ranks, int) and 1 <= ranks <= cores:
+        return ""
+    return f"must be a count from 1 to the {cores} cores of this process, not {ranks}"
 
 
-def run_tasks(tasks: list, memory_gb: float, jobs: int, queue: str | None = None) -> tuple[dict, dict]:
+def rank_count(text: str) -> int:
+    """Read the --ranks option, or stop the parser naming it."""
+    try:
+        ranks = int(text)
+    except ValueError:
+        ranks = text
+    fault = rank_fault(ranks)
+    if fault:
+        raise argparse.ArgumentTypeError(fault)
+    return ranks
+
+
+def rank_option(parser) -> None:
+    parser.add_argument("--ranks", type=rank_count, default=1,
+                        help="MPI ranks of each task, each bound to a core that no other task holds "
+                             "(default: 1, solved in the worker)")
+
+
+def run_tasks(tasks: list, memory_gb: float, jobs: int, queue: str | None = None,
+              ranks: int = 1) -> tuple[dict, dict]:
     """Run the tasks not done before, keeping their estimated memory within memory_gb.
 
-    A task larger than memory_gb runs alone. With queue, the tasks not done are
-    added to that file instead, to run with those of other scripts
+    A task larger than memory_gb runs alone. Each task holds ranks cores of
+    this process that no other running task holds, so at most cores // ranks
+    tasks run at once. With queue, the tasks not done are added to that file
+    instead, to run with those of other scripts
     (python scripts/grid_tasks.py QUEUE), and the script stops while any is left.
 
     Return the files of the tasks done, and the unknowns of those over their limit,
     which are not run.
     """
+    fault = rank_fault(ranks)
+    if fault:
+        raise SystemExit(f"--ranks {fault}")
+
+    def need(task):
+        return memory_need(task["unknowns"], ranks)
+
+    def share(task):
+        return ranks
+
     done, refused = {}, {}
     waiting = []
     left = [task for task in tasks if not Path(task["out"]).is_file()]
@@ -97,22 +150,30 @@ def run_tasks(tasks: list, memory_gb: float, jobs: int, queue: str | None = None
                   flush=True)
         else:
             waiting.append(task)
-            print(f"{task['name']}: {task['unknowns']} unknowns, about {need_of(task) / 1e9:.1f} GB", flush=True)
+            print(f"{task['name']}: {task['unknowns']} unknowns, about {need(task) / 1e9:.1f} GB on {ranks} "
+                  f"rank{'s' if ranks > 1 else ''}", flush=True)
     budget = memory_gb * 1e9
+    free = sorted(os.sched_getaffinity(0))
+    jobs = min(jobs, len(free) // ranks)
     with ProcessPoolExecutor(max_workers=jobs, max_tasks_per_child=1) as pool:
         running = {}
         while waiting or running:
-            used = sum(need_of(task) for task in running.values())
-            for task in packed(waiting, need_of, len(running), used, budget, jobs, alone=True):
+            used = sum(need(task) for task, _ in running.values())
+            for task in packed(waiting, need, len(running), used, budget, jobs, alone=True, share=share,
+                               free=len(free)):
                 waiting.remove(task)
-                running[pool.submit(run_task, task)] = task
+                cores, free = free[:ranks], free[ranks:]
+                running[pool.submit(run_task, task, cores)] = (task, cores)
+                print(f"{task['name']}: started on core{'s' if ranks > 1 else ''} {','.join(map(str, cores))}",
+                      flush=True)
             finished, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in finished:
-                task = running.pop(future)
+                task, cores = running.pop(future)
+                free = sorted(free + cores)
                 meta = future.result()
                 done[task["name"]] = read_label(Path(task["out"]))
-                print(f"{task['name']}: done in {meta['time_s']:.0f} s, peak {meta['peak_mb']:.0f} MiB, "
-                      f"{len(done)} of {len(tasks)}", flush=True)
+                print(f"{task['name']}: done in {meta['time_s']:.0f} s on {ranks} rank{'s' if ranks > 1 else ''}, "
+                      f"peak {meta['peak_mb']:.0f} MiB, {len(done)} of {len(tasks)}", flush=True)
     return done, refused
 
 
@@ -123,6 +184,7 @@ def task_options(parser, out: str, jobs: int) -> None:
     parser.add_argument("--out", default=out, help="folder for each label's columns")
     parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
     parser.add_argument("--jobs", type=int, default=jobs)
+    rank_option(parser)
     parser.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of each G/2")
     parser.add_argument("--queue", help="add the tasks not done to this file instead of running them")
 
@@ -144,12 +206,11 @@ def memory_default() -> float:
 
 
 def main(argv=None):
-    import argparse
-
     parser = argparse.ArgumentParser(description="Run the tasks that scripts queued with --queue, together")
     parser.add_argument("queues", nargs="+", help="files of queued tasks, one JSON task a line")
     parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
     parser.add_argument("--jobs", type=int, default=4)
+    rank_option(parser)
     args = parser.parse_args(argv)
     tasks = {}
     for queue in args.queues:
@@ -160,7 +221,7 @@ def main(argv=None):
             except (ValueError, KeyError, TypeError) as error:
                 raise SystemExit(f"{queue}:{number}: not a task: {error}")
     print(f"grid_tasks: {len(tasks)} tasks from {len(args.queues)} queues", flush=True)
-    _, refused = run_tasks(list(tasks.values()), args.memory, args.jobs)
+    _, refused = run_tasks(list(tasks.values()), args.memory, args.jobs, ranks=args.ranks)
     print(f"grid_tasks: done; {len(refused)} over their limit and not run", flush=True)
     return 0
 

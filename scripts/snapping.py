@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from grid_tasks import memory_default, run_tasks, window_masters  # noqa: E402
+from grid_tasks import memory_default, rank_option, run_tasks, window_masters  # noqa: E402
 
 from farad_window.extraction.label import H, SNAP_DISTANCE, SNAP_PITCH, class_grid  # noqa: E402
 from farad_window.extraction.reference import COUPLING_LIMIT, TOTAL_LIMIT, Errors, worst_errors  # noqa: E402
@@ -26,6 +26,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/grid/snapping", help="folder for each label's columns")
     parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
     parser.add_argument("--jobs", type=int, default=4)
+    rank_option(parser)
     parser.add_argument("--queue", help="add the tasks not done to this file instead of running them")
     parser.add_argument("--unknowns", type=int, default=40_000_000, help="unknown limit of each G/2")
     args = parser.parse_args(argv)
@@ -57,7 +58,7 @@ def main(argv=None):
                           "snap": None if snap is None else list(snap), "out": str(out / f"{name}.npz")})
             names.append(name)
         cases.append((sizes[window_id], window_id, master, margin, names))
-    done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue)
+    done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue, args.ranks)
 
     # Compare each snapped label with the drawn one
     limits = SHARE_OF_LIMITS * TOTAL_LIMIT, SHARE_OF_LIMITS * COUPLING_LIMIT

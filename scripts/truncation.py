@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from grid_tasks import memory_default, run_tasks, window_masters  # noqa: E402
+from grid_tasks import memory_default, rank_option, run_tasks, window_masters  # noqa: E402
 
 from farad_window.extraction.label import (H, LABEL_VERSION, SNAP_DISTANCE, SNAP_PITCH, class_grid,  # noqa: E402
                                            truncation_path)
@@ -32,6 +32,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/grid/truncation", help="folder for each solve's columns")
     parser.add_argument("--memory", type=float, default=memory_default(), help="GB that the solves may hold at once")
     parser.add_argument("--jobs", type=int, default=4)
+    rank_option(parser)
     parser.add_argument("--queue", help="add the tasks not done to this file instead of running them")
     parser.add_argument("--unknowns", type=int, default=UNKNOWN_LIMIT, help="unknown limit of each solve")
     parser.add_argument("--write", action="store_true", help=f"write the table to {truncation_path(stack_path())}")
@@ -65,7 +66,7 @@ def main(argv=None):
                               "snap": grid["snap"] and list(grid["snap"]), "out": str(out / f"{name}.npz")})
                 names.append(name)
             pairs.append((size, window_id, master, *names))
-    done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue)
+    done, refused = run_tasks(tasks, args.memory, args.jobs, args.queue, args.ranks)
 
     # Compare each master's sub-domain label with its reference
     limits = SHARE_OF_LIMITS * TOTAL_LIMIT, SHARE_OF_LIMITS * COUPLING_LIMIT
