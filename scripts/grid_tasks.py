@@ -36,9 +36,11 @@ def window_masters(run: Path, window_id: str):
 
 
 def problem_of(task: dict):
-    """Return the domain of a task: the whole window, or one master's sub-domain."""
+    """Return the domain of a task: the whole window, or one master's sub-domain, in open space with the
+    task's walls (a distance and a ratio) or the label step's."""
     manifest, _ = window_masters(Path(task["run"]), task["window"])
-    problem = window_problem(manifest, read_stack(), task["h_max"], task["h_far"])
+    walls = tuple(task["walls"]) if task.get("walls") else None
+    problem = window_problem(manifest, read_stack(), task["h_max"], task["h_far"], walls)
     if task.get("margin") is not None:
         problem = sub_problem(problem, task["masters"][0], task["margin"])
     return problem
@@ -74,10 +76,6 @@ def run_task(task: dict, cores: list) -> dict:
             "domains": [domain.record() for domain in labels.domains],
             "peak_mb": round(own_mb + ranks_mb, 1), "time_s": round(time.perf_counter() - start, 3)}
     write_label(out, labels.matrix, meta, labels.fine, labels.step)
-
-    # Remove the ranks' folder, which the launcher leaves empty after a solve
-    if launcher and not any(launcher.folder.iterdir()):
-        launcher.folder.rmdir()
     return meta
 
 

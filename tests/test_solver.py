@@ -10,7 +10,7 @@ import pytest
 from farad_window import FlowError
 from farad_window.extraction.capmatrix import CapMatrix
 from farad_window.extraction.grid import Prism, Problem, axis_lines, grown, make_grid, node_owners
-from farad_window.extraction.label import LABEL_VERSION, read_case, read_label, write_label
+from farad_window.extraction.label import RATIO, WALLS, read_case, read_label, write_label
 from farad_window.extraction.solver import mix, permittivity, solve, wrap_shares
 from farad_window.extraction.stack import EPSILON0, read_stack
 
@@ -414,23 +414,23 @@ def measured(tmp_path, monkeypatch, text):
 
 
 MEDIUM = ("[medium]\nmargin = 3.0\nh_max = {h_max}\nh_far = 0.2\nsnap_distance = 0.5\nsnap_pitch = 0.1\n"
-          "version = {version}\ntotal = 0.001\ncoupling = 0.002\n")
+          "walls = {walls}\nratio = {ratio}\ntotal = 0.001\ncoupling = 0.002\n")
 
 
 def test_label_of_a_class_without_measured_truncation_fails(tmp_path, monkeypatch):
-    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, version=LABEL_VERSION))
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, walls=WALLS, ratio=RATIO))
     with pytest.raises(FlowError, match="t00_00_s1: the large class has no measured truncation error"):
         label.label_run(sized_run(tmp_path, "large"), jobs=1, log=print)
 
 
 def test_label_with_truncation_measured_on_another_grid_fails(tmp_path, monkeypatch):
-    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.07, version=LABEL_VERSION))
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.07, walls=WALLS, ratio=RATIO))
     with pytest.raises(FlowError, match=r"medium class .* was measured with h_max 0.07 \(the run's is 0.2\)$"):
         label.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
 
 
 def test_medium_window_labels_each_master_on_its_sub_domain(tmp_path, monkeypatch):
-    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, version=LABEL_VERSION))
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, walls=WALLS, ratio=RATIO))
     run = sized_run(tmp_path, "medium")
     records = label.label_run(run, jobs=1, log=print)
     matrix, meta = read_label(run / "label" / "t00_00_s1.npz")
@@ -440,9 +440,9 @@ def test_medium_window_labels_each_master_on_its_sub_domain(tmp_path, monkeypatc
     assert matrix.coupling("bl_0_1", "br_0_1") > 0 and meta["peak_mb"] > 0
 
 
-def test_label_with_truncation_of_an_older_label_version_fails(tmp_path, monkeypatch):
-    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, version=LABEL_VERSION - 1))
-    with pytest.raises(FlowError, match=rf"measured with version {LABEL_VERSION - 1} \(the run's is {LABEL_VERSION}\)"):
+def test_label_with_truncation_measured_between_closer_walls_fails(tmp_path, monkeypatch):
+    label = measured(tmp_path, monkeypatch, MEDIUM.format(h_max=0.2, walls=WALLS / 2, ratio=RATIO))
+    with pytest.raises(FlowError, match=rf"measured with walls {WALLS / 2} \(the run's is {WALLS}\)"):
         label.label_run(sized_run(tmp_path, "medium"), jobs=1, log=print)
 
 

@@ -16,7 +16,7 @@ from farad_window.study import run_study
 FF = 1e-15
 MASTERS = ["bl_0_1"]
 MEDIUM = ("[medium]\nmargin = 3.0\nh_max = 0.4\nh_far = 0.4\nsnap_distance = 0.5\nsnap_pitch = 0.1\n"
-          f"version = {label.LABEL_VERSION}\ntotal = 0.001\ncoupling = 0.002\n")
+          f"walls = {label.WALLS}\nratio = {label.RATIO}\ntotal = 0.001\ncoupling = 0.002\n")
 
 
 def wire(name, layer, x0, x1, length):

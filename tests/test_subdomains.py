@@ -6,7 +6,7 @@ import pytest
 from farad_window import FlowError
 from farad_window.extraction.grid import (Prism, Problem, box_of, count_unknowns, halved, make_grid, node_owners,
                                           snap_far)
-from farad_window.extraction.label import (LABEL_VERSION, SNAP_DISTANCE, SNAP_PITCH, check_truncation, class_grid,
+from farad_window.extraction.label import (RATIO, SNAP_DISTANCE, SNAP_PITCH, WALLS, check_truncation, class_grid,
                                            read_truncation, solve_domains, sub_problem)
 from farad_window.extraction.stack import read_stack
 
@@ -125,7 +125,7 @@ def test_margin_one_step_past_the_limit_is_refused_with_the_count(stack):
 
 def table_text(size, h_max=0.07, **change):
     entry = {"margin": class_grid(size, h_max, "array")["margin"], "h_max": h_max, "h_far": class_grid(size, h_max, "array")["h_far"],
-             "snap_distance": SNAP_DISTANCE, "snap_pitch": SNAP_PITCH, "version": LABEL_VERSION,
+             "snap_distance": SNAP_DISTANCE, "snap_pitch": SNAP_PITCH, "walls": WALLS, "ratio": RATIO,
              "total": 0.0009, "coupling": 0.004, **change}
     return f"[{size}]\n" + "".join(f"{key} = {value}\n" for key, value in entry.items())
 
@@ -144,7 +144,7 @@ def test_table_with_the_class_passes_and_without_it_refuses_naming_the_class(tmp
 
 
 @pytest.mark.parametrize("key, value", [("h_max", 0.035), ("h_far", 0.8), ("margin", 6.0), ("snap_distance", 1.0),
-                                        ("snap_pitch", 0.05), ("version", LABEL_VERSION - 1)])
+                                        ("snap_pitch", 0.05), ("walls", WALLS / 2), ("ratio", 1.5)])
 def test_table_measured_with_other_settings_refuses_naming_them(tmp_path, key, value):
     path = tmp_path / "truncation.toml"
     path.write_text(table_text("medium", **{key: value}))

@@ -208,9 +208,9 @@ def make_grid(problem: Problem, masters=()) -> Grid:
     for axis, lines in zip("xyz", (xs, ys, zs)):
         lines.update(problem.lines.get(axis, ()))
     clip = lambda values, low, high: [v for v in values if low - SNAP <= v <= high + SNAP]
-    spans = zones(problem, masters) if problem.h_far is not None else [[], [], []]
     if problem.walls is not None:
-        return Grid(*open_lines(problem, (xs, ys, zs), spans))
+        return Grid(*open_lines(problem, (xs, ys, zs), zones(problem, masters)))
+    spans = zones(problem, masters) if problem.h_far is not None else [[], [], []]
     axes = [axis_lines(clip(values, low, high), problem.h_max, span, problem.h_far)
             for values, low, high, span in zip((xs, ys, zs), (x0, y0, 0.0), (x1, y1, top), spans)]
     return Grid(*axes)
@@ -220,9 +220,10 @@ def open_lines(problem: Problem, required: tuple, spans: list) -> list:
     """Return the lines of each axis of a problem in open space.
 
     Inside the core the lines follow the usual rules, and a master's fine zone
-    that reaches past a growing face keeps its cells of h_max there. Beyond
-    that, cells grow by the walls' ratio from h_far out to the walls, and above
-    the core every planar interface of the stack stays a line.
+    that reaches past a growing face keeps its cells of h_max there, with or
+    without h_far. Beyond that, cells grow by the walls' ratio from h_far (or
+    h_max) out to the walls, and above the core every planar interface of the
+    stack stays a line.
     """
     walls = problem.walls
     x0, x1, y0, y1, top = problem.domain
@@ -247,7 +248,7 @@ def open_lines(problem: Problem, required: tuple, spans: list) -> list:
         # Grow the cells out to the walls, keeping the planar interfaces above the core
         below = growing(inner_low, -1, first, walls.ratio, inner_low - low) if grows[0] else []
         above = growing(inner_high, 1, first, walls.ratio, high - inner_high) if grows[1] else []
-        outside = [value for value in required[axis] if value > inner_high + SNAP] if axis == 2 else []
+        outside = [value for value in required[axis] if inner_high + SNAP < value <= high + SNAP] if axis == 2 else []
         axes.append(merged(below[::-1] + lines + above + outside))
     return axes
 

@@ -40,8 +40,10 @@ ORDER = 4 / 3
 ROUND_OFF = 1e-6
 # Let the cells grow from the window's faces and the top of its highest conductor layer by RATIO
 # out to walls WALLS away, because a wall is a mirror that takes part of a conductor's fringe to
-# the substrate (design review V5). Walls term of the run of 2026-12-21, see the README
-WALLS = 20.0            # um
+# the substrate (design review V5). Against walls twice as far (scripts/walls.py, runs of
+# 2026-12-21), walls 20 um away moved couplings of a medium and a large master by 0.64 and 0.71%,
+# past a quarter of the limit, and walls 40 um away by 0.20% at most
+WALLS = 40.0            # um
 RATIO = 2.0
 # Keep the 3-D crops between the walls of the first releases, 2 um beside the window and above its
 # highest metal with cells of h_far, because their references were solved there and they measure
@@ -627,7 +629,8 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
                         for value in result.solve_s],
             "cpu_s": round(sum(domain.cpu_s for domain in domains), 3),
             "time_s": round(time.perf_counter() - start, 3), "h_max": h_max, "h_far": h_far, "margin": margin,
-            "snap": settings["snap"], "order": ORDER, "engine": ENGINE,
+            "snap": settings["snap"], "walls": settings["walls"], "ratio": settings["ratio"], "order": ORDER,
+            "engine": ENGINE,
             "ranks": max(domain.ranks for domain in domains), "cores": list(cores) if cores else None,
             "peak_mb": round(own_mb if launcher is None else own_mb + max(domain.peak_mb for domain in domains), 1),
             "domains": [domain.record() for domain in domains],

@@ -10,8 +10,9 @@ from .. import FlowError
 from ..runs import SIZES, read_toml, read_windows, write_atomic
 from .capmatrix import CapMatrix
 from .label import (label_digest, left_out_line, left_out_path, read_label, read_left_out, read_truncation,
-                    truncation_path)
+                    read_walls, truncation_path, walls_path)
 from .magic import HEADER, SUBSTRATE
+from .reference import relative_error
 from .stack import stack_path
 
 FEMTO = 1e-15
@@ -22,7 +23,7 @@ COLUMNS = ["window", "size", "region", "master", "master_net", "master_layer", "
            "other_net", "other_layer", "magic_fF", "label_fF", "label_step_fF", "error", "counted"]
 
 
-BUDGET_PARTS = ("extrapolation", "far", "truncation", "snapping")
+BUDGET_PARTS = ("extrapolation", "far", "truncation", "snapping", "walls")
 
 
 def budget_path(stack_file: Path) -> Path:
@@ -31,7 +32,8 @@ def budget_path(stack_file: Path) -> Path:
 
 def read_budget(path: Path) -> dict:
     """Return each size class's label error budget, {"total": share, "coupling": share}: the sum of the
-    extrapolation's, the far spacing's, the truncation's and the far shapes' snapping's worst cases."""
+    extrapolation's, the far spacing's, the truncation's, the far shapes' snapping's and the walls' worst
+    cases."""
     if not Path(path).is_file():
         raise FlowError(f"{path}: no label error budget; compare prints each class's budget beside Magic's error")
     table = read_toml(Path(path), "label error budget")
@@ -49,13 +51,6 @@ def read_budget(path: Path) -> dict:
             sums[kind] = sum(parts)
         budget[size] = sums
     return budget
-
-
-def relative_error(magic: float, label: float) -> float | None:
-    """Return (Magic - label) / label, or None where the label is 0."""
-    if label == 0.0:
-        return None
-    return (magic - label) / label
 
 
 def errors_summary(errors) -> tuple[int, float, float]:
@@ -300,9 +295,10 @@ def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
     if not windows:
         raise FlowError(f"{run / 'windows.json'} holds no window of the size classes {', '.join(sizes)}")
     sources = {"budget": budget_path(stack_path()), "truncation": truncation_path(stack_path()),
-               "offsets": offsets_path(stack_path())}
+               "walls": walls_path(stack_path()), "offsets": offsets_path(stack_path())}
     budget = read_budget(sources["budget"])
     truncation = read_truncation(sources["truncation"])
+    walls = read_walls(sources["walls"])
     misses = truncation_misses(truncation)
     offsets = read_offsets(sources["offsets"])
 
@@ -360,7 +356,7 @@ def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
     absent = [{**left_out[window["id"]], "size": window["size"], "region": window["region"]}
               for window in windows if window["id"] in left_out]
     written = write_report(run, plan, [window for window in windows if window["id"] not in left_out], rows,
-                           summary, budget, truncation, offsets, sources, absent)
+                           summary, budget, truncation, walls, offsets, sources, absent)
     for path in written:
         log(f"wrote {path}")
     return {"summary": summary, "compared": compared, "left_out": list(left_out), "rows": len(rows),

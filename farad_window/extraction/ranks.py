@@ -115,9 +115,9 @@ class Launcher:
             if "error" in answer:
                 raise answer["error"]
             if code == 0:
-                task.unlink()
-                result.unlink()
-                log_path.unlink()
+                for path in (task, result, log_path):
+                    path.unlink()
+                self.folder.rmdir()
                 return answer["results"]
         level, master = solving
         step = f"the solve for {master}{level}" if master else f"the set-up{level}" if level else "the start"

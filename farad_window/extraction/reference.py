@@ -10,7 +10,6 @@ import numpy as np
 
 from .. import FlowError
 from .capmatrix import CapMatrix
-from .metrics import relative_error
 
 TOTAL_LIMIT = 0.005     # largest error of a label's total
 COUPLING_LIMIT = 0.02   # largest error of a coupling of at least SHARE of its master's total
@@ -20,6 +19,13 @@ QUARTER = 0.25
 # Take a fitted order only within these bounds; outside them the differences of the levels do not
 # fall like a power of the spacing, and the finest pair is extrapolated with the fixed order instead
 ORDERS = (0.5, 3.0)
+
+
+def relative_error(value: float, reference: float) -> float | None:
+    """Return (value - reference) / reference, or None where the reference is 0."""
+    if reference == 0.0:
+        return None
+    return (value - reference) / reference
 
 
 def reference_path(case: Path) -> Path:

@@ -10,6 +10,7 @@ import numpy as np
 from .. import FlowError
 from ..runs import SIZES, read_toml, write_atomic
 from .label import MARGINS
+from .reference import walls_misses
 from .stack import ROOT
 
 PAPER = "CapBench: A Multi-PDK Dataset for Machine-Learning-Based Post-Layout Capacitance Extraction"
@@ -124,8 +125,10 @@ def worst_masters(rows: list, count: int = WORST_COUNT) -> list:
     return sorted(totals, key=lambda row: (-abs(row["error"]), row["window"], row["master"]))[:count]
 
 
-def error_bar_rows(summary: dict, sizes: list, budget: dict, truncation: dict, truncation_file: Path) -> list:
-    """Return a row per size class: Magic's MAPE beside the label budget and the truncation figures."""
+def error_bar_rows(summary: dict, sizes: list, budget: dict, truncation: dict, truncation_file: Path,
+                   walls: dict, walls_file: Path) -> list:
+    """Return a row per size class: Magic's MAPE beside the label budget, the truncation figures and the
+    walls term, marked where it misses a quarter of its limit."""
     rows = []
     for size in sizes:
         if size not in budget:
@@ -133,12 +136,17 @@ def error_bar_rows(summary: dict, sizes: list, budget: dict, truncation: dict, t
         entry = truncation.get(size)
         if MARGINS.get(size) is not None and entry is None:
             raise FlowError(f"{truncation_file}: no {size} class, whose windows are labelled on sub-domains")
+        if size not in walls:
+            raise FlowError(f"{walls_file}: no {size} class")
+        misses = walls_misses(walls[size])
         row = [size]
         for kind in ("total", "coupling"):
             figures = summary.get((kind, "size", size))
             cut = "whole window" if MARGINS.get(size) is None else percent(entry[kind], 3)
+            open_space = percent(walls[size][kind], 3) + (" (misses)" if kind in misses else "")
             row += ["" if figures is None else str(figures["count"]),
-                    "" if figures is None else percent(figures["mape"]), percent(budget[size][kind], 3), cut]
+                    "" if figures is None else percent(figures["mape"]), percent(budget[size][kind], 3), cut,
+                    open_space]
         rows.append(row)
     return rows
 
@@ -175,7 +183,8 @@ def project_commit(root: Path = ROOT) -> str | None:
 
 
 def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict, budget: dict,
-                truncation: dict, offsets: list, sources: dict, histograms: list, left_out: list = ()) -> str:
+                truncation: dict, walls: dict, offsets: list, sources: dict, histograms: list,
+                left_out: list = ()) -> str:
     sizes = ordered((window["size"] for window in windows), SIZES)
     regions = ordered((window["region"] for window in windows), ())
     layers = ordered((row["master_layer"] for row in rows if row["kind"] == "total"), LAYERS)
@@ -229,12 +238,12 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
               "micron and an edge part per micron of edge, from "
               f"`{shown(sources['offsets'])}`. The solver's area part is the plate's closed form, so the area offset "
               "is the offset of Magic's area coefficient alone. The edge part depends on the domain: the first "
-              "solver value is taken in a window's own domain (walls 2 µm beside the plates, 2 µm above the highest "
-              "metal), the second in an open one (16 µm beside and above). The plate columns add both parts for a "
+              "solver value is taken in the labels' open domain (cells growing to walls 20 µm beside the plates and "
+              "above the highest metal), the second with the walls twice as far. The plate columns add both parts for a "
               "20 µm square plate that fills a window, corners left out. A negative offset means that Magic reads low.",
               ""]
     lines += table_lines(["upper plate", "lower plate", "area, Magic / solver (aF/µm²)", "area offset (%)",
-                          "edge, Magic / window / open (aF/µm)", "edge offset, window / open (%)",
+                          "edge, Magic / label / walls twice as far (aF/µm)", "edge offset, label / twice as far (%)",
                           "plate, Magic / label (fF)", "plate offset (%)"],
                          [[pair["upper"], pair["lower"], f"{pair['magic_area']:.3f} / {pair['label_area']:.3f}",
                            f"{pair['area_offset'] * 100:+.2f}",
@@ -256,15 +265,19 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
     # Set the label budget beside Magic's error
     lines += ["## Error bar of the labels", "",
               "Each label carries an error budget per size class, the sum of the worst cases of the "
-              "extrapolation, the far spacing, the truncation and the snapping that were measured for the class "
-              f"(`{shown(sources['budget'])}`). The truncation columns give the largest change of a total and of "
-              "a counted coupling between a sub-domain and a wider domain, as measured in "
-              f"`{shown(sources['truncation'])}`, and are already part of the budget. A class whose windows are "
-              "solved whole has no truncation. Where Magic's MAPE lies well above the budget, the error is "
+              "extrapolation, the far spacing, the truncation, the snapping and the walls that were measured for "
+              f"the class (`{shown(sources['budget'])}`). The truncation columns give the largest change of a total "
+              "and of a counted coupling between a sub-domain and a wider domain, as measured in "
+              f"`{shown(sources['truncation'])}`. The walls columns give the largest change when the open domain's "
+              f"walls move twice as far, as measured in `{shown(sources['walls'])}`, marked where it misses a "
+              "quarter of the label-accuracy limits. Both are already part of the budget. A class whose windows "
+              "are solved whole has no truncation. Where Magic's MAPE lies well above the budget, the error is "
               "Magic's. Within the budget, Magic cannot be told from the label.", ""]
     lines += table_lines(["size class", "masters", "Magic MAPE (%)", "label budget (%)", "truncation (%)",
-                          "couplings", "Magic MAPE (%)", "label budget (%)", "truncation (%)"],
-                         error_bar_rows(summary, sizes, budget, truncation, sources["truncation"])) + [""]
+                          "walls (%)", "couplings", "Magic MAPE (%)", "label budget (%)", "truncation (%)",
+                          "walls (%)"],
+                         error_bar_rows(summary, sizes, budget, truncation, sources["truncation"], walls,
+                                        sources["walls"])) + [""]
 
     # Quote the CapBench paper's figures
     lines += ["## Context", "",
@@ -352,14 +365,14 @@ def write_histograms(folder: Path, rows: list, sizes: list) -> list:
 
 
 def write_report(run: Path, plan: dict, windows: list, rows: list, summary: dict, budget: dict,
-                 truncation: dict, offsets: list, sources: dict, left_out: list = ()) -> list:
+                 truncation: dict, walls: dict, offsets: list, sources: dict, left_out: list = ()) -> list:
     """Write RUN/report.md and RUN/histograms/ for the windows compared and those left out; return the
     paths written."""
     run = Path(run)
     (run / "report.md").unlink(missing_ok=True)
     sizes = ordered((window["size"] for window in windows), SIZES)
     histograms = write_histograms(run / "histograms", rows, sizes)
-    text = report_text(run, plan, windows, rows, summary, budget, truncation, offsets, sources,
+    text = report_text(run, plan, windows, rows, summary, budget, truncation, walls, offsets, sources,
                        [f"histograms/{name}" for name in histograms], left_out)
     write_atomic(run / "report.md", text)
     return [run / "report.md"] + [run / "histograms" / name for name in histograms]

@@ -194,7 +194,7 @@ The study lets a medium sub-domain hold 28 M unknowns on G/2 and a large one 32 
 
 ## Labels
 
-`farad-window label RUN` solves the masters of each window with the kit's own field solver and writes one `RUN/label/ID.npz` per window; `--size` limits it to some size classes. The solver works on the window grown by 2 µm on each side and up to 2 µm above the top of the window's highest conductor layer, with nothing outside the window, as Magic sees it. It solves the Laplace problem with a finite-volume scheme on a tensor grid. The outer faces are Neumann, the substrate plane z = 0 is ground, and every conductor is a fixed potential.
+`farad-window label RUN` solves the masters of each window with the kit's own field solver and writes one `RUN/label/ID.npz` per window; `--size` limits it to some size classes. The solver works on the window in open space, with nothing outside the window, as Magic sees it: beyond the window's faces and above the top of its highest conductor layer the cells grow by a factor of 2 from `h_far` out to walls 20 µm away (see Open space). It solves the Laplace problem with a finite-volume scheme on a tensor grid. The outer faces are Neumann, the substrate plane z = 0 is ground, and every conductor is a fixed potential.
 
 Each label comes from two nested grids, G and G/2, and is extrapolated beyond G/2. The field is singular at every right-angled conductor edge, so on one grid the capacitance converges slowly (the wire pair's total is still 0.9% high at 0.0175 µm), while the extrapolated pair from a 0.07 µm grid lies within 0.03% of the estimate from six nested levels.
 
@@ -220,6 +220,14 @@ Grid lines fall on every planar interface and every conductor height of the stac
 G/2 is G with every cell bisected along every axis, so it holds every line of G. A shape's nodes, its surface included, take its conductor's potential. A Manhattan shape lies on lines of both grids and is marked by its outline. A 45° edge lies on no line, so its staircase is taken from G on both levels: a node that G/2 adds belongs to the shape when every node of G at the corners of the G cell, face or edge that holds it belongs to it. Both levels then hold the same conductor region. Two conductors that touch, and a conductor that no node reaches, stop the step.
 
 The conformal layers (LINT and the liners) get no grid lines. A cell that they fill in part takes the series mix of the two permittivities across the layer and the parallel mix along it. Each edge's coefficient adds up the permittivity of the up to four cells around it, each times its quarter of the face, over the edge's length.
+
+### Open space
+
+A Neumann wall is a mirror: a conductor near it sees its own image, which takes away part of its fringe field to the substrate and adds to its couplings along the wall. The first releases put the walls 2 µm beside the window and 2 µm above its highest metal. There the wire pair's total lay 3.0% low and its coupling 2.9% high against walls far away, and on `t04_00_s1` the couplings to the rails along the window's edge lay 15 to 32% high. So the domain is now open space. From each face of the window and from the top of its highest conductor layer, the cells grow geometrically, the first `h_far` wide and each one twice the one before, out to walls 20 µm away (`WALLS` and `RATIO` in `farad_window.extraction.label`). The last cell is cut at the wall. A master's fine zone that reaches past a face keeps its cells of `h` there, and the growth starts where the zone ends. Every planar interface of the stack above the window stays a line. G/2 bisects the growing cells like every other cell, so the pair stays nested. Within the window the grid is the same as before.
+
+In a medium or large window, a master's sub-domain that reaches the window's face takes the same growing cells there, while a face that the margin cuts inside the window stays a wall, whose error is the truncation term. The 3-D crops keep the walls of the first releases (`CLOSED`), because their references were solved there and they measure the grid's error. The wire pair lies in open space (the `[walls]` table of its case), and so does its reference.
+
+The walls term of a label is its change when the walls move from 20 to 40 µm, with the same ratio. `scripts/walls.py` measures it and writes `tech/sky130A/walls.toml`, by size class. The label step labels no window of a class that the table lacks, or that it measured with other walls, and the report marks a class whose term lies past a quarter of the label-accuracy limits. The figures are in the Error budget.
 
 ### Extrapolation
 
