@@ -267,11 +267,11 @@ The coefficient offsets of the report were measured on wide strips, and the wind
    * - V5
      - The domain's Neumann walls stand 2 µm beside the window and 2 µm above its highest metal. A conductor along the window's edge has its fringe field to the substrate cut there, while Magic counts its fringe in full. On a strip over the substrate 2 µm from the walls, the solver's edge part is 32.0 aF/µm for met1 and 12.1 for met5, against 58.1 and 39.0 with the walls 16 µm away, so the report would charge up to a few tens of percent of such a conductor's total to Magic.
      - major
-     - None yet. The report prints Magic's edge part against both domains, and the finding stands on the pending list until the comparison leaves out, or reports apart, the masters within reach of a wall.
-     - ``scripts/plate_offsets.py`` (run of 2026-12-21, see the README, Coefficient offsets); stands on signoff/pending as farad-window:review:V5
+     - The label is taken in open space: cells grow by 2 from ``h_far`` at the window's faces and the top of its highest conductor layer out to walls 40 µm away, and the walls term (the change when the walls move to 80 µm) enters each class's budget.
+     - ``tests/test_walls.py`` (the growing cells, their halves on G/2, the sub-domain's faces, the walls table); ``tests/test_accuracy.py::test_wire_pair_label_within_half_a_percent`` in open space, with the planted fault ``walls_at_window_margin``; ``scripts/walls.py`` (runs of 2026-12-21, see the README, Error budget); ``scripts/plate_offsets.py`` run again in open space (see the README, Coefficient offsets)
 
 
-The solve on PETSc and hypre over MPI was reviewed together with the open domain, after probes on this machine. The rows of the parallel solve are below; those of the open domain come with it.
+The solve on PETSc and hypre over MPI was reviewed together with the open domain, after probes on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -282,6 +282,16 @@ The solve on PETSc and hypre over MPI was reviewed together with the open domain
      - severity
      - fix
      - test or run that covers it
+   * - W1
+     - Growing cells that start beyond today's 2 µm margin add 32, 32 and 12 lines to G/2 whatever the window: ``t06_05_s1`` goes from 12.2 to 16.6 M unknowns (over CI's 15 M, so its masters would be solved alone), and the largest large array master from 31.8 to 37.0 M, over the large limit of 32 M and, at 620 bytes per unknown, over the 21.5 GB budget.
+     - major
+     - The cells grow from the window's faces in place of the uniform margin, and a master's fine zone keeps its cells. Every medium and large master of the default study was counted with the new margin before the walls were chosen: at walls 40 µm away the largest large array master holds 33.5 M unknowns, so the default study's large limit is 34 M, 19.6 GB on one rank; ``t06_05_s1`` holds 14.0 M.
+     - ``scripts/count_masters.py`` (run of 2026-12-21, see the README, Medium and large windows); the walls term per class from ``scripts/walls.py``
+   * - W2
+     - ``check_truncation`` refuses every medium and large window whose truncation table lacks the label version, so bumping ``LABEL_VERSION`` for the new walls would leave no medium or large window labelled; rewriting the table whole needs the large bit lines' 6 µm references at 38 to 44 M unknowns, more than the machine.
+     - critical
+     - The truncation table is keyed by what its measurement depends on (margin, ``h``, ``h_far``, snap, walls and ratio), run again for every master that fits, each earlier miss carried forward by name, and every master not run again listed on the pending list with its reason.
+     - ``tests/test_subdomains.py`` (a table measured with other walls or ratio is refused, naming the key); ``scripts/truncation.py`` run of 2026-12-21 (see the README, Truncation) and the pending rows farad-window:label:truncation
    * - W3
      - As root, ``mpirun -n 1`` exits at once ("attempt to run as root"). Two concurrent two-rank jobs were both bound to cores 0 and 1, ``taskset`` did not move them, and four such jobs took 11.4 to 14.5 s against 3.9 to 4.9 s for one alone, so a share of cores given as a count would pile every worker onto the same cores.
      - major

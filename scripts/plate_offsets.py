@@ -11,7 +11,7 @@ import numpy as np
 from farad_window import FlowError
 from farad_window.extraction.capmatrix import CapMatrix
 from farad_window.extraction.grid import Prism, Problem, Walls
-from farad_window.extraction.label import H, H_FAR, RATIO, WALLS, solve_domains
+from farad_window.extraction.label import CLOSED, H, H_FAR, RATIO, WALLS, solve_domains
 from farad_window.extraction.magic import SCRIPT, SUBSTRATE, extract_window, magic_version
 from farad_window.extraction.metrics import read_magic_table
 from farad_window.extraction.plates import closed_form, split
@@ -29,10 +29,14 @@ SLICE = 0.25               # um, the solver's strip along x, with mirror walls a
 # upper plate's fringe field
 REACH = 3.0
 OVERHANG = 3.0             # um, least
-# Solve each strip in the labels' open domain (cells growing to walls WALLS beside the plates and
-# above the stack's highest metal), as the labels see a plate that fills a medium or large window,
-# and with the walls twice as far, to show what the walls still take
-DOMAINS = {"label": WALLS, "open": 2 * WALLS}   # um beside and above
+# Split the solver's strips into area and edge parts between the walls of the first releases, 2 um
+# beside the plates and above the highest metal, where the field above a plate stays near it and the
+# area part must equal the closed form. Take the edge part in the labels' open domain (cells growing
+# to walls WALLS away), as the labels see a plate that fills a medium or large window, and with the
+# walls twice as far, from the wide strip less the closed-form area: in open space the field above a
+# strip reaches the substrate beside it over a span that grows with the width, so two widths no
+# longer split it
+DOMAINS = {"closed": CLOSED, "label": (WALLS, RATIO), "open": (2 * WALLS, RATIO)}
 LIMIT = 4_000_000          # unknowns on G/2
 # Hold the solver's area part to the closed form within the limit of the solver's closed-form cases
 CHECK = 0.005
@@ -92,7 +96,8 @@ def solver_value(stack, upper: str, lower: str, width: float, domain: str, log) 
     shapes = strips(stack, upper, lower, width, SLICE, -width / 2)
     half = max(-box[1] for _, _, box in shapes)
     highest = max(layer.top for layer in stack.conductors.values())
-    walls = Walls(DOMAINS[domain], RATIO, (0.0, SLICE, -half, half, highest), (False, False, True, True))
+    distance, ratio = DOMAINS[domain]
+    walls = Walls(distance, ratio, (0.0, SLICE, -half, half, highest), (False, False, True, True))
     prisms = []
     for name, layer, (x0, y0, x1, y1) in shapes:
         height = stack.layers[layer]
@@ -134,30 +139,34 @@ def main(argv=None):
             magic.append((long - short) / (LENGTHS[1] - LENGTHS[0]))
         solver = []
         for width in WIDTHS:
-            value, unknowns = solver_value(stack, upper, lower, width, "label", lambda line: print(line, flush=True))
-            print(f"  solver, width {width:g} um: {value * 1e18:.4f} aF/um, {unknowns} unknowns on G/2", flush=True)
+            value, unknowns = solver_value(stack, upper, lower, width, "closed", lambda line: None)
+            print(f"  solver, width {width:g} um, closed walls: {value * 1e18:.4f} aF/um, {unknowns} unknowns on G/2",
+                  flush=True)
             solver.append(value)
         magic_area, magic_edge = split(WIDTHS, magic)
-        solver_area, solver_edge = split(WIDTHS, solver)
+        solver_area, _ = split(WIDTHS, solver)
 
-        # Take the open domain's edge part from the wide strip less the closed-form area part
-        open_value, unknowns = solver_value(stack, upper, lower, WIDTHS[-1], "open", lambda line: None)
-        print(f"  solver, width {WIDTHS[-1]:g} um, open domain: {open_value * 1e18:.4f} aF/um, {unknowns} unknowns "
-              f"on G/2", flush=True)
+        # Take the edge parts in open space from the wide strip less the closed-form area part
+        wide = {}
+        for domain in ("label", "open"):
+            wide[domain], unknowns = solver_value(stack, upper, lower, WIDTHS[-1], domain, lambda line: None)
+            print(f"  solver, width {WIDTHS[-1]:g} um, walls {DOMAINS[domain][0]:g} um: {wide[domain] * 1e18:.4f} aF/um, "
+                  f"{unknowns} unknowns on G/2", flush=True)
 
         # Check the solver's area part against the plate's closed form
         bottom = 0.0 if lower == SUBSTRATE else stack.conductors[lower].top
         exact = closed_form(stack, bottom, stack.conductors[upper].bottom)
         check = solver_area / exact - 1
+        solver_edge = (wide["label"] - exact * WIDTHS[-1]) / 2
+        open_edge = (wide["open"] - exact * WIDTHS[-1]) / 2
         print(f"  area part: Magic {magic_area * 1e18:.3f}, solver {solver_area * 1e18:.3f}, closed form "
               f"{exact * 1e18:.3f} aF/um2 (solver {100 * check:+.2f}%); edge part: Magic {magic_edge * 1e18:.3f}, "
               f"solver {solver_edge * 1e18:.3f} aF/um", flush=True)
-        open_edge = (open_value - exact * WIDTHS[-1]) / 2
         if not abs(check) <= CHECK:
             raise SystemExit(f"plate_offsets: the solver's area part of {upper} over {lower} lies {100 * check:+.2f}% "
                              f"from the closed form, beyond {100 * CHECK:g}%")
         wide_magic = magic_area * WIDE * WIDE + 4 * magic_edge * WIDE
-        wide_solver = solver_area * WIDE * WIDE + 4 * solver_edge * WIDE
+        wide_solver = exact * WIDE * WIDE + 4 * solver_edge * WIDE
         rows.append({"upper": upper, "lower": "substrate" if lower == SUBSTRATE else lower,
                      "magic_fF": wide_magic * 1e15, "label_fF": wide_solver * 1e15,
                      "offset": wide_magic / wide_solver - 1,
@@ -182,10 +191,11 @@ def main(argv=None):
         lines = ["# Coefficient offsets of Magic against the solver, per layer pair, on wide plates.",
                  f"# Each value is a {WIDE:g} um square plate built from the area part (per um2) and the edge part",
                  "# (per um of edge) of straight strips of two widths: Magic's from the difference of two strip",
-                 "# lengths, the solver's from the nested pair on a slice between mirror walls, in the labels'",
-                 f"# open domain (cells growing by {RATIO:g} to walls {DOMAINS['label']:g} um beside the plates and above the",
-                 "# highest metal). Corners are left out.",
-                 f"# open_edge is the solver's edge part with the walls {DOMAINS['open']:g} um beside and above.",
+                 "# lengths, the solver's on a slice between mirror walls: its area part from two widths between",
+                 f"# walls {CLOSED[0]:g} um beside the plates and above the highest metal (label_area, held to the closed",
+                 "# form), its edge part from the wide strip less the closed-form area in the labels' open domain",
+                 f"# (cells growing by {RATIO:g} to walls {WALLS:g} um away). Corners are left out.",
+                 f"# open_edge is the same edge part with the walls {2 * WALLS:g} um away.",
                  "# Generated by scripts/plate_offsets.py; compare prints it beside Magic's error on windows.",
                  f"# Run of {time.strftime('%Y-%m-%d')}: scripts/plate_offsets.py {' '.join(argv or sys.argv[1:])}, "
                  f"Magic {version}, stack {stack_path().name}", ""]

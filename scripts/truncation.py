@@ -142,7 +142,7 @@ def main(argv=None):
         earlier = read_toml(earlier_path, "truncation table") if earlier_path.is_file() else {}
         runs = [line for line in earlier_path.read_text().splitlines() if line.startswith("# Run of ")] \
             if earlier_path.is_file() else []
-        earlier_run = runs[0][len("# "):].split(":")[0] if runs else "an earlier run"
+        earlier_run = "r" + runs[0][len("# R"):].split(":")[0] if runs else "an earlier run"
         lines = ["# Truncation error of the sub-domains, by size class: the largest change of a master's",
                  "# extrapolated total and of its couplings of at least 1% of the total, from the sub-domain to",
                  "# the whole domain (medium) or to a margin twice as wide (large), far shapes snapped in both.",
@@ -171,11 +171,15 @@ def main(argv=None):
                               f'capacitance = "{other}"', f"share = {share:.6f}", f"change = {change:.6f}", ""]
 
             # Carry forward each earlier miss of a master that this run did not measure again
-            measured = {(window_id, master) for pair_size, window_id, master, *_ in pairs if pair_size == size}
+            measured = {(window_id, master) for pair_size, window_id, master, name, reference_name in pairs
+                        if pair_size == size and name not in refused and reference_name not in refused}
             for miss in earlier.get(size, {}).get("miss", []):
                 if (miss["window"], miss["master"]) in measured:
                     continue
-                carried = miss.get("carried", earlier_run)
+                entry = earlier.get(size, {})
+                setting = f"label version {entry['version']}" if "version" in entry else \
+                    f"walls {entry['walls']:g} um" if "walls" in entry else "settings not recorded"
+                carried = miss.get("carried", f"{earlier_run}, {setting}")
                 print(f"truncation: {size} miss of {miss['master']} to {miss['capacitance']} carried forward "
                       f"from {carried}")
                 lines += [f"[[{size}.miss]]", f'window = "{miss["window"]}"', f'master = "{miss["master"]}"',

@@ -191,6 +191,8 @@ truncation_total = 0.0
 truncation_coupling = 0.0
 snapping_total = 0.0002
 snapping_coupling = 0.0001
+walls_total = 0.0001
+walls_coupling = 0.0002
 """
 
 
@@ -208,11 +210,12 @@ def budget(tmp_path, monkeypatch):
 
 def test_summary_carries_the_class_budget_against_a_hand_sum(run, budget):
     result = compare_run(run, log=print)
-    # Expect the sum of the four parts: 0.3% + 0.1% + 0 + 0.02% on totals, 0.9% + 0.25% + 0 + 0.01% on couplings
-    assert result["summary"][("total", "size", "small")]["budget"] == pytest.approx(0.0042, abs=1e-12)
-    assert result["summary"][("coupling", "all", "all")]["budget"] == pytest.approx(0.0116, abs=1e-12)
+    # Expect the sum of the five parts: 0.3% + 0.1% + 0 + 0.02% + 0.01% on totals, 0.9% + 0.25% + 0 + 0.01% +
+    # 0.02% on couplings
+    assert result["summary"][("total", "size", "small")]["budget"] == pytest.approx(0.0043, abs=1e-12)
+    assert result["summary"][("coupling", "all", "all")]["budget"] == pytest.approx(0.0118, abs=1e-12)
     written = {(row["kind"], row["group"], row["value"]): row for row in read_rows(run / "compare_summary.csv")}
-    assert float(written[("coupling", "size", "small")]["label_budget"]) == pytest.approx(0.0116)
+    assert float(written[("coupling", "size", "small")]["label_budget"]) == pytest.approx(0.0118)
 
 
 def test_group_of_two_classes_takes_the_larger_budget(run, budget):
@@ -252,7 +255,7 @@ def write_truncation_miss(budget, capacitance: str, share: float, change: float)
     """Write a small class's truncation table beside the budget with one miss of wl_0_62."""
     total, coupling = (change, 0.0) if capacitance == "total" else (0.0, change)
     (budget.parent / "truncation.toml").write_text(
-        "[small]\nmargin = 3.0\nh_max = 0.07\nh_far = 0.4\nsnap_distance = 0.5\nsnap_pitch = 0.1\nversion = 2\n"
+        "[small]\nmargin = 3.0\nh_max = 0.07\nh_far = 0.4\nsnap_distance = 0.5\nsnap_pitch = 0.1\nwalls = 40.0\nratio = 2.0\n"
         f'total = {total}\ncoupling = {coupling}\n\n[[small.miss]]\nwindow = "{LABELLED}"\nmaster = "wl_0_62"\n'
         f'capacitance = "{capacitance}"\nshare = {share}\nchange = {change}\n')
 

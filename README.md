@@ -249,9 +249,9 @@ The engine replaced pyamg, whose smoothed aggregation the first releases used. B
 | `t04_07_s4` | `br_1_17`, `wl_1_95` | 3 | 3.7e-09 (`br_1_17`) | 22 | 3.4e-08 (`br_1_17` to `br_0_17`) |
 | `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 1 | 1.7e-09 (`vssd1_1`) | 29 | 2.1e-08 (`s_en0_1` to `vssd1_2`) |
 
-Every value lies within 1e-7 relative, so the labels did not change beyond the solver's own tolerance and `LABEL_VERSION` stays at 2. A label file records its engine (`engine`), and a label without that key was made by pyamg.
+Every value lies within 1e-7 relative, so the engine did not change the labels beyond the solver's own tolerance, and it did not bump `LABEL_VERSION` (the open domain that came after it did). A label file records its engine (`engine`), and a label without that key was made by pyamg.
 
-In a small window all masters share one grid, whose fine zone is the union of theirs, as long as its G/2 fits the study's unknown limit (`unknowns`, 15 000 000 by default). Otherwise each master is solved alone on the window's domain with its own fine zone, and the step says so. In the bit-cell array the shape edges, more than the fine zones, set the size of the grid, so sharing saves most of the cost: the two CI masters of `t06_05_s1` need 12.2 M unknowns on one G/2 together, against 8.3 M (`bl_1_35`) and 9.8 M (`wl_0_64`) each alone (counted without solving). In a medium or large window each master is solved on its own sub-domain, its bounding box grown by the class's margin in x and y and clipped to the domain, with its far shapes snapped (see Medium and large windows). The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class for the run's `h`, `h_far`, margin, snap and label version.
+In a small window all masters share one grid, whose fine zone is the union of theirs, as long as its G/2 fits the study's unknown limit (`unknowns`, 15 000 000 by default). Otherwise each master is solved alone on the window's domain with its own fine zone, and the step says so. In the bit-cell array the shape edges, more than the fine zones, set the size of the grid, so sharing saves most of the cost: the two CI masters of `t06_05_s1` needed 12.2 M unknowns on one G/2 together between the walls of the first releases, against 8.3 M (`bl_1_35`) and 9.8 M (`wl_0_64`) each alone (counted without solving). In a medium or large window each master is solved on its own sub-domain, its bounding box grown by the class's margin in x and y and clipped to the domain, with its far shapes snapped (see Medium and large windows). The label step labels a medium or large window only when `tech/sky130A/truncation.toml` holds the truncation error of its class for the run's `h`, `h_far`, margin, snap, walls and ratio.
 
 The step counts the G/2 of every domain before it assembles anything and refuses one over the limit, naming the window, the master where the domain is one master's, and the count. A lower bound refuses a grid far over the limit before its node array is made. The counts are made in workers before any window is solved, and they set which windows run at once (see Study command). Each window runs in a worker of its own, so the peak memory in its label is its own.
 
@@ -296,9 +296,9 @@ Only some conductors of a window are solved, the masters. A study names them for
 | `columns` | the extrapolated Maxwell matrix columns of the masters in farads, a row per conductor |
 | `fine` | the same columns on G/2 |
 | `step` | G/2 less G, the label's error estimate |
-| `meta` | JSON: for each domain its name, masters, plan box, ranks, wall time, processor seconds of the worker and its ranks, the ranks' summed peak memory and, per level, the grid, unknowns, iterations and final residual of each solve, set-up and solve times, asymmetry and each rank's peak memory; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters of the label, the wall time, the engine, the ranks and cores, the peak memory (the worker's own plus the largest sum over a domain's ranks), the extrapolated substrate charge, `h_max` (the spacing `h`), `h_far`, margin, snap distance and pitch, the shapes snapped in each domain, order and the input digest |
+| `meta` | JSON: for each domain its name, masters, plan box, ranks, wall time, processor seconds of the worker and its ranks, the ranks' summed peak memory and, per level, the grid, unknowns, iterations and final residual of each solve, set-up and solve times, asymmetry and each rank's peak memory; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters of the label, the wall time, the engine, the ranks and cores, the peak memory (the worker's own plus the largest sum over a domain's ranks), the extrapolated substrate charge, `h_max` (the spacing `h`), `h_far`, margin, snap distance and pitch, the walls' distance and ratio, the shapes snapped in each domain, order and the input digest |
 
-`label` skips a window whose file was made from the same manifest, stack, masters, spacings, margin, snap, order and label version, so a stopped run resumes. `compare` reads the `columns`.
+`label` skips a window whose file was made from the same manifest, stack, masters, spacings, margin, snap, walls, order and label version, so a stopped run resumes. The open domain changed every label, so `LABEL_VERSION` is 3 and labels of earlier versions are made again. `compare` reads the `columns`.
 
 ### Closed-form cases
 
@@ -320,18 +320,18 @@ In the plate cases over the substrate the field runs along z only, so a wrong co
 
 Label accuracy is judged against references that do not use the label's own pair. `tests/test_accuracy.py` holds the wire pair to 0.5% on its total and its coupling, and each 3-D crop to 0.5% on the totals and 2% on the couplings of at least 1% of a master's total. A miss fails the tests and so CI. A reference file that is missing, that cannot be read, or that was written for another version of its case fails the test with the file named.
 
-The wire pair is two parallel met1 wires over the substrate at minimum width and space (0.14 µm). `scripts/convergence.py` solves it on six nested levels from a 0.14 µm grid down to 0.004375 µm, bisecting across the wires and in height (the field does not vary along them), and writes the Richardson estimate of the three finest levels, with the order fitted, to `tests/cases/plates/wire_pair.reference.json` (run of 2026-12-21 on this machine, 39 s). The estimate is 180.515 aF/µm for the total (fitted order 1.302) and 145.683 aF/µm for the coupling:
+The wire pair is two parallel met1 wires over the substrate at minimum width and space (0.14 µm), in open space: the cells grow beside the wires and above met1 out to the label step's walls, 40 µm away. `scripts/convergence.py` solves it on six nested levels from a 0.14 µm grid down to 0.004375 µm, bisecting across the wires and in height (the field does not vary along them), and writes the Richardson estimate of the three finest levels, with the order fitted, to `tests/cases/plates/wire_pair.reference.json` (run of 2026-12-21 on this machine, 8 s). The estimate is 185.962 aF/µm for the total (fitted order 1.305) and 141.410 aF/µm for the coupling:
 
 | level | spacing (µm) | unknowns | total (aF/µm) | coupling (aF/µm) | observed order | pair from this level, extrapolated | against the estimate |
 |---|---|---|---|---|---|---|---|
-| G | 0.14 | 2 076 | 205.466 | 169.943 | | 180.535 | +0.011% |
-| G/2 | 0.07 | 8 224 | 190.429 | 155.292 | 1.331 | 180.516 | +0.000% |
-| G/4 | 0.035 | 32 724 | 184.450 | 149.492 | 1.353 | 180.568 | +0.029% |
-| G/8 | 0.0175 | 130 540 | 182.109 | 147.224 | 1.305 | 180.538 | +0.013% |
-| G/16 | 0.00875 | 521 436 | 181.161 | 146.308 | 1.302 | 180.524 | +0.005% |
-| G/32 | 0.004375 | 2 084 284 | 180.777 | 145.936 | | | |
+| G | 0.14 | 2 040 | 211.526 | 165.228 | | 185.870 | −0.049% |
+| G/2 | 0.07 | 8 056 | 196.051 | 150.841 | 1.342 | 185.932 | −0.016% |
+| G/4 | 0.035 | 32 004 | 189.948 | 145.152 | 1.361 | 186.008 | +0.025% |
+| G/8 | 0.0175 | 127 564 | 187.572 | 142.926 | 1.310 | 185.983 | +0.011% |
+| G/16 | 0.00875 | 509 340 | 186.613 | 142.024 | 1.305 | 185.970 | +0.005% |
+| G/32 | 0.004375 | 2 035 516 | 186.225 | 141.659 | | | |
 
-The observed order is taken from three neighbouring levels, and each pair is extrapolated with the fixed order 4/3. One grid alone is 5.5% high at 0.07 µm and still 0.9% high at 0.0175 µm. The test labels the pair from a grid made at `h` = 0.07 µm: total −0.010% and coupling −0.021% against the estimate.
+The observed order is taken from three neighbouring levels, and each pair is extrapolated with the fixed order 4/3. One grid alone is 5.4% high at 0.07 µm and still 0.9% high at 0.0175 µm. The test labels the pair from a grid made at `h` = 0.07 µm: total −0.061% and coupling −0.001% against the estimate. Between the walls of the first releases, 2 µm beside the wires and above met1, the estimate was 180.515 and 145.683 aF/µm, so those walls took 2.9% off the total and added 3.0% to the coupling. With the walls at 20 µm the estimate is 185.911 and 141.460 aF/µm, within 0.04% of this one.
 
 The 3-D crops in `tests/cases/crops/` are 1.5 µm squares cut from CI windows by `scripts/crops.py cut`: `array` from `t06_05_s1` at (2.9, 3.0) µm round the crossing of `wl_0_64` and `bl_1_35`, with both as masters, and `column` from `t04_00_s1` at (3.0, 3.0) µm with `bl_out_8`, `br_out_8` and the met3 `vssd1_2` as masters. Each crop is solved like a small window. `scripts/crops.py reference` solves it on four nested levels from a 0.14 µm grid with `h_far` 0.4 µm, a family of its own whose grids differ from the label's, and writes the Richardson estimate of the three finest levels, the order fitted per capacitance, beside the case:
 
@@ -363,7 +363,7 @@ These are runs of 2026-12-21 on this machine, with `h_far` 0.4 µm on both pairs
 | `t04_00_s1` | 0.4 | 2 528 762 | 14 791 714 | 0.110% (`s_en0_1`) | 29 | 0.264% (`s_en0_1` to `vssd1_2`) |
 | `t04_00_s1` | 0.8 | 1 848 986 | 14 791 714 | 0.159% (`s_en0_1`) | 29 | 0.677% (`s_en0_1` to `vssd1_2`) |
 
-These are the runs of 2026-12-21 on this machine, one process a label, with the CI masters of each window. 0.4 µm holds on both windows and 0.8 µm misses on both, so `h_far` is 0.4 µm. The medium and large classes were measured on their sub-domains (see Far spacing by class). The label of `t06_05_s1` with `h_far` = `h` took 1400 s and peaked at 18.9 GB (586 bytes per unknown). The same run for `t04_07_s4`, whose G/2 with `h_far` = `h` holds 32 M unknowns too, was not made, so the choice rests on one of the two array windows (`farad-window:label:far` on the pending list).
+These are the runs of 2026-12-21 on this machine between the walls of the first releases, one process a label, with the CI masters of each window. 0.4 µm holds on both windows and 0.8 µm misses on both, so `h_far` is 0.4 µm. In open space 0.4 µm was measured again on every class (see Far spacing by class). The medium and large classes were measured on their sub-domains (see Far spacing by class). The label of `t06_05_s1` with `h_far` = `h` took 1400 s and peaked at 18.9 GB (586 bytes per unknown). The same run for `t04_07_s4`, whose G/2 with `h_far` = `h` holds 32 M unknowns too, was not made, so the choice rests on one of the two array windows (`farad-window:label:far` on the pending list).
 
 ### Medium and large windows
 
@@ -387,20 +387,20 @@ In a medium or large window each master is solved on its own sub-domain, its bou
 | `t03_07_l1` | `br_1_5` | 26 826 013 | 19 350 323 |
 | `t03_07_l1` | `wl_0_93_14` | 19 971 665 | 12 226 361 |
 
-The same count over every medium and large master of the default study, with the array windows snapped and the others drawn, gives the limits that the study needs:
+The same count over every medium and large master of the default study, with the array windows snapped and the others drawn, in open space with the walls 40 µm away (`scripts/count_masters.py`, run of 2026-12-21), gives the limits that the study needs:
 
-| class | region | masters | G/2 unknowns, least / median / most | over 15 M | over 28 M | over 32 M | sum |
-|---|---|---|---|---|---|---|---|
-| medium | array | 32 | 5.8 / 12.5 / 16.8 M | 3 | 0 | 0 | 392 M |
-| medium | decoder | 32 | 1.3 / 6.2 / 30.0 M | 6 | 1 | 0 | 281 M |
-| medium | column | 32 | 0.5 / 11.4 / 37.1 M | 13 | 8 | 4 | 475 M |
-| medium | control | 22 | 0.9 / 2.6 / 16.4 M | 2 | 0 | 0 | 94 M |
-| large | array | 24 | 12.2 / 25.2 / 31.8 M | 23 | 5 | 0 | 603 M |
-| large | decoder | 12 | 3.2 / 9.8 / 77.8 M | 3 | 2 | 1 | 196 M |
-| large | column | 8 | 8.2 / 18.4 / 65.5 M | 5 | 3 | 3 | 246 M |
-| large | control | 10 | 3.7 / 4.4 / 47.1 M | 4 | 4 | 4 | 186 M |
+| class | region | masters | G/2 unknowns, least / median / most | over 15 M | over 28 M | over 32 M | over the study's limit | sum |
+|---|---|---|---|---|---|---|---|---|
+| medium | array | 32 | 6.6 / 14.0 / 17.9 M | 11 | 0 | 0 | 0 | 433 M |
+| medium | decoder | 32 | 1.5 / 6.4 / 32.4 M | 8 | 1 | 1 | 1 | 307 M |
+| medium | column | 32 | 0.6 / 12.6 / 40.4 M | 13 | 9 | 8 | 9 | 514 M |
+| medium | control | 22 | 1.0 / 2.7 / 17.8 M | 2 | 0 | 0 | 0 | 104 M |
+| large | array | 24 | 13.6 / 27.2 / 33.5 M | 23 | 9 | 2 | 0 | 645 M |
+| large | decoder | 12 | 3.6 / 10.2 / 82.1 M | 3 | 2 | 2 | 1 | 208 M |
+| large | column | 8 | 9.0 / 19.9 / 68.6 M | 5 | 3 | 3 | 3 | 260 M |
+| large | control | 10 | 4.0 / 4.7 / 49.5 M | 4 | 4 | 4 | 4 | 199 M |
 
-The study sets its unknown limit per class for this (see Default study). Where a master of the default study's periphery lies over its class's limit, `label` refuses it and stops, so the study cannot yet be labelled whole (`farad-window:label:limits` on the pending list).
+Between the walls of the first releases the same masters summed to 392, 281, 475 and 94 M (medium) and 603, 196, 246 and 186 M (large), so open space costs 5 to 10% more unknowns. The largest large array master grew from 31.8 to 33.5 M, past the large limit of 32 M, so the default study's large limit is now 34 M, 19.6 GB on one rank. The periphery still holds 10 medium masters over 28 M (up to 40.4 M, column and decoder) and 8 large ones over 34 M (power nets up to 82.1 M). The study's `over_limit = "leave out"` leaves their windows out with a record (`farad-window:label:limits` on the pending list).
 
 `scripts/snapping.py` labels masters on their sub-domains with every shape drawn and with the far shapes snapped, and holds the change to a quarter of the label-accuracy limits, 0.125% on totals and 0.5% on couplings of at least 1% (runs of 2026-12-21 on this machine, one process a label):
 
@@ -417,47 +417,52 @@ The study sets its unknown limit per class for this (see Default study). Where a
 | large | `t10_02_l1` | `wl_1_12` | 3 | 3 782 065 | 4 321 209 | 42 | 83 | 88 | 0.320% | 4 | 4.986% (`wl_1_12` to `wl_1_11`) |
 | large | `t00_00_l1` | `s_en0` | 3 | 3 757 065 | 3 757 065 | 0 | 94 | 84 | 0.000% | 0 | 0.000% |
 
-In the array the snap moves no total by more than 0.006%, but two of its three masters miss on a coupling: `wl_1_99_1` to the other port's word line `wl_0_99_1` (1.6% of its total) by 1.73%, and `wl_0_93_14` to `vssd1_1` by 0.65%. The drawn labels were run on margins of 1 and 1.5 µm so that each fits one worker. In the decoder and control windows five of seven masters miss, by up to 12.3% on a coupling, so no periphery window is snapped. Both of those couplings also miss on truncation (see below), so `compare` leaves them out of its counts. On the couplings that it counts, the snap moved 0.120% (`bl_1_44`), 0.102% (`wl_1_99_1`) and 0.147% (`wl_0_93_14`) at most. The array keeps the snap, because without it the large masters do not fit the machine, and its measured error on the counted couplings enters the class budgets below (`farad-window:label:snap` on the pending list).
+In the array the snap moves no total by more than 0.006%, but two of its three masters miss on a coupling: `wl_1_99_1` to the other port's word line `wl_0_99_1` (1.6% of its total) by 1.73%, and `wl_0_93_14` to `vssd1_1` by 0.65%. The drawn labels were run on margins of 1 and 1.5 µm so that each fits one worker. In the decoder and control windows five of seven masters miss, by up to 12.3% on a coupling, so no periphery window is snapped. Both of those couplings also miss on truncation (see below), so `compare` leaves them out of its counts. On the couplings that it counts, the snap moved 0.120% (`bl_1_44`), 0.102% (`wl_1_99_1`) and 0.147% (`wl_0_93_14`) at most. The array keeps the snap, because without it the large masters do not fit the machine, and its measured error on the counted couplings enters the class budgets below (`farad-window:label:snap` on the pending list). These snapping runs were made between the walls of the first releases. In open space, with the walls 40 µm away, the three array masters were run again (runs of 2026-12-21): `bl_1_44` 0.000% on its total and 0.120% on its couplings, `wl_1_99_1` 0.001% and 1.723% (to `wl_0_99_1`, a truncation miss), and `wl_0_93_14` 0.003% and 0.586% (to `vssd1_1`, a truncation miss). The couplings that `compare` counts moved 0.120% at most in the medium class and 0.118% in the large, which the budget takes. The periphery masters were not run again, because the periphery is not snapped.
 
 ### Truncation
 
-`scripts/truncation.py` labels each master on its 3 µm sub-domain and on a reference, the whole domain for a medium window and a 6 µm margin for a large one, both with the same snap, and holds the change to the same quarter. It writes the worst change per class, and each miss, to `tech/sky130A/truncation.toml`, which `label` requires. Runs of 2026-12-21 on this machine:
+`scripts/truncation.py` labels each master on its 3 µm sub-domain and on a reference, the whole domain for a medium window and a 6 µm margin for a large one, both with the same snap and in open space, and holds the change to the same quarter. It writes the worst change per class, and each miss, to `tech/sky130A/truncation.toml`, which `label` requires. The table is keyed by what its measurement depends on: the margin, `h`, `h_far`, the snap, and the walls' distance and ratio. A miss of a master that a run did not measure again is carried forward from the run that measured it, marked `carried`, until a new run settles it. These are the runs of 2026-12-21 on this machine with the walls 40 µm away (`--ranks 8` up to 25 M unknowns, 4 up to 28 M, one beyond):
 
 | class | window | master | G/2 unknowns | reference | reference G/2 unknowns | total change | couplings ≥ 1% | worst coupling change |
 |---|---|---|---|---|---|---|---|---|
-| medium | `t07_08_m1` | `bl_1_44` | 10 149 677 | whole domain | 16 359 323 | 0.002% | 13 | 0.036% (`bl_1_44` to `bl_0_44`) |
-| medium | `t07_08_m1` | `bl_0_46` | 10 077 599 | whole domain | 15 341 047 | 0.000% | 10 | 0.325% (`bl_0_46` to `bl_1_46`) |
-| medium | `t07_08_m1` | `br_0_46` | 12 644 012 | whole domain | 18 185 299 | 0.002% | 22 | 0.035% (`br_0_46` to `wl_0_103_1`) |
-| medium | `t07_08_m1` | `wl_1_99_1` | 14 896 913 | whole domain | 22 329 821 | 0.052% | 13 | 3.292% (`wl_1_99_1` to `wl_0_99_1`) |
-| medium | `t03_07_m1` | `br_0_6` | 12 573 082 | whole domain | 17 536 034 | 0.000% | 16 | 0.023% (`br_0_6` to `vssd1_1`) |
-| medium | `t03_07_m1` | `wl_1_84_1` | 14 314 507 | whole domain | 21 718 968 | 0.054% | 8 | 4.622% (`wl_1_84_1` to `wl_0_84_1`) |
-| medium | `t03_07_m1` | `wl_1_85_1` | 14 842 638 | whole domain | 21 800 126 | 0.060% | 8 | 15.394% (`wl_1_85_1` to `wl_0_85_1`) |
-| medium | `t03_07_m1` | `wl_0_87_1` | 13 549 006 | whole domain | 21 978 426 | 0.055% | 9 | 3.446% (`wl_0_87_1` to `wl_1_87_1`) |
-| large | `t07_08_l1` | `bl_1_41` | 26 443 761 | 6 µm margin | 37 829 294 | 0.000% | 15 | 0.012% (`bl_1_41` to `bl_1_42`) |
-| large | `t07_08_l1` | `br_0_42` | 25 104 497 | 6 µm margin | 33 924 462 | 0.000% | 15 | 0.007% (`br_0_42` to `vssd1_1`) |
-| large | `t07_08_l1` | `br_1_42` | 22 798 433 | 6 µm margin | 33 828 685 | 0.000% | 32 | 0.025% (`br_1_42` to `wl_1_98`) |
-| large | `t07_08_l1` | `wl_0_99` | 27 182 682 | 6 µm margin | 35 343 558 | 0.045% | 9 | 3.034% (`wl_0_99` to `wl_1_99`) |
-| large | `t03_07_l1` | `bl_1_0` | 25 174 584 | 6 µm margin | 32 711 672 | 0.000% | 16 | 0.130% (`bl_1_0` to `rbl_bl_1_0`) |
-| large | `t03_07_l1` | `br_1_5` | 19 350 323 | 6 µm margin | 24 127 270 | 0.007% | 32 | 0.079% (`br_1_5` to `n6_991`) |
-| large | `t03_07_l1` | `wl_0_93_14` | 12 226 361 | 6 µm margin | 20 212 493 | 0.370% | 9 | 18.472% (`wl_0_93_14` to `wl_1_92`) |
+| medium | `t07_08_m1` | `bl_1_44` | 11 239 465 | whole domain | 18 152 927 | 0.002% | 13 | 0.020% (`bl_1_44` to `vssd1_1`) |
+| medium | `t07_08_m1` | `bl_0_46` | 10 769 339 | whole domain | 16 927 323 | 0.000% | 10 | 0.308% (`bl_0_46` to `bl_1_46`) |
+| medium | `t07_08_m1` | `br_0_46` | 13 925 744 | whole domain | 19 981 775 | 0.001% | 22 | 0.044% (`br_0_46` to `wl_0_103_1`) |
+| medium | `t07_08_m1` | `wl_1_99_1` | 16 452 609 | whole domain | 24 345 235 | 0.019% | 12 | 0.939% (`wl_1_99_1` to `wl_0_99_1`) |
+| medium | `t03_07_m1` | `br_0_6` | 14 070 130 | whole domain | 19 337 338 | 0.000% | 16 | 0.011% (`br_0_6` to `vssd1_1`) |
+| medium | `t03_07_m1` | `wl_1_84_1` | 15 311 421 | whole domain | 23 696 716 | 0.019% | 8 | 2.139% (`wl_1_84_1` to `wl_0_84_1`) |
+| medium | `t03_07_m1` | `wl_1_85_1` | 15 804 498 | whole domain | 23 785 418 | 0.048% | 8 | 14.313% (`wl_1_85_1` to `wl_0_85_1`) |
+| medium | `t03_07_m1` | `wl_0_87_1` | 14 853 666 | whole domain | 23 970 806 | 0.024% | 9 | 1.145% (`wl_0_87_1` to `wl_1_87_1`) |
+| large | `t07_08_l1` | `bl_1_41` | 27 923 101 | 6 µm margin | 39 954 634 | not run | | |
+| large | `t07_08_l1` | `br_0_42` | 26 510 941 | 6 µm margin | 36 382 186 | 0.000% | 15 | 0.015% (`br_0_42` to `vssd1_1`) |
+| large | `t07_08_l1` | `br_1_42` | 24 058 653 | 6 µm margin | 36 306 153 | 0.000% | 32 | 0.048% (`br_1_42` to `wl_1_98`) |
+| large | `t07_08_l1` | `wl_0_99` | 28 666 274 | 6 µm margin | 37 751 338 | not run | | |
+| large | `t03_07_l1` | `bl_1_0` | 30 133 308 | 6 µm margin | 35 162 536 | 0.000% | 16 | 0.001% (`bl_1_0` to `vssd1_1`) |
+| large | `t03_07_l1` | `br_1_5` | 21 009 623 | 6 µm margin | 26 058 354 | 0.007% | 32 | 0.079% (`br_1_5` to `n6_991`) |
+| large | `t03_07_l1` | `wl_1_90` | 31 017 981 | 6 µm margin | 50 937 837 | not run | | |
+| large | `t03_07_l1` | `wl_0_93_14` | 13 584 529 | 6 µm margin | 22 143 429 | 0.121% | 3 | 10.915% (`wl_0_93_14` to `wl_1_92`) |
 
-Every bit line holds, with no total moving by more than 0.007% and no coupling by more than 0.325%. Every word line but one misses on one coupling, its coupling to the other port's word line of the same row (`wl_1_R` to `wl_0_R`), which is 1.4 to 1.6% of its total and moves by 3.0 to 15.4% from the sub-domain to its reference. The exception is the 0.2 µm strip `wl_0_93_14` along the top edge of `t03_07_l1`, whose total moves 0.370% and whose couplings to `vssd1_1` and to `wl_1_92` of the next row move 2.9% and 18.5%. The other word lines' totals hold. `compare` leaves a miss out only in the window where it was measured, so the same kind of coupling in other array windows is counted (`farad-window:label:truncation:kind`). The sub-domain's lattice for the far shapes starts at its own corner, so a probe fixed the lattice to the layout's origin for `wl_1_99_1` and its whole domain. The coupling then moved 3.259% instead of 3.292%, so the misses are the truncation's and not the snap's. `compare` leaves each listed coupling miss out of its counts, and the budget below carries the worst change of the couplings kept (0.365% medium, 0.480% large).
+The references of `bl_1_41`, `wl_0_99` and `wl_1_90` hold more than 37 M unknowns, about 21.3 GB on one rank, beyond what the machine holds beside its system, so they were not run, and `wl_0_99`'s earlier miss (its coupling to `wl_1_99`, 3.03% between the walls of the first releases) is carried forward. The 6 µm references that ran took 193 to 205 s on one rank and peaked at 19.1 to 19.8 GiB.
 
-A wider margin was not chosen for either class. For a medium array window the whole domain, the reference here, holds 15.3 to 22.0 M unknowns on G/2 and took 522 to 699 s a master at 8.7 to 12.5 GiB, within the medium limit, but the periphery's whole domains hold 32 to 42 M with every shape drawn, over it, and a margin per region with its own truncation entry is not built. For a large window the 6 µm margin holds 32.7 to 37.8 M for the bit lines, over the large limit of 32 M, and took 1096 to 1360 s at 18.1 to 21.0 GiB, one worker alone on this machine. `wl_1_90` of `t03_07_l1` (29.5 M at 3 µm) was not run (`farad-window:label:large`).
+The bit lines hold as before, with no total moving by more than 0.007% and no coupling by more than 0.308%. Open space shrank the word lines' misses but did not settle them: each medium word line still misses on its coupling to the other port's word line of its row (0.9 to 14.3%, against 3.3 to 15.4% between the old walls), and `wl_0_93_14` on its couplings to `wl_1_92` (10.9%) and `vssd1_1` (2.4%), while its total now holds (0.121%, against 0.370%). `compare` leaves each listed coupling miss out of its counts, in the window where it was measured (`farad-window:label:truncation:kind`), and the budget below carries the worst change of the couplings kept (0.357% medium, 0.185% large).
+
+A wider margin was not chosen for either class. For a medium array window the whole domain, the reference here, holds 16.9 to 24.3 M unknowns on G/2, within the medium limit, but the periphery's whole domains hold more than 32 M with every shape drawn, and a margin per region with its own truncation entry is not built.
 
 ### Far spacing by class
 
-`scripts/far_spacing.py` compares each master's sub-domain label at `h_far` 0.4 µm with one at `h_far` = `h`, with the margin narrowed where the reference would not fit one worker:
+`scripts/far_spacing.py` compares each master's label at `h_far` 0.4 µm with one at `h_far` = `h`, with the margin narrowed where the earlier reference would not fit one worker. These are the runs of 2026-12-21 in open space, walls 40 µm away. With `h_far` = `h` the growing cells start at `h`:
 
-| class | window | master | margin (µm) | G/2 unknowns | with `h_far` = `h` | worst total | couplings ≥ 1% | worst coupling |
-|---|---|---|---|---|---|---|---|---|
-| medium | `t07_08_m1` | `bl_1_44` | 1 | 7 560 864 | 20 692 086 | 0.014% (`bl_1_44`) | 13 | 0.115% (`bl_1_44` to `vssd1_1`) |
-| medium | `t00_00_m1` | `clk_buf` | 3 | 3 388 804 | 23 707 496 | 0.119% (`clk_buf`) | 3 | 0.331% (`clk_buf` to `vssd1`) |
-| medium | `t00_00_m1` | `s_en0` | 3 | 4 083 748 | 19 054 038 | 0.085% (`s_en0`) | 3 | 0.136% (`s_en0` to `vccd1`) |
-| large | `t03_07_l1` | `wl_0_93_14` | 1 | 6 208 638 | 23 056 592 | 0.031% (`wl_0_93_14`) | 9 | 0.114% (`wl_0_93_14` to `vssd1_1`) |
-| large | `t10_02_l1` | `wl_1_12` | 1.5 | 2 648 760 | 13 072 678 | 0.073% (`wl_1_12`) | 3 | 0.193% (`wl_1_12` to `wl_1_11`) |
+| class | domain | margin (µm) | G/2 unknowns | with `h_far` = `h` | worst total | couplings ≥ 1% | worst coupling |
+|---|---|---|---|---|---|---|---|
+| small | `t06_05_s1` | whole window | 13 955 877 | 20 913 359 | 0.027% (`bl_1_35`) | 28 | 0.251% (`wl_0_64` to `wl_1_64`) |
+| small | `t04_00_s1` | whole window | 3 074 204 | 7 958 084 | 0.082% (`s_en0_1`) | 29 | 0.243% (`bl_out_8` to `n3_25`) |
+| medium | `t07_08_m1` `bl_1_44` | 1 | 8 874 036 | 18 743 168 | 0.015% (`bl_1_44`) | 13 | 0.117% (`bl_1_44` to `vssd1_1`) |
+| medium | `t00_00_m1` `clk_buf` | 3 | 3 657 464 | 18 142 662 | 0.121% (`clk_buf`) | 3 | 0.349% (`clk_buf` to `vssd1`) |
+| medium | `t00_00_m1` `s_en0` | 3 | 4 554 256 | 12 180 444 | 0.128% (`s_en0`) | 3 | 0.159% (`s_en0` to `vccd1`) |
+| large | `t03_07_l1` `wl_0_93_14` | 1 | 7 565 678 | 21 095 602 | 0.051% (`wl_0_93_14`) | 2 | 0.124% (`wl_0_93_14` to `vssd1_1`) |
+| large | `t10_02_l1` `wl_1_12` | 1.5 | 2 821 716 | 10 988 532 | 0.075% (`wl_1_12`) | 3 | 0.191% (`wl_1_12` to `wl_1_11`) |
 
-These are runs of 2026-12-21 on this machine. The control window's masters were labelled on the class's own 3 µm sub-domain, drawn, as `label` solves the periphery. 0.4 µm holds where it was measured, `clk_buf` with 0.006% to spare on its total, so every class keeps the small windows' `h_far`.
+0.4 µm holds everywhere but on the total of `s_en0`, which moves 0.128%, 0.003% past its quarter (`farad-window:label:far`). Every class keeps `h_far` 0.4 µm, and the medium class's budget carries the miss.
 
 ### Large bit lines
 
@@ -498,21 +503,36 @@ The pyamg figures are the label times of the CI run of 846838c (2 cores) and of 
 
 Four masters of a medium array window now cost about 400 core-s on one rank, against RWCap's 1276 for the whole window, and four of a large one about 700, against 2781. RWCap's figures cover every net of a window to a 0.5% variance, while the kit's cover four masters on the nested pair, extrapolated, so per net the kit still costs more.
 
-The default study was not run under this engine. From these rates, its 118 medium and 54 large masters (1242 M and 1231 M unknowns on G/2, counted without solving for the truncation runs) need about 8,600 and 8,500 core-s on one rank, and its 56 small windows, whose largest domains hold 560 M unknowns (counted on 2026-12-21; 8 of them are solved master by master), about 9,000. The large masters hold 15 to 20 GB each, so they run one at a time on 7 or 8 ranks at about 40% efficiency, which alone takes about 50 minutes. The medium masters and the small windows, on 1 to 4 ranks beside each other at about 70% efficiency, take about another 50 minutes, so the whole study should take about 1 hour 45 minutes on this machine, within the 3 hours that it is given. The periphery masters over their class limits are left out and not counted here.
+The default study was not run under this engine. From these rates, its 118 medium and 54 large masters need about 9,500 and 9,200 core-s on one rank in open space (1358 M and 1312 M unknowns on G/2, see Medium and large windows), and its 56 small windows about 10,000 (their largest domains held 560 M unknowns between the walls of the first releases, and open space adds about a tenth; 8 of them are solved master by master). The large masters hold 15 to 20 GB each, so they run one at a time on 7 or 8 ranks at about 40% efficiency, which alone takes about 55 minutes. The medium masters and the small windows, on 1 to 4 ranks beside each other at about 70% efficiency, take about another 55 minutes, so the whole study should take about 2 hours on this machine, within the 3 hours that it is given. The periphery masters over their class limits are left out and not counted here. The cost figures above were measured between the walls of the first releases; open space adds 5 to 21% to a domain's unknowns and about as much to its time.
 
 ### Error budget
 
-Each label's error budget is the sum of four worst cases, each measured where the table says, on the totals and on the couplings that `compare` counts. A coupling that the truncation table lists as a miss is left out of both. `tech/sky130A/label_budget.toml` holds the budget by class, and `compare` prints it beside Magic's error by class (column `label_budget` of `compare_summary.csv`, and the report).
+Each label's error budget is the sum of five worst cases, each measured where the table says, on the totals and on the couplings that `compare` counts. A coupling that the truncation table lists as a miss is left out of both. `tech/sky130A/label_budget.toml` holds the budget by class, and `compare` prints it beside Magic's error by class (column `label_budget` of `compare_summary.csv`, and the report). Every part but the extrapolation's was measured in open space with the walls 40 µm away (runs of 2026-12-21):
 
 | part, totals / couplings | small | medium | large |
 |---|---|---|---|
-| extrapolation, on the references | 0.322% / 0.910% | 0.322% / 0.910% | 0.322% / 0.910% |
-| far spacing, `h_far` 0.4 µm against `h` | 0.110% / 0.264% | 0.119% / 0.331% | 0.073% / 0.193% |
-| truncation | 0 / 0 (solved whole) | 0.060% / 0.365% | 0.370% / 0.480% |
-| snapping of far shapes | 0 / 0 (none) | 0.001% / 0.120% | 0.006% / 0.147% |
-| budget, totals / couplings of at least 1% | 0.432% / 1.174% | 0.502% / 1.726% | 0.771% / 1.730% |
+| extrapolation, on the references | 0.323% / 0.909% | 0.323% / 0.909% | 0.323% / 0.909% |
+| far spacing, `h_far` 0.4 µm against `h` | 0.082% / 0.251% | 0.128% / 0.349% | 0.075% / 0.191% |
+| truncation | 0 / 0 (solved whole) | 0.048% / 0.357% | 0.121% / 0.185% |
+| snapping of far shapes | 0 / 0 (none) | 0.001% / 0.120% | 0.003% / 0.118% |
+| walls, 40 µm against 80 µm | 0.001% / 0.034% | 0.013% / 0.200% | 0.011% / 0.125% |
+| budget, totals / couplings of at least 1% | 0.406% / 1.194% | 0.513% / 1.935% | 0.534% / 1.528% |
 
-The extrapolation's part is the worst of the wire pair and the two crops, which every class shares. The truncation parts rest on the eight medium and seven large masters above, the snapping parts on three array masters, and the far-spacing parts on four medium and two large masters. The large total carries the 0.370% of `wl_0_93_14`, a listed miss that stays in the counts. `compare` stops on a window of a class that the table lacks.
+The extrapolation's part is the worst of the wire pair and the two crops, which every class shares. The truncation parts rest on the eight medium and five large masters above, the snapping parts on three array masters, the far-spacing parts on two small windows, three medium and two large masters, and the walls parts on the three CI windows and three medium and three large masters (`scripts/walls.py`, `tech/sky130A/walls.toml`):
+
+| class | domain | G/2 unknowns, walls 40 µm away | walls 80 µm away | worst total | couplings ≥ 1% | worst coupling |
+|---|---|---|---|---|---|---|
+| small | `t06_05_s1` | 13 955 877 | 14 573 295 | 0.001% (`wl_0_64`) | 28 | 0.012% (`wl_0_64` to `wl_1_64`) |
+| small | `t04_07_s4` | 13 678 840 | 14 288 190 | 0.001% (`wl_1_95`) | 22 | 0.027% (`wl_1_95` to `wl_1_96`) |
+| small | `t04_00_s1` | 3 074 204 | 3 287 210 | 0.000% (`br_out_8`) | 29 | 0.034% (`vssd1_1` to `vssd1_2`) |
+| medium | `t07_08_m1` `bl_1_44` | 11 239 465 | 11 694 023 | 0.000% | 13 | 0.001% (`bl_1_44` to `vssd1_1`) |
+| medium | `t00_00_m1` `vccd1` | 16 994 396 | 17 513 670 | 0.013% | 3 | 0.056% (`vccd1` to `s_en0`) |
+| medium | `t00_00_m1` `clk_buf` | 3 657 464 | 3 775 230 | 0.003% | 3 | 0.200% (`clk_buf` to `vssd1`) |
+| large | `t03_07_l1` `wl_0_93_14` | 13 584 529 | 14 162 099 | 0.004% | 3 | 0.125% (`wl_0_93_14` to `wl_1_92`) |
+| large | `t03_07_l1` `br_1_5` | 21 009 623 | 21 828 101 | 0.000% | 32 | 0.001% (`br_1_5` to `wl_0_83`) |
+| large | `t10_02_l1` `vssd1_2` | 11 032 725 | 11 494 155 | 0.011% | 12 | 0.078% (`vssd1_2` to `vccd1_2`) |
+
+`vccd1` of `t00_00_m1` and `vssd1_2` of `t10_02_l1` are periphery rails along the window's edge, and `wl_0_93_14` is a strip of word line along the top edge of `t03_07_l1`. The walls were first measured 20 µm away against 40 µm: the small windows held (0.005% and 0.244%), but `clk_buf` to `vssd1` moved 0.638% and `wl_0_93_14` to `wl_1_92` 0.706%, past the quarter of 0.5%, so the walls stand 40 µm away. That costs 4 to 7% more unknowns than 20 µm, and 8 to 21% more than the walls of the first releases on the CI windows. No other ratio than 2 was measured here.
 
 ### Conformal layers
 
@@ -548,21 +568,21 @@ MAPE and MRSE follow the CapBench paper (section 4.1, equation 4): MAPE is the m
 
 ### Coefficient offsets
 
-Magic's capacitance coefficients come from the foundry's PEX models and not from the solver's stack, so part of Magic's error on windows is an offset of its coefficients. `scripts/plate_offsets.py` measures it per layer pair (met1 to met5 over the substrate, and met2 over met1 up to met5 over met4). Each pair is drawn as straight strips 12 and 36 µm wide, the lower one of a metal pair reaching three times the gap (at least 3 µm) beyond the upper one. Magic extracts strips 40 and 80 µm long, and their difference cancels the ends. The solver labels a 0.25 µm slice of each strip between mirror walls on the nested pair. Two widths split each per-length value into an area part (per µm²) and an edge part (per µm of edge). The solver's area part equals the plate's closed form (the script stops beyond 0.5%, the limit of the solver's closed-form cases; the run's largest was 0.02%), so the area offset is that of Magic's area coefficient alone. The edge part depends on how far the domain reaches, so the solver takes it twice: in a window's own domain (walls 2 µm beside the plates and 2 µm above the highest metal, as `label` sees a plate that fills a window) and in an open one (walls 16 µm beside and above, from the wide strip less the closed-form area part). The table file is `tech/sky130A/plate_offsets.toml`, generated by the script, which `compare` prints in the report. Run of 2026-12-21 on this machine (Magic 8.3.629), 440 s:
+Magic's capacitance coefficients come from the foundry's PEX models and not from the solver's stack, so part of Magic's error on windows is an offset of its coefficients. `scripts/plate_offsets.py` measures it per layer pair (met1 to met5 over the substrate, and met2 over met1 up to met5 over met4). Each pair is drawn as straight strips 12 and 36 µm wide, the lower one of a metal pair reaching three times the gap (at least 3 µm) beyond the upper one. Magic extracts strips 40 and 80 µm long, and their difference cancels the ends, and its two widths split each per-length value into an area part (per µm²) and an edge part (per µm of edge). The solver labels a 0.25 µm slice of each strip between mirror walls on the nested pair. Its area part is split from the two widths between the walls of the first releases (2 µm beside the plates and above the highest metal), where the field above a plate stays near it and the split must equal the plate's closed form (the script stops beyond 0.5%, the limit of the solver's closed-form cases; the run's largest was 0.02%). So the area offset is that of Magic's area coefficient alone. In open space the field above a strip reaches the substrate beside it over a span that grows with the strip's width, so two widths no longer split it, and the solver's edge part is taken from the 36 µm strip less the closed-form area part: in the labels' open domain (walls 40 µm away, as `label` sees a plate that fills a window) and with the walls 80 µm away. The table file is `tech/sky130A/plate_offsets.toml`, generated by the script, which `compare` prints in the report. Run of 2026-12-21 on this machine (Magic 8.3.629), 81 s with Magic's runs of an earlier pass kept:
 
-| upper | lower | area, Magic / solver (aF/µm²) | area offset | edge, Magic / window domain / open (aF/µm) | edge offset, window / open | 20 µm plate in a window, Magic / solver (fF) | offset |
+| upper | lower | area, Magic / solver (aF/µm²) | area offset | edge, Magic / label domain / walls 80 µm away (aF/µm) | edge offset, label domain / 80 µm | 20 µm plate in a window, Magic / solver (fF) | offset |
 |---|---|---|---|---|---|---|---|
-| met1 | substrate | 25.780 / 26.013 | −0.90% | 40.57 / 32.04 / 58.07 | +26.6% / −30.1% | 13.558 / 12.969 | +4.54% |
-| met2 | substrate | 17.500 / 18.432 | −5.06% | 37.76 / 25.77 / 52.56 | +46.5% / −28.2% | 10.021 / 9.434 | +6.22% |
-| met3 | substrate | 12.370 / 13.292 | −6.94% | 40.99 / 20.66 / 49.42 | +98.4% / −17.1% | 8.227 / 6.970 | +18.04% |
-| met4 | substrate | 8.420 / 9.153 | −8.01% | 36.68 / 15.34 / 43.19 | +139.1% / −15.1% | 6.302 / 4.888 | +28.93% |
-| met5 | substrate | 6.320 / 6.786 | −6.86% | 38.85 / 12.08 / 38.98 | +221.5% / −0.3% | 5.636 / 3.681 | +53.11% |
-| met2 | met1 | 133.858 / 147.604 | −9.31% | 61.81 / 72.27 / 69.65 | −14.5% / −11.3% | 58.488 / 64.823 | −9.77% |
-| met3 | met2 | 86.188 / 88.551 | −2.67% | 61.37 / 66.86 / 64.13 | −8.2% / −4.3% | 39.385 / 40.769 | −3.40% |
-| met4 | met3 | 84.029 / 93.084 | −9.73% | 61.74 / 67.55 / 66.41 | −8.6% / −7.0% | 38.550 / 42.638 | −9.59% |
-| met5 | met4 | 68.328 / 70.132 | −2.57% | 70.21 / 65.17 / 66.95 | +7.7% / +4.9% | 32.948 / 33.266 | −0.96% |
+| met1 | substrate | 25.780 / 26.013 | −0.90% | 40.57 / 63.36 / 64.74 | −36.0% / −37.3% | 13.558 / 15.473 | −12.38% |
+| met2 | substrate | 17.500 / 18.432 | −5.06% | 37.76 / 58.01 / 59.48 | −34.9% / −36.5% | 10.021 / 12.013 | −16.58% |
+| met3 | substrate | 12.370 / 13.292 | −6.94% | 40.99 / 55.23 / 56.91 | −25.8% / −28.0% | 8.227 / 9.735 | −15.49% |
+| met4 | substrate | 8.420 / 9.153 | −8.01% | 36.68 / 49.29 / 51.15 | −25.6% / −28.3% | 6.302 / 7.604 | −17.12% |
+| met5 | substrate | 6.320 / 6.786 | −6.86% | 38.85 / 45.44 / 47.54 | −14.5% / −18.3% | 5.636 / 6.350 | −11.24% |
+| met2 | met1 | 133.858 / 147.604 | −9.31% | 61.81 / 69.11 / 68.88 | −10.6% / −10.3% | 58.488 / 64.557 | −9.40% |
+| met3 | met2 | 86.188 / 88.551 | −2.67% | 61.37 / 63.57 / 63.34 | −3.5% / −3.1% | 39.385 / 40.502 | −2.76% |
+| met4 | met3 | 84.029 / 93.084 | −9.73% | 61.74 / 65.71 / 65.41 | −6.0% / −5.6% | 38.550 / 42.489 | −9.27% |
+| met5 | met4 | 68.328 / 70.132 | −2.57% | 70.21 / 66.11 / 65.78 | +6.2% / +6.7% | 32.948 / 33.342 | −1.18% |
 
-Magic's area coefficients read 0.9 to 9.7% low, most for met2 over met1 and met4 over met3. Between metals the edge part changes little with the domain, and the plate offset follows the area offset. Over the substrate the walls of a window's domain take a third to two thirds of the solver's edge part. A conductor that runs along a window's edge, 2 µm from the wall, therefore loses fringe to the substrate in its label that Magic counts in full, and the report charges it to Magic (`farad-window:review:V5` on the pending list). In the open domain Magic's edge part reads 0.3 to 30% low. Note that the open domain's edge part still grows with the walls' distance and with the strip's width, as the upper face's field reaches far, so it is a scale for Magic's fringe and not a converged value. Probes of 2026-12-21, which called the script's solver with other wall distances, moved the top wall from 2 to 8 µm above met1 and met5 strips, and that raised their edge parts from 39.7 to 43.6 and 30.7 to 36.1 aF/µm with the side walls 4 µm away.
+Magic's area coefficients read 0.9 to 9.7% low, most for met2 over met1 and met4 over met3. Between metals the edge part changes little with the domain, and the plate offset follows the area offset. Over the substrate, in open space, Magic's edge part reads 15 to 36% low, so a 20 µm plate reads 11 to 17% low, more than its area coefficient alone would make it. Between the walls of the first releases the solver's edge part over the substrate was a third to two thirds smaller (met1 32.0, met5 12.1 aF/µm), and the same plates read 5 to 53% high in Magic, which was the walls' mirror and not Magic (design review V5, now closed). The edge part still grows by 2 to 5% when the walls move from 40 to 80 µm, because the upper face's field reaches far, while the walls term measured on the windows' own masters stays within its quarter (see Error budget).
 
 `compare` reads the file and stops with the file named where it is missing, where a pair is missing, repeated or unknown, where a key is missing or unknown or a value is not a number, or where an offset lies more than 0.001 from its own two values.
 
