@@ -71,7 +71,7 @@ This table keeps every finding of the first design review, which was made before
      - Magic's coefficients come from the foundry's PEX models and not from the solver's stack. They differ by up to 9.7% (met4 over met3) and 9.3% (met2 over met1), so about −9% on a word line would be charged to Magic's geometry.
      - major
      - The report gives the coefficient offset per layer pair, from wide plates, next to the geometry error on windows.
-     - ``scripts/plate_offsets.py`` writes the offsets per layer pair (run of 2026-12-21), and ``compare`` prints them in ``report.md``; ``tests/test_report.py`` (a missing or garbled table stops the step); ``tests/test_plates.py`` (the area and edge split against a hand calculation, and the closed form of met1 over the substrate)
+     - ``scripts/plate_offsets.py`` writes the offsets per layer pair, the edge parts in the labels' open domain since the run of 2026-12-21 with the walls 40 µm away, and ``compare`` prints them in ``report.md``; ``tests/test_report.py`` (a missing or garbled table stops the step); ``tests/test_plates.py`` (the area and edge split against a hand calculation, and the closed form of met1 over the substrate)
    * - R12
      - The doubled-permittivity fault moves the plate-over-substrate case only if the doubled dielectric lies below met1. The SPEF totals check compared two values that both passed through ``capmatrix`` and could not see double-counted coupling.
      - major

@@ -153,28 +153,28 @@ These figures come from the windows stage of `.ci/run` on a clean clone, pinned 
 
 No met4 lies in these windows. The largest couplings in `t06_05_s1` are those of the port-1 word lines `wl_1_63` and `wl_1_64` to `vssd1_1`, 1.127 fF each.
 
-`.ci/run` labels each CI window from G, with cells of at most 0.07 µm within 0.5 µm of the masters and 0.4 µm elsewhere, and from G/2. On the 2 cores each window's memory gives it one rank, so two windows run at a time, each bound to its own core (CI run of commit 5dc524b on a clean clone, pinned to 2 cores):
+`.ci/run` labels each CI window from G, with cells of at most 0.07 µm within 0.5 µm of the masters and 0.4 µm elsewhere, and from G/2, in open space with the walls 40 µm away. On the 2 cores each window's memory gives it one rank, so two windows run at a time, each bound to its own core (CI run of commit 1ce7c66 on a clean clone, pinned to 2 cores):
 
 | window | masters | G/2 grid | G/2 unknowns | G unknowns | G/2 set-up (s) | each G/2 solve (s) | iterations on G / G/2 | largest asymmetry | label (s) | peak (MiB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `t06_05_s1` | `bl_1_35`, `wl_0_64` | 327 x 379 x 113 | 12 195 591 | 1 501 948 | 34.5 | 32.7 to 34.8 | 20-21 / 16-17 | 5.8e-11 | 115.4 | 6946 |
-| `t04_07_s4` | `br_1_17`, `wl_1_95` | 317 x 383 x 113 | 11 942 182 | 1 471 448 | 33.8 | 31.7 to 36.9 | 19-21 / 16-17 | 8.2e-11 | 116.4 | 6793 |
-| `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 129 x 201 x 101 | 2 528 762 | 318 118 | 5.6 | 5.2 to 5.9 | 19-20 / 17-19 | 1.6e-09 | 32.8 | 1556 |
+| `t06_05_s1` | `bl_1_35`, `wl_0_64` | 339 x 391 x 119 | 13 955 877 | 1 722 868 | 39.3 | 39.2 to 42.5 | 26-28 / 19-22 | 3.4e-13 | 141.6 | 8014 |
+| `t04_07_s4` | `br_1_17`, `wl_1_95` | 329 x 395 x 119 | 13 678 840 | 1 689 410 | 40.0 | 36.1 to 38.7 | 24-26 / 18-20 | 9.4e-11 | 133.0 | 7737 |
+| `t04_00_s1` | `vssd1_1`, `bl_out_8`, `br_out_8`, `s_en0_1` | 139 x 213 x 107 | 3 074 204 | 386 838 | 6.0 | 6.7 to 7.7 | 21-23 / 18-19 | 6.7e-10 | 39.8 | 1873 |
 
-On the array windows the G/2 set-up, with the assembly, takes about 2.8 µs per unknown and each G/2 solve about 2.8 µs per unknown, started from G's potential, and a window peaked at about 570 bytes per G/2 unknown. The three windows need 265 worker-seconds, so on two workers the label and compare stage took 151 s, within the 12 minutes that the architecture gives the windows stage (830 s with pyamg in the CI run of 846838c). The labels of `t04_00_s1` from this run and from an earlier run on the 8-core machine, both on one rank, are equal bit for bit. The totals that `compare` found:
+Open space holds 14 to 22% more G/2 unknowns than the walls of the first releases (12 195 591, 11 942 182 and 2 528 762), and the label and compare stage took 176 s, against 129 and 151 s in the CI runs of f62c010 and 5dc524b and 830 s with pyamg in that of 846838c. On the array windows the G/2 set-up, with the assembly, takes about 2.9 µs per unknown and each G/2 solve about 2.9 µs per unknown, started from G's potential, and a window peaked at about 590 bytes per G/2 unknown. A second label run of the same run folder, pinned to the same 2 cores, gave labels equal bit for bit, as the CI runs of 5dc524b and f62c010 did before open space. The totals that `compare` found:
 
 | window | master | main layer | Magic (fF) | label (fF) | G/2 (fF) | step from G to G/2 | e |
 |---|---|---|---|---|---|---|---|
-| `t06_05_s1` | `bl_1_35` | met1 | 1.9015 | 1.8742 | 1.9212 | −3.58% | +1.5% |
-| `t06_05_s1` | `wl_0_64` | met2 | 1.3014 | 1.4106 | 1.4409 | −3.09% | −7.7% |
-| `t04_07_s4` | `br_1_17` | met1 | 1.4974 | 1.5413 | 1.5833 | −3.88% | −2.8% |
-| `t04_07_s4` | `wl_1_95` | met2 | 1.2949 | 1.3917 | 1.4203 | −2.97% | −7.0% |
-| `t04_00_s1` | `vssd1_1` | li1 | 0.1562 | 0.1721 | 0.1762 | −3.41% | −9.2% |
-| `t04_00_s1` | `bl_out_8` | met1 | 0.7799 | 0.8835 | 0.9009 | −2.85% | −11.7% |
-| `t04_00_s1` | `br_out_8` | met1 | 0.7607 | 0.8361 | 0.8514 | −2.66% | −9.0% |
-| `t04_00_s1` | `s_en0_1` | met1 | 0.0502 | 0.1025 | 0.1065 | −5.42% | −51.0% |
+| `t06_05_s1` | `bl_1_35` | met1 | 1.9015 | 1.8744 | 1.9213 | −3.58% | +1.4% |
+| `t06_05_s1` | `wl_0_64` | met2 | 1.3014 | 1.4259 | 1.4570 | −3.15% | −8.7% |
+| `t04_07_s4` | `br_1_17` | met1 | 1.4974 | 1.5413 | 1.5834 | −3.88% | −2.8% |
+| `t04_07_s4` | `wl_1_95` | met2 | 1.2949 | 1.4080 | 1.4376 | −3.03% | −8.0% |
+| `t04_00_s1` | `vssd1_1` | li1 | 0.1562 | 0.1723 | 0.1765 | −3.47% | −9.3% |
+| `t04_00_s1` | `bl_out_8` | met1 | 0.7799 | 0.8849 | 0.9024 | −2.86% | −11.9% |
+| `t04_00_s1` | `br_out_8` | met1 | 0.7607 | 0.8395 | 0.8551 | −2.69% | −9.4% |
+| `t04_00_s1` | `s_en0_1` | met1 | 0.0502 | 0.1026 | 0.1067 | −5.47% | −51.1% |
 
-Over the 8 totals MAPE is 12.5% and MRSE 0.038, and over the 79 couplings of at least 1% MAPE is 39.2% and MRSE 0.248 (array 24.7% and 0.104, column 64.2% and 0.497), the same with both engines. These are Magic against labels within 0.5% of their references, on a sample of 8 masters. The coefficient offsets, which come in a later issue, are not yet beside them. The step from G to G/2 is the label's own error estimate: the extrapolation adds 0.66 of it again beyond G/2. The labels of the array masters lie 3.2 to 3.4% below those of the graded 0.07 µm grid that CI used before (`wl_0_64` 1.4106 against 1.4599 fF, `bl_1_35` 1.8742 against 1.9362 fF), which was that grid's own error. As a check of scale, a lone 3 µm wide met1 wire over the substrate gives 159.6 aF/µm in the solver at 0.00875 µm and 158.5 aF/µm from Magic's area and perimeter coefficients (run of the first solver release).
+Over the 8 totals MAPE is 12.8% and MRSE 0.038, and over the 79 couplings of at least 1% MAPE is 38.3% and MRSE 0.238 (array 24.3% and 0.100, column 62.5% and 0.476). Between the walls of the first releases the same figures were 12.5% and 39.2% (array 24.7%, column 64.2%): open space raised the word lines' totals by 1.1 to 1.2%, and in `t04_00_s1` it lowered the counted couplings to the rails along the window's edge (`vssd1_2`, `vccd1_3`) by 16 to 32% and raised the ground parts by 8 to 31%, so Magic's total error grew a little and its coupling error shrank. These are Magic against labels within their budgets (0.41% on totals and 1.19% on couplings for the small class), on a sample of 8 masters. The coefficient offsets are beside them in the report. The step from G to G/2 is the label's own error estimate: the extrapolation adds 0.66 of it again beyond G/2.
 
 Both array windows lose area to slivers, all of it within one minimum width of their edges. The design review asked that an interior array window lose none, so that test fails and stands on `signoff/pending` (`farad-window:review:R6`).
 
@@ -622,7 +622,7 @@ The Verilog views carry the function and a `specify` block whose delays are the 
 
 ## Results
 
-These figures come from the sign-off of the CI run of commit 5dc524b on a clean clone, pinned to 2 cores.
+These figures come from the sign-off of the CI run of commit 1ce7c66 on a clean clone, pinned to 2 cores.
 
 | check | result |
 |---|---|
@@ -631,22 +631,22 @@ These figures come from the sign-off of the CI run of commit 5dc524b on a clean 
 | arcs (delay, slew and pin capacitance against fresh ngspice runs, on and between grid points) | pass, 147 items |
 | reference (kit median) | not applicable: the kit ships no table for these cells at any corner |
 | rebuilt (committed `lib/` and `verilog/` against the build) | pass |
-| faults (seven patches planted in a copy) | pass: `leaf_port_order` caught by logic on `wordline_driver`; `coupling_into_ground_twice`, `permittivity_doubled`, `lateral_coefficient_doubled`, `extrapolation_levels_swapped`, `snapped_shapes_left_touching` and `ghost_plane_dropped` caught by `test_two_plates`, `test_plate_over_substrate`, `test_lateral_plates_along_x`, `test_wire_pair_label_within_half_a_percent`, `test_far_shape_that_would_touch_another_conductor_keeps_its_edges` and `test_same_labels_on_one_two_and_three_ranks[array]` |
+| faults (eight patches planted in a copy) | pass: `leaf_port_order` caught by logic on `wordline_driver`; `coupling_into_ground_twice`, `permittivity_doubled`, `lateral_coefficient_doubled`, `extrapolation_levels_swapped`, `snapped_shapes_left_touching`, `ghost_plane_dropped` and `walls_at_window_margin` caught by `test_two_plates`, `test_plate_over_substrate`, `test_lateral_plates_along_x`, `test_wire_pair_label_within_half_a_percent`, `test_far_shape_that_would_touch_another_conductor_keeps_its_edges`, `test_same_labels_on_one_two_and_three_ranks[array]` and `test_wire_pair_label_within_half_a_percent` again |
 | mapping (Yosys maps a 2-to-4 predecode to each library) | project test, pass; ABC's classic `map` is used because its default `&nf` mapper crashed on these libraries, which have no buffer cell |
 
-`.ci/run` on a clean clone of commit 5dc524b, pinned to 2 cores with an empty `HOME`, took 1114 s and printed the time of each stage. The budget is the architecture's; stages that are not built yet have no time.
+`.ci/run` on a clean clone of commit 1ce7c66, pinned to 2 cores with an empty `HOME`, took 1007 s and printed the time of each stage. The budget is the architecture's; stages that are not built yet have no time.
 
 | stage | work | budget on 2 cores | measured on 2 cores |
 |---|---|---|---|
-| set-up and unit tests | venv, pip install, 463 tests with the closed-form, lateral, wire-pair, crop and rank cases | 5 min and 5 min | 507 s |
-| windows | plan, cut and Magic extraction of 3 small windows, their labels from G and G/2, and compare | 12 min | 156 s |
+| set-up and unit tests | venv, pip install, 496 tests with the closed-form, lateral, wire-pair, crop, rank and open-space cases | 5 min and 5 min | 476 s |
+| windows | plan, cut and Magic extraction of 3 small windows, their labels from G and G/2 in open space, and compare | 12 min | 181 s |
 | nets | 1 word line and 1 bit line, extraction, reduction, SPEF | 8 min | not built |
-| cells | netlists and characterisation of the three drivers at three corners | 10 min | 344 s |
+| cells | netlists and characterisation of the three drivers at three corners | 10 min | 257 s |
 | benches and paths | reduced-model benches and timed paths (the Yosys map runs among the unit tests) | 5 min | not built |
-| sign-off | `signoff run signoff/sram.toml` with its seven faults | 5 min | 107 s |
-| total | | 50 min | 1114 s |
+| sign-off | `signoff run signoff/sram.toml` with its eight faults | 5 min | 93 s |
+| total | | 50 min | 1007 s |
 
-With PETSc and hypre the windows stage takes 156 s, against 760 to 898 s with pyamg in the CI runs of 16f26e3 to 10516fc. The unit tests grew by about 3 minutes, most of it the rank cases, which label `t04_00_s1` and the two crops on 1, 2 and 3 ranks (3 ranks share the 2 cores). The cells stage took 344 s here, within its 10 minutes. The whole run stays within the 60 minutes that CI allows.
+With PETSc and hypre the windows stage takes 156 to 181 s (CI runs of 5dc524b, f62c010 and 1ce7c66), against 760 to 898 s with pyamg in the CI runs of 16f26e3 to 10516fc, and open space adds about 40 s to it. The unit tests grew by about 3 minutes, most of it the rank cases, which label `t04_00_s1` and the two crops on 1, 2 and 3 ranks (3 ranks share the 2 cores). The whole run stays within the 60 minutes that CI allows.
 
 The 8-core build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
 
