@@ -69,7 +69,7 @@ A peak is the sum over the ranks of each rank's `ru_maxrss` and, in the label st
 
 If you set `over_limit = "leave out"` in the study file, `label` labels the other windows instead of stopping. For each refused window it writes `RUN/label/ID.left_out.json` in place of the label and prints a line. The record holds the reason (`unknown limit` or `memory budget`), the domain, its G/2 unknowns, the limit or the budget and the need in bytes, and the digest of the window's label inputs. Where the quick lower bound of the count refused the domain, the unknowns are that bound and `at_least` is true. When you run the study again with a higher limit or budget, a window that now fits is labelled and its record removed. `compare` leaves the window out of its rows and counts and lists it in the report (see Compare).
 
-Without `memory` the budget is 85% of the machine's physical memory, about 21.5 GB on the 8-core machine of these runs. That leaves room for the main process and the system, and it holds the 18.5 GB that a domain at the default study's large limit of 32 M unknowns needs on one rank. A fixed number of bytes would suit one machine only. The budget does not enter a label's inputs, so a study resumed with another budget keeps its finished windows.
+Without `memory` the budget is 85% of the machine's physical memory, about 21.5 GB on the 8-core machine of these runs. That leaves room for the main process and the system, and it holds the 19.6 GB that a domain at the default study's large limit of 34 M unknowns needs on one rank. A fixed number of bytes would suit one machine only. The budget does not enter a label's inputs, so a study resumed with another budget keeps its finished windows.
 
 ## Windows
 
@@ -190,7 +190,7 @@ Both array windows lose area to slivers, all of it within one minimum width of t
 
 One small window (`t00_00_s4`) holds no conductor. Magic's nodes matched the cut's conductors in every other window, and no window took Magic longer than 1.02 s.
 
-The study lets a medium sub-domain hold 28 M unknowns on G/2 and a large one 32 M, so that every master of its array windows fits (see Medium and large windows). A large array master then needs up to 18.5 GB on one rank, so it runs alone, on up to 8 ranks where its memory on them fits (`bl_1_41`, 26.4 M unknowns, 20.4 GB on 8 ranks by the estimate, see Study command).
+The study lets a medium sub-domain hold 28 M unknowns on G/2 and a large one 34 M, so that every master of its array windows fits in open space (see Medium and large windows). A large array master then needs up to 19.4 GB on one rank (33.5 M unknowns), so it runs alone, on up to 8 ranks where its memory on them fits (`bl_1_41`, 27.9 M unknowns in open space, takes all 8 cores at 21.48 GB by the estimate, just within the default budget; see Study command).
 
 ## Labels
 
@@ -485,7 +485,7 @@ These come from the truncation runs of 2026-12-21, one process a label, with at 
 | far shapes snapped, 1.5 µm margin | 7.5 to 20.0 M (counted) | still over 15 M for all but `wl_0_93_14` | truncation against 3 µm not run |
 | a higher limit alone | as above | one worker on the 23 GB machine; with pyamg a large master's label took 8 to 18 minutes of wall time with the other cores idle, with PETSc on 8 ranks `bl_1_41` took 53 s (see Cost) | that of the snap and the truncation |
 
-Snapping is needed on this machine, and with it a limit of 32 M for the large class.
+Snapping is needed on this machine, and with it a limit of 32 M for the large class between the walls of the first releases, 34 M in open space.
 
 ### Cost
 
