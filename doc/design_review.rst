@@ -31,7 +31,7 @@ This table keeps every finding of the first design review, which was made before
      - One array tile costs about 13 core-hours, and an interrupted study restarted ``label`` from zero.
      - major
      - The study file limits the work by counts. ``extract`` and ``label`` keep one result per window and skip finished windows.
-     - ``tests/test_windows.py::test_cut_resumes_with_identical_files`` and ``tests/test_magic.py`` (an interrupted extract resumes with identical files); ``label`` and the study command are not built yet (issues 4 and 9), so the row stays on signoff/pending as farad-window:review:R4
+     - ``tests/test_windows.py::test_cut_resumes_with_identical_files`` and ``tests/test_magic.py`` (an interrupted extract resumes with identical files); ``tests/test_study.py::test_study_stopped_after_its_second_window_resumes_to_the_same_comparison`` (a study stopped after its second label gives the same ``compare.csv`` as one that ran through, and records both sessions' step times). The default study's run of 2026-12-21 labelled 345 masters in 93 windows in 6005 s of label step on 8 cores (31 271 core-s); its compare step failed on an import after the labels were done and ran again in a second session of the study command, which skipped every finished window (``reports/default/report.md``, Run)
    * - R5
      - Loading the combined models takes about 10 s in every ngspice process (10.6 s for one inverter run). One process per point would spend about 265 core-minutes on a 7 by 7 grid over 12 arcs and three corners.
      - major

@@ -146,3 +146,23 @@ def read_windows(run: Path) -> dict:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise FlowError(f"{path}: {error}") from error
+
+
+RECORD = "study.json"      # the study command's sessions and their steps' wall times
+
+
+def read_sessions(run: Path) -> list:
+    """Return the sessions of the study command recorded in RUN/study.json, none where there is no file."""
+    path = Path(run) / RECORD
+    if not path.is_file():
+        return []
+    try:
+        sessions = json.loads(path.read_text())["sessions"]
+        for session in sessions:
+            for step in session["steps"]:
+                if not isinstance(step["step"], str) or not float(step["seconds"]) >= 0:
+                    raise ValueError(f"step {step!r}")
+            str(session["study_file"]), str(session["started"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{path}: not a record of the study's sessions ({error})") from error
+    return sessions

@@ -1,9 +1,11 @@
 """Study flow"""
 
+import json
 import time
+from datetime import datetime, timezone
 from pathlib import Path
 
-from .runs import read_study
+from .runs import RECORD, read_sessions, read_study, write_atomic
 
 
 def run_study(study_path: Path, run: Path | None = None, kit_name: str | None = None, jobs: int = 0,
@@ -11,7 +13,9 @@ def run_study(study_path: Path, run: Path | None = None, kit_name: str | None = 
     """Plan, cut, extract, label and compare a study in its run folder; return the comparison.
 
     Every step skips the windows that it finished before from the same inputs,
-    so a stopped study starts again where it stopped.
+    so a stopped study starts again where it stopped. Each step's wall time is
+    added to this session's entry in RUN/study.json as soon as it ends, so the
+    report can give the time of a run that was stopped and started again.
     """
     from .extraction import label, magic, metrics, windows
     from .kit import open_kit
@@ -26,11 +30,20 @@ def run_study(study_path: Path, run: Path | None = None, kit_name: str | None = 
              ("label", lambda: label.label_run(run, jobs=jobs, log=log)),
              ("compare", lambda: metrics.compare_run(run, log=log))]
     begin = time.monotonic()
+    session = {"study_file": str(study_path), "started": datetime.now(timezone.utc).isoformat(timespec="seconds"),
+               "steps": []}
+    sessions = None
     result = None
     for number, (name, step) in enumerate(steps, 1):
         log(f"study: [{number}/{len(steps)}] {name} {run}")
         start = time.monotonic()
         result = step()
-        log(f"study: [{number}/{len(steps)}] {name} done in {time.monotonic() - start:.1f} s")
+        seconds = time.monotonic() - start
+        session["steps"].append({"step": name, "seconds": round(seconds, 1)})
+        # Add this session to the record once plan has made the run folder, and rewrite it after each step
+        if sessions is None:
+            sessions = read_sessions(run) + [session]
+        write_atomic(run / RECORD, json.dumps({"sessions": sessions}, indent=1) + "\n")
+        log(f"study: [{number}/{len(steps)}] {name} done in {seconds:.1f} s")
     log(f"study: {study_path} done in {time.monotonic() - begin:.1f} s, results in {run}")
     return result

@@ -19,6 +19,10 @@ LABELLED, EMPTY = "t01_02_s1", "t03_04_s1"
 OFFSETS = Path(__file__).parent / "cases" / "plate_offsets.toml"
 CONDUCTORS = [("wl_0_62", "bank/wl_0_62", "met1"), ("bl_1_34", "bank/bl_1_34", "met2"),
               ("vssd1_1", "top/vssd1", "li1")]
+# Place the bit line 1 um to the right of the word line's end, and the rail across the bit line
+SHAPES = {"wl_0_62": [[0.0, 0.0], [5.0, 0.0], [5.0, 0.2], [0.0, 0.2]],
+          "bl_1_34": [[6.0, -1.0], [6.2, -1.0], [6.2, 3.0], [6.0, 3.0]],
+          "vssd1_1": [[0.0, 1.0], [7.0, 1.0], [7.0, 1.2], [0.0, 1.2]]}
 NAMES = [name for name, _, _ in CONDUCTORS]
 
 
@@ -57,11 +61,11 @@ def make_run(path):
         (path / folder).mkdir()
 
     # Write the manifests, Magic's tables and the labels
-    conductors = [{"name": name, "net": net, "main_layer": layer, "layers": [layer]}
-                  for name, net, layer in CONDUCTORS]
+    conductors = [{"name": name, "net": net, "main_layer": layer, "layers": [layer],
+                   "polygons": {layer: [SHAPES[name]]}} for name, net, layer in CONDUCTORS]
     for window in (LABELLED, EMPTY):
         (path / "win" / f"{window}.json").write_text(
-            json.dumps({"id": window, "conductors": conductors}))
+            json.dumps({"id": window, "dbu": 0.005, "conductors": conductors}))
         (path / "magic" / f"{window}.csv").write_text(
             csv_text(window, NAMES, magic_matrix(), "8.3.629", "ngspice()", "sha256:0"))
     write_run_label(path / "label" / f"{LABELLED}.npz")
@@ -116,17 +120,17 @@ def test_compare_fake_run(run):
 
     # Check every row against the hand values
     expected = [
-        ("wl_0_62", "total", "", "", "9.110000", "10.000000", "-0.089000", "1"),
-        ("wl_0_62", "ground", "substrate", "", "9.000000", "9.800000", "-0.081633", "0"),
-        ("wl_0_62", "coupling", "bl_1_34", "met2", "0.110000", "0.101000", "0.089109", "1"),
-        ("wl_0_62", "coupling", "vssd1_1", "li1", "0.000000", "0.099000", "-1.000000", "0"),
-        ("bl_1_34", "total", "", "", "4.610000", "5.000000", "-0.078000", "1"),
-        ("bl_1_34", "ground", "substrate", "", "4.000000", "4.899000", "-0.183507", "0"),
-        ("bl_1_34", "coupling", "wl_0_62", "met1", "0.110000", "0.101000", "0.089109", "1"),
-        ("bl_1_34", "coupling", "vssd1_1", "li1", "0.500000", "0.000000", "", "0"),
+        ("wl_0_62", "total", "", "", "", "9.110000", "10.000000", "-0.089000", "1"),
+        ("wl_0_62", "ground", "substrate", "", "", "9.000000", "9.800000", "-0.081633", "0"),
+        ("wl_0_62", "coupling", "bl_1_34", "met2", "1.0000", "0.110000", "0.101000", "0.089109", "1"),
+        ("wl_0_62", "coupling", "vssd1_1", "li1", "", "0.000000", "0.099000", "-1.000000", "0"),
+        ("bl_1_34", "total", "", "", "", "4.610000", "5.000000", "-0.078000", "1"),
+        ("bl_1_34", "ground", "substrate", "", "", "4.000000", "4.899000", "-0.183507", "0"),
+        ("bl_1_34", "coupling", "wl_0_62", "met1", "1.0000", "0.110000", "0.101000", "0.089109", "1"),
+        ("bl_1_34", "coupling", "vssd1_1", "li1", "", "0.500000", "0.000000", "", "0"),
     ]
     rows = read_rows(run / "compare.csv")
-    found = [(row["master"], row["kind"], row["other"], row["other_layer"], row["magic_fF"],
+    found = [(row["master"], row["kind"], row["other"], row["other_layer"], row["distance_um"], row["magic_fF"],
               row["label_fF"], row["error"], row["counted"]) for row in rows]
     for row in found:
         print(",".join(row))
@@ -280,3 +284,112 @@ def test_total_that_missed_its_truncation_quarter_stays_counted(run, budget):
     rows = read_rows(run / "compare.csv")
     assert [row["counted"] for row in rows if row["kind"] == "total" and row["master"] == "wl_0_62"] == ["1"]
     assert not any("left out" in line for line in lines)
+
+
+# Distance between conductors and the couplings Magic drops
+
+def regions_of(shapes: dict, dbu=0.005):
+    from farad_window.extraction.metrics import conductor_regions
+
+    conductors = [{"name": name, "polygons": {layer: polygons for layer, polygons in layers.items()}}
+                  for name, layers in shapes.items()]
+    return conductor_regions(conductors, dbu, Path("manifest.json"))
+
+
+def box(x0, y0, x1, y1):
+    return [[x0, y0], [x1, y0], [x1, y1], [x0, y1]]
+
+
+@pytest.mark.parametrize("other, expected", [
+    # Expect the corner gap of 0.3 by 0.4 um: hypot = 0.5 um
+    ({"met2": [box(1.3, 1.4, 2.0, 2.0)]}, 0.5),
+    # Expect 0 for a wire on another layer that crosses the plate in plan view, and for one that touches it
+    ({"li1": [box(0.5, -1.0, 0.6, 3.0)]}, 0.0),
+    ({"met1": [box(1.0, 0.2, 1.5, 0.4)]}, 0.0),
+    # Expect the nearer of two shapes, 0.25 um to the right
+    ({"met2": [box(5.0, 0.0, 6.0, 1.0), box(1.25, 0.0, 1.3, 1.0)]}, 0.25),
+])
+def test_plan_distance_against_a_hand_value(other, expected):
+    from farad_window.extraction.metrics import plan_distance
+
+    regions = regions_of({"plate": {"met1": [box(0.0, 0.0, 1.0, 1.0)]}, "other": other})
+    for first, second in (("plate", "other"), ("other", "plate")):
+        found = plan_distance(regions[first], regions[second], 0.005)
+        print(f"{first} to {second}: {found:.4f} um, by hand {expected} um")
+        assert found == pytest.approx(expected, abs=0.005)
+
+
+def test_plan_distance_into_the_notch_of_an_l():
+    from farad_window.extraction.metrics import plan_distance
+
+    # Expect 1 um from the square in the notch to the L's inner edges, not the 0 that the L's box would give
+    corner = [[0.0, 0.0], [5.0, 0.0], [5.0, 1.0], [1.0, 1.0], [1.0, 5.0], [0.0, 5.0]]
+    regions = regions_of({"l": {"met1": [corner]}, "square": {"met1": [box(2.0, 2.0, 3.0, 3.0)]}})
+    found = plan_distance(regions["l"], regions["square"], 0.005)
+    print(f"square in the notch: {found:.4f} um")
+    assert found == pytest.approx(1.0, abs=0.005)
+
+
+@pytest.mark.parametrize("conductor, match", [
+    ({"name": "a"}, "conductor a has no polygons"),
+    ({"name": "a", "polygons": {"met1": [[[0.0, "x"], [1.0, 0.0], [1.0, 1.0]]]}}, "garbled polygon of conductor a"),
+])
+def test_conductor_without_good_shapes_fails(conductor, match):
+    from farad_window.extraction.metrics import conductor_regions
+
+    with pytest.raises(FlowError, match=match) as caught:
+        conductor_regions([conductor], 0.005, Path("t00_00_s1.json"))
+    print(caught.value)
+
+
+def test_manifest_without_polygons_fails_in_compare(run):
+    path = run / "win" / f"{LABELLED}.json"
+    manifest = json.loads(path.read_text())
+    del manifest["conductors"][1]["polygons"]
+    path.write_text(json.dumps(manifest))
+    with pytest.raises(FlowError, match=re.escape(str(path)) + ".*bl_1_34 has no polygons") as caught:
+        compare_run(run)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("distance, name", [(0.0, "touching"), (0.0001, "0 to 0.2 µm"), (0.2, "0 to 0.2 µm"),
+                                            (0.2001, "0.2 to 0.5 µm"), (5.0, "2 to 5 µm"), (5.0001, "over 5 µm")])
+def test_distance_bins_hold_their_upper_bound(distance, name):
+    from farad_window.extraction.report import distance_bin
+
+    print(f"{distance} um -> {distance_bin(distance)}")
+    assert distance_bin(distance) == name
+
+
+def test_negative_or_missing_distance_fails():
+    from farad_window.extraction.report import distance_bin
+
+    for value in (-0.001, float("nan")):
+        with pytest.raises(FlowError, match="a distance must be at least 0"):
+            distance_bin(value)
+
+
+def test_dropped_coupling_exactly_at_one_percent_is_counted_and_just_under_is_not():
+    from farad_window.extraction.metrics import compare_window
+    from farad_window.extraction.report import dropped_couplings
+
+    names = ["wl_0_62", "bl_1_34", "vssd1_1"]
+    total = 10.0 * FF
+    # Label bl_1_34 at exactly 1% of the total and vssd1_1 just under it; Magic reports neither
+    columns = np.array([[total], [-0.01 * total], [-0.0099999 * total]])
+    label = CapMatrix(names, columns, ["wl_0_62"])
+    assert label.coupling("wl_0_62", "bl_1_34") == 0.01 * label.total("wl_0_62")
+    magic = CapMatrix.from_parts(names, {"wl_0_62": 9.0 * FF, "bl_1_34": 1.0 * FF, "vssd1_1": 1.0 * FF}, {})
+    conductors = [{"name": name, "net": name, "main_layer": "met1"} for name in names]
+    regions = regions_of({"wl_0_62": {"met1": [box(0.0, 0.0, 5.0, 0.2)]},
+                          "bl_1_34": {"met2": [box(0.0, 0.6, 5.0, 0.8)]},
+                          "vssd1_1": {"li1": [box(0.0, 2.0, 5.0, 2.2)]}})
+    rows = compare_window({"id": "t00_00_s1", "size": "small", "region": "array"}, conductors, magic, label,
+                          CapMatrix(names, np.zeros((3, 1)), ["wl_0_62"]), Path("label.npz"), regions, 0.005)
+    for row in rows:
+        print(row["kind"], row["other"], row["label_fF"], row["magic_fF"], row["distance_um"], row["counted"])
+    groups = dropped_couplings(rows)
+    print(groups)
+    # Expect one coupling counted, 0.4 um away, and dropped; the one under 1% has no distance and no count
+    assert groups == {("small", "0.2 to 0.5 µm"): {"counted": 1, "dropped": 1, "reported": []}}
+    assert [row["distance_um"] for row in rows if row["other"] == "vssd1_1"] == [None]

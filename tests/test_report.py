@@ -267,3 +267,111 @@ def test_compare_with_a_label_and_a_left_out_record_of_one_window_fails_naming_i
     with pytest.raises(FlowError, match=f"window {smaller} has both a label") as caught:
         compare_run(run)
     print(caught.value)
+
+
+# What made the run: sessions, versions and memory
+
+def timed(window, started, ended, peak):
+    return {"window": window, "masters": ["m"], "started": started, "ended": ended, "peak_mb": peak}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_concurrent_peak_against_a_hand_sum_in_both_orders(reverse):
+    # Expect A and B together, 100 + 200 = 300 MiB at B's start, above B and C, 200 + 50 = 250 MiB; D starts
+    # when C ends, so C and D do not overlap
+    records = [timed("A", 0.0, 10.0, 100.0), timed("B", 5.0, 15.0, 200.0), timed("C", 12.0, 20.0, 50.0),
+               timed("D", 20.0, 30.0, 240.0)]
+    if reverse:
+        records.reverse()
+    peak, windows = report.concurrent_peak(records)
+    print(f"records {[record['window'] for record in records]}: {peak} MiB of {windows}")
+    assert (peak, windows) == (300.0, ["A", "B"])
+
+
+def test_concurrent_peak_of_windows_that_only_touch_is_the_larger_alone():
+    peak, windows = report.concurrent_peak([timed("A", 0.0, 10.0, 100.0), timed("B", 10.0, 20.0, 90.0)])
+    print(f"{peak} MiB of {windows}")
+    assert (peak, windows) == (100.0, ["A"])
+
+
+def write_sessions(run, sessions):
+    (run / "study.json").write_text(json.dumps({"sessions": sessions}))
+
+
+def test_report_names_the_study_file_versions_wall_time_and_memory(run):
+    write_sessions(run, [{"study_file": "studies/tiny.toml", "started": "2026-12-21T00:00:00+00:00",
+                          "steps": [{"step": "plan", "seconds": 1.0}, {"step": "label", "seconds": 100.0}]},
+                         {"study_file": "studies/tiny.toml", "started": "2026-12-21T01:00:00+00:00",
+                          "steps": [{"step": "plan", "seconds": 2.0}, {"step": "label", "seconds": 20.0}]}])
+    plan = json.loads((run / "windows.json").read_text())
+    (run / "windows.json").write_text(json.dumps({**plan, "seed": 7, "klayout": "0.30.12"}))
+    records = [{**timed(LABELLED, 0.0, 10.0, 512.0), "ranks": 2, "versions": {"petsc": "3.22.5", "hypre": "2.32.0"}}]
+    lines = report.run_lines({**plan, "seed": 7, "klayout": "0.30.12"}, run,
+                             {"magic": ["8.3.629"], "labels": records})
+    print("\n".join(lines))
+    # Expect 1 + 100 + 2 + 20 = 123 s, plan 3 s and label 120 s
+    assert lines[0] == "- Study: `test`, seed 7, from `studies/tiny.toml`."
+    assert "Magic 8.3.629" in lines[1] and "KLayout 0.30.12" in lines[1]
+    assert "PETSc 3.22.5 with hypre 2.32.0" in lines[1] and "LABEL_VERSION 3" in lines[1]
+    assert lines[2].startswith("- Wall time: 123 s over 2 sessions of the study command (plan 3 s, label 120 s;")
+    assert f"was 512 MiB (`{LABELLED}`, 2 ranks" in lines[3] and f"at once was 512 MiB (`{LABELLED}`)" in lines[3]
+
+
+def test_report_of_a_run_without_records_says_what_was_not_recorded(run):
+    compare_run(run, log=lambda line: None)
+    text = (run / "report.md").read_text()
+    section = text[text.index("## Run"):]
+    print(section)
+    assert "its study file is not recorded, because no step ran under the study command" in section
+    assert "KLayout's version is not recorded" in section
+    assert "PETSc's and hypre's versions are not recorded for 1 labelled windows" in section
+    assert "- Wall time: not recorded, because no step ran under the study command." in section
+
+
+@pytest.mark.parametrize("text", ['{"sessions": [{"study_file": "a.toml", "started": "x", "steps": '
+                                  '[{"step": "plan", "seconds": -1}]}]}', '{"sessions": [{}]}', "not json"])
+def test_garbled_session_record_fails_naming_the_file(run, text):
+    (run / "study.json").write_text(text)
+    with pytest.raises(FlowError, match=re.escape(str(run / "study.json"))) as caught:
+        compare_run(run, log=lambda line: None)
+    print(caught.value)
+
+
+def test_magic_table_without_its_version_line_fails(run):
+    path = run / "magic" / f"{LABELLED}.csv"
+    path.write_text(path.read_text().split("\n", 1)[1])
+    with pytest.raises(FlowError, match=re.escape(str(path)) + ": the first line does not name Magic's version"):
+        compare_run(run, log=lambda line: None)
+
+
+def coupling_row(master_layer, other_layer, error, magic=1.0, counted=1):
+    return {"kind": "coupling", "master_layer": master_layer, "other_layer": other_layer, "error": error,
+            "magic_fF": magic, "counted": counted}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_layer_pairs_join_both_sides_and_count_the_dropped_against_a_hand_sum(reverse):
+    rows = [coupling_row("met2", "met1", 0.1), coupling_row("met1", "met2", -1.0, magic=0.0),
+            coupling_row("li1", "li1", 0.3), coupling_row("met1", "li1", 0.2, counted=0)]
+    if reverse:
+        rows.reverse()
+    table = report.layer_pair_rows(rows)
+    print("\n".join(" | ".join(row) for row in table))
+    # Expect met1 to met2: MAPE (0.1 + 1.0) / 2 = 55%, MRSE (0.01 + 1) / 2 = 0.505, one dropped
+    assert table == [["li1 to li1", "1", "30.00", "9.000e-02", "0"], ["met1 to met2", "2", "55.00", "5.050e-01", "1"]]
+
+
+def test_dropped_rows_by_class_and_distance_against_a_hand_count():
+    rows = [{**coupling_row("met1", "met2", -1.0, magic=0.0), "size": "small", "distance_um": 0.3},
+            {**coupling_row("met1", "met2", 0.1), "size": "small", "distance_um": 0.25},
+            {**coupling_row("met1", "met1", -0.3), "size": "small", "distance_um": 0.0},
+            {**coupling_row("met1", "met1", -1.0, magic=0.0), "size": "large", "distance_um": 7.0}]
+    table = report.dropped_rows(rows, ["small", "medium", "large"])
+    print("\n".join(" | ".join(row) for row in table))
+    # Expect, in small, one of two dropped at 0.2 to 0.5 um with the other at 10%, and one of three over all
+    # distances with the two reported at (0.3 + 0.1) / 2 = 20%; no medium rows
+    assert table == [["small", "touching", "1", "0", "0.0", "1", "30.00"],
+                     ["small", "0.2 to 0.5 µm", "2", "1", "50.0", "1", "10.00"],
+                     ["small", "all distances", "3", "1", "33.3", "2", "20.00"],
+                     ["large", "over 5 µm", "1", "1", "100.0", "0", ""],
+                     ["large", "all distances", "1", "1", "100.0", "0", ""]]

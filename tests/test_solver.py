@@ -2,12 +2,14 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from farad_window import FlowError
+from farad_window.extraction import solver
 from farad_window.extraction.capmatrix import CapMatrix
 from farad_window.extraction.grid import Prism, Problem, axis_lines, grown, make_grid, node_owners
 from farad_window.extraction.label import RATIO, WALLS, read_case, read_label, write_label
@@ -51,6 +53,32 @@ def test_plate_over_substrate(stack):
     assert per_area * 1e18 == pytest.approx(26.01, abs=0.01)
     check("total", result.matrix.total("plate"), per_area * area)
     check("ground", result.matrix.ground("plate"), per_area * area)
+
+
+def test_solve_records_the_versions_of_petsc_and_of_the_hypre_library_it_loaded(stack):
+    from petsc4py import PETSc
+
+    result = solve(one_plate(stack), ["plate"])
+    print(f"versions {result.versions}")
+    assert result.versions["petsc"] == ".".join(map(str, PETSc.Sys.getVersion()))
+    assert re.fullmatch(r"\d+\.\d+\.\d+", result.versions["hypre"])
+
+
+@pytest.mark.parametrize("maps, match", [
+    ("7f00-7f01 r-xp 0 08:01 1 /usr/lib/libpetsc_real.so.3.22\n", "no hypre library is loaded"),
+    ("7f00-7f01 r-xp 0 08:01 1 /usr/lib/libHYPRE-2.32.0.so\n7f02-7f03 r-xp 0 08:01 2 /opt/libHYPRE-2.31.0.so\n",
+     "several hypre libraries are loaded"),
+])
+def test_hypre_version_missing_or_twice_in_the_maps_fails(maps, match):
+    with pytest.raises(FlowError, match=match) as caught:
+        solver.engine_versions(maps)
+    print(caught.value)
+
+
+def test_hypre_version_read_from_the_library_name():
+    maps = "7f00-7f01 r-xp 0 08:01 1 /usr/lib/x86_64-linux-gnu/libHYPRE-2.32.0.so\n" * 2
+    print(solver.engine_versions(maps))
+    assert solver.engine_versions(maps)["hypre"] == "2.32.0"
 
 
 def test_two_plates(stack):

@@ -10,7 +10,7 @@ from farad_window import FlowError
 from farad_window.extraction import label, magic, windows
 from farad_window.extraction.capmatrix import CapMatrix
 from farad_window.extraction.magic import csv_text
-from farad_window.runs import read_study
+from farad_window.runs import read_sessions, read_study
 from farad_window.study import run_study
 
 FF = 1e-15
@@ -41,7 +41,8 @@ def make_run(folder, sides, size="small", memory=None):
         plan["windows"].append(window)
         conductors = [wire("bl_0_1", "met1", 0.2, 0.34, side), wire("br_0_1", "met1", 0.48, 0.62, side),
                       wire("n1_2", "li1", 0.7, 0.87, side)]
-        manifest = {"id": window_id, "window": window, "conductor_layers": ["li1", "met1", "met2", "met3", "met4"],
+        manifest = {"id": window_id, "window": window, "dbu": 0.005,
+                    "conductor_layers": ["li1", "met1", "met2", "met3", "met4"],
                     "cut_layers": ["mcon", "via", "via2", "via3"], "conductors": conductors}
         (folder / "win" / f"{window_id}.json").write_text(json.dumps(manifest))
         names = [conductor["name"] for conductor in conductors]
@@ -442,6 +443,9 @@ def test_study_stopped_after_its_second_window_resumes_to_the_same_comparison(tm
     labelled = sorted(file.name for file in (stopped / "label").glob("*.npz"))
     assert len(labelled) == 2 and not (stopped / "compare.csv").exists()
     kept = {name: (stopped / "label" / name).read_bytes() for name in labelled}
+    _, record = label.read_label(stopped / "label" / labelled[0])
+    print(f"versions {record['versions']}, from {record['started']} to {record['ended']}")
+    assert set(record["versions"]) == {"petsc", "hypre"} and record["started"] <= record["ended"]
     lines = []
     run_study(path, stopped, jobs=1, log=lines.append)
     print("\n".join(lines))
@@ -455,6 +459,17 @@ def test_study_stopped_after_its_second_window_resumes_to_the_same_comparison(tm
     print(rows)
     assert rows.count("\n") > 3
     assert (stopped / "compare.csv").read_text() == rows
+
+    # Check the sessions recorded: the stopped one holds the steps that ended before the stop
+    steps = {name: [[step["step"] for step in session["steps"]] for session in read_sessions(run)]
+             for name, run in (("through", through), ("stopped", stopped))}
+    print(steps)
+    every = ["plan", "cut", "extract", "label", "compare"]
+    assert steps == {"through": [every], "stopped": [every[:3], every]}
+    text = (stopped / "report.md").read_text()
+    assert re.search(r"- Wall time: \d+ s over 2 sessions of the study command \(plan \d+ s, cut \d+ s, "
+                     r"extract \d+ s, label \d+ s\b", text)
+    assert f"from `{path}`" in text
 
 
 def test_study_with_a_garbled_memory_key_stops_before_any_step(tmp_path, study):

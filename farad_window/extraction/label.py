@@ -611,7 +611,7 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
     if cores or hostfile:
         launcher = Launcher(len(cores) if cores else ranks, run / "label" / f"{window['id']}.ranks",
                             tuple(cores) if cores else None, hostfile, bindings=bool(cores))
-    start = time.perf_counter()
+    start, started = time.perf_counter(), time.time()
     # Print the grid and each master's solve as they come, from the worker
     labels = solve_domains(window_problem(manifest, stack, h_max, h_far, (settings["walls"], settings["ratio"])),
                            masters, margin, limit,
@@ -619,6 +619,11 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
                            launcher=launcher)
     domains = labels.domains
     own_mb = peak_mb()
+    # Keep the versions of PETSc and hypre that solved the domains, the same for all
+    versions = {json.dumps(result.versions, sort_keys=True) for domain in domains for result in domain.levels}
+    if len(versions) != 1 or versions == {"{}"}:
+        raise FlowError(f"window {window['id']}: the domains were solved by different or unknown versions of "
+                        f"PETSc and hypre: {sorted(versions)}")
     meta = {"window": window["id"], "inputs": inputs, "masters": masters,
             "unknowns": max(domain.unknowns for domain in domains),
             "grid": list(domains[0].levels[-1].shape),
@@ -630,7 +635,8 @@ def label_window(run: Path, window: dict, stack_file: str, limit: int, h_max: fl
             "cpu_s": round(sum(domain.cpu_s for domain in domains), 3),
             "time_s": round(time.perf_counter() - start, 3), "h_max": h_max, "h_far": h_far, "margin": margin,
             "snap": settings["snap"], "walls": settings["walls"], "ratio": settings["ratio"], "order": ORDER,
-            "engine": ENGINE,
+            "engine": ENGINE, "versions": json.loads(versions.pop()),
+            "started": round(started, 3), "ended": round(time.time(), 3),
             "ranks": max(domain.ranks for domain in domains), "cores": list(cores) if cores else None,
             "peak_mb": round(own_mb if launcher is None else own_mb + max(domain.peak_mb for domain in domains), 1),
             "domains": [domain.record() for domain in domains],

@@ -12,7 +12,7 @@ from .capmatrix import CapMatrix
 from .label import (label_digest, left_out_line, left_out_path, read_label, read_left_out, read_truncation,
                     read_walls, truncation_path, walls_path)
 from .magic import HEADER, SUBSTRATE
-from .reference import relative_error
+from .reference import errors_summary, relative_error
 from .stack import stack_path
 
 FEMTO = 1e-15
@@ -20,7 +20,7 @@ GROUPS = ("all", "size", "layer", "region")
 TOTAL_TOLERANCE = 1e-4
 COUNTED_SHARE = 0.01            # a coupling counts from 1% of its master's label total
 COLUMNS = ["window", "size", "region", "master", "master_net", "master_layer", "kind", "other",
-           "other_net", "other_layer", "magic_fF", "label_fF", "label_step_fF", "error", "counted"]
+           "other_net", "other_layer", "distance_um", "magic_fF", "label_fF", "label_step_fF", "error", "counted"]
 
 
 BUDGET_PARTS = ("extrapolation", "far", "truncation", "snapping", "walls")
@@ -53,24 +53,14 @@ def read_budget(path: Path) -> dict:
     return budget
 
 
-def errors_summary(errors) -> tuple[int, float, float]:
-    """Return the count, the MAPE and the MRSE of a list of relative errors."""
-    errors = [float(error) for error in errors]
-    if not errors:
-        raise FlowError("no relative error to summarise")
-    if not all(math.isfinite(error) for error in errors):
-        raise FlowError("a relative error is not finite")
-    count = len(errors)
-    return (count, sum(abs(error) for error in errors) / count,
-            sum(error * error for error in errors) / count)
-
-
-def read_manifest(path: Path) -> list:
-    """Return the conductors of a window manifest, each with its name, net and main layer."""
+def read_manifest(path: Path) -> tuple[list, float]:
+    """Return the conductors of a window manifest, each with its name, net, main layer and polygons, and the
+    manifest's database unit in um."""
     if not path.is_file():
         raise FlowError(f"{path} is missing; run 'farad-window cut' first")
     try:
-        conductors = json.loads(path.read_text())["conductors"]
+        manifest = json.loads(path.read_text())
+        conductors, dbu = manifest["conductors"], manifest["dbu"]
         names = [conductor["name"] for conductor in conductors]
     except (ValueError, KeyError, TypeError) as error:
         raise FlowError(f"cannot read the conductors of {path}: {error}") from error
@@ -80,7 +70,7 @@ def read_manifest(path: Path) -> list:
             raise FlowError(f"{path}: conductor {conductor['name']} has no {missing[0]}")
     if SUBSTRATE in names or len(set(names)) != len(names):
         raise FlowError(f"{path} names {SUBSTRATE} or a conductor twice")
-    return conductors
+    return conductors, dbu
 
 
 def read_magic_table(path: Path, names: list) -> CapMatrix:
@@ -153,8 +143,54 @@ def read_magic_table(path: Path, names: list) -> CapMatrix:
     return CapMatrix.from_parts(names, ground, coupling)
 
 
+def conductor_regions(conductors: list, dbu: float, where: Path) -> dict:
+    """Return a KLayout region of each conductor's shapes on all its layers, merged, in database units."""
+    import klayout.db as db
+
+    if isinstance(dbu, bool) or not isinstance(dbu, (int, float)) or not dbu > 0:
+        raise FlowError(f"{where}: the database unit must be a length above 0, not {dbu!r}")
+    regions = {}
+    for conductor in conductors:
+        polygons = conductor.get("polygons")
+        if not isinstance(polygons, dict) or not polygons:
+            raise FlowError(f"{where}: conductor {conductor['name']} has no polygons, which the distance of its "
+                            f"couplings needs; cut the window again")
+        region = db.Region()
+        try:
+            for layer_polygons in polygons.values():
+                for points in layer_polygons:
+                    region.insert(db.Polygon([db.Point(round(x / dbu), round(y / dbu)) for x, y in points]))
+        except (TypeError, ValueError) as error:
+            raise FlowError(f"{where}: garbled polygon of conductor {conductor['name']}: {error}") from error
+        regions[conductor["name"]] = region.merged()
+    return regions
+
+
+def plan_distance(first, second, dbu: float) -> float:
+    """Return the least distance in plan view between two conductors' regions, in um: 0 where they touch
+    or overlap, whatever their layers."""
+    if first.is_empty() or second.is_empty():
+        raise FlowError("a conductor without shapes has no distance")
+    if not (first & second).is_empty() or not first.interacting(second).is_empty():
+        return 0.0
+    box = first.bbox() + second.bbox()
+    reach = math.ceil(math.hypot(box.width(), box.height())) + 1
+    pairs = first.separation_check(second, reach)
+    if pairs.is_empty():
+        raise FlowError("no distance found between two conductors within their common box")
+    return min(pair.distance() for pair in pairs.each()) * dbu
+
+
+def table_magic_version(path: Path) -> str:
+    """Return the version of Magic named in the first line of a window's Magic table."""
+    first = path.read_text().split("\n", 1)[0]
+    if not first.startswith("# magic ") or not first[len("# magic "):].strip():
+        raise FlowError(f"{path}: the first line does not name Magic's version: {first!r}")
+    return first[len("# magic "):].strip()
+
+
 def compare_window(window: dict, conductors: list, magic: CapMatrix, label: CapMatrix,
-                   step: CapMatrix, where: Path) -> list:
+                   step: CapMatrix, where: Path, regions: dict | None = None, dbu: float = 0.0) -> list:
     """Return the rows of one window, a group of them per labelled master, each with the label's step
     from G to G/2."""
     names = [conductor["name"] for conductor in conductors]
@@ -186,11 +222,17 @@ def compare_window(window: dict, conductors: list, magic: CapMatrix, label: CapM
             else:
                 counted = int(label_value >= COUNTED_SHARE * label_total)
             partner = by_name.get(other, {})
+            # Measure the distance of each coupling of at least 1% of the total, counted or left out later
+            distance = None
+            if kind == "coupling" and label_value >= COUNTED_SHARE * label_total and label_total > 0:
+                if regions is None:
+                    raise FlowError(f"{where}: no shapes to measure the distance of {master} to {other}")
+                distance = plan_distance(regions[master], regions[other], dbu)
             rows.append({"window": window["id"], "size": window["size"], "region": window["region"],
                          "master": master, "master_net": by_name[master]["net"],
                          "master_layer": by_name[master]["main_layer"], "kind": kind, "other": other,
                          "other_net": partner.get("net", ""),
-                         "other_layer": partner.get("main_layer", ""),
+                         "other_layer": partner.get("main_layer", ""), "distance_um": distance,
                          "magic_fF": magic_value / FEMTO, "label_fF": label_value / FEMTO,
                          "label_step_fF": step_value / FEMTO, "error": error, "counted": counted})
     return rows
@@ -202,7 +244,8 @@ def rows_text(rows: list) -> str:
     writer.writerow(COLUMNS)
     for row in rows:
         error = "" if row["error"] is None else f"{row['error']:.6f}"
-        writer.writerow([row[key] for key in COLUMNS[:10]]
+        distance = "" if row["distance_um"] is None else f"{row['distance_um']:.4f}"
+        writer.writerow([row[key] for key in COLUMNS[:10]] + [distance]
                         + [f"{row[key]:.6f}" for key in ("magic_fF", "label_fF", "label_step_fF")]
                         + [error, row["counted"]])
     return buffer.getvalue()
@@ -313,16 +356,19 @@ def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
     for window_id, record in left_out.items():
         log(f"{window_id}: left out by the label step, {left_out_line(record)}")
 
-    # Compare each window
-    rows, compared = [], []
+    # Compare each window, keeping each label's record and the version of Magic that made each table
+    rows, compared, records, magic_versions = [], [], [], set()
     for window in windows:
         if window["id"] in left_out:
             continue
         label_path = run / "label" / f"{window['id']}.npz"
-        conductors = read_manifest(run / "win" / f"{window['id']}.json")
+        manifest_path = run / "win" / f"{window['id']}.json"
+        conductors, dbu = read_manifest(manifest_path)
         names = [conductor["name"] for conductor in conductors]
         magic = read_magic_table(run / "magic" / f"{window['id']}.csv", names)
-        label, _ = read_label(label_path)
+        magic_versions.add(table_magic_version(run / "magic" / f"{window['id']}.csv"))
+        label, record = read_label(label_path)
+        records.append({**record, "window": window["id"], "masters": list(label.masters)})
         # Read the step only where there are masters, since label writes none for an empty window
         step = label
         if label.masters:
@@ -331,7 +377,8 @@ def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
             except FlowError as error:
                 raise FlowError(f"window {window['id']}: {error}; the report needs the step from G to G/2 "
                                 f"of each label, so label the window again") from error
-        found = compare_window(window, conductors, magic, label, step, label_path)
+        regions = conductor_regions(conductors, dbu, manifest_path) if label.masters else None
+        found = compare_window(window, conductors, magic, label, step, label_path, regions, dbu)
         for row in found:
             if row["counted"] and (row["window"], row["master"], row["other"]) in misses:
                 row["counted"] = 0
@@ -355,8 +402,9 @@ def compare_run(run: Path, log=print, sizes=SIZES) -> dict:
             f"{figures['mrse']:>10.3e} {figures['budget'] * 100:>15.3f}")
     absent = [{**left_out[window["id"]], "size": window["size"], "region": window["region"]}
               for window in windows if window["id"] in left_out]
+    facts = {"magic": sorted(magic_versions), "labels": records}
     written = write_report(run, plan, [window for window in windows if window["id"] not in left_out], rows,
-                           summary, budget, truncation, walls, offsets, sources, absent)
+                           summary, budget, truncation, walls, offsets, sources, absent, facts)
     for path in written:
         log(f"wrote {path}")
     return {"summary": summary, "compared": compared, "left_out": list(left_out), "rows": len(rows),

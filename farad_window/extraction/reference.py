@@ -147,3 +147,15 @@ def walls_misses(entry: dict) -> list:
     """Return the kinds ("total", "coupling") of a class's walls term that lie past a quarter of their limit."""
     limits = {"total": QUARTER * TOTAL_LIMIT, "coupling": QUARTER * COUPLING_LIMIT}
     return [kind for kind, limit in limits.items() if entry[kind] > limit]
+
+
+def errors_summary(errors) -> tuple[int, float, float]:
+    """Return the count, the MAPE and the MRSE of a list of relative errors."""
+    errors = [float(error) for error in errors]
+    if not errors:
+        raise FlowError("no relative error to summarise")
+    if not all(math.isfinite(error) for error in errors):
+        raise FlowError("a relative error is not finite")
+    count = len(errors)
+    return (count, sum(abs(error) for error in errors) / count,
+            sum(error * error for error in errors) / count)

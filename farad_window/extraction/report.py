@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import FlowError
-from ..runs import SIZES, read_toml, write_atomic
-from .label import MARGINS
-from .reference import walls_misses
+from ..runs import SIZES, read_sessions, read_toml, write_atomic
+from .label import LABEL_VERSION, MARGINS
+from .reference import errors_summary, walls_misses
 from .stack import ROOT
 
 PAPER = "CapBench: A Multi-PDK Dataset for Machine-Learning-Based Post-Layout Capacitance Extraction"
@@ -27,6 +27,9 @@ OFFSET_TOLERANCE = 1e-3
 WORST_COUNT = 10
 PNG_LIMIT = 100_000     # bytes per histogram
 BINS = 30
+# Bins of the plan-view distance between the two conductors of a coupling, upper bounds in um and
+# closed above; the first holds conductors that touch or overlap in plan view
+DISTANCE_BINS = (0.0, 0.2, 0.5, 1.0, 2.0, 5.0, math.inf)
 
 
 def offsets_path(stack_file: Path) -> Path:
@@ -165,6 +168,149 @@ def left_out_rows(left_out: list) -> list:
     return rows
 
 
+def distance_bin(distance: float) -> str:
+    """Return the name of the distance bin that holds a distance in um."""
+    if not distance >= 0:
+        raise FlowError(f"a distance must be at least 0, not {distance!r}")
+    for lower, upper in zip((None,) + DISTANCE_BINS, DISTANCE_BINS):
+        if distance <= upper:
+            if lower is None:
+                return "touching"
+            return f"over {lower:g} µm" if math.isinf(upper) else f"{lower:g} to {upper:g} µm"
+    raise FlowError(f"no distance bin holds {distance!r}")
+
+
+def dropped_couplings(rows: list) -> dict:
+    """Return, per (size class, distance bin), the counted couplings, those that Magic drops (it reports
+    none, e = -100%) and the errors of those that it reports."""
+    groups = {}
+    for row in rows:
+        if row["kind"] != "coupling" or not row["counted"]:
+            continue
+        if row["distance_um"] is None:
+            raise FlowError(f"{row['window']}: coupling of {row['master']} to {row['other']} has no distance")
+        group = groups.setdefault((row["size"], distance_bin(row["distance_um"])),
+                                  {"counted": 0, "dropped": 0, "reported": []})
+        group["counted"] += 1
+        if row["magic_fF"] == 0.0:
+            group["dropped"] += 1
+        else:
+            group["reported"].append(row["error"])
+    return groups
+
+
+def layer_rank(layer: str) -> tuple:
+    """Return a layer's place from li1 up, other names after them in name order."""
+    return (LAYERS.index(layer), layer) if layer in LAYERS else (len(LAYERS), layer)
+
+
+def layer_pair_rows(rows: list) -> list:
+    """Return a row per pair of main layers of the counted couplings, lower layer first: the couplings, the
+    MAPE and MRSE of all of them, and how many Magic drops."""
+    pairs = {}
+    for row in rows:
+        if row["kind"] == "coupling" and row["counted"]:
+            pair = tuple(sorted((row["master_layer"], row["other_layer"]), key=layer_rank))
+            pairs.setdefault(pair, []).append(row)
+    table = []
+    for pair in sorted(pairs, key=lambda pair: (layer_rank(pair[0]), layer_rank(pair[1]))):
+        chosen = pairs[pair]
+        count, mape, mrse = errors_summary([row["error"] for row in chosen])
+        table.append([f"{pair[0]} to {pair[1]}", str(count), percent(mape), f"{mrse:.3e}",
+                      str(sum(1 for row in chosen if row["magic_fF"] == 0.0))])
+    return table
+
+
+def dropped_rows(rows: list, sizes: list) -> list:
+    """Return a row per size class and distance bin with counted couplings, then one per class over all
+    distances: the couplings counted, those Magic drops, their share, and the MAPE of those it reports."""
+    groups = dropped_couplings(rows)
+    bins = [distance_bin(upper) for upper in DISTANCE_BINS[:-1]] + [distance_bin(math.inf)]
+    table = []
+    for size in sizes:
+        chosen = [(name, groups[(size, name)]) for name in bins if (size, name) in groups]
+        if not chosen:
+            continue
+        every = {"counted": sum(group["counted"] for _, group in chosen),
+                 "dropped": sum(group["dropped"] for _, group in chosen),
+                 "reported": [error for _, group in chosen for error in group["reported"]]}
+        for name, group in chosen + [("all distances", every)]:
+            mape = percent(errors_summary(group["reported"])[1]) if group["reported"] else ""
+            table.append([size, name, str(group["counted"]), str(group["dropped"]),
+                          percent(group["dropped"] / group["counted"], 1), str(len(group["reported"])), mape])
+    return table
+
+
+def concurrent_peak(records: list) -> tuple[float, list]:
+    """Return the largest sum of the peak memory (MiB) of label windows that ran at once, and those windows.
+
+    Each record gives a window's start and end time in seconds and its peak. The
+    sum is taken at each start, over the windows whose run holds that moment.
+    """
+    timed = [record for record in records if record.get("started") is not None]
+    best, windows = 0.0, []
+    for record in timed:
+        moment = record["started"]
+        running = [other for other in timed if other["started"] <= moment < other["ended"]]
+        total = sum(other["peak_mb"] for other in running)
+        if total > best:
+            best, windows = total, sorted(other["window"] for other in running)
+    return best, windows
+
+
+def run_lines(plan: dict, run: Path, facts: dict) -> list:
+    """Return the lines that name what made the run: study file and seed, tools and versions, wall time and
+    memory, each said plainly where it was not recorded."""
+    sessions = read_sessions(run)
+    files = sorted({session["study_file"] for session in sessions})
+    lines = [f"- Study: `{plan.get('study', 'unknown')}`, seed {plan.get('seed', 'not recorded')}"
+             + (f", from `{'`, `'.join(files)}`." if files else
+                "; its study file is not recorded, because no step ran under the study command.")]
+
+    # Name the tools and their versions
+    labels = [record for record in facts.get("labels", []) if record.get("masters")]
+    engines = sorted({(record["versions"]["petsc"], record["versions"]["hypre"]) for record in labels
+                      if record.get("versions")})
+    unversioned = sum(1 for record in labels if not record.get("versions"))
+    magic = facts.get("magic") or []
+    tools = [f"Magic {', '.join(magic)} (from each window's Magic table)" if magic else
+             "Magic's version is not recorded",
+             f"KLayout {plan['klayout']} (from windows.json, written by plan)" if plan.get("klayout") else
+             "KLayout's version is not recorded in windows.json"]
+    tools += [f"PETSc {petsc} with hypre {hypre} (from the records of the labels' solves)" for petsc, hypre in engines]
+    if unversioned:
+        tools.append(f"PETSc's and hypre's versions are not recorded for {unversioned} labelled windows")
+    lines.append("- Tools: " + "; ".join(tools) + f"; labels of LABEL_VERSION {LABEL_VERSION}.")
+
+    # Give the wall time of the steps and the label step's memory
+    if sessions:
+        steps = {}
+        for session in sessions:
+            for step in session["steps"]:
+                steps[step["step"]] = steps.get(step["step"], 0.0) + step["seconds"]
+        lines.append(f"- Wall time: {sum(steps.values()):.0f} s over {len(sessions)} session"
+                     f"{'s' if len(sessions) > 1 else ''} of the study command ("
+                     + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in steps.items())
+                     + "; neither the compare step that wrote this report nor a step that was stopped is "
+                       "counted).")
+    else:
+        lines.append("- Wall time: not recorded, because no step ran under the study command.")
+    peaks = [record for record in labels if record.get("peak_mb") is not None]
+    if peaks:
+        largest = max(peaks, key=lambda record: (record["peak_mb"], record["window"]))
+        together, windows = concurrent_peak(peaks)
+        untimed = sum(1 for record in peaks if record.get("started") is None)
+        lines.append(f"- Memory: the largest peak of one window's label was {largest['peak_mb']:.0f} MiB "
+                     f"(`{largest['window']}`, {largest.get('ranks', 1)} ranks, the sum of its ranks' and its "
+                     f"worker's resident peaks); the largest sum of the peaks of windows labelled at once was "
+                     + (f"{together:.0f} MiB ({', '.join(f'`{window}`' for window in windows)})"
+                        if windows else "not known")
+                     + (f", {untimed} windows having no start and end time" if untimed else "") + ".")
+    else:
+        lines.append("- Memory: no label records a peak.")
+    return lines
+
+
 def project_commit(root: Path = ROOT) -> str | None:
     """Return the project's commit, noting uncommitted changes, or None where git cannot tell."""
     try:
@@ -184,12 +330,14 @@ def project_commit(root: Path = ROOT) -> str | None:
 
 def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict, budget: dict,
                 truncation: dict, walls: dict, offsets: list, sources: dict, histograms: list,
-                left_out: list = ()) -> str:
+                left_out: list = (), facts: dict | None = None) -> str:
     sizes = ordered((window["size"] for window in windows), SIZES)
     regions = ordered((window["region"] for window in windows), ())
     layers = ordered((row["master_layer"] for row in rows if row["kind"] == "total"), LAYERS)
     masters = sum(1 for row in rows if row["kind"] == "total")
     lines = ["# Magic against the field solver", "",
+             "The compare step of farad-window (`farad-window compare`, `farad_window/extraction/report.py`) "
+             "wrote this file from the run folder named under Run.", "",
              "This report compares Magic's capacitance extraction of each window with the field solver's label of "
              "the same geometry. The relative error of a capacitance is e = (C_Magic − C_label) / C_label, so a "
              "negative e means that Magic reads low. Every value behind the tables is in `compare.csv`, one row "
@@ -215,6 +363,13 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
                                           ("layer", layers, "main layer", "By main layer of the master"),
                                           ("region", regions, "region", "By region")):
         lines += [f"### {title}", ""] + group_table(summary, group, values, heading) + [""]
+    pairs = layer_pair_rows(rows)
+    if pairs:
+        lines += ["### By the main layers of a coupling's two conductors", "",
+                  "Each counted coupling once per master that it belongs to, by the main layer of the master and "
+                  "of the other conductor, lower layer first; the last column counts those that Magic drops (see "
+                  "Couplings Magic drops).", ""]
+        lines += table_lines(["layers", "couplings", "MAPE (%)", "MRSE", "Magic drops"], pairs) + [""]
     lines += ["Histograms of e are in `histograms/`, with the totals in the upper panel and the counted "
               "couplings in the lower one: " + ", ".join(f"`{name}`" for name in histograms) + ".", ""]
 
@@ -230,6 +385,20 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
     else:
         lines += ["No window was left out by the label step.", ""]
 
+    # Count the couplings that Magic drops by class and distance
+    lines += ["## Couplings Magic drops", "",
+              "A counted coupling that Magic does not report at all has e = −100%. The MAPE tables above count "
+              "such a coupling like any other; this table counts them apart, by size class and by the least "
+              "distance in plan view between any shape of the master and any shape of the other conductor, on "
+              "any layers (touching: they touch or overlap in plan view, such as a wire over a plate). The MAPE "
+              "here is over the couplings that Magic reports, without those it drops.", ""]
+    dropped = dropped_rows(rows, sizes)
+    if dropped:
+        lines += table_lines(["size class", "distance", "couplings", "Magic drops", "dropped (%)",
+                              "Magic reports", "MAPE of reported (%)"], dropped, 2) + [""]
+    else:
+        lines += ["No coupling is counted.", ""]
+
     # List the coefficient offsets
     lines += ["## Coefficient offsets", "",
               "Magic's plate coefficients come from the foundry's PEX models, not from the solver's stack, so part "
@@ -238,7 +407,7 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
               "micron and an edge part per micron of edge, from "
               f"`{shown(sources['offsets'])}`. The solver's area part is the plate's closed form, so the area offset "
               "is the offset of Magic's area coefficient alone. The edge part depends on the domain: the first "
-              "solver value is taken in the labels' open domain (cells growing to walls 20 µm beside the plates and "
+              "solver value is taken in the labels' open domain (cells growing to walls 40 µm beside the plates and "
               "above the highest metal), the second with the walls twice as far. The plate columns add both parts for a "
               "20 µm square plate that fills a window, corners left out. A negative offset means that Magic reads low.",
               ""]
@@ -267,8 +436,9 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
               "Each label carries an error budget per size class, the sum of the worst cases of the "
               "extrapolation, the far spacing, the truncation, the snapping and the walls that were measured for "
               f"the class (`{shown(sources['budget'])}`). The truncation columns give the largest change of a total "
-              "and of a counted coupling between a sub-domain and a wider domain, as measured in "
-              f"`{shown(sources['truncation'])}`. The walls columns give the largest change when the open domain's "
+              "and of a coupling of at least 1% between a sub-domain and a wider domain, as measured in "
+              f"`{shown(sources['truncation'])}`, the misses included; a coupling that misses its quarter of the "
+              "limits is left out of the counts, so the budget carries the largest change of those that hold. The walls columns give the largest change when the open domain's "
               f"walls move twice as far, as measured in `{shown(sources['walls'])}`, marked where it misses a "
               "quarter of the label-accuracy limits. Both are already part of the budget. A class whose windows "
               "are solved whole has no truncation. Where Magic's MAPE lies well above the budget, the error is "
@@ -289,9 +459,10 @@ def report_text(run: Path, plan: dict, windows: list, rows: list, summary: dict,
               "small windows. Those figures come from other layouts, tools and references, so take them as a "
               "scale for Magic's error and not as a limit.", ""]
 
-    # Name the run and the commit
+    # Name the run, what made it and the commit
     commit = project_commit()
-    lines += ["## Run", "",
+    lines += ["## Run", ""] + run_lines(plan, run, facts or {}) + [""]
+    lines += [
               f"Run `{Path(run).name}` of study `{plan.get('study', 'unknown')}` compared {masters} masters in "
               f"{len(windows)} windows of the size classes {', '.join(sizes) or 'none'}"
               + (f", and left out {len(left_out)} windows that the label step could not hold. " if left_out
@@ -365,7 +536,8 @@ def write_histograms(folder: Path, rows: list, sizes: list) -> list:
 
 
 def write_report(run: Path, plan: dict, windows: list, rows: list, summary: dict, budget: dict,
-                 truncation: dict, walls: dict, offsets: list, sources: dict, left_out: list = ()) -> list:
+                 truncation: dict, walls: dict, offsets: list, sources: dict, left_out: list = (),
+                 facts: dict | None = None) -> list:
     """Write RUN/report.md and RUN/histograms/ for the windows compared and those left out; return the
     paths written."""
     run = Path(run)
@@ -373,6 +545,6 @@ def write_report(run: Path, plan: dict, windows: list, rows: list, summary: dict
     sizes = ordered((window["size"] for window in windows), SIZES)
     histograms = write_histograms(run / "histograms", rows, sizes)
     text = report_text(run, plan, windows, rows, summary, budget, truncation, walls, offsets, sources,
-                       [f"histograms/{name}" for name in histograms], left_out)
+                       [f"histograms/{name}" for name in histograms], left_out, facts)
     write_atomic(run / "report.md", text)
     return [run / "report.md"] + [run / "histograms" / name for name in histograms]

@@ -1,5 +1,6 @@
 """Finite-volume field solver"""
 
+import re
 import resource
 import time
 from dataclasses import dataclass, field
@@ -190,6 +191,30 @@ def petsc():
         raise FlowError(f"the solver needs PETSc with hypre through petsc4py ({error}); install the Debian "
                         f"packages {PACKAGES} and run scripts/setup.sh") from error
     return PETSc
+
+
+HYPRE_LIBRARY = re.compile(r"/libHYPRE[-_]?(?:core-)?(\d+(?:\.\d+)+)\.so")
+
+
+def engine_versions(maps: str | None = None) -> dict:
+    """Return the versions of PETSc and of the hypre library that this process has loaded.
+
+    hypre has no call that petsc4py exposes, so its version is read from the
+    file name of the shared library in /proc/self/maps (or in maps, where
+    given), after a BoomerAMG preconditioner has been made.
+    """
+    PETSc = petsc()
+    if maps is None:
+        try:
+            with open("/proc/self/maps") as lines:
+                maps = lines.read()
+        except OSError as error:
+            raise FlowError(f"cannot tell hypre's version: {error}") from error
+    found = sorted(set(HYPRE_LIBRARY.findall(maps)))
+    if len(found) != 1:
+        raise FlowError("cannot tell hypre's version: " + ("no hypre library is loaded" if not found else
+                                                          f"several hypre libraries are loaded ({', '.join(found)})"))
+    return {"petsc": ".".join(str(part) for part in PETSc.Sys.getVersion()), "hypre": found[0]}
 
 
 def world():
@@ -452,6 +477,7 @@ class Result:
     ranks: int = 1
     peak_mb: list = field(default_factory=list)     # each rank's peak resident memory, MiB
     potentials: np.ndarray | None = None    # each master's potential on every node, where kept
+    versions: dict = field(default_factory=dict)    # PETSc's and hypre's versions that solved it
 
 
 def peak_mb() -> float:
@@ -623,6 +649,7 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None,
         solve_s.append(time.perf_counter() - started)
         say(f"  {problem.name}{what}: {master} {done} iterations, {solve_s[-1]:.1f} s, "
             f"total {charge[k] * 1e15:.4f} fF")
+    versions = engine_versions()
     ksp.destroy()
     matrix.destroy()
     for vector in (right, potential, residual_vector):
@@ -632,7 +659,7 @@ def solve(problem: Problem, masters: list, limit: int = UNKNOWN_LIMIT, log=None,
         potentials = np.moveaxis(np.concatenate(comm.allgather(held_potentials), axis=0), 0, block.axis)
     result = CapMatrix(names, columns[:-1], masters)
     return Result(result, columns[-1], unknowns, grid.shape, iterations, residuals, setup_s, solve_s,
-                  result.asymmetry(), size, comm.allgather(peak_mb()), potentials)
+                  result.asymmetry(), size, comm.allgather(peak_mb()), potentials, versions)
 
 
 # Nested levels

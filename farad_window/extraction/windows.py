@@ -230,7 +230,9 @@ def plan(kit: Kit, study_path: Path, run: Path, log=print) -> dict:
     for window in windows:
         window.setdefault("masters", study["masters"][window["size"]])
 
-    plan = {"study": study["name"], "seed": study["seed"], "unknowns": study["unknowns"],
+    import klayout.db as db
+
+    plan = {"study": study["name"], "seed": study["seed"], "klayout": db.__version__, "unknowns": study["unknowns"],
             "spacing": study.get("spacing"), "memory": study.get("memory"), "ranks": study.get("ranks"),
             "over_limit": study["over_limit"],
             "macro": MACRO, "macro_gds": str(kit.macro_gds), "bbox": bbox,

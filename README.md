@@ -1,6 +1,6 @@
 # farad-window
 
-farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists from the kit and as NLDM Liberty and Verilog characterised in ngspice at three corners. At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic. Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
+farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists from the kit and as NLDM Liberty and Verilog characterised in ngspice at three corners. At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic, and the default study's answer over the macro's four regions (see Magic on the macro). Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
 
 ## What you need
 
@@ -20,11 +20,13 @@ The kit must lie under `$PDK_ROOT` (`sky130A` and `sky130_fd_bd_sram`). Python p
 ## Two commands
 
 ```
-./build.sh      # set-up, netlists, characterisation of every cell at tt, ss and ff
+./build.sh      # set-up, netlists, characterisation of every cell at tt, ss and ff, then the default study
 ./test.sh       # set-up and the project tests
 ```
 
-Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch`, `git`, `python3-petsc4py`, `python3-mpi4py` and `openmpi-bin` where they are missing (without their recommended packages). The set-up stops, naming the packages, when `.venv` still cannot import `petsc4py` and `mpi4py` or `mpirun` is not on the path. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, makes a fresh build, runs the sign-off and prints `signoff/pending`.
+`./build.sh` builds the cells in about 4 minutes on 2 cores (CI's build stage), then runs the default study, `farad-window study studies/default.toml`, whose report lands in `build/runs/default/report.md`. The study took 1 hour 40 minutes on this 8-core, 23 GB machine from a clean run folder (run of 2026-12-21, see Magic on the macro). If you stop it, run `./build.sh` again and the study goes on where it stopped. `./build.sh --cells` builds the cells only, as CI does.
+
+Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch`, `git`, `python3-petsc4py`, `python3-mpi4py` and `openmpi-bin` where they are missing (without their recommended packages). The set-up stops, naming the packages, when `.venv` still cannot import `petsc4py` and `mpi4py` or `mpirun` is not on the path. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, makes a fresh build of the cells, runs the sign-off and prints `signoff/pending`.
 
 You can run the steps alone with the front end, which is installed in `.venv/bin/farad-window`:
 
@@ -41,9 +43,55 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 
 Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/` and the Magic script in `magic/`.
 
+## Magic on the macro
+
+The default study tells you how far Magic's capacitance can be trusted on the macro. Its run of 2026-12-21 on this machine (`studies/default.toml`, seed 20261220, Magic 8.3.629, labels of `LABEL_VERSION` 3 from PETSc 3.22.5 and hypre 2.32.0) labelled 345 masters in 93 windows of all four regions, 209 small, 98 medium and 38 large, and compared Magic with each label. Its report, with the histograms, the windows left out and the worst rows of `compare.csv`, is in `reports/default/` (written by `scripts/publish_report.py` from the run folder; the report names the commit that compared it). The tables below are that report's, with each class's label budget beside them (see Error budget). Where a group spans several classes, the budget is the largest of theirs.
+
+The error is e = (C_Magic − C_label) / C_label, so a negative e means that Magic reads low. MAPE is the mean of |e| and MRSE the mean of e². Every master's total is counted, and a coupling where its label is at least 1% of the master's total, unless the truncation table lists it as a miss. The label budget is the label's own error bar. Wherever Magic's MAPE lies far above it, as it does in every row here, the error is Magic's.
+
+By size class:
+
+| size class | masters | MAPE (%) | MRSE | label budget (%) | couplings | MAPE (%) | MRSE | label budget (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| small | 209 | 9.43 | 2.680e-02 | 0.406 | 1815 | 25.96 | 1.557e-01 | 1.194 |
+| medium | 98 | 6.22 | 9.023e-03 | 0.513 | 655 | 28.28 | 1.676e-01 | 1.935 |
+| large | 38 | 4.71 | 5.677e-03 | 0.534 | 445 | 20.01 | 8.001e-02 | 1.528 |
+| all classes | 345 | 8.00 | 1.942e-02 | 0.534 | 2915 | 25.58 | 1.468e-01 | 1.935 |
+
+By the main layer of the master:
+
+| main layer | masters | MAPE (%) | MRSE | label budget (%) | couplings | MAPE (%) | MRSE | label budget (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| li1 | 68 | 8.25 | 1.741e-02 | 0.534 | 269 | 55.52 | 5.984e-01 | 1.935 |
+| met1 | 130 | 6.31 | 1.708e-02 | 0.534 | 1622 | 18.66 | 7.828e-02 | 1.935 |
+| met2 | 105 | 6.91 | 1.851e-02 | 0.534 | 888 | 26.05 | 1.183e-01 | 1.935 |
+| met3 | 28 | 14.04 | 2.767e-02 | 0.534 | 91 | 43.98 | 2.370e-01 | 1.935 |
+| met4 | 14 | 18.55 | 4.131e-02 | 0.513 | 45 | 49.24 | 2.985e-01 | 1.935 |
+
+By region:
+
+| region | masters | MAPE (%) | MRSE | label budget (%) | couplings | MAPE (%) | MRSE | label budget (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| array | 152 | 2.61 | 1.101e-03 | 0.534 | 2018 | 15.14 | 4.226e-02 | 1.935 |
+| decoder | 83 | 6.77 | 1.361e-02 | 0.534 | 346 | 55.94 | 4.831e-01 | 1.935 |
+| column | 48 | 21.71 | 7.923e-02 | 0.513 | 253 | 58.95 | 4.369e-01 | 1.935 |
+| control | 62 | 12.25 | 2.583e-02 | 0.534 | 298 | 32.63 | 2.182e-01 | 1.935 |
+
+What this means on this macro:
+
+- **Totals in the bit-cell array: Magic can be trusted to a few percent.** Over 152 array masters, MAPE is 2.61% and the mean e −0.3%. 89% of them lie within 5% and 99% within 10%. That is five times the label budget, so the error is Magic's, but it is small.
+- **Totals in the decoder: to about 10%.** MAPE 6.77%, 59% of 83 masters within 5% and 82% within 10%.
+- **Totals in the column periphery: not to be trusted.** MAPE 21.71% over 48 masters, and Magic reads low there by 21.7% on average. Only 10% lie within 5%. The sense-enable wires (`s_en0`) read 51 to 53% low in every small column window. In the control region MAPE is 12.25% (mean e −6.1%).
+- **Masters on met3 and met4 miss by 14 to 19%** (MAPE of the totals), against 6 to 8% on li1, met1 and met2.
+- **Couplings: no region is within 10% on average.** MAPE is 15.14% in the array, where half of them lie within 10%, and 33 to 59% in the periphery. Magic reads couplings low (mean e −16.7% over 2915), more so between two layers (−23.0% over 2292) than on one layer (+6.4% over 623).
+- **Couplings of li1 to li1 and couplings to met3 or met4 miss by a quarter to three quarters.** li1 to li1 has a MAPE of 70.24% (116 couplings). Every pair of layers that holds met3 or met4 lies between 26.78% (met4 to met4) and 76.42% (met1 to met4), 304 couplings in all, while the other pairs of li1, met1 and met2 lie between 14.05% (met1 to met1) and 24.82% (li1 to met2). See the report's table by the main layers of a coupling's two conductors.
+- **Magic drops couplings that are far apart.** It reports none for 61 of the 2915 counted couplings (2.1%, e = −100%): 53 of 1815 in small windows, 8 of 655 in medium ones and none of 445 in large ones, 38 of the 61 in the column periphery. Of the couplings whose conductors touch or overlap in plan view it drops 1 in 2251, of those 0.5 to 1 µm apart 25 of 121, and of those 2 to 5 µm apart 17 of 44. The largest coupling that it drops is 2.0% of its master's total. The MAPE of the couplings that Magic does report is 23.74%, 27.40% and 20.01% in the three classes.
+
+Nine windows were left out, because their largest domain lay over its class's unknown limit: 4 large (column 2, decoder 1, control 1) and 5 medium (column 4, decoder 1), so the column periphery, where Magic misses most, is the least sampled region in the medium and large classes (`farad-window:label:limits` on the pending list). The medium and large budgets rest on truncation measured on array masters and on a few periphery masters (`farad-window:label:medium` and `farad-window:label:large`), so take the periphery's medium and large rows with that in mind. A test (`tests/test_headline.py`) fails when a value in the tables above differs from `reports/default/report.md`.
+
 ## Study command
 
-`farad-window study STUDY` runs `plan`, `cut`, `extract`, `label` and `compare` on one run folder, `build/runs/STUDY` unless you give `--run`. Every step keeps one result per window and skips a window whose result was made from the same inputs, so when a study has been stopped, you run the same command again and it goes on where it stopped. `plan` runs every time and writes the same `windows.json` for the same study file and macro. `--jobs N` caps the Magic processes and the label workers at once (default: the cores). The study prints its progress as it goes:
+`farad-window study STUDY` runs `plan`, `cut`, `extract`, `label` and `compare` on one run folder, `build/runs/STUDY` unless you give `--run`. Every step keeps one result per window and skips a window whose result was made from the same inputs, so when a study has been stopped, you run the same command again and it goes on where it stopped. After each step the command adds the step's wall time to its session in `RUN/study.json`, so the report gives the time of a run that was stopped and started again (a step that was stopped in the middle is not counted). `plan` runs every time and writes the same `windows.json` for the same study file and macro. `--jobs N` caps the Magic processes and the label workers at once (default: the cores). The study prints its progress as it goes:
 
 | line | printed when |
 |---|---|
@@ -192,9 +240,11 @@ One small window (`t00_00_s4`) holds no conductor. Magic's nodes matched the cut
 
 The study lets a medium sub-domain hold 28 M unknowns on G/2 and a large one 34 M, so that every master of its array windows fits in open space (see Medium and large windows). A large array master then needs up to 19.4 GB on one rank (33.5 M unknowns), so it runs alone, on up to 8 ranks where its memory on them fits (`bl_1_41`, 27.9 M unknowns in open space, takes all 8 cores at 21.48 GB by the estimate, just within the default budget; see Study command).
 
+Its run of 2026-12-21 labelled 38 large, 98 medium and 209 small masters, past the 30, 30 and 100 that the study must reach, and left out 4 large and 5 medium periphery windows over their limits with a record each. The plan, cut and extract of that run took 14 s, the label step 6005 s (see Cost), and the results are in Magic on the macro.
+
 ## Labels
 
-`farad-window label RUN` solves the masters of each window with the kit's own field solver and writes one `RUN/label/ID.npz` per window; `--size` limits it to some size classes. The solver works on the window in open space, with nothing outside the window, as Magic sees it: beyond the window's faces and above the top of its highest conductor layer the cells grow by a factor of 2 from `h_far` out to walls 20 µm away (see Open space). It solves the Laplace problem with a finite-volume scheme on a tensor grid. The outer faces are Neumann, the substrate plane z = 0 is ground, and every conductor is a fixed potential.
+`farad-window label RUN` solves the masters of each window with the kit's own field solver and writes one `RUN/label/ID.npz` per window; `--size` limits it to some size classes. The solver works on the window in open space, with nothing outside the window, as Magic sees it: beyond the window's faces and above the top of its highest conductor layer the cells grow by a factor of 2 from `h_far` out to walls 40 µm away (see Open space). It solves the Laplace problem with a finite-volume scheme on a tensor grid. The outer faces are Neumann, the substrate plane z = 0 is ground, and every conductor is a fixed potential.
 
 Each label comes from two nested grids, G and G/2, and is extrapolated beyond G/2. The field is singular at every right-angled conductor edge, so on one grid the capacitance converges slowly (the wire pair's total is still 0.9% high at 0.0175 µm), while the extrapolated pair from a 0.07 µm grid lies within 0.03% of the estimate from six nested levels.
 
@@ -223,7 +273,7 @@ The conformal layers (LINT and the liners) get no grid lines. A cell that they f
 
 ### Open space
 
-A Neumann wall is a mirror: a conductor near it sees its own image, which takes away part of its fringe field to the substrate and adds to its couplings along the wall. The first releases put the walls 2 µm beside the window and 2 µm above its highest metal. There the wire pair's total lay 3.0% low and its coupling 2.9% high against walls far away, and on `t04_00_s1` the couplings to the rails along the window's edge lay 15 to 32% high. So the domain is now open space. From each face of the window and from the top of its highest conductor layer, the cells grow geometrically, the first `h_far` wide and each one twice the one before, out to walls 20 µm away (`WALLS` and `RATIO` in `farad_window.extraction.label`). The last cell is cut at the wall. A master's fine zone that reaches past a face keeps its cells of `h` there, and the growth starts where the zone ends. Every planar interface of the stack above the window stays a line. G/2 bisects the growing cells like every other cell, so the pair stays nested. Within the window the grid is the same as before.
+A Neumann wall is a mirror: a conductor near it sees its own image, which takes away part of its fringe field to the substrate and adds to its couplings along the wall. The first releases put the walls 2 µm beside the window and 2 µm above its highest metal. There the wire pair's total lay 3.0% low and its coupling 2.9% high against walls far away, and on `t04_00_s1` the couplings to the rails along the window's edge lay 15 to 32% high. So the domain is now open space. From each face of the window and from the top of its highest conductor layer, the cells grow geometrically, the first `h_far` wide and each one twice the one before, out to walls 40 µm away (`WALLS` and `RATIO` in `farad_window.extraction.label`). The last cell is cut at the wall. A master's fine zone that reaches past a face keeps its cells of `h` there, and the growth starts where the zone ends. Every planar interface of the stack above the window stays a line. G/2 bisects the growing cells like every other cell, so the pair stays nested. Within the window the grid is the same as before.
 
 In a medium or large window, a master's sub-domain that reaches the window's face takes the same growing cells there, while a face that the margin cuts inside the window stays a wall, whose error is the truncation term. The 3-D crops keep the walls of the first releases (`CLOSED`), because their references were solved there and they measure the grid's error. The wire pair lies in open space (the `[walls]` table of its case), and so does its reference.
 
@@ -296,7 +346,7 @@ Only some conductors of a window are solved, the masters. A study names them for
 | `columns` | the extrapolated Maxwell matrix columns of the masters in farads, a row per conductor |
 | `fine` | the same columns on G/2 |
 | `step` | G/2 less G, the label's error estimate |
-| `meta` | JSON: for each domain its name, masters, plan box, ranks, wall time, processor seconds of the worker and its ranks, the ranks' summed peak memory and, per level, the grid, unknowns, iterations and final residual of each solve, set-up and solve times, asymmetry and each rank's peak memory; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters of the label, the wall time, the engine, the ranks and cores, the peak memory (the worker's own plus the largest sum over a domain's ranks), the extrapolated substrate charge, `h_max` (the spacing `h`), `h_far`, margin, snap distance and pitch, the walls' distance and ratio, the shapes snapped in each domain, order and the input digest |
+| `meta` | JSON: for each domain its name, masters, plan box, ranks, wall time, processor seconds of the worker and its ranks, the ranks' summed peak memory and, per level, the grid, unknowns, iterations and final residual of each solve, set-up and solve times, asymmetry and each rank's peak memory; for the window the largest asymmetry \|C_ij − C_ji\| / C_ii between masters of the label, the wall time with its start and end (seconds since 1970, UTC), the engine and the versions of PETSc and of the hypre library that the solves loaded, the ranks and cores, the peak memory (the worker's own plus the largest sum over a domain's ranks), the extrapolated substrate charge, `h_max` (the spacing `h`), `h_far`, margin, snap distance and pitch, the walls' distance and ratio, the shapes snapped in each domain, order and the input digest |
 
 `label` skips a window whose file was made from the same manifest, stack, masters, spacings, margin, snap, walls, order and label version, so a stopped run resumes. The open domain changed every label, so `LABEL_VERSION` is 3 and labels of earlier versions are made again. `compare` reads the `columns`.
 
@@ -503,7 +553,7 @@ The pyamg figures are the label times of the CI run of 846838c (2 cores) and of 
 
 Four masters of a medium array window now cost about 400 core-s on one rank, against RWCap's 1276 for the whole window, and four of a large one about 700, against 2781. RWCap's figures cover every net of a window to a 0.5% variance, while the kit's cover four masters on the nested pair, extrapolated, so per net the kit still costs more.
 
-The default study was not run under this engine. From these rates, its 118 medium and 54 large masters need about 9,500 and 9,200 core-s on one rank in open space (1358 M and 1312 M unknowns on G/2, see Medium and large windows), and its 56 small windows about 10,000 (their largest domains held 560 M unknowns between the walls of the first releases, and open space adds about a tenth; 8 of them are solved master by master). The large masters hold 15 to 20 GB each, so they run one at a time on 7 or 8 ranks at about 40% efficiency, which alone takes about 55 minutes. The medium masters and the small windows, on 1 to 4 ranks beside each other at about 70% efficiency, take about another 55 minutes, so the whole study should take about 2 hours on this machine, within the 3 hours that it is given. The periphery masters over their class limits are left out and not counted here. The cost figures above were measured between the walls of the first releases; open space adds 5 to 21% to a domain's unknowns and about as much to its time.
+The default study's run of 2026-12-21 (`studies/default.toml`, this machine, nothing else running) took 6005 s in its label step, and 6021 s from plan to label. The estimate from these rates had been about 2 hours. Its 38 large masters in 10 windows took 5322 core-s, its 98 medium masters in 27 windows 10 290 core-s and its 55 small windows with masters 15 659 core-s, 31 271 core-s in all, so the eight cores were busy 65% of the label step. The large array windows with a master over about 30 M unknowns on G/2 held their memory on one rank only (`t07_04_l1` took 702 s and `t05_04_l1` 668 s, each alone beside the small windows that fitted), while those that fitted on 3 to 8 ranks took 133 to 280 s. The largest peak of one window was 19 554 MiB (`t03_08_l1` on 3 ranks), and the largest sum of the peaks of windows that ran at once 20 382 MiB, within the budget of 21.48 GB (20 487 MiB). The machine's memory in use, sampled every 5 s beside the run, peaked at 20 036 MiB. The 9 periphery windows over their class's unknown limit were left out (see Magic on the macro).
 
 ### Error budget
 
@@ -548,7 +598,7 @@ Each layer is drawn as capiche draws it, the conductor's box grown by the layer'
 
 ## Compare
 
-`farad-window compare RUN` compares Magic with the labels. For each labelled master and each of its capacitances (its total, its capacitance to the substrate and each coupling that either side reports) it writes a row of `RUN/compare.csv` with the window, size class and region, both conductors' nets and main layers, Magic's value and the label in fF, the label's step from G to G/2 in fF (`label_step_fF`, the `step` part of the label file and the label's own error estimate), and the relative error e = (C_Magic − C_label) / C_label. A coupling that one side does not report is 0 on that side.
+`farad-window compare RUN` compares Magic with the labels. For each labelled master and each of its capacitances (its total, its capacitance to the substrate and each coupling that either side reports) it writes a row of `RUN/compare.csv` with the window, size class and region, both conductors' nets and main layers, the distance between the two conductors of a coupling of at least 1% of the master's total (`distance_um`, empty on other rows), Magic's value and the label in fF, the label's step from G to G/2 in fF (`label_step_fF`, the `step` part of the label file and the label's own error estimate), and the relative error e = (C_Magic − C_label) / C_label. A coupling that one side does not report is 0 on that side. The distance is the least distance in plan view between any shape of one conductor and any shape of the other, on any layers, so it is 0 where a wire crosses a plate. A manifest whose conductors lack their polygons stops the step.
 
 MAPE and MRSE follow the CapBench paper (section 4.1, equation 4): MAPE is the mean of |e| and MRSE the mean of e². They are taken over totals and, apart, over couplings whose label is at least 1% of the master's total, for all masters and per size class, main layer and region, and written to `RUN/compare_summary.csv`. Rows to the substrate are reported but not counted, and neither is a coupling that `tech/sky130A/truncation.toml` lists as a truncation miss. Each group of the summary carries the label error budget of its size class (the largest of its classes where it spans several), from `tech/sky130A/label_budget.toml` (see Error budget). A Magic table whose totals do not equal their parts, a malformed line, a label whose conductors differ from the manifest, or a budget table that is missing, garbled or lacks a class of the run stops the step.
 
@@ -556,13 +606,14 @@ MAPE and MRSE follow the CapBench paper (section 4.1, equation 4): MAPE is the m
 
 `RUN/report.md` is written for the reader of the run and holds, in this order:
 
-- MAPE and MRSE of the totals and of the counted couplings per size class, main layer and region, each with its count, and an empty cell where a group holds nothing counted
+- MAPE and MRSE of the totals and of the counted couplings per size class, main layer and region, each with its count, and an empty cell where a group holds nothing counted; then the counted couplings by the main layers of their two conductors, with how many of them Magic drops
 - the windows that `label` left out, with size class, region, reason, domain, G/2 unknowns and the limit or the need
+- the couplings that Magic drops (it reports none, e = −100%) by size class and distance, apart from those that it reports, with the MAPE of the latter
 - the coefficient offsets from `tech/sky130A/plate_offsets.toml`
 - the ten masters with the largest |e| of the total, equal errors in order of window and conductor
 - each class's label error budget and the truncation figures of `tech/sky130A/truncation.toml` beside Magic's MAPE
 - the CapBench paper's figures for RWCap and OpenRCX (section 3.4) as context
-- the run's name and the project's commit, or a note that the commit was not known
+- the run: the study's name, seed and file, the versions of Magic, KLayout, PETSc and hypre that made it and `LABEL_VERSION`, the wall time of the study command's steps summed over its sessions (from `RUN/study.json`), the largest peak memory of one window's label and the largest sum of the peaks of windows labelled at once (from each label's start and end time), and the project's commit, or a note that the commit was not known; each figure that the run did not record is said to be not recorded
 
 `RUN/histograms/` holds a PNG of e per master main layer (`layer_LAYER.png`) and per size class (`size_CLASS.png`), totals and counted couplings in two panels. A histogram with nothing to draw, or one over 100 kB, stops the step.
 
