@@ -172,12 +172,12 @@ A third review read the changed parts of the architecture (the drivers extracted
      - Once the drivers are extracted, the leaf NAND's port order only changes the schematic that netgen compares with. netgen stops the build, which is no catch, and without netgen the simulated netlist would not change at all.
      - major
      - netgen's comparison catches the leaf-port-order fault as a ``[[fault]]`` with ``command`` and ``says``; a second fault writes the extracted subcircuit in Magic's port order, which sign-off's logic check catches.
-     - not built yet: drivers from their drawn layout (issue 10); stands on signoff/pending as farad-window:review:T3
+     - ``leaf_port_order`` is a ``[[fault]]`` in ``signoff/sram.toml`` whose ``command`` runs ``farad-window netlists --cell wordline_driver`` and ``says`` netgen's mismatch. ``magic_port_order`` is planted too, but sign-off's logic check binds the cell's pins by name and passed it (18 of 18 items, run of 2026-12-22), so the project's port-order test (``tests/test_extracted.py``) catches it instead, and the logic check's part stands on signoff/pending as farad-window:fault:magic_port_order
    * - T4
      - ``write_column`` and the sense amplifier's output stage have no drawn cell and no schematic subcircuit of their own: the write driver and the column mux lie in separate arrays, and DOUT's stage sits inside ``openram_sense_amp`` behind an internal node.
      - major
      - ``write_column`` is a region cut with a schematic made from the two subcircuits; the whole sense amplifier is characterised with BL and BR as a pair.
-     - not built yet: those cells (later issue); stands on signoff/pending as farad-window:review:T4
+     - not built yet: ``write_column`` is a region cut of one write driver, one column mux and their wiring with a schematic composed from the two subcircuits, and the whole sense amplifier is the SA cell (later issue); stands on signoff/pending as farad-window:review:T4
    * - T5
      - The ``effect`` step needs ratios per kind of capacitance and per layer pair, but ``compare`` kept totals and couplings by the master's layer only. Magic also shorts the bit cell's ``gnd`` to the substrate, so half a word line's ground capacitance would be scaled by a substrate ratio, and about a quarter (poly and diffusion) would have no ratio at all.
      - major

@@ -14,7 +14,7 @@ def run_netlists(args):
     from .timing.netlists import write_netlists
 
     kit = open_kit(args.kit)
-    write_netlists(kit, pick_cells(args.cell), Path(args.out))
+    write_netlists(kit, pick_cells(args.cell), Path(args.out), schematic=args.schematic)
 
 
 def run_characterise(args):
@@ -85,9 +85,11 @@ def main(argv=None):
     parser.add_argument("--kit", help="kit folder under $PDK_ROOT (default: $PDK, else sky130A)")
     steps = parser.add_subparsers(dest="step", required=True, metavar="STEP")
 
-    step = steps.add_parser("netlists", help="write build/netlists/CELL.sp from the kit")
+    step = steps.add_parser("netlists", help="write build/netlists/CELL.sp, extracted from the macro's layout")
     step.add_argument("--cell", action="append", help="one cell (repeatable); default all")
     step.add_argument("--out", default="build/netlists")
+    step.add_argument("--schematic", action="store_true",
+                      help="write the schematic netlists from the kit's SPICE instead, for comparison")
     step.set_defaults(action=run_netlists)
 
     step = steps.add_parser("characterise", help="ngspice characterisation into NLDM Liberty")

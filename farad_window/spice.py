@@ -27,6 +27,7 @@ class Subckt:
     ports: list[str]
     instances: list[Instance] = field(default_factory=list)
     where: str = ""
+    passives: list[Instance] = field(default_factory=list)     # C and R elements, their value as params["value"]
 
 
 def parse_value(text: str, where: str) -> float:
@@ -123,6 +124,14 @@ def read_subckts(path: Path) -> dict[str, Subckt]:
             if current is None:
                 raise FlowError(f"{where}: instance outside a subcircuit")
             current.instances.append(parse_instance(tokens, where))
+        elif head[0] in "cr":
+            # Read an extracted capacitor or resistor between two nodes
+            if current is None:
+                raise FlowError(f"{where}: element outside a subcircuit")
+            if len(tokens) != 4 or not all(NAME.match(token) for token in tokens[:3]):
+                raise FlowError(f"{where}: cannot read line {text.strip()!r}")
+            parse_value(tokens[3], where)
+            current.passives.append(Instance(tokens[0], tokens[1:3], "", {"value": tokens[3]}, where))
         else:
             raise FlowError(f"{where}: cannot read line {text.strip()!r}")
     if current is not None:
@@ -136,5 +145,6 @@ def format_subckt(subckt: Subckt, name: str | None = None) -> str:
     for inst in subckt.instances:
         params = " ".join(f"{key}={value}" for key, value in inst.params.items())
         lines.append(f"{inst.name} {' '.join(inst.nodes)} {inst.target} {params}".rstrip())
+    lines += [f"{element.name} {' '.join(element.nodes)} {element.params['value']}" for element in subckt.passives]
     lines.append(f".ends {name or subckt.name}")
     return "\n".join(lines)

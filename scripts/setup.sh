@@ -22,7 +22,7 @@ if [ -n "$missing" ]; then
 fi
 
 # Check the EDA tools, which come with the machine
-for tool in ngspice yosys sta magic klayout signoff mpirun; do
+for tool in ngspice yosys sta magic netgen klayout signoff mpirun; do
     command -v "$tool" >/dev/null || { echo "setup: error: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/${PDK:-sky130A}" ] || {

@@ -105,7 +105,7 @@ def test_leaf_copy_that_differs_names_both(tmp_path):
 
 def test_fake_kit_with_matching_leaf_builds(tmp_path):
     kit = fake_kit(tmp_path, MACRO_NAND + MACRO_DRIVER, leaf_nand("740000u"))
-    written = write_netlists(kit, pick_cells(["wordline_driver"]), tmp_path / "out")
+    written = write_netlists(kit, pick_cells(["wordline_driver"]), tmp_path / "out", schematic=True)
     print(f"netlists: fake kit -> {[path.name for path in written]}")
     assert [path.name for path in written] == ["wordline_driver.sp"]
 
@@ -130,9 +130,10 @@ def test_devices_see_a_width_change(tmp_path):
 
 def test_real_kit_wordline_driver_uses_macro_nand(tmp_path):
     kit = open_kit("sky130A", "/opt/pdk")
-    written = write_netlists(kit, pick_cells(None), tmp_path)
+    written = write_netlists(kit, pick_cells(None), tmp_path, schematic=True)
     assert {path.name for path in written} == {"pinv_dec_0.sp", "openram_dp_nand2_dec.sp",
                                                "wordline_driver.sp"}
+    assert (tmp_path / "schematic" / "wordline_driver.sp").read_text() == (tmp_path / "wordline_driver.sp").read_text()
 
     # Check the NAND inside the composite keeps the macro's port order
     found = read_subckts(tmp_path / "wordline_driver.sp")

@@ -639,13 +639,25 @@ Magic's area coefficients read 0.9 to 9.7% low, most for met2 over met1 and met4
 
 ## Cells
 
-| cell | function | transistors | source |
+| cell | function | transistors | layout in the macro GDS |
 |---|---|---|---|
-| `wordline_driver` | Z = A & B | `openram_dp_nand2_dec` into `pinv_dec_0` | macro netlist |
-| `pinv_dec_0` | Z = !A | nfet and pfet, 7.0/0.15 µm | macro netlist |
-| `openram_dp_nand2_dec` | Z = !(A & B) | nfets 0.74/0.15, pfets 1.12/0.15 µm | macro netlist, compared with the leaf cell |
+| `wordline_driver` | Z = A & B | `openram_dp_nand2_dec` into `pinv_dec_0` | `sky130_sram_1kbyte_1rw1r_32x256_8_wordline_driver` |
+| `pinv_dec_0` | Z = !A | nfet and pfet, 7.0/0.15 µm | `sky130_sram_1kbyte_1rw1r_32x256_8_pinv_dec_0` |
+| `openram_dp_nand2_dec` | Z = !(A & B) | nfets 0.74/0.15, pfets 1.12/0.15 µm | `sky130_fd_bd_sram__openram_dp_nand2_dec` |
 
-`netlists` reads the macro's SPICE where it lies and copies nothing into the repository. The macro carries its own copy of the NAND with the port order that its instances use (A B Z VDD GND). The copy in `sky130_fd_bd_sram/cells/openram_dp_nand2_dec` lists the same devices with the ports as A B GND VDD Z, which would miswire the composite driver, so it is only compared with the macro's copy device by device, and the command stops if they differ. A missing subcircuit or a line that does not parse stops the command with the file and line.
+`netlists` extracts each cell from the macro's GDS with Magic and the kit's set-up, in one Magic session (`magic/extract_cell.tcl`): every label becomes a port, then `extract all` and `ext2spice` with `hierarchy off` and `cthresh 0`, so the flat netlist keeps each device's drain and source areas and perimeters and every wiring capacitor. It writes `build/netlists/CELL.sp` under the cell's name with the schematic's port order and spelling, after netgen (with the kit's `sky130A_setup.tcl`) has matched its devices with the schematic. The schematic comes from the macro's SPICE and goes to `build/netlists/schematic/CELL.sp`. A port of the schematic that the layout does not label, a label that is no port of the schematic, a netgen result other than "Circuits match uniquely", a negative capacitor or a line that does not parse stops the step with the cell, the port, the device class whose count differs or the line named. With `--schematic` the step writes the schematic netlists to `build/netlists/` instead, for comparison.
+
+The macro carries its own copy of the NAND with the port order that its instances use (A B Z VDD GND). The copy in `sky130_fd_bd_sram/cells/openram_dp_nand2_dec` lists the same devices with the ports as A B GND VDD Z, which would miswire the composite driver's schematic, so it is only compared with the macro's copy device by device, and the command stops if they differ. Magic reports 250 contacts that the macro's GDS places twice, in cells away from the drivers, and keeps one of each.
+
+The extraction adds to the schematic (run of 2026-12-22, `farad-window netlists`, Magic 8.3.629):
+
+| cell | devices | capacitors | capacitance in all (fF) | on A / B / Z (fF) | drain and source area (µm²) | perimeter (µm) |
+|---|---|---|---|---|---|---|
+| `pinv_dec_0` | 2 | 6 | 3.776 | 0.467 / – / 1.168 | 8.400 | 58.40 |
+| `openram_dp_nand2_dec` | 4 | 13 | 2.194 | 0.469 / 0.462 / 0.590 | 1.636 | 14.72 |
+| `wordline_driver` | 6 | 16 | 6.012 | 0.472 / 0.466 / 1.172 | 10.036 | 73.12 |
+
+Most of each cell's capacitance lies between its rails. The wiring on the pins is under 1.2 fF, but the 7 µm drains of the last stage carry 2.1 µm² of junction each, which the schematic netlist leaves out.
 
 ## Corners
 
