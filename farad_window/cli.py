@@ -19,13 +19,15 @@ def run_netlists(args):
 
 def run_characterise(args):
     from .timing.characterise import characterise
-    from .timing.cells import pick_cells, pick_corners
+    from .timing.cells import pick_cells, pick_corners, pick_set
     from .kit import open_kit
 
+    cell_set = pick_set(args.set)
     kit = open_kit(args.kit)
-    characterise(kit, pick_cells(args.cell), pick_corners(args.corner),
-                 netlists=Path(args.netlists), work=Path(args.work), lib_out=Path(args.lib),
-                 verilog_out=Path(args.verilog), jobs=args.jobs, rounds=args.rounds)
+    characterise(kit, pick_cells(args.cell, cell_set.cells), pick_corners(args.corner),
+                 netlists=Path(args.netlists or cell_set.netlists), work=Path(args.work),
+                 lib_out=Path(args.lib), verilog_out=Path(args.verilog), jobs=args.jobs,
+                 rounds=args.rounds, cell_set=cell_set)
 
 
 def run_plan(args):
@@ -93,7 +95,10 @@ def main(argv=None):
     step = steps.add_parser("characterise", help="ngspice characterisation into NLDM Liberty")
     step.add_argument("--cell", action="append", help="one cell (repeatable); default all")
     step.add_argument("--corner", action="append", help="tt, ss or ff (repeatable); default all")
-    step.add_argument("--netlists", default="build/netlists")
+    step.add_argument("--set", default="sram_drivers",
+                      help="sram_drivers (default) or kit_calibration, the kit cells that judge the method")
+    step.add_argument("--netlists", help="netlist folder (default: build/netlists, or build/extracted "
+                                         "for kit_calibration)")
     step.add_argument("--work", default="build/char", help="run folders, one per cell and corner")
     step.add_argument("--lib", default="build/lib", help="Liberty out, one folder per corner")
     step.add_argument("--verilog", default="build/verilog")

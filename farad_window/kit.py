@@ -26,6 +26,9 @@ class Kit:
     def leaf_cells(self) -> Path:
         return self.root / "sky130_fd_bd_sram/cells"
 
+    def cell_lef(self, library: str) -> Path:
+        return self.root / self.name / "libs.ref" / library / "lef" / f"{library}.lef"
+
     @property
     def models(self) -> Path:
         return self.root / self.name / "libs.tech/combined/sky130.lib.spice"

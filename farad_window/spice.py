@@ -22,11 +22,20 @@ class Instance:
 
 
 @dataclass
+class Capacitor:
+    name: str
+    nodes: list[str]
+    value: str
+    where: str
+
+
+@dataclass
 class Subckt:
     name: str
     ports: list[str]
     instances: list[Instance] = field(default_factory=list)
     where: str = ""
+    capacitors: list[Capacitor] = field(default_factory=list)
 
 
 def parse_value(text: str, where: str) -> float:
@@ -94,6 +103,17 @@ def parse_instance(tokens: list[str], where: str) -> Instance:
     return Instance(tokens[0], tokens[1:-1], tokens[-1], params, where)
 
 
+def parse_capacitor(tokens: list[str], where: str) -> Capacitor:
+    """Parse a C line as Magic writes it: name, two nodes and a value."""
+    if len(tokens) != 4:
+        raise FlowError(f"{where}: capacitor {tokens[0]} needs two nodes and a value")
+    for token in tokens[:3]:
+        if not NAME.match(token):
+            raise FlowError(f"{where}: cannot read {token!r}")
+    parse_value(tokens[3], where)
+    return Capacitor(tokens[0], tokens[1:3], tokens[3], where)
+
+
 def read_subckts(path: Path) -> dict[str, Subckt]:
     """Read every subcircuit of a file; stop at the first line that does not parse."""
     path = Path(path)
@@ -123,6 +143,10 @@ def read_subckts(path: Path) -> dict[str, Subckt]:
             if current is None:
                 raise FlowError(f"{where}: instance outside a subcircuit")
             current.instances.append(parse_instance(tokens, where))
+        elif head.startswith("c"):
+            if current is None:
+                raise FlowError(f"{where}: capacitor outside a subcircuit")
+            current.capacitors.append(parse_capacitor(tokens, where))
         else:
             raise FlowError(f"{where}: cannot read line {text.strip()!r}")
     if current is not None:
@@ -136,5 +160,7 @@ def format_subckt(subckt: Subckt, name: str | None = None) -> str:
     for inst in subckt.instances:
         params = " ".join(f"{key}={value}" for key, value in inst.params.items())
         lines.append(f"{inst.name} {' '.join(inst.nodes)} {inst.target} {params}".rstrip())
+    for capacitor in subckt.capacitors:
+        lines.append(f"{capacitor.name} {' '.join(capacitor.nodes)} {capacitor.value}")
     lines.append(f".ends {name or subckt.name}")
     return "\n".join(lines)

@@ -26,6 +26,8 @@ BAD = {
     "ends_alone": ("* nothing open\n\n.ends\n", 3),
     "no_ends": ("* open and never closed\n.subckt a A Z\nX1 Z A gnd gnd nfet\n", 2),
     "continuation_first": ("+ w=1.12\n.subckt a A Z\n.ends\n", 1),
+    "capacitor_without_value": (".subckt a A Z\nCw0 A Z\n.ends\n", 2),
+    "capacitor_outside": ("Cw0 A Z 1e-17\n", 1),
 }
 
 
@@ -102,3 +104,16 @@ def test_parse_value_rejects(text):
     print(f"spice: {text} -> {caught.value}")
     assert "deck.sp:7" in str(caught.value)
     assert text in str(caught.value)
+
+
+def test_extracted_capacitors_read_and_write_back(tmp_path):
+    # Read a netlist as signoff extract writes it, with Magic's wiring capacitors
+    path = write(tmp_path, "inv", ".subckt inv A VGND VPWR Y\n"
+                 "X0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                 "X1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                 "Cw0 A Y 8.939e-17\n.ends inv\n")
+    inv = read_subckts(path)["inv"]
+    print(format_subckt(inv))
+    assert inv.ports == ["A", "VGND", "VPWR", "Y"]
+    assert [(c.name, c.nodes, c.value) for c in inv.capacitors] == [("Cw0", ["A", "Y"], "8.939e-17")]
+    assert format_subckt(inv).splitlines()[-2] == "Cw0 A Y 8.939e-17"

@@ -1,12 +1,13 @@
 """Committed Liberty and Verilog views"""
 
+import dataclasses
 import re
 from pathlib import Path
 
 import pytest
 
 from farad_window import FlowError
-from farad_window.timing.cells import CELLS, Cell
+from farad_window.timing.cells import CELLS, KIT_CELLS, Cell
 from farad_window.kit import open_kit
 from farad_window.timing.layout import cell_areas
 
@@ -53,6 +54,14 @@ def test_cell_missing_from_layout_fails():
     ghost = Cell("ghost", "ghost", "macro", "no_such_cell", ("A",), {"Z": "!A"}, "vdd", "gnd",
                  (), (0.1,), (0.1,))
     with pytest.raises(FlowError, match="no_such_cell"):
+        cell_areas(kit, [ghost])
+
+
+def test_kit_cell_missing_from_lef_fails():
+    kit = open_kit()
+    ghost = dataclasses.replace(KIT_CELLS["sky130_fd_sc_hd__inv_2"], name="ghost",
+                                layout="sky130_fd_sc_hd__ghost")
+    with pytest.raises(FlowError, match="sky130_fd_sc_hd__ghost not found in .*sky130_fd_sc_hd.lef"):
         cell_areas(kit, [ghost])
 
 

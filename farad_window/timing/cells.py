@@ -1,6 +1,6 @@
 """Driver cells of the macro"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 
 @dataclass(frozen=True)
@@ -15,8 +15,8 @@ class Arc:
 class Cell:
     name: str
     subckt: str           # subcircuit name in its source file
-    source: str           # "macro" or the leaf cell folder under sky130_fd_bd_sram/cells
-    layout: str           # cell name in the macro GDS, for the area
+    source: str           # "macro", or the kit library whose LEF gives the area
+    layout: str           # cell name in the macro GDS or the LEF, for the area
     inputs: tuple
     outputs: dict         # pin -> Liberty function
     power: str
@@ -24,6 +24,7 @@ class Cell:
     arcs: tuple
     loads_pf: tuple       # initial output load index
     slews_ns: tuple       # initial input transition index
+    wells: dict = field(default_factory=dict)   # body pin -> "nwell" or "pwell"
 
 
 MACRO_PREFIX = "sky130_sram_1kbyte_1rw1r_32x256_8_"
@@ -59,6 +60,61 @@ CELLS = {
         loads_pf=WORDLINE_LOADS, slews_ns=SLEWS),
 }
 
+# Kit cells that calibrate the method against the kit's own tables. Their index is
+# the project's own: the slews span the drivers' range from 10 ps, and the loads
+# reach about fifty times each cell's input capacitance.
+KIT_PREFIX = "sky130_fd_sc_hd__"
+KIT_WELLS = {"VPB": "nwell", "VNB": "pwell"}
+KIT_SLEWS = (0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1.0, 1.5)
+INV2_LOADS = (0.0005, 0.003, 0.008, 0.02, 0.04, 0.08, 0.15, 0.25)
+NAND2_LOADS = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.07, 0.12)
+
+KIT_CELLS = {
+    KIT_PREFIX + "inv_2": Cell(
+        name=KIT_PREFIX + "inv_2", subckt=KIT_PREFIX + "inv_2", source="sky130_fd_sc_hd",
+        layout=KIT_PREFIX + "inv_2",
+        inputs=("A",), outputs={"Y": "!A"}, power="VPWR", ground="VGND",
+        arcs=(Arc("A", "Y", "negative_unate", {}),),
+        loads_pf=INV2_LOADS, slews_ns=KIT_SLEWS, wells=KIT_WELLS),
+    KIT_PREFIX + "nand2_1": Cell(
+        name=KIT_PREFIX + "nand2_1", subckt=KIT_PREFIX + "nand2_1", source="sky130_fd_sc_hd",
+        layout=KIT_PREFIX + "nand2_1",
+        inputs=("A", "B"), outputs={"Y": "!(A&B)"}, power="VPWR", ground="VGND",
+        arcs=(Arc("A", "Y", "negative_unate", {"B": "vdd"}),
+              Arc("B", "Y", "negative_unate", {"A": "vdd"})),
+        loads_pf=NAND2_LOADS, slews_ns=KIT_SLEWS, wells=KIT_WELLS),
+}
+
+
+@dataclass(frozen=True)
+class CellSet:
+    library: str          # Liberty library name before the corner
+    title: str            # what the library holds, for its header
+    cells: dict
+    netlists: str         # default netlist folder
+    netlist_file: str     # file name in it, with {cell}
+    netlist_step: str     # the command that writes the netlists
+    pending: str          # pending key prefix of a cell that is left out
+    misses: str           # file of left-out rows beside the libraries
+    verilog: bool
+
+
+SETS = {
+    "sram_drivers": CellSet(
+        library="sram_drivers",
+        title="word-line driver cells of sky130_sram_1kbyte_1rw1r_32x256_8",
+        cells=CELLS, netlists="build/netlists", netlist_file="{cell}.sp",
+        netlist_step="farad-window netlists", pending="sram", misses="misses.txt",
+        verilog=True),
+    "kit_calibration": CellSet(
+        library="kit_calibration",
+        title="sky130_fd_sc_hd calibration cells from the kit's extracted layout",
+        cells=KIT_CELLS, netlists="build/extracted", netlist_file="{cell}.spice",
+        netlist_step="signoff extract signoff/kit_calibration.toml", pending="kit_calibration",
+        misses="kit_calibration_misses.txt", verilog=False),
+}
+DRIVERS = SETS["sram_drivers"]
+
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.80, "temp": 25.0},
     "ss": {"process": "ss", "vdd": 1.60, "temp": 100.0},
@@ -66,15 +122,23 @@ CORNERS = {
 }
 
 
-def pick_cells(names):
+def pick_set(name):
+    """Return the cell set by name; stop on an unknown one."""
+    from .. import FlowError
+    if name not in SETS:
+        raise FlowError(f"unknown cell set {name}; known: {', '.join(SETS)}")
+    return SETS[name]
+
+
+def pick_cells(names, cells=CELLS):
     """Return the cells asked for, all by default; stop on an unknown name."""
     from .. import FlowError
     if not names:
-        return list(CELLS.values())
-    unknown = [name for name in names if name not in CELLS]
+        return list(cells.values())
+    unknown = [name for name in names if name not in cells]
     if unknown:
-        raise FlowError(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
-    return [CELLS[name] for name in names]
+        raise FlowError(f"unknown cell {', '.join(unknown)}; known: {', '.join(cells)}")
+    return [cells[name] for name in names]
 
 
 def pick_corners(names):

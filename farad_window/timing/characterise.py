@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import FlowError
 from ..kit import Kit
 from ..spice import read_subckts
-from .cells import CORNERS, Cell
+from .cells import CORNERS, DRIVERS, Cell, CellSet
 from .measure import edge, pin_capacitance
 from .ngspice import read_raw, run_deck
 from .tables import TARGET_SHARE, check_points, judge, refine, worst
@@ -73,6 +73,8 @@ def dut_lines(cell: Cell, ports: list) -> str:
                 nodes.append(f"out{k}")
             elif port in arc.side:
                 nodes.append("vdd" if arc.side[port] == "vdd" else "0")
+            elif port in cell.wells:
+                nodes.append("vdd" if cell.wells[port] == "nwell" else "0")
             elif port == cell.power:
                 nodes.append("vdd")
             elif port == cell.ground:
@@ -102,12 +104,24 @@ def point_lines(points, vectors) -> str:
     return "\n".join(lines)
 
 
+def netlist_path(cell_set: CellSet, netlists: Path, cell: Cell) -> Path:
+    return netlists / cell_set.netlist_file.format(cell=cell.name)
+
+
+def check_netlists(cell_set: CellSet, netlists: Path, cells):
+    """Stop before any run when a cell's netlist is missing, naming the file and its step."""
+    missing = [str(netlist_path(cell_set, netlists, cell)) for cell in cells
+               if not netlist_path(cell_set, netlists, cell).is_file()]
+    if missing:
+        raise FlowError(f"netlist {', '.join(missing)} not found; run {cell_set.netlist_step} first")
+
+
 def write_deck(kit: Kit, job: Job, netlist: Path, points, folder: Path) -> Path:
     """Write the sweep deck for one cell and corner into its run folder."""
     if not DECK.is_file():
         raise FlowError(f"deck template {DECK} not found; run from the farad-window checkout")
     if not netlist.is_file():
-        raise FlowError(f"netlist {netlist} not found; run farad-window netlists first")
+        raise FlowError(f"netlist {netlist} not found")
     subckts = read_subckts(netlist)
     if job.cell.name.lower() not in subckts:
         raise FlowError(f"{netlist} has no subcircuit {job.cell.name}")
@@ -161,12 +175,12 @@ def wanted_points(job: Job):
     return [point for point in dict.fromkeys(grid + checks) if point not in job.results]
 
 
-def simulate(kit: Kit, job: Job, netlists: Path, round_number: int):
+def simulate(kit: Kit, job: Job, netlists: Path, round_number: int, cell_set: CellSet = DRIVERS):
     """Run one ngspice process over every point the job still lacks."""
     points = wanted_points(job)
     if not points:
         return
-    netlist = netlists / f"{job.cell.name}.sp"
+    netlist = netlist_path(cell_set, netlists, job.cell)
     deck = write_deck(kit, job, netlist, points, job.folder / f"round{round_number}")
     print(f"characterise: {job.key} round {round_number}: {len(points)} points "
           f"in {deck.parent}", flush=True)
@@ -193,10 +207,10 @@ def judge_job(job: Job):
     return misses
 
 
-def run_job(kit: Kit, job: Job, netlists: Path, rounds: int):
+def run_job(kit: Kit, job: Job, netlists: Path, rounds: int, cell_set: CellSet):
     """Simulate, judge and refine one cell at one corner for at most rounds processes."""
     for round_number in range(1, rounds + 1):
-        simulate(kit, job, netlists, round_number)
+        simulate(kit, job, netlists, round_number, cell_set)
         job.misses = judge_job(job)
         if not job.misses:
             job.done = True
@@ -211,7 +225,7 @@ def run_job(kit: Kit, job: Job, netlists: Path, rounds: int):
 
 
 def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: Path,
-                 verilog_out: Path, jobs: int = 0, rounds: int = 4):
+                 verilog_out: Path, jobs: int = 0, rounds: int = 4, cell_set: CellSet = DRIVERS):
     """Characterise cells at corners, refine each index, and write Liberty and Verilog."""
     from .layout import cell_areas
     from .liberty import write_library
@@ -220,6 +234,7 @@ def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: 
     if rounds < 1:
         raise FlowError("rounds must be at least 1")
     workers = jobs or len(os.sched_getaffinity(0)) or 1
+    check_netlists(cell_set, netlists, cells)
     areas = cell_areas(kit, cells)
     todo = [Job(cell, corner, work / corner / cell.name, list(cell.slews_ns), list(cell.loads_pf))
             for corner in corners for cell in cells]
@@ -227,7 +242,7 @@ def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: 
     order = sorted(todo, key=lambda job: -len(job.cell.arcs) * max(job.loads))
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_job, kit, job, netlists, rounds) for job in order]
+        futures = [pool.submit(run_job, kit, job, netlists, rounds, cell_set) for job in order]
         try:
             for future in futures:
                 future.result()
@@ -249,12 +264,13 @@ def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: 
         kept = [job for job in todo if job.corner == corner and job.done]
         for job in todo:
             if job.corner == corner and not job.done:
-                left_out.append(f"sram:liberty:{job.cell.name}/{corner}/present  "
+                left_out.append(f"{cell_set.pending}:liberty:{job.cell.name}/{corner}/present  "
                                 f"left out: {worst(job.misses).describe()}")
-        path = write_library(lib_out, corner, kept, areas)
+        path = write_library(lib_out, corner, kept, areas, cell_set)
         print(f"characterise: wrote {path} ({len(kept)} cells)", flush=True)
-    write_verilog(verilog_out, cells, [job for job in todo if job.corner == "tt" and job.done])
-    misses_file = lib_out / "misses.txt"
+    if cell_set.verilog:
+        write_verilog(verilog_out, cells, [job for job in todo if job.corner == "tt" and job.done])
+    misses_file = lib_out / cell_set.misses
     misses_file.write_text("".join(line + "\n" for line in left_out))
     for line in left_out:
         print(f"characterise: {line}", flush=True)

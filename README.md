@@ -26,7 +26,7 @@ The kit must lie under `$PDK_ROOT` (`sky130A` and `sky130_fd_bd_sram`). Python p
 
 `./build.sh` builds the cells in about 4 minutes on 2 cores (CI's build stage), then runs the default study, `farad-window study studies/default.toml`, whose report lands in `build/runs/default/report.md`. The study took 1 hour 40 minutes on this 8-core, 23 GB machine from a clean run folder (run of 2026-12-21, see Magic on the macro). If you stop it, run `./build.sh` again and the study goes on where it stopped. `./build.sh --cells` builds the cells only, as CI does.
 
-Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch`, `git`, `python3-petsc4py`, `python3-mpi4py` and `openmpi-bin` where they are missing (without their recommended packages). The set-up stops, naming the packages, when `.venv` still cannot import `petsc4py` and `mpi4py` or `mpirun` is not on the path. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, makes a fresh build of the cells, runs the sign-off and prints `signoff/pending`.
+Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch`, `git`, `python3-petsc4py`, `python3-mpi4py` and `openmpi-bin` where they are missing (without their recommended packages). The set-up stops, naming the packages, when `.venv` still cannot import `petsc4py` and `mpi4py` or `mpirun` is not on the path. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, makes a fresh build of the cells, runs the sign-off, builds and signs off the kit calibration (see Kit calibration) and prints `signoff/pending`.
 
 You can run the steps alone with the front end, which is installed in `.venv/bin/farad-window`:
 
@@ -34,6 +34,7 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 |---|---|
 | `farad-window netlists [--cell NAME]` | `build/netlists/CELL.sp`, one subcircuit per cell |
 | `farad-window characterise [--cell NAME] [--corner tt]` | `build/lib/sram_drivers_CORNER.lib`, `build/verilog/CELL.v`, run folders in `build/char/` |
+| `farad-window characterise --set kit_calibration` | `build/lib/kit_calibration_CORNER.lib` from the kit cells in `build/extracted/CELL.spice` (see Kit calibration) |
 | `farad-window plan STUDY [--run RUN]` | `RUN/windows.json`, the tiles and windows of a study (`RUN` defaults to `build/runs/STUDY`) |
 | `farad-window cut RUN` | `RUN/win/ID.gds` and `RUN/win/ID.json` for each window, and `RUN/macro.l2n`, the macro's connectivity |
 | `farad-window extract RUN [--jobs N]` | `RUN/magic/ID.spice`, `ID.csv` and `ID.json` for each window, and a table of the windows |
@@ -695,6 +696,7 @@ These figures come from the sign-off of the CI run of commit 1ce7c66 on a clean 
 | cells | netlists and characterisation of the three drivers at three corners | 10 min | 257 s |
 | benches and paths | reduced-model benches and timed paths (the Yosys map runs among the unit tests) | 5 min | not built |
 | sign-off | `signoff run signoff/sram.toml` with its eight faults | 5 min | 93 s |
+| calibration | extraction and characterisation of the two kit cells at three corners, and `signoff run signoff/kit_calibration.toml` | none set | 163 s, the stage alone (run of 2026-12-22) |
 | total | | 50 min | 1007 s |
 
 With PETSc and hypre the windows stage takes 156 to 181 s (CI runs of 5dc524b, f62c010 and 1ce7c66), against 760 to 898 s with pyamg in the CI runs of 16f26e3 to 10516fc, and open space adds about 40 s to it. The unit tests grew by about 3 minutes, most of it the rank cases, which label `t04_00_s1` and the two crops on 1, 2 and 3 ranks (3 ranks share the 2 cores). The whole run stays within the 60 minutes that CI allows.
@@ -714,6 +716,52 @@ The 8-core build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. E
 | `wordline_driver` | ff | 1 | 103.9 | 8 x 7 |
 
 Refinement added points on both axes. The NAND at tt, for example, went from 8 to 15 slews, with 0.975, 1.15 and 1.325 ns added between 0.8 and 1.5 ns.
+
+## Kit calibration
+
+The kit calibration tells you how close this characterisation method comes to the kit's own tables. It characterises two of the kit's standard cells, `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__nand2_1`, at tt, ss and ff with the same code as the drivers (`characterise`, `Cell` and `Arc`, and `write_library`). Sign-off's reference check then compares the delays and slews with the kit's tables at the same corners.
+
+You build and judge it from the checkout:
+
+```
+signoff extract signoff/kit_calibration.toml        # build/extracted/CELL.spice
+farad-window characterise --set kit_calibration     # build/lib/kit_calibration_CORNER.lib
+signoff run signoff/kit_calibration.toml
+```
+
+`signoff extract` writes each cell's netlist from the kit's layout with wiring capacitance only (`parasitics = "c"`), and the step characterises exactly that netlist, which is the one sign-off simulates. The well pins VPB and VNB are tied to their rails and written as `nwell` and `pwell` pg_pins. The area is the cell's SIZE in the kit's LEF. When a netlist is missing, the step stops before any run and names the file and the command that writes it. The cells get no Verilog view.
+
+The kit's 7 by 7 grid is too coarse for sign-off's 5% bound between grid points, so the cells start from an index of their own, and the refinement rounds add points as they do for the drivers. The slews span the drivers' range from 10 ps, and the loads reach about fifty times each cell's input capacitance (4.7 fF for `inv_2` and 2.4 to 2.5 fF for `nand2_1` at tt).
+
+| cell | starting slews (ns) | starting loads (pF) |
+|---|---|---|
+| `sky130_fd_sc_hd__inv_2` | 0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1.0, 1.5 | 0.0005, 0.003, 0.008, 0.02, 0.04, 0.08, 0.15, 0.25 |
+| `sky130_fd_sc_hd__nand2_1` | 0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1.0, 1.5 | 0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.07, 0.12 |
+
+On 2 cores the build ran 11 ngspice processes in 156 s of wall time, and every index ended within 80% of the bound at each check point:
+
+| cell | corner | processes | ngspice time (s) | index (slews x loads) |
+|---|---|---|---|---|
+| `sky130_fd_sc_hd__inv_2` | tt | 2 | 40.0 | 12 x 11 |
+| `sky130_fd_sc_hd__inv_2` | ss | 2 | 35.7 | 10 x 11 |
+| `sky130_fd_sc_hd__inv_2` | ff | 2 | 50.5 | 13 x 13 |
+| `sky130_fd_sc_hd__nand2_1` | tt | 2 | 50.5 | 10 x 10 |
+| `sky130_fd_sc_hd__nand2_1` | ss | 1 | 29.0 | 8 x 8 |
+| `sky130_fd_sc_hd__nand2_1` | ff | 2 | 64.2 | 11 x 12 |
+
+The medians below are the figures `kit_median_error_CORNER_extracted_pct` of `report.json` from the run of 2026-12-22, `signoff run signoff/kit_calibration.toml` with the libraries of all three corners listed. Sign-off allows at most 10%.
+
+| corner | kit median error (%) | table entries | result |
+|---|---:|---:|---|
+| tt | 8.14 | 1328 | within the bound |
+| ss | 8.69 | 952 | within the bound |
+| ff | 20.28 | 1732 | past the bound, left out |
+
+At ff the rising output is the slow side. In that run's `models/reference.ff.csv`, the median `cell_rise` of each arc lies 20 to 21% and the median `rise_transition` about 24% above the kit's, while `fall_transition` lies 2 to 11% above. The method and the netlists are the same at every corner, so the gap most likely lies between the combined device models and the models that the kit's ff tables came from. It was not traced further, and it stands as measured. The ff library is left out of `signoff/kit_calibration.toml` and stands on `signoff/pending` as `kit_calibration:liberty:ff/present`, with its median and the run. It is still built and committed, and `[[rebuilt]]` compares it with each fresh build. With ff left out, the run of 2026-12-22 ended with `SIGNOFF OPEN kit_calibration (not signed off): 4 passed; open: liberty; not applicable: lock, spec, goals, faults`, and the only open item is liberty's `ff/present`.
+
+To read the medians of a report, and the pending row of each corner that sign-off failed, run `python -m farad_window.timing.calibration [REPORT]` (default `build/signoff/kit_calibration/report.json`). Run it on a report whose configuration still lists that corner's library. `tests/test_calibration.py` checks that every corner left out of the configuration stands on the pending list with its median, and no other.
+
+In CI the calibration stage took 158 s for the extraction and characterisation and 5 s for its sign-off on 2 cores, run alone on 2026-12-22, so it adds about 3 minutes to the run.
 
 ## Sign-off and the pending list
 
