@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from farad_window import FlowError
-from farad_window.timing.measure import crossing, edge, pin_capacitance
+from farad_window.timing.measure import SETTLED, crossing, edge, pin_capacitance, settle_time
 
 VDD = 1.8
 TAU = 50e-12
@@ -86,6 +86,18 @@ def test_settle_limit_edges(out_rising):
     with pytest.raises(FlowError, match="not settled"):
         edge(time, vin, vout, VDD, not out_rising, out_rising, -TAU, 0.99 * limit, "just short")
     print(f"measure: settle limit at {limit * 1e12:.1f} ps holds on both sides")
+
+
+@pytest.mark.parametrize("out_rising", [True, False], ids=["rise", "fall"])
+def test_settle_time_of_first_order_response(out_rising):
+    # The step comes one tau after the start, and the output is within 2% after 3.912 tau
+    time, vin, vout = step_response(out_rising, 12 * TAU)
+    settle = settle_time(time, vout, VDD, out_rising, -TAU, 12 * TAU, "first order")
+    print(f"measure: {'rise' if out_rising else 'fall'} settles {settle * 1e12:.3f} ps "
+          f"after the start")
+    assert settle == pytest.approx(TAU - math.log(SETTLED) * TAU, rel=1e-4)
+    with pytest.raises(FlowError, match="not settled"):
+        settle_time(time, vout, VDD, out_rising, -TAU, 3 * TAU, "first order")
 
 
 def pulse(peak):

@@ -50,6 +50,31 @@ def edge(time, vin, vout, vdd, in_rising, out_rising, start, stop, what):
     return t_out - t_in, t_second - t_first
 
 
+def settle_time(time, vout, vdd, rising, start, stop, what):
+    """Return how long after start the output comes within SETTLED of its rail for good."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size < 2:
+        raise FlowError(f"{what}: fewer than two samples between {start:.4g} s and {stop:.4g} s")
+    t = time[inside]
+    v = vout[inside]
+    rail = vdd if rising else 0.0
+    band = SETTLED * vdd
+    away = np.nonzero(np.abs(v - rail) > band)[0]
+    if away.size and away[-1] == v.size - 1:
+        raise FlowError(f"{what}: output at {v[-1]:.3f} V, not settled to {rail:.2f} V "
+                        f"by {stop:.4g} s")
+    if away.size == 0:
+        return 0.0
+
+    # Interpolate the entry into the band on the side the output came from
+    k = int(away[-1])
+    level = rail + band if v[k] > rail else rail - band
+    entry = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return float(entry - start)
+
+
 def charge(time, current, start, stop):
     """Integrate a source current over [start, stop], in coulombs."""
     time = np.asarray(time, dtype=float)
