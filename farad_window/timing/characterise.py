@@ -12,25 +12,24 @@ from .. import FlowError
 from ..kit import Kit
 from ..spice import read_subckts
 from .cells import CORNERS, Cell
-from .measure import edge, pin_capacitance
+from .measure import edge, pin_capacitance, settle_time
 from .ngspice import read_raw, run_deck
 from .tables import TARGET_SHARE, check_points, judge, refine, worst
+from .window import (EDGES, SETTLE_FILE, T0_S, SettleFit, Timing, probe_points, probe_timing,
+                     read_settle, write_settle)
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DECK = Path("decks/arc_sweep.sp")
-
-# Simulation window after each input edge: a fixed part, three ramps and a part
-# that grows with the load, long enough for the slowest cell to settle at ss.
-WINDOW_S = 1e-9
-WINDOW_PER_F = 25e3
-T0_S = 1e-10
+EDGE_TAGS = {"input_rise": "r", "input_fall": "f"}
+RAMPS = {"input_rise": "0 0 {t0} 0 {t0+tramp} {vdd}",
+         "input_fall": "0 {vdd} {t0} {vdd} {t0+tramp} 0"}
 
 
 @dataclass
 class Job:
     cell: Cell
     corner: str
-    folder: Path                                  # run folders go below it, one per round
+    folder: Path                                  # run folders go below it: probe, round1, ...
     slews: list
     loads: list
     results: dict = field(default_factory=dict)   # (slew ns, load pF) -> per arc measurements
@@ -38,71 +37,62 @@ class Job:
     misses: list = field(default_factory=list)
     processes: int = 0
     seconds: float = 0.0
+    fit: SettleFit | None = None                  # from the probe, before the first round
+    settled: float = 0.0                          # largest share of a window an output took
 
     @property
     def key(self):
         return f"{self.cell.name}/{self.corner}"
 
 
-def ramp_s(slew_ns):
-    """Full 0-to-vdd ramp time of a straight ramp whose 20-80% time is slew_ns."""
-    return slew_ns * 1e-9 / 0.6
-
-
-def timing(slew_ns, load_pf):
-    """Return t1, tstop and the largest time step for one point, in seconds."""
-    ramp = ramp_s(slew_ns)
-    window = WINDOW_S + 3 * ramp + WINDOW_PER_F * load_pf * 1e-12
-    t1 = T0_S + ramp + window
-    step = min(max(ramp / 10, 0.2e-12), 5e-12)
-    # Keep the stop time off a whole number of steps: ngspice 45 stopped with
-    # "timestep too small" at the last step of such a run (nand2, 1.5 ns, 0.5 fF).
-    tstop = t1 + ramp + window + 0.37 * step
-    return t1, tstop, step
-
-
 def dut_lines(cell: Cell, ports: list) -> str:
-    """One copy of the cell per arc, each driven by its own ramp source."""
+    """Two copies of the cell per arc, one for each input edge, each driven by its own ramp."""
     lines = []
     for k, arc in enumerate(cell.arcs):
-        nodes = []
-        for port in ports:
-            if port == arc.related:
-                nodes.append(f"in{k}")
-            elif port in cell.outputs:
-                nodes.append(f"out{k}")
-            elif port in arc.side:
-                nodes.append("vdd" if arc.side[port] == "vdd" else "0")
-            elif port == cell.power:
-                nodes.append("vdd")
-            elif port == cell.ground:
-                nodes.append("0")
-            else:
-                raise FlowError(f"{cell.name}: port {port} has no connection in arc {k}")
-        lines += [f"* arc {k}: {arc.related} -> {arc.pin}",
-                  f"Vin{k} in{k} 0 pwl(0 0 {{t0}} 0 {{t0+tramp}} {{vdd}} {{t1}} {{vdd}} "
-                  f"{{t1+tramp}} 0)",
-                  f"X{k} {' '.join(nodes)} {cell.name}",
-                  f"C{k} out{k} 0 {{cload}}"]
+        for edge_name, tag in EDGE_TAGS.items():
+            nodes = []
+            for port in ports:
+                if port == arc.related:
+                    nodes.append(f"in{k}{tag}")
+                elif port in cell.outputs:
+                    nodes.append(f"out{k}{tag}")
+                elif port in arc.side:
+                    nodes.append("vdd" if arc.side[port] == "vdd" else "0")
+                elif port == cell.power:
+                    nodes.append("vdd")
+                elif port == cell.ground:
+                    nodes.append("0")
+                else:
+                    raise FlowError(f"{cell.name}: port {port} has no connection in arc {k}")
+            lines += [f"* arc {k}: {arc.related} -> {arc.pin}, {edge_name.replace('_', ' ')}",
+                      f"Vin{k}{tag} in{k}{tag} 0 pwl({RAMPS[edge_name]})",
+                      f"X{k}{tag} {' '.join(nodes)} {cell.name}",
+                      f"C{k}{tag} out{k}{tag} 0 {{cload}}"]
     return "\n".join(lines)
 
 
-def point_lines(points, vectors) -> str:
+def point_lines(points, plans, vectors) -> str:
     lines = []
-    for number, (slew, load) in enumerate(points):
-        t1, tstop, step = timing(slew, load)
+    for number, ((slew, load), plan) in enumerate(zip(points, plans)):
         lines += [f"* point {number}: slew {slew} ns, load {load} pF",
-                  f"alterparam tramp={ramp_s(slew):.6e}",
+                  f"alterparam tramp={plan.ramp:.6e}",
                   f"alterparam t0={T0_S:.6e}",
-                  f"alterparam t1={t1:.6e}",
                   f"alterparam cload={load * 1e-12:.6e}",
                   "reset",
-                  f"tran {step:.4e} {tstop:.6e} 0 {step:.4e}",
+                  f"tran {plan.step:.4e} {plan.tstop:.6e} 0 {plan.longest:.4e}",
                   f"write p{number:04d}.raw {' '.join(vectors)}"]
     return "\n".join(lines)
 
 
-def write_deck(kit: Kit, job: Job, netlist: Path, points, folder: Path) -> Path:
+def wave_names(cell: Cell):
+    names = []
+    for k in range(len(cell.arcs)):
+        for tag in EDGE_TAGS.values():
+            names += [f"v(in{k}{tag})", f"v(out{k}{tag})", f"i(vin{k}{tag})"]
+    return names
+
+
+def write_deck(kit: Kit, job: Job, netlist: Path, points, plans, folder: Path) -> Path:
     """Write the sweep deck for one cell and corner into its run folder."""
     if not DECK.is_file():
         raise FlowError(f"deck template {DECK} not found; run from the farad-window checkout")
@@ -112,14 +102,11 @@ def write_deck(kit: Kit, job: Job, netlist: Path, points, folder: Path) -> Path:
     if job.cell.name.lower() not in subckts:
         raise FlowError(f"{netlist} has no subcircuit {job.cell.name}")
     ports = subckts[job.cell.name.lower()].ports
-    vectors = []
-    for k in range(len(job.cell.arcs)):
-        vectors += [f"v(in{k})", f"v(out{k})", f"i(vin{k})"]
     corner = CORNERS[job.corner]
     text = string.Template(DECK.read_text()).substitute(
         cell=job.cell.name, corner=job.corner, models=kit.models, process=corner["process"],
         netlist=netlist.resolve(), temp=corner["temp"], vdd=corner["vdd"],
-        duts=dut_lines(job.cell, ports), points=point_lines(points, vectors))
+        duts=dut_lines(job.cell, ports), points=point_lines(points, plans, wave_names(job.cell)))
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -128,31 +115,45 @@ def write_deck(kit: Kit, job: Job, netlist: Path, points, folder: Path) -> Path:
     return deck
 
 
-def measure_point(job: Job, raw: Path, slew, load, what):
-    """Measure every arc of one point from its raw file."""
+def measure_edges(job: Job, waves, k, tstop, label):
+    """Measure both copies of arc k: delay, transition, pin capacitance and settle time."""
     vdd = CORNERS[job.corner]["vdd"]
-    t1, tstop, _ = timing(slew, load)
-    names = []
-    for k in range(len(job.cell.arcs)):
-        names += [f"v(in{k})", f"v(out{k})", f"i(vin{k})"]
-    waves = read_raw(raw, names)
+    positive = job.cell.arcs[k].sense == "positive_unate"
     time_s = waves["time"]
+    measured = {}
+    for edge_name, tag in EDGE_TAGS.items():
+        in_rising = edge_name == "input_rise"
+        out_rising = in_rising == positive
+        vin, vout = waves[f"v(in{k}{tag})"], waves[f"v(out{k}{tag})"]
+        current = waves[f"i(vin{k}{tag})"]
+        described = f"{label}, input {'rising' if in_rising else 'falling'}"
+        delay, transition = edge(time_s, vin, vout, vdd, in_rising, out_rising, T0_S, tstop,
+                                 described)
+        measured[edge_name] = {
+            "delay": delay, "transition": transition,
+            "cap": pin_capacitance(time_s, current, vdd, in_rising, T0_S, tstop, described),
+            "settle": settle_time(time_s, vout, vdd, out_rising, T0_S, tstop, described)}
+    return measured
+
+
+def measure_point(job: Job, raw: Path, plan: Timing, what):
+    """Measure every arc of one point from its raw file, and the share of the window that
+    its slowest output took to settle."""
+    waves = read_raw(raw, wave_names(job.cell))
+    window = plan.tstop - T0_S
     arcs = []
+    share = 0.0
     for k, arc in enumerate(job.cell.arcs):
-        vin, vout, current = waves[f"v(in{k})"], waves[f"v(out{k})"], waves[f"i(vin{k})"]
-        positive = arc.sense == "positive_unate"
-        label = f"{what}, arc {arc.related}->{arc.pin}"
-        up = edge(time_s, vin, vout, vdd, True, positive, T0_S, t1, label + ", input rising")
-        down = edge(time_s, vin, vout, vdd, False, not positive, t1, tstop,
-                    label + ", input falling")
-        rise, fall = (up, down) if positive else (down, up)
+        measured = measure_edges(job, waves, k, plan.tstop, f"{what}, arc {arc.related}->{arc.pin}")
+        up, down = measured["input_rise"], measured["input_fall"]
+        rise, fall = (up, down) if arc.sense == "positive_unate" else (down, up)
         arcs.append({
-            "cell_rise": rise[0], "rise_transition": rise[1],
-            "cell_fall": fall[0], "fall_transition": fall[1],
-            "cap_rise": pin_capacitance(time_s, current, vdd, True, T0_S, t1, label),
-            "cap_fall": pin_capacitance(time_s, current, vdd, False, t1, tstop, label),
+            "cell_rise": rise["delay"], "rise_transition": rise["transition"],
+            "cell_fall": fall["delay"], "fall_transition": fall["transition"],
+            "cap_rise": up["cap"], "cap_fall": down["cap"],
         })
-    return arcs
+        share = max(share, up["settle"] / window, down["settle"] / window)
+    return arcs, share
 
 
 def wanted_points(job: Job):
@@ -161,23 +162,76 @@ def wanted_points(job: Job):
     return [point for point in dict.fromkeys(grid + checks) if point not in job.results]
 
 
-def simulate(kit: Kit, job: Job, netlists: Path, round_number: int):
-    """Run one ngspice process over every point the job still lacks."""
-    points = wanted_points(job)
-    if not points:
-        return
-    netlist = netlists / f"{job.cell.name}.sp"
-    deck = write_deck(kit, job, netlist, points, job.folder / f"round{round_number}")
-    print(f"characterise: {job.key} round {round_number}: {len(points)} points "
-          f"in {deck.parent}", flush=True)
+def measure_settle(job: Job, folder: Path, points, plans):
+    """Return the settle time of every arc and edge at the probe's points, from the edge's start."""
+    settle = {}
+    for number, ((slew, load), plan) in enumerate(zip(points, plans)):
+        what = f"{folder / 'sweep.sp'} point {number} (slew {slew} ns, load {load} pF)"
+        waves = read_raw(folder / f"p{number:04d}.raw", wave_names(job.cell))
+        for k, arc in enumerate(job.cell.arcs):
+            measured = measure_edges(job, waves, k, plan.tstop,
+                                     f"{what}, arc {arc.related}->{arc.pin}")
+            for edge_name in EDGES:
+                settle[(edge_name, k, slew, load)] = measured[edge_name]["settle"]
+    return settle
+
+
+def probe(kit: Kit, job: Job, netlists: Path) -> SettleFit:
+    """Measure when the output settles at a few points, and return the job's settle fit."""
+    points = probe_points(job.slews, job.loads)
+    plans = [probe_timing(slew, load) for slew, load in points]
+    folder = job.folder / "probe"
+    deck = write_deck(kit, job, netlists / f"{job.cell.name}.sp", points, plans, folder)
+    print(f"characterise: {job.key} probe: {len(points)} points in {folder}", flush=True)
     took = run_deck(deck, kit.spinit)
     job.processes += 1
     job.seconds += took
-    for number, (slew, load) in enumerate(points):
+    settle = measure_settle(job, folder, points, plans)
+
+    # Write the settle table and go on from what was written
+    slews = sorted({slew for slew, _ in points})
+    loads = sorted({load for _, load in points})
+    times = {name: [[[settle[(name, k, s, l)] for l in loads] for s in slews]
+                    for k in range(len(job.cell.arcs))] for name in EDGES}
+    path = folder / SETTLE_FILE
+    write_settle(path, job.cell, job.corner, slews, loads, times)
+    fit = read_settle(path, job.cell, job.corner)
+    name, k, slew, load = max(settle, key=settle.get)
+    arc = job.cell.arcs[k]
+    print(f"characterise: {job.key} probe done in {took:.1f} s; longest settle "
+          f"{settle[(name, k, slew, load)] * 1e12:.0f} ps ({arc.related}->{arc.pin}, "
+          f"{name.replace('_', ' ')}, slew {slew} ns, load {load} pF)", flush=True)
+    return fit
+
+
+def run_points(kit: Kit, job: Job, netlists: Path, points, plans, folder: Path) -> float:
+    """Run one ngspice process over points with their timings, and measure them."""
+    deck = write_deck(kit, job, netlists / f"{job.cell.name}.sp", points, plans, folder)
+    took = run_deck(deck, kit.spinit)
+    job.processes += 1
+    job.seconds += took
+    for number, ((slew, load), plan) in enumerate(zip(points, plans)):
         what = f"{deck} point {number} (slew {slew} ns, load {load} pF)"
-        job.results[(slew, load)] = measure_point(job, deck.parent / f"p{number:04d}.raw",
-                                                  slew, load, what)
-    print(f"characterise: {job.key} round {round_number} done in {took:.1f} s", flush=True)
+        arcs, share = measure_point(job, folder / f"p{number:04d}.raw", plan, what)
+        job.results[(slew, load)] = arcs
+        job.settled = max(job.settled, share)
+    return took
+
+
+def simulate(kit: Kit, job: Job, netlists: Path, round_number: int):
+    """Run one ngspice process over every point the job still lacks, after the probe."""
+    points = wanted_points(job)
+    if not points:
+        return
+    if job.fit is None:
+        job.fit = probe(kit, job, netlists)
+    folder = job.folder / f"round{round_number}"
+    print(f"characterise: {job.key} round {round_number}: {len(points)} points "
+          f"in {folder}", flush=True)
+    plans = [job.fit.timing(slew, load) for slew, load in points]
+    took = run_points(kit, job, netlists, points, plans, folder)
+    print(f"characterise: {job.key} round {round_number} done in {took:.1f} s; outputs settled "
+          f"within {job.settled:.0%} of their windows", flush=True)
 
 
 def judge_job(job: Job):
@@ -239,7 +293,8 @@ def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: 
     print("characterise: ngspice processes and wall time per cell and corner", flush=True)
     for job in todo:
         print(f"  {job.key:32s} {job.processes} processes  {job.seconds:7.1f} s  "
-              f"index {len(job.slews)}x{len(job.loads)}", flush=True)
+              f"index {len(job.slews)}x{len(job.loads)}  settled within {job.settled:.0%} "
+              f"of the windows", flush=True)
     print(f"characterise: {sum(job.processes for job in todo)} processes, "
           f"{time.monotonic() - start:.1f} s wall", flush=True)
 
