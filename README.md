@@ -657,7 +657,7 @@ Magic's area coefficients read 0.9 to 9.7% low, most for met2 over met1 and met4
 
 ## Characterisation
 
-One ngspice process serves one cell at one corner, single-threaded in its own folder, because loading the combined models takes about 10 s. Each arc gets its own copy of the cell in the deck, with its input driven by a straight ramp (20 to 80% of the swing in 0.6 of the ramp) and every other input held at vdd. The control loop changes the ramp and the load with `alterparam`, runs the transient and writes one raw file per point. NumPy then measures the 50% delay, the 20 to 80% output transition, and the input's charge over swing on each edge. A failed run, a measurement with no crossing, or an output that has not settled to its rail stops the step with the deck, the point and the log named.
+One ngspice process serves one cell at one corner, single-threaded in its own folder, because loading the combined models takes about 4.5 s. Each arc gets two copies of the cell in the deck, one whose input rises and one whose input falls. Each input leaves its DC state along a straight ramp (20 to 80% of the swing in 0.6 of the ramp), and every other input is held at vdd. The control loop changes the ramp and the load with `alterparam`, runs the transient and writes one raw file per point. NumPy then measures the 50% delay, the 20 to 80% output transition, and the input's charge over swing on each edge. A failed run, a measurement with no crossing, or an output that has not settled to its rail stops the step with the deck, the point and the log named.
 
 The index is chosen from the error between grid points. Besides the grid, each run simulates the middle of every slew interval, every load interval and every cell of the table, and compares the bilinear interpolation of the table with the simulation. Where a point lies beyond 80% of the bound (5% or 2 ps, the larger), the step adds the midpoint to that index and simulates the new points in a further process, for at most four rounds. A cell that still misses at a corner is left out of that library, and the step prints the row for `signoff/pending` with its measured error.
 
@@ -668,6 +668,29 @@ The index is chosen from the error between grid points. Besides the grid, each r
 | `rise_capacitance`, `fall_capacitance` | charge over swing of the input's source, mean over the grid; `capacitance` is their mean |
 | `area` | the prBoundary box (235/4) of the cell in the macro GDS |
 | `max_capacitance` | the largest load of the index |
+
+### Simulation window
+
+Each cell settles at its own pace, so the step sizes every point's run from the cell itself. Before the first round, a probe process simulates the lightest and the heaviest load of the index at four of its slews (the first, the last and two between them) in a long window of 2 ns, three ramps and 200 ps per fF. It measures how long after the edge starts each output takes to come within 2% of its rail for good, and writes these settle times to `probe/settle.json` in the run folder of the cell and corner. The rounds read them from there, and a missing or damaged file stops the step with the file named.
+
+A point's window is 1.5 times its settle time, or 1.5 times its ramp where that is longer. The settle time is read linearly in slew and load between the probe's points and taken over both edges and all arcs. The time step stays within a tenth of the ramp (0.2 to 5 ps) over the whole window, which now ends soon after the outputs settle. Because each edge starts from its DC state, no edge depends on how far the one before it had settled, which matters for `wordline_driver`, whose internal node settles after its output. If a window is still too short, the settle check stops the step as before. Each round prints the largest share of its window that an output needed, and you should expect about two thirds. In the run below it stayed between 68 and 73%.
+
+The table compares the sized windows with the fixed windows of commit cada7cb, which gave each edge 1 ns, three ramps and 25 ps per fF in one copy per arc. Both ran back to back on 2026-12-22 on the same two cores of this machine, each with `taskset -c 4,5 farad-window characterise --netlists NETLISTS --jobs 2`, where NETLISTS held the schematic netlists that `farad-window netlists` wrote.
+
+| cell and corner | fixed windows, ngspice time (s) | sized windows, ngspice time (s) |
+|---|---:|---:|
+| `pinv_dec_0` tt | 46.2 | 34.6 |
+| `openram_dp_nand2_dec` tt | 67.1 | 51.9 |
+| `wordline_driver` tt | 43.5 | 25.5 |
+| `pinv_dec_0` ss | 38.7 | 26.6 |
+| `openram_dp_nand2_dec` ss | 49.3 | 43.1 |
+| `wordline_driver` ss | 50.5 | 31.7 |
+| `pinv_dec_0` ff | 37.0 | 26.8 |
+| `openram_dp_nand2_dec` ff | 68.4 | 53.1 |
+| `wordline_driver` ff | 46.2 | 26.5 |
+| all nine | 446.9 | 319.9 |
+
+Over all rounds, the sized windows need 1.5 million time points against 10.8 million. Most of the remaining time is fixed. Each process loads the models in about 4.5 s, and the probe adds one process to each cell and corner. Each point reloads the circuit in about 14 ms. At all 6704 grid values that the two runs share, the delays and transitions agree within 0.5% or 0.5 ps. The largest difference is −0.38 ps (−1.95%), on the rise transition of `pinv_dec_0` at tt, slew 0.05 ns and load 0.00525 pF.
 
 The Verilog views carry the function and a `specify` block whose delays are the tt library's `cell_rise` and `cell_fall` at the middle entry of each index; each file's header names the entry. No leakage or internal power is written yet.
 
