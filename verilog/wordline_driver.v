@@ -10,8 +10,8 @@ module wordline_driver (A, B, Z);
   output Z;
   assign Z = (A & B);
   specify
-    (A => Z) = (0.2716, 0.2309);
-    (B => Z) = (0.2645, 0.2377);
+    (A => Z) = (0.2912, 0.2460);
+    (B => Z) = (0.2851, 0.2535);
   endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 # farad-window
 
-farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists from the kit and as NLDM Liberty and Verilog characterised in ngspice at three corners. At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic, and the default study's answer over the macro's four regions (see Magic on the macro). Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
+farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists extracted from the macro's layout and matched with its schematic, and as NLDM Liberty and Verilog characterised in ngspice at three corners, with the method checked against the kit's own tables on two of its standard cells (see Kit calibration). At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic, and the default study's answer over the macro's four regions (see Magic on the macro). Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
 
 ## What you need
 
@@ -10,7 +10,8 @@ farad-window tells you how far Magic's capacitance extraction can be trusted on 
 | Yosys | the mapping test, and sign-off's Liberty read | 0.69 |
 | OpenSTA (`sta`) | sign-off's Liberty read | 3.1.0 |
 | KLayout (Python module `klayout`) | cell areas, the macro's connectivity and the window cut | 0.30 |
-| Magic | window extraction, and net extraction in a later step | 8.3.629 |
+| Magic | window extraction, the drivers' netlists from their layout, and net extraction in a later step | 8.3.629 |
+| netgen | the drivers' extracted netlists against their schematic | 1.5.321 |
 | PETSc with hypre, through petsc4py | the field solver's conjugate gradients and BoomerAMG | PETSc 3.22.5, hypre 2.32.0, petsc4py 3.22.4 (Debian 13) |
 | Open MPI (`mpirun`), through mpi4py | the field solver's ranks | 5.0.7, mpi4py 4.0.3 (Debian 13) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off | 1.6c |
@@ -682,6 +683,8 @@ The index is chosen from the error between grid points. Besides the grid, each r
 | `area` | the prBoundary box (235/4) of the cell in the macro GDS |
 | `max_capacitance` | the largest load of the index |
 
+The Verilog views carry the function and a `specify` block whose delays are the tt library's `cell_rise` and `cell_fall` at the middle entry of each index; each file's header names the entry. No leakage or internal power is written yet.
+
 ### Simulation window
 
 Each cell settles at its own pace, so the step sizes every point's run from the cell itself. Before the first round, a probe process simulates the lightest and the heaviest load of the index at four of its slews (the first, the last and two between them) in a long window of 2 ns, three ramps and 200 ps per fF. It measures how long after the edge starts each output takes to come within 2% of its rail for good, and writes these settle times to `probe/settle.json` in the run folder of the cell and corner. The rounds read them from there, and a missing or damaged file stops the step with the file named.
@@ -705,7 +708,41 @@ The table compares the sized windows with the fixed windows of commit cada7cb, w
 
 Over all rounds, the sized windows need 1.5 million time points against 10.8 million. Most of the remaining time is fixed. Each process loads the models in about 4.5 s, and the probe adds one process to each cell and corner. Each point reloads the circuit in about 14 ms. At all 6704 grid values that the two runs share, the delays and transitions agree within 0.5% or 0.5 ps. The largest difference is −0.38 ps (−1.95%), on the rise transition of `pinv_dec_0` at tt, slew 0.05 ns and load 0.00525 pF.
 
-The Verilog views carry the function and a `specify` block whose delays are the tt library's `cell_rise` and `cell_fall` at the middle entry of each index; each file's header names the entry. No leakage or internal power is written yet.
+### Schematic against extracted netlists
+
+The drivers are characterised from their extracted netlists. `scripts/netlist_change.py` compares the libraries of both netlists at an input slew of 0.1 ns, on the arc from A, at three loads: the lightest of the index, the load the cell drives in the macro, and the heaviest. A word line is taken as 0.1391 pF (107.1 fF of wire from Magic's capacitance-only extraction and 64 bit-cell pins of 0.5 fF, design review S3), and the NAND's load is the input capacitance of `pinv_dec_0` in the same library. The schematic side was built with `farad-window netlists --schematic` and `characterise` into a folder of its own, the extracted side by `farad-window netlists` and `characterise`, both with the code of this release on 2026-12-22:
+
+| cell | corner | load (pF) | delay rise, schematic / extracted (ps) | change | delay fall (ps) | change | slew rise (ps) | change | slew fall (ps) | change |
+|---|---|---|---|---|---|---|---|---|---|---|
+| openram_dp_nand2_dec (A) | tt | lightest 0.0005 | 34.1 / 50.0 | +46.7% | 29.5 / 44.8 | +51.8% | 27.9 / 38.8 | +39.0% | 21.9 / 31.9 | +45.9% |
+| openram_dp_nand2_dec (A) | tt | pinv_dec_0 input 0.0191 | 142.6 / 150.1 | +5.2% | 132.5 / 139.7 | +5.4% | 145.1 / 155.4 | +7.1% | 122.7 / 131.3 | +7.0% |
+| openram_dp_nand2_dec (A) | tt | heaviest 0.1 | 539.6 / 547.1 | +1.4% | 502.4 / 509.6 | +1.4% | 731.6 / 742.1 | +1.4% | 614.0 / 622.9 | +1.4% |
+| pinv_dec_0 (A) | tt | lightest 0.0005 | 30.1 / 41.1 | +36.9% | 6.4 / 13.7 | +113.2% | 20.1 / 28.2 | +40.1% | 12.6 / 17.0 | +34.8% |
+| pinv_dec_0 (A) | tt | word line 0.1391 | 153.8 / 157.9 | +2.7% | 76.3 / 77.9 | +2.1% | 157.5 / 163.1 | +3.5% | 59.1 / 60.4 | +2.3% |
+| pinv_dec_0 (A) | tt | heaviest 0.5 | 424.8 / 429.0 | +1.0% | 173.6 / 175.0 | +0.8% | 552.1 / 557.8 | +1.0% | 176.3 / 178.1 | +1.0% |
+| wordline_driver (A) | tt | lightest 0.0005 | 155.4 / 178.6 | +14.9% | 139.9 / 157.5 | +12.6% | 25.3 / 35.2 | +39.2% | 21.6 / 27.3 | +26.7% |
+| wordline_driver (A) | tt | word line 0.1391 | 291.2 / 311.3 | +6.9% | 218.9 / 234.8 | +7.3% | 170.4 / 178.1 | +4.5% | 77.5 / 82.6 | +6.6% |
+| wordline_driver (A) | tt | heaviest 0.5 | 563.9 / 584.4 | +3.6% | 328.5 / 346.7 | +5.5% | 558.6 / 564.8 | +1.1% | 193.4 / 198.2 | +2.5% |
+| openram_dp_nand2_dec (A) | ss | lightest 0.0005 | 42.1 / 61.6 | +46.1% | 47.9 / 68.1 | +42.1% | 31.6 / 43.6 | +37.8% | 27.1 / 40.5 | +49.6% |
+| openram_dp_nand2_dec (A) | ss | pinv_dec_0 input 0.0187 | 171.1 / 181.5 | +6.1% | 196.5 / 209.3 | +6.5% | 181.0 / 195.3 | +7.9% | 197.7 / 213.5 | +8.0% |
+| openram_dp_nand2_dec (A) | ss | heaviest 0.1 | 680.8 / 691.2 | +1.5% | 809.2 / 821.9 | +1.6% | 931.4 / 945.8 | +1.5% | 1013.9 / 1029.7 | +1.6% |
+| pinv_dec_0 (A) | ss | lightest 0.0005 | 37.3 / 51.6 | +38.3% | 17.5 / 26.8 | +53.2% | 23.0 / 32.3 | +40.3% | 13.6 / 19.3 | +42.1% |
+| pinv_dec_0 (A) | ss | word line 0.1391 | 189.2 / 195.3 | +3.2% | 96.7 / 98.8 | +2.2% | 201.4 / 209.6 | +4.1% | 72.6 / 75.3 | +3.7% |
+| pinv_dec_0 (A) | ss | heaviest 0.5 | 538.1 / 544.2 | +1.1% | 227.9 / 230.2 | +1.0% | 705.2 / 713.4 | +1.2% | 241.4 / 244.2 | +1.2% |
+| wordline_driver (A) | ss | lightest 0.0005 | 227.7 / 267.4 | +17.4% | 178.8 / 205.2 | +14.8% | 38.5 / 54.9 | +42.6% | 27.0 / 35.7 | +32.1% |
+| wordline_driver (A) | ss | word line 0.1391 | 418.7 / 452.9 | +8.2% | 284.0 / 307.4 | +8.2% | 227.1 / 239.3 | +5.4% | 103.3 / 110.5 | +7.0% |
+| wordline_driver (A) | ss | heaviest 0.5 | 772.2 / 807.7 | +4.6% | 431.5 / 458.0 | +6.1% | 718.1 / 727.7 | +1.3% | 263.5 / 270.2 | +2.5% |
+| openram_dp_nand2_dec (A) | ff | lightest 0.0005 | 29.1 / 42.4 | +45.7% | 15.9 / 27.5 | +73.6% | 25.5 / 35.7 | +39.7% | 18.8 / 26.4 | +40.4% |
+| openram_dp_nand2_dec (A) | ff | pinv_dec_0 input 0.0194 | 130.3 / 136.5 | +4.7% | 97.4 / 101.7 | +4.5% | 132.4 / 140.8 | +6.3% | 86.8 / 91.6 | +5.5% |
+| openram_dp_nand2_dec (A) | ff | heaviest 0.1 | 487.4 / 493.6 | +1.3% | 343.8 / 348.3 | +1.3% | 655.3 / 663.9 | +1.3% | 409.0 / 414.4 | +1.3% |
+| pinv_dec_0 (A) | ff | lightest 0.0005 | 25.5 / 33.4 | +30.9% | -4.0 / 1.0 | -124.3% | 17.3 / 24.0 | +38.2% | 11.7 / 14.8 | +26.6% |
+| pinv_dec_0 (A) | ff | word line 0.1391 | 129.5 / 132.4 | +2.3% | 54.7 / 56.0 | +2.3% | 130.3 / 134.1 | +3.0% | 51.1 / 51.8 | +1.5% |
+| pinv_dec_0 (A) | ff | heaviest 0.5 | 349.4 / 352.4 | +0.8% | 126.6 / 127.5 | +0.7% | 454.2 / 458.3 | +0.9% | 125.3 / 126.4 | +0.8% |
+| wordline_driver (A) | ff | lightest 0.0005 | 115.0 / 129.5 | +12.6% | 118.3 / 130.6 | +10.5% | 17.6 / 24.3 | +38.3% | 19.6 / 23.3 | +19.2% |
+| wordline_driver (A) | ff | word line 0.1391 | 218.0 / 230.8 | +5.8% | 178.4 / 190.0 | +6.5% | 136.3 / 141.5 | +3.8% | 61.6 / 65.5 | +6.4% |
+| wordline_driver (A) | ff | heaviest 0.5 | 438.9 / 451.8 | +2.9% | 259.5 / 273.1 | +5.3% | 457.6 / 462.0 | +0.9% | 141.2 / 145.2 | +2.8% |
+
+The drains' junctions and the wiring slow every light load by 30 to 50% (the inverter's fall at ff moves from −4.0 to 1.0 ps, where a share means little). At a word line's load the complete driver is 6 to 8% slower in delay and 4 to 7% in slew, and at the heaviest load 1 to 6%.
 
 ## Results
 
