@@ -746,48 +746,48 @@ The drains' junctions and the wiring slow every light load by 30 to 50% (the inv
 
 ## Results
 
-These figures come from the sign-off of the CI run of commit 1ce7c66 on a clean clone, pinned to 2 cores.
+These figures come from the sign-off of the CI run of commit ef07315 on a clean clone, pinned to 2 cores.
 
 | check | result |
 |---|---|
 | liberty (OpenSTA and Yosys read, views agree) | pass, 42 items |
-| logic (transistors against Verilog and Liberty) | pass, 18 items |
-| arcs (delay, slew and pin capacitance against fresh ngspice runs, on and between grid points) | pass, 147 items |
-| reference (kit median) | not applicable: the kit ships no table for these cells at any corner |
-| rebuilt (committed `lib/` and `verilog/` against the build) | pass |
-| faults (eight patches planted in a copy) | pass: `leaf_port_order` caught by logic on `wordline_driver`; `coupling_into_ground_twice`, `permittivity_doubled`, `lateral_coefficient_doubled`, `extrapolation_levels_swapped`, `snapped_shapes_left_touching`, `ghost_plane_dropped` and `walls_at_window_margin` caught by `test_two_plates`, `test_plate_over_substrate`, `test_lateral_plates_along_x`, `test_wire_pair_label_within_half_a_percent`, `test_far_shape_that_would_touch_another_conductor_keeps_its_edges`, `test_same_labels_on_one_two_and_three_ranks[array]` and `test_wire_pair_label_within_half_a_percent` again |
+| logic (extracted transistors against Verilog and Liberty) | pass, 18 items |
+| arcs (delay, slew and pin capacitance against fresh ngspice runs of the extracted netlists, on and between grid points) | pass, 141 items |
+| reference (kit median) | not applicable: the kit ships no table for these cells at any corner; the method is judged on the kit's own cells instead (see Kit calibration: tt 8.14%, ss 8.69%, ff 20.28% and left out) |
+| rebuilt (committed `lib/` and `verilog/` against the build) | pass, 6 items |
+| faults (nine patches planted in a copy) | pass: `leaf_port_order` caught by netgen in `farad-window netlists --cell wordline_driver`; `magic_port_order` caught by `test_extracted_netlists_keep_the_schematic_port_order_and_match`, since sign-off's logic check binds pins by name and does not see it (`farad-window:fault:magic_port_order` on the pending list); `coupling_into_ground_twice`, `permittivity_doubled`, `lateral_coefficient_doubled`, `extrapolation_levels_swapped`, `snapped_shapes_left_touching`, `ghost_plane_dropped` and `walls_at_window_margin` caught by `test_two_plates`, `test_plate_over_substrate`, `test_lateral_plates_along_x`, `test_wire_pair_label_within_half_a_percent`, `test_far_shape_that_would_touch_another_conductor_keeps_its_edges`, `test_same_labels_on_one_two_and_three_ranks[array]` and `test_wire_pair_label_within_half_a_percent` again |
 | mapping (Yosys maps a 2-to-4 predecode to each library) | project test, pass; ABC's classic `map` is used because its default `&nf` mapper crashed on these libraries, which have no buffer cell |
 
-`.ci/run` on a clean clone of commit 1ce7c66, pinned to 2 cores with an empty `HOME`, took 1007 s and printed the time of each stage. The budget is the architecture's; stages that are not built yet have no time.
+`.ci/run` on a clean clone of commit ef07315, pinned to 2 cores with an empty `HOME`, took 1196 s and printed the time of each stage. The budget is the architecture's; stages that are not built yet have no time.
 
 | stage | work | budget on 2 cores | measured on 2 cores |
 |---|---|---|---|
-| set-up and unit tests | venv, pip install, 496 tests with the closed-form, lateral, wire-pair, crop, rank and open-space cases | 5 min and 5 min | 476 s |
-| windows | plan, cut and Magic extraction of 3 small windows, their labels from G and G/2 in open space, and compare | 12 min | 181 s |
+| set-up and unit tests | venv, pip install, 569 tests and 2 listed misses, with the closed-form, lateral, wire-pair, crop, rank, open-space, extraction and window cases | 5 min and 5 min | 577 s |
+| windows | plan, cut and Magic extraction of 3 small windows, their labels from G and G/2 in open space, and compare | 12 min | 185 s |
 | nets | 1 word line and 1 bit line, extraction, reduction, SPEF | 8 min | not built |
-| cells | netlists and characterisation of the three drivers at three corners | 10 min | 257 s |
+| cells | Magic extraction and netgen match of the three drivers, their characterisation at three corners | 10 min | 180 s |
 | benches and paths | reduced-model benches and timed paths (the Yosys map runs among the unit tests) | 5 min | not built |
-| sign-off | `signoff run signoff/sram.toml` with its eight faults | 5 min | 93 s |
-| calibration | extraction and characterisation of the two kit cells at three corners, and `signoff run signoff/kit_calibration.toml` | none set | 163 s, the stage alone (run of 2026-12-22) |
-| total | | 50 min | 1007 s |
+| sign-off | `signoff run signoff/sram.toml` with its nine faults | 5 min | 112 s |
+| calibration | `signoff extract` and characterisation of the two kit cells at three corners, and `signoff run signoff/kit_calibration.toml` | none set | 142 s |
+| total | | 50 min | 1196 s |
 
-With PETSc and hypre the windows stage takes 156 to 181 s (CI runs of 5dc524b, f62c010 and 1ce7c66), against 760 to 898 s with pyamg in the CI runs of 16f26e3 to 10516fc, and open space adds about 40 s to it. The unit tests grew by about 3 minutes, most of it the rank cases, which label `t04_00_s1` and the two crops on 1, 2 and 3 ranks (3 ranks share the 2 cores). The whole run stays within the 60 minutes that CI allows.
+The unit tests took about 100 s more than in the run of 1ce7c66 (476 s), most of it the extraction tests, which run Magic and netgen, and the characterisation tests with their settle probe. The cells stage fell from 257 to 180 s with the sized windows, although the netlists now carry their junctions and wiring. The whole run stays within the 60 minutes that CI allows.
 
-The 8-core build ran 19 ngspice processes, 8 at a time, in 230 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
+The 8-core build of commit ef07315 (`farad-window netlists` and `farad-window characterise --jobs 8`, run of 2026-12-22) ran 24 ngspice processes, a settle probe and one to two rounds for each cell and corner, in 65.9 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
 
 | cell | corner | processes | ngspice time (s) | index (slews x loads) |
 |---|---|---|---|---|
-| `pinv_dec_0` | tt | 3 | 108.4 | 13 x 13 |
-| `pinv_dec_0` | ss | 2 | 80.4 | 13 x 11 |
-| `pinv_dec_0` | ff | 2 | 78.4 | 12 x 11 |
-| `openram_dp_nand2_dec` | tt | 3 | 147.9 | 15 x 10 |
-| `openram_dp_nand2_dec` | ss | 2 | 114.0 | 14 x 9 |
-| `openram_dp_nand2_dec` | ff | 3 | 148.6 | 15 x 11 |
-| `wordline_driver` | tt | 1 | 104.2 | 8 x 7 |
-| `wordline_driver` | ss | 2 | 115.0 | 9 x 7 |
-| `wordline_driver` | ff | 1 | 103.9 | 8 x 7 |
+| `pinv_dec_0` | tt | 3 | 26.8 | 11 x 12 |
+| `pinv_dec_0` | ss | 3 | 24.4 | 11 x 10 |
+| `pinv_dec_0` | ff | 3 | 25.9 | 12 x 11 |
+| `openram_dp_nand2_dec` | tt | 3 | 34.8 | 10 x 8 |
+| `openram_dp_nand2_dec` | ss | 3 | 36.5 | 10 x 8 |
+| `openram_dp_nand2_dec` | ff | 3 | 40.2 | 12 x 9 |
+| `wordline_driver` | tt | 2 | 28.0 | 8 x 7 |
+| `wordline_driver` | ss | 2 | 30.7 | 8 x 7 |
+| `wordline_driver` | ff | 2 | 28.2 | 8 x 7 |
 
-Refinement added points on both axes. The NAND at tt, for example, went from 8 to 15 slews, with 0.975, 1.15 and 1.325 ns added between 0.8 and 1.5 ns.
+Refinement added points on both axes. The extracted netlists ended with smaller indexes than the schematic netlists built with the same code on 2026-12-22 (the NAND at tt 10 x 8 against 15 x 10, the inverter at tt 11 x 12 against 13 x 13).
 
 ## Kit calibration
 
