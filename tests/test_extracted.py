@@ -136,7 +136,21 @@ def test_garbled_extraction_fails(tmp_path, before, after, match):
     print(caught.value)
 
 
-def test_netgen_result_on_the_same_or_the_next_line():
-    found = final_results(["Final result: Circuits match uniquely.", "", "Final result: ", "Netlists do not match."])
+def test_netgen_result_on_the_same_or_the_next_lines():
+    found = final_results(["Final result: Circuits match uniquely.", ".", "Logging to file \"x\" disabled",
+                           "Final result: ", "Netlists do not match.", "",
+                           "Final result: Circuits match uniquely.", "Property errors were found.", ""])
     print(found)
-    assert found == ["Circuits match uniquely.", "Netlists do not match."]
+    assert found == [["Circuits match uniquely."], ["Netlists do not match."],
+                     ["Circuits match uniquely.", "Property errors were found."]]
+
+
+def test_device_width_that_differs_fails_netgen_on_its_property(kit, extracted, tmp_path):
+    # Narrow the inverter's devices in the schematic from 7 to 6 um, which netgen matches but reports
+    schematic = tmp_path / "pinv_dec_0.sp"
+    text = (extracted / "schematic" / "pinv_dec_0.sp").read_text()
+    assert text.count("w=7.0") == 2
+    schematic.write_text(text.replace("w=7.0", "w=6.0"))
+    with pytest.raises(FlowError, match=r"differ \(Circuits match uniquely\. Property errors were found\.\)") as caught:
+        run_netgen(extracted / "extract" / "pinv_dec_0.lvs.sp", schematic, "pinv_dec_0", kit, tmp_path)
+    print(caught.value)

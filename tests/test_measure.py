@@ -100,6 +100,13 @@ def test_settle_time_of_first_order_response(out_rising):
         settle_time(time, vout, VDD, out_rising, -TAU, 3 * TAU, "first order")
 
 
+def test_settle_time_of_an_output_that_never_left_its_rail_fails():
+    time = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(FlowError, match="has no settle time") as caught:
+        settle_time(time, np.full_like(time, VDD), VDD, True, 0.0, 1e-9, "stuck high")
+    print(caught.value)
+
+
 def pulse(peak):
     """Return a triangular current pulse from 1 ns to 3 ns; its charge is peak times 1 ns."""
     time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])

@@ -315,7 +315,7 @@ def test_plan_distance_against_a_hand_value(other, expected):
     regions = regions_of({"plate": {"met1": [box(0.0, 0.0, 1.0, 1.0)]}, "other": other})
     for first, second in (("plate", "other"), ("other", "plate")):
         found = plan_distance(regions[first], regions[second], 0.005)
-        print(f"{first} to {second}: {found:.4f} um, by hand {expected} um")
+        print(f"{first} to {second}: {found:.4f} um, expected {expected} um")
         assert found == pytest.approx(expected, abs=0.005)
 
 

@@ -101,9 +101,9 @@ def read_ext(path: Path) -> str:
     return style
 
 
-def log_tail(log: Path) -> str:
+def log_tail(log: Path, count: int = LOG_LINES) -> str:
     lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
-    return "\n".join("    " + line for line in lines[-LOG_LINES:])
+    return "\n".join("    " + line for line in lines[-count:])
 
 
 def run_magic(magic: str, magicrc: Path, kit: Kit, work: Path, window: str, gds: Path) -> float:

@@ -10,16 +10,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import FlowError
+from ..extraction.magic import ERROR_LINE, kit_files, log_tail
 from ..kit import Kit
-from ..spice import parse_value
+from ..spice import parse_value, read_subckts
 from .cells import Cell
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "magic/extract_cell.tcl"
-LOG_LINES = 12
+NETGEN_REPORT_LINES = 30
 # The macro's GDS places some contacts twice in cells far from the drivers; Magic keeps one of each
 DOUBLE_PLACEMENT = re.compile(r"placed on top of itself\.\s+Ignoring the extra one\.")
-ERROR_LINE = re.compile(r"^\s*(error|.*\berror\b|cannot open|.*couldn't be read)", re.IGNORECASE)
 NETGEN_MATCH = "Circuits match uniquely."
 NETGEN_CLASS = re.compile(r"^\s*Class:\s+(\S+)\s+instances:\s+(\d+)")
 
@@ -43,16 +43,9 @@ class Extracted:
     where: str = ""
 
 
-def log_tail(path: Path, count: int = LOG_LINES) -> str:
-    lines = path.read_text(errors="replace").splitlines() if path.is_file() else []
-    return "\n".join(lines[-count:])
-
-
 def run_magic(kit: Kit, cells: list, folder: Path, magic: str = "magic", gds: Path | None = None) -> tuple[float, int]:
     """Extract every cell from the macro GDS (or gds) in one Magic session in folder; return the wall time
     and the count of doubled placements that Magic reported and dropped."""
-    from ..extraction.magic import kit_files
-
     if shutil.which(magic) is None:
         raise FlowError(f"Magic ({magic}) is not on PATH")
     magicrc, _ = kit_files(kit)
@@ -89,56 +82,28 @@ def run_magic(kit: Kit, cells: list, folder: Path, magic: str = "magic", gds: Pa
 
 
 def read_extracted(path: Path, layout: str) -> Extracted:
-    """Read Magic's flat subcircuit of one cell: X devices and C capacitors, nothing else."""
-    found = None
-    lines = path.read_text().splitlines()
-    joined = []
-    for number, line in enumerate(lines, 1):
-        # Drop comments, including Magic's '$ **FLOATING' notes
-        text = line.split("$", 1)[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not joined:
-                raise FlowError(f"{path}:{number}: continuation line with nothing to continue")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + text[1:])
-        else:
-            joined.append((number, text))
-    for number, text in joined:
-        where = f"{path}:{number}"
-        tokens = text.split()
-        head = tokens[0].lower()
-        if head == ".subckt":
-            if found is not None:
-                raise FlowError(f"{where}: a second subcircuit; Magic should write one flat subcircuit")
-            if tokens[1] != layout:
-                raise FlowError(f"{where}: subcircuit {tokens[1]}, expected {layout}")
-            found = Extracted(layout, tokens[2:], where=where)
-        elif head == ".ends" or head == ".end":
-            continue
-        elif found is None:
-            raise FlowError(f"{where}: {tokens[0]} outside the subcircuit")
-        elif head.startswith("x"):
-            params = dict(token.split("=", 1) for token in tokens if "=" in token)
-            plain = [token for token in tokens if "=" not in token]
-            if len(plain) != 6:
-                raise FlowError(f"{where}: expected a MOS device with four nodes and a model, found {text!r}")
-            for key in ("w", "l", "ad", "as", "pd", "ps"):
-                if key not in params:
-                    raise FlowError(f"{where}: device {plain[0]} has no {key}")
-                parse_value(params[key], where)
-            found.devices.append(Device(plain[0], plain[1:5], plain[5], params))
-        elif head.startswith("c"):
-            if len(tokens) != 4:
-                raise FlowError(f"{where}: expected a capacitor between two nodes, found {text!r}")
-            value = parse_value(tokens[3], where)
-            if value < 0:
-                raise FlowError(f"{where}: capacitor {tokens[0]} of {value:.4g} F is negative")
-            found.capacitors.append((tokens[0], tokens[1], tokens[2], value))
-        else:
-            raise FlowError(f"{where}: cannot read line {text.strip()!r}")
-    if found is None:
-        raise FlowError(f"{path}: no subcircuit {layout}")
+    """Read Magic's flat subcircuit of one cell: MOS devices with their areas and perimeters, and
+    capacitors, nothing else."""
+    subckts = read_subckts(path)
+    if len(subckts) != 1:
+        raise FlowError(f"{path}: {len(subckts)} subcircuits; Magic should write one flat subcircuit")
+    subckt = next(iter(subckts.values()))
+    if subckt.name != layout:
+        raise FlowError(f"{subckt.where}: subcircuit {subckt.name}, expected {layout}")
+    found = Extracted(layout, list(subckt.ports), where=subckt.where)
+    for instance in subckt.instances:
+        if len(instance.nodes) != 4:
+            raise FlowError(f"{instance.where}: expected a MOS device with four nodes, found {instance.name} on "
+                            f"{len(instance.nodes)}")
+        missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in instance.params]
+        if missing:
+            raise FlowError(f"{instance.where}: device {instance.name} has no {missing[0]}")
+        found.devices.append(Device(instance.name, instance.nodes, instance.target, instance.params))
+    for capacitor in subckt.capacitors:
+        value = parse_value(capacitor.value, capacitor.where)
+        if value < 0:
+            raise FlowError(f"{capacitor.where}: capacitor {capacitor.name} of {value:.4g} F is negative")
+        found.capacitors.append((capacitor.name, *capacitor.nodes, value))
     if not found.devices:
         raise FlowError(f"{found.where}: subcircuit {layout} has no device")
     return found
@@ -200,14 +165,18 @@ def figures(extracted: Extracted, ports: list) -> dict:
 
 
 def final_results(lines: list) -> list:
-    """Return netgen's final results, which it writes after 'Final result:' on the same or the next line."""
+    """Return each of netgen's final results as its lines, from 'Final result:' to the next blank line or
+    the '.' line that netgen ends a result with."""
     found = []
     for number, line in enumerate(lines):
         if line.startswith("Final result:"):
-            rest = line.split(":", 1)[1].strip()
-            following = [text.strip() for text in lines[number + 1:number + 3] if text.strip()]
-            found.append(rest or (following[0] if following else ""))
-    return [result for result in found if result]
+            block = [line.split(":", 1)[1].strip()]
+            for text in lines[number + 1:]:
+                if text.strip() in ("", "."):
+                    break
+                block.append(text.strip())
+            found.append([text for text in block if text])
+    return found
 
 
 def run_netgen(extracted: Path, schematic: Path, name: str, kit: Kit, folder: Path,
@@ -231,8 +200,10 @@ def run_netgen(extracted: Path, schematic: Path, name: str, kit: Kit, folder: Pa
     if result.returncode != 0 or not finals:
         raise FlowError(f"{name}: netgen exited {result.returncode} without a final result; see {log}, which ends:\n"
                         f"{log_tail(log)}")
-    if finals[-1] == NETGEN_MATCH:
-        return finals[-1]
+    # Take a match only when every final result says nothing else, so property errors fail too
+    if all(block == [NETGEN_MATCH] for block in finals):
+        return NETGEN_MATCH
+    verdict = " ".join(next(block for block in finals if block != [NETGEN_MATCH]))
 
     # Name each device class whose count differs, from netgen's contents of both circuits
     counts, circuit = [Counter(), Counter()], None
@@ -246,6 +217,6 @@ def run_netgen(extracted: Path, schematic: Path, name: str, kit: Kit, folder: Pa
             counts[circuit][model] += int(count)
     differ = [f"{model}: {counts[0][model]} in the extracted netlist, {counts[1][model]} in the schematic"
               for model in sorted(set(counts[0]) | set(counts[1])) if counts[0][model] != counts[1][model]]
-    raise FlowError(f"{name}: netgen finds the extracted netlist and the schematic differ ({finals[-1]})"
+    raise FlowError(f"{name}: netgen finds the extracted netlist and the schematic differ ({verdict})"
                     + (": " + "; ".join(differ) if differ else "")
-                    + f"; see {report}, which ends:\n{log_tail(report, 30)}")
+                    + f"; see {report}, which ends:\n{log_tail(report, NETGEN_REPORT_LINES)}")

@@ -66,7 +66,8 @@ def settle_time(time, vout, vdd, rising, start, stop, what):
         raise FlowError(f"{what}: output at {v[-1]:.3f} V, not settled to {rail:.2f} V "
                         f"by {stop:.4g} s")
     if away.size == 0:
-        return 0.0
+        raise FlowError(f"{what}: output stayed within {SETTLED:.0%} of {rail:.2f} V from {start:.4g} s to "
+                        f"{stop:.4g} s, so it has no settle time")
 
     # Interpolate the entry into the band on the side the output came from
     k = int(away[-1])

@@ -154,6 +154,9 @@ def write_netlists(kit: Kit, cells: list[Cell], out: Path, schematic: bool = Fal
     sources = Sources(kit)
     out.mkdir(parents=True, exist_ok=True)
     (out / "schematic").mkdir(exist_ok=True)
+    # Remove the netlists of an earlier run first, so a failed step leaves none to characterise
+    for cell in cells:
+        (out / f"{cell.name}.sp").unlink(missing_ok=True)
     schematics = {}
     for cell in cells:
         path = out / "schematic" / f"{cell.name}.sp"
