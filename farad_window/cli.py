@@ -75,6 +75,13 @@ def run_compare(args):
     compare_run(Path(args.run), sizes=tuple(args.size or ("small", "medium", "large")))
 
 
+def run_nets(args):
+    from .kit import open_kit
+    from .timing.nets import nets_run
+
+    nets_run(Path(args.run), open_kit(args.kit), jobs=args.jobs)
+
+
 def run_study(args):
     one_thread()
     from .study import run_study
@@ -141,7 +148,12 @@ def main(argv=None):
                       help="compare only the windows of this size class (repeat for more; default: all)")
     step.set_defaults(action=run_compare)
 
-    step = steps.add_parser("study", help="plan, cut, extract, label and compare a study, resuming a stopped run")
+    step = steps.add_parser("nets", help="extract the study's long nets as RC networks into RUN/nets/")
+    step.add_argument("run", help="run folder that holds nets.json")
+    step.add_argument("--jobs", type=int, default=0, help="nets at once (default: cores)")
+    step.set_defaults(action=run_nets)
+
+    step = steps.add_parser("study", help="plan, cut, extract, label and compare a study and extract its nets, resuming a stopped run")
     step.add_argument("study", help="study file, such as studies/ci.toml")
     step.add_argument("--run", help="run folder (default: build/runs/STUDY)")
     step.add_argument("--jobs", type=int, default=0,

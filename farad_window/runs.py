@@ -3,6 +3,7 @@
 import hashlib
 import json
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -43,7 +44,7 @@ def read_study(path: Path) -> dict:
     study = read_toml(path, "study")
 
     known = {"name", "seed", "tiles", "limits", "masters", "unknowns", "spacing", "memory", "ranks", "over_limit",
-             "window"}
+             "window", "nets"}
     unknown = sorted(set(study) - known)
     if unknown:
         raise FlowError(f"study {path}: unknown key {', '.join(unknown)}")
@@ -109,7 +110,71 @@ def read_study(path: Path) -> dict:
             raise FlowError(f"study {path}: window {number} must name its masters as a list of distinct names")
     if not study.get("tiles") and not study.get("window"):
         raise FlowError(f"study {path}: selects no tiles and no windows")
+
+    # Check the long nets, which the nets step extracts whole
+    if "nets" in study:
+        if not isinstance(study["nets"], dict):
+            raise FlowError(f"study {path}: nets must be a table")
+        study["nets"] = read_net_list(study["nets"], f"study {path}")
     return study
+
+
+# Net names of the study file: word lines wl_0_R, bit lines bl_0_C, sense-amplifier outputs dout0[N]
+NET_KINDS = (("word line", re.compile(r"^wl_[01]_(\d+)$")),
+             ("bit line", re.compile(r"^b[lr]_[01]_(\d+)$")),
+             ("sense output", re.compile(r"^dout[01]\[(\d+)\]$")))
+NET_MARGIN = 2.0    # um around a net's box, when the study gives none
+
+
+def net_kind(name: str) -> tuple[str, int]:
+    """Return the kind and the row, column or bit of a net name, or stop naming the forms."""
+    for kind, pattern in NET_KINDS:
+        match = pattern.match(name)
+        if match:
+            return kind, int(match.group(1))
+    raise FlowError(f"net {name!r} is no word line (wl_0_R, wl_1_R), bit line (bl_0_C, br_0_C, bl_1_C, br_1_C) "
+                    f"or sense-amplifier output (dout0[N], dout1[N])")
+
+
+def read_net_list(section: dict, where: str) -> dict:
+    """Check a study's [nets] table and return it with its nets in order and their held-out marks."""
+    known = {"margin", "word_lines", "bit_lines", "sense_outputs", "held_out"}
+    unknown = sorted(set(section) - known)
+    if unknown:
+        raise FlowError(f"{where}: unknown key {', '.join(unknown)} in nets")
+    margin = section.get("margin", NET_MARGIN)
+    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not 0 < margin <= 20:
+        raise FlowError(f"{where}: nets.margin must be a length in um above 0 and at most 20")
+    nets = []
+    for key, kind in (("word_lines", "word line"), ("bit_lines", "bit line"), ("sense_outputs", "sense output")):
+        names = section.get(key, [])
+        if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+            raise FlowError(f"{where}: nets.{key} must be a list of net names")
+        for name in names:
+            found, index = net_kind(name)
+            if found != kind:
+                raise FlowError(f"{where}: {name} in nets.{key} is a {found}, not a {kind}")
+            nets.append((name, kind, index))
+    names = [name for name, _, _ in nets]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise FlowError(f"{where}: nets lists {', '.join(twice)} twice")
+    held_out = section.get("held_out", [])
+    if not isinstance(held_out, list) or not all(isinstance(name, str) for name in held_out):
+        raise FlowError(f"{where}: nets.held_out must be a list of net names")
+    strangers = [name for name in held_out if name not in names]
+    if strangers:
+        raise FlowError(f"{where}: nets.held_out names {', '.join(strangers)}, which no list of nets holds")
+
+    # Hold out every row, column and bit whose index is a multiple of 5, and only those
+    for name, kind, index in nets:
+        if index % 5 == 0 and name not in held_out:
+            raise FlowError(f"{where}: {name} has index {index}, a multiple of 5, so nets.held_out must mark it")
+        if index % 5 and name in held_out:
+            raise FlowError(f"{where}: {name} is marked held out, but its index {index} is no multiple of 5")
+    return {"margin": float(margin),
+            "nets": [{"name": name, "kind": kind, "index": index, "held_out": name in held_out}
+                     for name, kind, index in nets]}
 
 
 def digest(*parts) -> str:

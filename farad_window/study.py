@@ -10,7 +10,8 @@ from .runs import RECORD, read_sessions, read_study, write_atomic
 
 def run_study(study_path: Path, run: Path | None = None, kit_name: str | None = None, jobs: int = 0,
               log=print) -> dict:
-    """Plan, cut, extract, label and compare a study in its run folder; return the comparison.
+    """Plan, cut, extract, label and compare a study in its run folder, then extract its long nets; return the
+    comparison.
 
     Every step skips the windows that it finished before from the same inputs,
     so a stopped study starts again where it stopped. Each step's wall time is
@@ -22,13 +23,17 @@ def run_study(study_path: Path, run: Path | None = None, kit_name: str | None = 
 
     study_path = Path(study_path)
     run = Path(run or f"build/runs/{study_path.stem}")
-    read_study(study_path)
+    study = read_study(study_path)
     kit = open_kit(kit_name)
     steps = [("plan", lambda: windows.plan(kit, study_path, run, log)),
              ("cut", lambda: windows.cut(kit, run, log)),
              ("extract", lambda: magic.extract_run(run, kit, jobs=jobs, log=log)),
              ("label", lambda: label.label_run(run, jobs=jobs, log=log)),
              ("compare", lambda: metrics.compare_run(run, log=log))]
+    if "nets" in study:
+        from .timing.nets import nets_run
+
+        steps.append(("nets", lambda: nets_run(run, kit, jobs=jobs, log=log)))
     begin = time.monotonic()
     session = {"study_file": str(study_path), "started": datetime.now(timezone.utc).isoformat(timespec="seconds"),
                "steps": []}
@@ -37,7 +42,9 @@ def run_study(study_path: Path, run: Path | None = None, kit_name: str | None = 
     for number, (name, step) in enumerate(steps, 1):
         log(f"study: [{number}/{len(steps)}] {name} {run}")
         start = time.monotonic()
-        result = step()
+        outcome = step()
+        if name == "compare":
+            result = outcome
         seconds = time.monotonic() - start
         session["steps"].append({"step": name, "seconds": round(seconds, 1)})
         # Add this session to the record once plan has made the run folder, and rewrite it after each step

@@ -240,10 +240,19 @@ def plan(kit: Kit, study_path: Path, run: Path, log=print) -> dict:
             "tile": TILE, "regions": boxes, "tiles": tiles, "windows": windows}
     run.mkdir(parents=True, exist_ok=True)
     write_atomic(run / "windows.json", json.dumps(plan, indent=1) + "\n")
+
+    # Write the long nets apart, so a new net list leaves the windows as they were
+    nets = run / "nets.json"
+    if "nets" in study:
+        write_atomic(nets, json.dumps(study["nets"], indent=1) + "\n")
+    else:
+        nets.unlink(missing_ok=True)
     counts = {region: sum(tile["region"] == region for tile in tiles) for region in REGIONS}
     empty = sum(tile["empty"] for tile in tiles)
     log(f"plan: {len(tiles)} tiles ({', '.join(f'{n} {r}' for r, n in counts.items())}; "
         f"{empty} empty), {len(windows)} windows -> {run / 'windows.json'}")
+    if "nets" in study:
+        log(f"plan: {len(study['nets']['nets'])} long nets -> {nets}")
     return plan
 
 
