@@ -129,7 +129,7 @@ NET_MARGIN = 2.0    # um around a net's box, when the study gives none
 def net_kind(name: str) -> tuple[str, int]:
     """Return the kind and the row, column or bit of a net name, or stop naming the forms."""
     for kind, pattern in NET_KINDS:
-        match = pattern.match(name)
+        match = pattern.fullmatch(name)
         if match:
             return kind, int(match.group(1))
     raise FlowError(f"net {name!r} is no word line (wl_0_R, wl_1_R), bit line (bl_0_C, br_0_C, bl_1_C, br_1_C) "

@@ -32,6 +32,7 @@ BITCELL_FAMILY = "sky130_fd_bd_sram__openram_dp_cell"    # the bit cell and its 
 ACCESS = "sky130_fd_pr__special_nfet_latch"
 TERMINALS = ("d", "g", "s", "b")
 WORD_LINE = re.compile(r"^wl_[01]_\d+$")
+RES_EXT_LINES = ("scale", "rnode", "resist", "device", "killnode")
 
 
 @dataclass
@@ -102,6 +103,8 @@ def read_res_ext(path: Path) -> ResExt:
         if not fields:
             continue
         where = f"{path}:{number}"
+        if fields[0] not in RES_EXT_LINES:
+            raise FlowError(f"{where}: unknown line {line.strip()!r}")
         try:
             if fields[0] == "rnode":
                 node = fields[1].strip('"')
@@ -119,14 +122,17 @@ def read_ext_nodes(path: Path) -> tuple[str, dict, list]:
     """Return the substrate node, each node's type, and the devices (model, place, [nodes]) of an .ext file."""
     length, _ = ext_scale(path)
     substrate, types, devices = None, {}, []
-    for line in path.read_text(errors="replace").splitlines():
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         fields = line.split()
-        if fields[:1] == ["substrate"] and len(fields) > 1:
-            substrate = fields[1].strip('"')
-        elif fields[:1] == ["node"] and len(fields) > 6:
-            types[fields[1].strip('"')] = fields[6]
-        elif fields[:1] == ["device"] and len(fields) > 4:
-            devices.append((fields[2], (int(fields[3]) * length, int(fields[4]) * length), quoted(fields)))
+        try:
+            if fields[:1] == ["substrate"]:
+                substrate = fields[1].strip('"')
+            elif fields[:1] == ["node"]:
+                types[fields[1].strip('"')] = fields[6]
+            elif fields[:1] == ["device"]:
+                devices.append((fields[2], (int(fields[3]) * length, int(fields[4]) * length), quoted(fields)))
+        except (IndexError, ValueError) as error:
+            raise FlowError(f"{path}:{number}: cannot read {line.strip()!r} ({error})") from error
     if substrate is None:
         raise FlowError(f"{path} names no substrate node")
     return substrate, types, devices
@@ -270,6 +276,7 @@ def far_resistance(resistors: list, drivers: list, sinks: list) -> tuple[float, 
     """Return the effective resistance from the driver pin (its terminals joined) to the farthest sink, and
     that sink."""
     import scipy.sparse as sparse
+    from scipy.sparse.csgraph import connected_components
     from scipy.sparse.linalg import splu
 
     if not drivers or not sinks:
@@ -297,6 +304,12 @@ def far_resistance(resistors: list, drivers: list, sinks: list) -> tuple[float, 
     size = len(nodes)
     matrix = sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
 
+    # Stop on any node that no path of resistors joins to the driver pin
+    _, parts = connected_components(matrix, directed=False)
+    apart = [name for name in nodes if parts[index[name]] != parts[index[pin]]]
+    if apart:
+        raise FlowError(f"{len(apart)} node(s) of the network, such as {apart[0]}, are not connected to the driver")
+
     # Ground the driver pin and find each sink's voltage for one ampere into it
     keep = [number for number in range(size) if number != index[pin]]
     reduced = matrix[keep][:, keep].tocsc()
@@ -304,7 +317,7 @@ def far_resistance(resistors: list, drivers: list, sinks: list) -> tuple[float, 
     try:
         factor = splu(reduced)
     except RuntimeError as error:
-        raise FlowError(f"the network is not connected to its driver ({error})") from error
+        raise FlowError(f"cannot solve the network's conductance matrix ({error})") from error
     worst = None
     for sink in sorted(set(sinks)):
         if node(sink) == pin:
@@ -368,7 +381,7 @@ def pin_roles(spec: dict, label: str, devices: list, netlist: Netlist) -> list:
 
 # One net
 
-def run_magic(magic: str, kit: Kit, folder: Path, script: str, net: str, what: str) -> float:
+def run_magic(magic: str, kit: Kit, folder: Path, net: str, what: str) -> float:
     """Run one Magic script in its folder; stop with the log on a crash or a reported error."""
     magicrc, _ = kit_files(kit)
     log = folder / "magic.log"
@@ -411,9 +424,9 @@ def extract_net(work: Path, manifest: dict, kit: Kit, magic: str) -> dict:
     # Run the RC and the C-only extraction, each in its own folder
     rc, conly = work / "rc", work / "c"
     prepare(rc, work / "band.gds", label, RC_SCRIPT)
-    rc_seconds = run_magic(magic, kit, rc, "script.tcl", net, "RC")
+    rc_seconds = run_magic(magic, kit, rc, net, "RC")
     prepare(conly, work / "band_c.gds", label, C_SCRIPT)
-    c_seconds = run_magic(magic, kit, conly, "script.tcl", net, "capacitance-only")
+    c_seconds = run_magic(magic, kit, conly, net, "capacitance-only")
 
     rc_log, c_log = rc / "magic.log", conly / "magic.log"
     res_ext = need(rc / f"{CELL}.res.ext", "extresist's result", rc_log)
