@@ -46,12 +46,12 @@ This table keeps every finding of the first design review, which was made before
      - Magic's ``extresist`` crashes on ``openram_dp_cell`` with its datatype-16 labels, and a strip cut through the array leaves devices with missing terminals, so every word-line and bit-line extraction fails.
      - critical
      - Nets are extracted from whole-cell copies under ``build/`` without the datatype-16 labels, and every device on a net must keep all its terminals.
-     - not built yet: full nets (later issue, not filed); stands on signoff/pending as farad-window:review:R7
+     - ``farad-window nets`` copies every instance of a cell that draws diffusion or tap whole and clips only the wiring above them, writes no text of the macro, and refuses a copy that holds a datatype-16 text before Magic runs (``tests/test_nets.py::test_band_with_datatype_16_label_is_refused`` and ``test_extract_net_refuses_datatype_16_before_magic``); every device on a net must have both diffusion terminals and lie in a whole-copied cell (``test_device_with_one_diffusion_terminal_fails``, ``test_device_outside_every_whole_cell_fails``); the default study's 20 nets were extracted without a crash (run of 2026-12-22, see the README, Long nets), and CI extracts ``wl_0_64`` and ``bl_1_35``
    * - R7a
      - A band copy of 324 whole leaf instances around row 60, datatype-16 labels left out, still crashed ``extresist`` when every net was extracted.
      - critical
      - One net is extracted at a time with ``extresist include NET`` and ``extresist all`` (wl0 of row 60 took 9 s and gave 597 resistors). Names need ``extract do unique``.
-     - not built yet: full nets (later issue, not filed); stands on signoff/pending as farad-window:review:R7a
+     - ``magic/extract_net.tcl`` with ``extract do unique``; the net is labelled by the step at a point of its own shapes and a net that Magic's netlist does not hold stops the step with that place (``tests/test_nets_band.py::test_label_off_its_net_is_not_found``); ``wl_0_60`` took 3.6 s in the RC run and gave 667 resistors on 467 nodes from a band of 279 whole instances (run of 2026-12-22); a Magic crash or an empty ``extresist`` result stops the step with Magic's log (``tests/test_nets.py``)
    * - R8
      - The write driver reaches its bit line only through a 2.88/0.15 µm column-mux nfet. A bench without it is not the macro's circuit, and a path through the mux has no Liberty cell.
      - major
@@ -81,7 +81,7 @@ This table keeps every finding of the first design review, which was made before
      - On wl0 of row 60 Magic's RC network carried 143.6 fF, all on one node, against 107.1 fF from its capacitance-only extraction (+34%), because ``extresist`` counts coupling twice. Every reduction built on it would be a third slow.
      - critical
      - Resistors come from ``extresist`` and capacitances from the capacitance-only extraction, spread over the nodes. Each net's total must match the capacitance-only total within 0.1%, and Magic's own discrepancy is reported per net.
-     - not built yet: full nets (later issue, not filed); stands on signoff/pending as farad-window:review:R13
+     - ``farad-window nets`` spreads the capacitance-only run over the network's nodes and stops when the written total is 0.1% or more off it (``tests/test_nets.py::test_total_gate_at_its_limit``; the planted fault ``couplings_left_off_the_network``); the per-net report gives Magic's own RC total against the C-only one: on the default study's nets 1.6 to 12.5 times (``wl_0_60`` 1343.0 fF against 107.1 fF, ``bl_0_35`` 142.0 fF against 88.7 fF, run of 2026-12-22). The weights differ from the fix on the word lines, see N1
 
 A second review read the architecture and the specification and raised the cases below without simulating them. Each fix is the rule that the part must follow when it is built.
 
@@ -182,7 +182,7 @@ A third review read the changed parts of the architecture (the drivers extracted
      - The ``effect`` step needs ratios per kind of capacitance and per layer pair, but ``compare`` kept totals and couplings by the master's layer only. Magic also shorts the bit cell's ``gnd`` to the substrate, so half a word line's ground capacitance would be scaled by a substrate ratio, and about a quarter (poly and diffusion) would have no ratio at all.
      - major
      - ``compare.csv`` keeps every capacitance with both conductors' nets and layers; nets keep the substrate apart from ``gnd``; ``effect`` reports the share it leaves unscaled.
-     - ``compare.csv`` already has a row per total, ground and coupling with both conductors' nets and main layers (``tests/test_metrics.py``); the nets and ``effect`` come in later issues, so the row stands on signoff/pending as farad-window:review:T5
+     - ``compare.csv`` already has a row per total, ground and coupling with both conductors' nets and main layers (``tests/test_metrics.py``); the nets' capacitance-only run cuts the p-taps, so each net's capacitors to the substrate and to ``vssd1`` stand apart (``wl_0_60``: 9.41 fF to the substrate and 30.01 fF to ``vssd1``, against 39.18 fF to Magic's joined substrate with the taps, run of 2026-12-22; ``tests/test_nets_band.py::test_sense_output_from_its_band_copy``); the unscaled share comes with ``effect`` in a later issue, so the row stands on signoff/pending as farad-window:review:T5
 
 The review of the extrapolated labels found five more cases, each with a run or a count on this machine. Its fixes are built in this release.
 
@@ -302,3 +302,30 @@ The solve on PETSc and hypre over MPI was reviewed together with the open domain
      - major
      - The crops and ``t04_00_s1`` on 1, 2 and 3 ranks agree within 1e-7; a planted fault drops the planes beyond each block, and that test must catch it; each label file records its ranks.
      - ``tests/test_ranks.py::test_same_labels_on_one_two_and_three_ranks``; the planted fault ``ghost_plane_dropped`` in ``signoff/sram.toml`` (the array crop on 2 ranks then misses by 0.5% on a total and 14% on a coupling)
+
+Building the nets raised three more cases, each shown by a run on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 31 20
+
+   * - \#
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - N1
+     - On every word line Magic 8.3.629's ``extresist`` gives the net's root node a large negative capacitance (−1207 fF on ``wl_0_60``) and piles the rest onto nodes down the line, growing from node to node. Spread by those weights, the root would carry a negative capacitor and the far end most of the line's. The bit lines and sense outputs get non-negative weights.
+     - critical
+     - Where ``extresist`` gives any node a negative capacitance, the weights are half the plan length of the resistors that meet at each node, and the net's record says why.
+     - ``tests/test_nets.py::test_weights_fall_back_to_plan_lengths``; on the eight bit lines of the default study, where both weights are defined, the two give the same Elmore delay within 1.3% at every sink, and within 7% on the sense outputs (``scripts/nets_weights.py``, run of 2026-12-22)
+   * - N2
+     - A copy that takes only cells without children whole clips the word-line driver's transistors, because ``pinv_dec_0`` draws them itself beside its contact cells: its nfet came out 5.665 µm wide against 7 µm in a band with a 2 µm margin, and no terminal was missing.
+     - major
+     - Every cell that draws diffusion or tap itself is copied whole with its children, and a device of the net outside every whole-copied cell stops the step.
+     - the band of ``wl_0_60`` holds the driver's nfet and pfet at 7/0.15 µm (run of 2026-12-22); ``tests/test_nets.py::test_device_outside_every_whole_cell_fails``
+   * - N3
+     - Each bit cell has dummy transistors on its bit lines, with their gates on ``gnd``. Counted as sinks, they gave 260 sinks on ``bl_1_20`` instead of 128, and the bit cells' boxes overlap by 0.84 µm, so a device near a cell's edge was given to its neighbour.
+     - major
+     - A bit-line sink is an access transistor whose gate is a word line; the dummies are loads. A device goes to the whole-copied cell whose box holds it with the nearest centre.
+     - every bit line of the default study has 128 sinks on 128 cells and every word line 132 on 66 cells (64 of the array and 2 replica cells, run of 2026-12-22); ``tests/test_nets.py::test_overlapping_boxes_go_to_the_nearer_centre``

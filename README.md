@@ -1,6 +1,6 @@
 # farad-window
 
-farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists extracted from the macro's layout and matched with its schematic, and as NLDM Liberty and Verilog characterised in ngspice at three corners, with the method checked against the kit's own tables on two of its standard cells (see Kit calibration). At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic, and the default study's answer over the macro's four regions (see Magic on the macro). Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
+farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists extracted from the macro's layout and matched with its schematic, and as NLDM Liberty and Verilog characterised in ngspice at three corners, with the method checked against the kit's own tables on two of its standard cells (see Kit calibration). At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic, and the default study's answer over the macro's four regions (see Magic on the macro). Between the two, the long nets of the study come out of the macro as resistor networks from Magic's `extresist` carrying the capacitance of Magic's capacitance-only run (see Long nets). Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
 
 ## What you need
 
@@ -9,8 +9,8 @@ farad-window tells you how far Magic's capacitance extraction can be trusted on 
 | ngspice | characterisation, and sign-off's fresh runs | ngspice-45 |
 | Yosys | the mapping test, and sign-off's Liberty read | 0.69 |
 | OpenSTA (`sta`) | sign-off's Liberty read | 3.1.0 |
-| KLayout (Python module `klayout`) | cell areas, the macro's connectivity and the window cut | 0.30 |
-| Magic | window extraction, the drivers' netlists from their layout, and net extraction in a later step | 8.3.629 |
+| KLayout (Python module `klayout`) | cell areas, the macro's connectivity, the window cut and the nets' band copies | 0.30 |
+| Magic | window extraction, the drivers' netlists from their layout, and the long nets' RC networks | 8.3.629 |
 | netgen | the drivers' extracted netlists against their schematic | 1.5.321 |
 | PETSc with hypre, through petsc4py | the field solver's conjugate gradients and BoomerAMG | PETSc 3.22.5, hypre 2.32.0, petsc4py 3.22.4 (Debian 13) |
 | Open MPI (`mpirun`), through mpi4py | the field solver's ranks | 5.0.7, mpi4py 4.0.3 (Debian 13) |
@@ -27,7 +27,7 @@ The kit must lie under `$PDK_ROOT` (`sky130A` and `sky130_fd_bd_sram`). Python p
 
 `./build.sh` builds the cells in about 4 minutes on 2 cores (CI's build stage), then runs the default study, `farad-window study studies/default.toml`, whose report lands in `build/runs/default/report.md`. The study took 1 hour 40 minutes on this 8-core, 23 GB machine from a clean run folder (run of 2026-12-21, see Magic on the macro). If you stop it, run `./build.sh` again and the study goes on where it stopped. `./build.sh --cells` builds the cells only, as CI does.
 
-Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch`, `git`, `python3-petsc4py`, `python3-mpi4py` and `openmpi-bin` where they are missing (without their recommended packages). The set-up stops, naming the packages, when `.venv` still cannot import `petsc4py` and `mpi4py` or `mpirun` is not on the path. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, makes a fresh build of the cells, runs the sign-off, builds and signs off the kit calibration (see Kit calibration) and prints `signoff/pending`.
+Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch`, `git`, `python3-petsc4py`, `python3-mpi4py` and `openmpi-bin` where they are missing (without their recommended packages). The set-up stops, naming the packages, when `.venv` still cannot import `petsc4py` and `mpi4py` or `mpirun` is not on the path. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, extracts the CI nets, makes a fresh build of the cells, runs the sign-off, builds and signs off the kit calibration (see Kit calibration) and prints `signoff/pending`.
 
 You can run the steps alone with the front end, which is installed in `.venv/bin/farad-window`:
 
@@ -36,14 +36,15 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 | `farad-window netlists [--cell NAME]` | `build/netlists/CELL.sp`, one subcircuit per cell |
 | `farad-window characterise [--cell NAME] [--corner tt]` | `build/lib/sram_drivers_CORNER.lib`, `build/verilog/CELL.v`, run folders in `build/char/` |
 | `farad-window characterise --set kit_calibration` | `build/lib/kit_calibration_CORNER.lib` from the kit cells in `build/extracted/CELL.spice` (see Kit calibration) |
-| `farad-window plan STUDY [--run RUN]` | `RUN/windows.json`, the tiles and windows of a study (`RUN` defaults to `build/runs/STUDY`) |
+| `farad-window plan STUDY [--run RUN]` | `RUN/windows.json`, the tiles and windows of a study (`RUN` defaults to `build/runs/STUDY`), and `RUN/nets.json`, its long nets |
 | `farad-window cut RUN` | `RUN/win/ID.gds` and `RUN/win/ID.json` for each window, and `RUN/macro.l2n`, the macro's connectivity |
 | `farad-window extract RUN [--jobs N]` | `RUN/magic/ID.spice`, `ID.csv` and `ID.json` for each window, and a table of the windows |
 | `farad-window label RUN [--jobs N] [--window ID] [--hostfile FILE --ranks N]` | `RUN/label/ID.npz` for each window, or for one: the masters' extrapolated columns of the Maxwell matrix, their columns on G/2 and the step between the levels (see Ranks and cores) |
 | `farad-window compare RUN [--size CLASS]` | `RUN/compare.csv`, `RUN/compare_summary.csv`, `RUN/report.md` and `RUN/histograms/*.png`: Magic against the labels, with MAPE and MRSE, the plate offsets and each class's label error budget |
-| `farad-window study STUDY [--run RUN] [--jobs N]` | everything from `plan` to `compare` in one run folder (see Study command) |
+| `farad-window nets RUN [--jobs N]` | `RUN/nets/NET.spice` and `NET.json` for each long net of the study, and `RUN/nets/summary.txt` (see Long nets) |
+| `farad-window study STUDY [--run RUN] [--jobs N]` | everything from `plan` to `compare`, then `nets` when the study names nets, in one run folder (see Study command) |
 
-Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/` and the Magic script in `magic/`.
+Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/` and the Magic scripts in `magic/`.
 
 ## Magic on the macro
 
@@ -93,7 +94,7 @@ Nine windows were left out, because their largest domain lay over its class's un
 
 ## Study command
 
-`farad-window study STUDY` runs `plan`, `cut`, `extract`, `label` and `compare` on one run folder, `build/runs/STUDY` unless you give `--run`. Every step keeps one result per window and skips a window whose result was made from the same inputs, so when a study has been stopped, you run the same command again and it goes on where it stopped. After each step the command adds the step's wall time to its session in `RUN/study.json`, so the report gives the time of a run that was stopped and started again (a step that was stopped in the middle is not counted). `plan` runs every time and writes the same `windows.json` for the same study file and macro. `--jobs N` caps the Magic processes and the label workers at once (default: the cores). The study prints its progress as it goes:
+`farad-window study STUDY` runs `plan`, `cut`, `extract`, `label` and `compare` on one run folder, and then `nets` when the study file has a `[nets]` table, `build/runs/STUDY` unless you give `--run`. Every step keeps one result per window and skips a window whose result was made from the same inputs, so when a study has been stopped, you run the same command again and it goes on where it stopped. After each step the command adds the step's wall time to its session in `RUN/study.json`, so the report gives the time of a run that was stopped and started again (a step that was stopped in the middle is not counted). `plan` runs every time and writes the same `windows.json` for the same study file and macro. `--jobs N` caps the Magic processes and the label workers at once (default: the cores). The study prints its progress as it goes:
 
 | line | printed when |
 |---|---|
@@ -639,6 +640,66 @@ Magic's area coefficients read 0.9 to 9.7% low, most for met2 over met1 and met4
 
 `compare` reads the file and stops with the file named where it is missing, where a pair is missing, repeated or unknown, where a key is missing or unknown or a value is not a number, or where an offset lies more than 0.001 from its own two values.
 
+## Long nets
+
+The `nets` step turns the study's long nets into RC networks: word lines (`wl_0_R`, `wl_1_R` of row R), bit lines (`bl_0_C`, `br_0_C`, `bl_1_C`, `br_1_C` of column C) and sense-amplifier outputs (`dout0[N]`, `dout1[N]`, from the sense amplifier's DOUT to the macro's pin). You name them in the study file:
+
+```
+[nets]
+margin = 2.0                                  # um around the net's box
+word_lines = ["wl_0_3", "wl_0_60"]
+bit_lines = ["bl_1_35"]
+sense_outputs = ["dout0[10]"]
+held_out = ["wl_0_60", "bl_1_35", "dout0[10]"]
+```
+
+Rows, columns and bits whose index is a multiple of 5 are held out for the reduced-model benches, and the study file must mark exactly those in `held_out`; `plan` stops on a net that is marked wrongly, named twice or of the wrong kind, and writes the list to `RUN/nets.json`. `farad-window nets RUN [--jobs N]` then works on each net in its own folder, `RUN/nets/work/NET/`:
+
+1. **Band copy.** The net is found in the macro's connectivity (`RUN/macro.l2n`) and its shapes give its box. Every instance of a cell that draws diffusion or tap itself (the bit cells, the drivers' transistors, the sense amplifier) that touches the box grown by the margin is copied whole, never clipped, and the wiring of every other cell is clipped to that box. The copy is flat and holds no text of the macro, so none of the bit cell's datatype-16 labels, which crash `extresist`. The step then labels the copy itself: the net at a point of its own shapes (a sense output at the macro's pin), and every other conductor that the macro labels after its macro net. The copy goes to `band.gds`, and `band_c.gds` is the same copy with its p-taps and their contacts cut. A copy that still holds a datatype-16 text is refused before Magic runs.
+2. **RC run.** Magic extracts `band.gds` with `extract do unique`, `extract all`, `ext2sim labels on`, `ext2sim`, `extresist tolerance 10`, `extresist include NET` and `extresist all`, then writes it with `ext2spice lvs`, `hierarchy off`, `cthresh 0` and `extresist on` (`magic/extract_net.tcl`). The step keeps the net's resistors and nodes and the device terminals on it, and stops when the net is not in the netlist, naming the place and layer of its label.
+3. **C-only run.** Magic extracts `band_c.gds` with capacitance and coupling and no resistance, as it does the windows (`magic/extract_net_c.tcl`). Without the p-taps Magic no longer joins `gnd` (`vssd1` in the macro) to the substrate, so the net's capacitance to the substrate and to the ground wiring come out apart. The total is the same as with the taps (107.135 fF against 107.136 fF on `wl_0_60`).
+4. **Spread.** Each capacitor of the C-only run, to the substrate or to another net, is spread over the network's nodes in proportion to each node's weight, so the network carries exactly the C-only total. The weights are the capacitances that `extresist` gives each node (its `rnode` lines). On every word line, Magic 8.3.629 gives the net's root node a large negative capacitance (−1207 fF on `wl_0_60`) and piles the rest onto nodes down the line, so there the weights are half the plan length of the resistors that meet at each node instead, and the net's record says why. On the bit lines, where both are defined, the two weights give the same Elmore delay within 1.3% at every sink, and within 7% on the three-resistor sense outputs (`scripts/nets_weights.py`, run of 2026-12-22 on the default run).
+5. **Checks.** Every device on the net must have both diffusion terminals and lie inside a whole-copied cell, and the written network's total must equal the C-only total within 0.1%. Either failure stops the step with the net (and the device and its place) named, and so does a Magic crash, an error line in Magic's log, an empty or garbled `extresist` result, a network node that no resistor joins to the driver, or a net without a driver or a sink.
+
+Each net gives:
+
+| file | holds |
+|---|---|
+| `RUN/nets/NET.spice` | the network as a subcircuit whose ports are the device terminals on the net: the resistors, and one grounded capacitor per node (couplings grounded) |
+| `RUN/nets/NET.json` | the figures below, each terminal with its role (driver, sink, load), device, cell instance (a bit cell as `bitcell_rROW_cCOLUMN`) and place, the C-only capacitors by the net at their other end (`substrate` apart from `vssd1`; Magic's own unlabelled nodes as `unnamed`) and the weight of each node |
+| `RUN/nets/summary.txt` | the table below |
+
+The capacitance of node i to net O is C_O × w_i / Σw, so a later step can scale each capacitor by its own ratio and spread it again. A sink is a bit cell's access transistor, on a word line its gate and on a bit line its drain or source, where its gate is a word line. The bit cell's dummy transistors on the same net are loads. A sense output's sink is the macro's pin. R far is the resistance from the driver pin (its terminals joined) to the farthest sink, through the poly and contacts of the sink's own cell.
+
+The default study's nets, `farad-window nets build/runs/default` (run of 2026-12-22, Magic 8.3.629, 6 jobs on this 8-core machine, 48 s with 20 s of band copies):
+
+| net | kind | held out | resistors | nodes | sinks | R far (Ω) | C-only (fF) | Magic's RC (fF) | RC against C-only | weights | time (s) |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---:|
+| `wl_0_3` | word line |  | 667 | 467 | 132 | 1188.2 | 107.179 | 1343.036 | +1153.1% | plan length | 9.2 |
+| `wl_1_27` | word line |  | 668 | 468 | 132 | 1190.9 | 107.685 | 622.576 | +478.1% | plan length | 7.8 |
+| `wl_0_44` | word line |  | 667 | 467 | 132 | 1188.2 | 107.183 | 1343.036 | +1153.0% | plan length | 8.3 |
+| `wl_0_60` | word line | yes | 667 | 467 | 132 | 1188.2 | 107.136 | 1343.037 | +1153.6% | plan length | 9.0 |
+| `wl_1_71` | word line |  | 668 | 468 | 132 | 1190.9 | 107.715 | 622.576 | +478.0% | plan length | 6.8 |
+| `wl_1_95` | word line | yes | 668 | 468 | 132 | 1190.9 | 107.695 | 622.576 | +478.1% | plan length | 6.8 |
+| `wl_0_102` | word line |  | 667 | 467 | 132 | 1188.2 | 107.135 | 1343.035 | +1153.6% | plan length | 9.6 |
+| `wl_1_126` | word line |  | 668 | 468 | 132 | 1190.9 | 107.729 | 622.577 | +477.9% | plan length | 7.5 |
+| `bl_0_2` | bit line |  | 264 | 265 | 128 | 633.3 | 88.695 | 142.031 | +60.1% | extresist | 12.3 |
+| `br_0_13` | bit line |  | 264 | 265 | 128 | 643.2 | 105.045 | 200.973 | +91.3% | extresist | 11.8 |
+| `bl_1_20` | bit line | yes | 525 | 526 | 128 | 697.9 | 130.906 | 231.348 | +76.7% | extresist | 12.7 |
+| `br_1_31` | bit line |  | 525 | 526 | 128 | 580.9 | 92.423 | 158.327 | +71.3% | extresist | 11.8 |
+| `bl_0_35` | bit line | yes | 264 | 265 | 128 | 633.3 | 88.682 | 142.005 | +60.1% | extresist | 11.1 |
+| `bl_1_47` | bit line |  | 525 | 526 | 128 | 697.9 | 130.921 | 231.379 | +76.7% | extresist | 11.8 |
+| `br_0_58` | bit line |  | 264 | 265 | 128 | 643.2 | 105.046 | 200.973 | +91.3% | extresist | 11.9 |
+| `br_1_63` | bit line |  | 525 | 526 | 128 | 580.9 | 92.415 | 158.310 | +71.3% | extresist | 12.5 |
+| `dout0[3]` | sense output |  | 3 | 4 | 1 | 128.1 | 9.600 | 17.523 | +82.5% | extresist | 1.2 |
+| `dout0[10]` | sense output | yes | 3 | 4 | 1 | 128.1 | 8.451 | 14.842 | +75.6% | extresist | 0.8 |
+| `dout0[26]` | sense output |  | 3 | 4 | 1 | 128.1 | 7.021 | 11.738 | +67.2% | extresist | 1.2 |
+| `dout1[17]` | sense output |  | 3 | 4 | 1 | 124.7 | 3.729 | 5.848 | +56.8% | extresist | 0.8 |
+
+Magic's own RC netlist carries 1.6 to 12.5 times the capacitance of its C-only run. On the bit lines its total is the C-only total plus the net's couplings once more (`bl_0_35`: 88.68 fF and 53.32 fF of couplings make 142.00 fF), which `extresist` adds to its nodes as capacitance to the substrate while the coupling capacitors stay. On the word lines it also writes the piled-up node capacitances, and the root's negative one is not in the netlist. Timing built on Magic's RC netlist as written would be several times slow, so the networks take their capacitance from the C-only run only. The two ports' word lines differ: `wl_0` couples 37.7 fF to the next row's `wl_0`, while `wl_1` couples 66.9 fF to `vssd1`.
+
+A test runs Magic on the committed band of `dout1[17]` (`tests/cases/nets/`), checks that the band copy from the macro equals it byte for byte, and that a label moved off the net is not found. CI extracts the CI study's `wl_0_64` and `bl_1_35` and prints the table.
+
 ## Cells
 
 | cell | function | transistors | layout in the macro GDS |
@@ -839,14 +900,19 @@ In CI the calibration stage took 158 s for the extraction and characterisation a
 
 `signoff/sram.toml` configures `signoff` as kind `models` on kit `sky130`, with the three corners, the three cells, their netlists from `build/netlists/` and their Verilog views. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the design that is not built or not met yet, a key and its reason a line; `python -m farad_window.pending` prints it and fails when a row would hold an accuracy check open.
 
-Five planted faults go with this release, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project:
+Ten planted faults go with this release, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, where the fault's command must fail:
 
 | patch | plants | must fail |
 |---|---|---|
-| `leaf_port_order.patch` | `netlists` instantiates the leaf cell folder's copy of the NAND, so the composite driver is miswired | sign-off's logic check on `wordline_driver` |
+| `leaf_port_order.patch` | `netlists` instantiates the leaf cell folder's copy of the NAND, so the composite driver's schematic is miswired | netgen's comparison in `farad-window netlists --cell wordline_driver` |
+| `magic_port_order.patch` | `netlists` writes each extracted subcircuit in Magic's port order | `tests/test_extracted.py::test_extracted_netlists_keep_the_schematic_port_order_and_match` (sign-off's logic check binds pins by name and passes it; see the pending list) |
+| `couplings_left_off_the_network.patch` | `nets` spreads only the capacitance to the substrate over the network | the 0.1% total check, in `tests/test_nets_band.py::test_sense_output_from_its_band_copy` |
 | `coupling_into_ground_twice.patch` | `capmatrix` adds each coupling into the ground capacitance a second time | `tests/test_solver.py::test_two_plates` |
 | `permittivity_doubled.patch` | the solver assembles twice the permittivity of the PSG and field oxide, which lie under met1 | `tests/test_solver.py::test_plate_over_substrate` |
 | `lateral_coefficient_doubled.patch` | the solver assembles twice the coefficient of every edge along x, which only a field along x can see | `tests/test_lateral.py::test_lateral_plates_along_x`, while the case along y and the vertical cases pass |
 | `extrapolation_levels_swapped.patch` | the label extrapolates from G/2 back towards G instead of beyond G/2 | `tests/test_accuracy.py::test_wire_pair_label_within_half_a_percent` |
+| `snapped_shapes_left_touching.patch` | a far shape snapped onto another conductor keeps its lattice edges | `tests/test_subdomains.py::test_far_shape_that_would_touch_another_conductor_keeps_its_edges` |
+| `ghost_plane_dropped.patch` | each rank leaves out the planes beyond its block | `tests/test_ranks.py::test_same_labels_on_one_two_and_three_ranks[array]` |
+| `walls_at_window_margin.patch` | the domain's walls stand 2 µm beyond the window | `tests/test_accuracy.py::test_wire_pair_label_within_half_a_percent` |
 
 The committed libraries in `lib/` and views in `verilog/` are small samples written by `farad-window characterise`; sign-off compares them with a fresh build.
