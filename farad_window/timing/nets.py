@@ -33,6 +33,7 @@ ACCESS = "sky130_fd_pr__special_nfet_latch"
 TERMINALS = ("d", "g", "s", "b")
 WORD_LINE = re.compile(r"^wl_[01]_\d+$")
 RES_EXT_LINES = ("scale", "rnode", "resist", "device", "killnode")
+HUB_DEGREE = 5          # resistors at one node before it is tested as a hub of duplicate paths
 
 
 @dataclass
@@ -272,6 +273,74 @@ def spread(weights: dict, total: float) -> dict:
 
 # Resistance
 
+def effective_resistances(resistors: list, ground: str, nodes: list) -> dict:
+    """Return the resistance from one node to each of the others, or None where no path joins them."""
+    import scipy.sparse as sparse
+    from scipy.sparse.csgraph import connected_components
+    from scipy.sparse.linalg import splu
+
+    names = sorted({name for first, second, _ in resistors for name in (first, second)} | {ground} | set(nodes))
+    index = {name: number for number, name in enumerate(names)}
+    rows, columns, values = [], [], []
+    for first, second, ohms in resistors:
+        a, b = index[first], index[second]
+        if a != b:
+            rows += [a, b, a, b]
+            columns += [a, b, b, a]
+            values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
+    matrix = sparse.csc_matrix((values, (rows, columns)), shape=(len(names),) * 2)
+    _, parts = connected_components(matrix, directed=False)
+    joined = [number for number in range(len(names)) if parts[number] == parts[index[ground]]
+              and number != index[ground]]
+    position = {number: place for place, number in enumerate(joined)}
+    found = {node: None for node in nodes}
+    if not joined:
+        return found
+    factor = splu(matrix[joined][:, joined].tocsc())
+    for node in nodes:
+        if index[node] in position:
+            current = np.zeros(len(joined))
+            current[position[index[node]]] = 1.0
+            found[node] = float(factor.solve(current)[position[index[node]]])
+    return found
+
+
+def drop_duplicate_paths(resistors: list, hub_degree: int = HUB_DEGREE) -> tuple[list, list]:
+    """Drop the resistors by which extresist joins one node straight to many others that the rest of the
+    network already joins to it.
+
+    Magic 8.3.629 joins the root of each word line to every node along the line beside the chain of
+    resistors along the same wire, so the line's resistance comes out a tenth of its drawn value. At a node
+    with hub_degree resistors or more, each resistor but the lowest whose far end the rest of the network
+    reaches is dropped, when all but one of them are such; a junction, whose branches have no other path, is
+    kept as it is. Return the resistors kept and, for each hub, (hub, dropped, largest relative difference
+    between a dropped resistor and the path that replaces it).
+    """
+    degree = defaultdict(list)
+    for number, (first, second, _) in enumerate(resistors):
+        if first != second:
+            degree[first].append(number)
+            degree[second].append(number)
+    dropped, hubs = set(), []
+    for hub in sorted(degree, key=lambda node: (-len(degree[node]), node)):
+        incident = [number for number in degree[hub] if number not in dropped]
+        if len(incident) < hub_degree:
+            continue
+        incident.sort(key=lambda number: (resistors[number][2], number))
+        others = incident[1:]
+        rest = [resistor for number, resistor in enumerate(resistors) if number not in dropped
+                and number not in set(others)]
+        far_ends = [resistors[number][1] if resistors[number][0] == hub else resistors[number][0]
+                    for number in others]
+        through = effective_resistances(rest, hub, far_ends)
+        parallel = [(number, through[end]) for number, end in zip(others, far_ends) if through[end] is not None]
+        if len(parallel) >= hub_degree - 1 and len(parallel) >= len(others) - 1:
+            dropped |= {number for number, _ in parallel}
+            worst = max(abs(path / resistors[number][2] - 1) for number, path in parallel)
+            hubs.append((hub, len(parallel), worst))
+    return [resistor for number, resistor in enumerate(resistors) if number not in dropped], hubs
+
+
 def far_resistance(resistors: list, drivers: list, sinks: list) -> tuple[float, str]:
     """Return the effective resistance from the driver pin (its terminals joined) to the farthest sink, and
     that sink."""
@@ -445,6 +514,8 @@ def extract_net(work: Path, manifest: dict, kit: Kit, magic: str) -> dict:
         raise FlowError(f"net {net}: resistor from {strays[0][0]} to {strays[0][1]} leaves the net in {rc_spice}")
     if manifest["kind"] != "sense output" and not resistors:
         raise FlowError(f"net {net}: extresist wrote no resistor in {rc_spice}; see {rc_log}")
+    written = len(resistors)
+    resistors, hubs = drop_duplicate_paths(resistors)
     extresist = read_res_ext(res_ext)
     if not extresist.weights:
         raise FlowError(f"net {net}: extresist wrote no node in {res_ext}; see {rc_log}")
@@ -470,7 +541,8 @@ def extract_net(work: Path, manifest: dict, kit: Kit, magic: str) -> dict:
     if not sinks:
         raise FlowError(f"net {net}: no sink on the net in its band copy")
     far_ohms, far_sink = far_resistance(resistors, drivers, sinks)
-    return {"net": net, "label": label, "resistors": resistors, "nodes": nodes, "weights": weights,
+    return {"net": net, "label": label, "resistors": resistors, "written": written, "hubs": hubs, "nodes": nodes,
+            "weights": weights,
             "weights_from": source, "weights_reason": reason, "node_caps": node_caps, "capacitors": capacitors,
             "c_only": c_only, "rc_magic": rc_magic, "pins": pins, "far_ohms": far_ohms, "far_sink": far_sink,
             "rc_seconds": rc_seconds, "c_seconds": c_seconds}
@@ -590,6 +662,9 @@ def nets_run(run: Path, kit: Kit, jobs: int = 0, magic: str = "magic", log=print
                 "net": manifest["net"], "kind": manifest["kind"], "index": manifest["index"],
                 "held_out": manifest["held_out"], "label": result["label"], "magic": version, "inputs": inputs,
                 "resistors": len(result["resistors"]), "nodes": len(result["nodes"]),
+                "resistors_written": result["written"],
+                "duplicate_paths": [{"hub": hub, "dropped": count, "worst_mismatch": round(worst, 5)}
+                                    for hub, count, worst in result["hubs"]],
                 "sinks": sum(pin["role"] == "sink" for pin in result["pins"]),
                 "drivers": sum(pin["role"] == "driver" for pin in result["pins"]),
                 "far_ohms": round(result["far_ohms"], 3), "far_sink": result["far_sink"],
