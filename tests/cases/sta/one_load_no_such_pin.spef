@@ -1,0 +1,60 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "one_load"
+*DATE ""
+*VENDOR ""
+*PROGRAM ""
+*VERSION ""
+*DESIGN_FLOW ""
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*PORTS
+in I
+enable I
+out O
+
+*D_NET in 0.1
+*CONN
+*P in I
+*I drive:A I
+*CAP
+1 in 0.1
+*RES
+1 in drive:A 1
+*END
+
+*D_NET enable 0.1
+*CONN
+*P enable I
+*I load:B I
+*CAP
+1 enable 0.1
+*RES
+1 enable load:B 1
+*END
+
+*D_NET out 0.1
+*CONN
+*I load:Z O
+*P out O
+*CAP
+1 out 0.1
+*RES
+1 load:Z out 1
+*END
+
+*D_NET near 10
+*CONN
+*I drive:Z O
+*I load:C I
+*CAP
+1 drive:Z 5
+2 load:C 5
+*RES
+1 drive:Z load:C 100
+*END
