@@ -303,7 +303,7 @@ The solve on PETSc and hypre over MPI was reviewed together with the open domain
      - The crops and ``t04_00_s1`` on 1, 2 and 3 ranks agree within 1e-7; a planted fault drops the planes beyond each block, and that test must catch it; each label file records its ranks.
      - ``tests/test_ranks.py::test_same_labels_on_one_two_and_three_ranks``; the planted fault ``ghost_plane_dropped`` in ``signoff/sram.toml`` (the array crop on 2 ranks then misses by 0.5% on a total and 14% on a coupling)
 
-Building the nets raised three more cases, each shown by a run on this machine.
+Building the nets raised four more cases, each shown by a run on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -329,3 +329,8 @@ Building the nets raised three more cases, each shown by a run on this machine.
      - major
      - A bit-line sink is an access transistor whose gate is a word line; the dummies are loads. A device goes to the whole-copied cell whose box holds it with the nearest centre.
      - every bit line of the default study has 128 sinks on 128 cells and every word line 132 on 66 cells (64 of the array and 2 replica cells, run of 2026-12-22); ``tests/test_nets.py::test_overlapping_boxes_go_to_the_nearer_centre``
+   * - N4
+     - On every word line Magic 8.3.629's ``extresist`` joins the net's root straight to every node along the met2 line (136 resistors on ``wl_0_60``, each worth the wire from the root to its node at one width) beside the chain of resistors along the same wire. The line then measures 7.37 Ω against 106.24 Ω from the kit's sheet resistance over the drawn squares, and every sink seems near the driver.
+     - critical
+     - At a node with five resistors or more, each resistor but the lowest whose far end the rest of the network reaches is dropped, when all but one of them are such; a junction is kept, and the record names each hub and the resistors dropped.
+     - ``tests/test_nets.py::test_star_beside_a_chain_is_dropped`` (both orders), ``test_junction_of_branches_is_kept`` and ``test_hub_with_two_branches_and_a_star_is_kept``; ``scripts/nets_hand_check.py`` on ``wl_0_60`` (run of 2026-12-22): the met2 run measures 105.84 Ω against 106.24 Ω, −0.4%, and the farthest sink 1285.7 Ω from the driver pin

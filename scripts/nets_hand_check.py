@@ -77,10 +77,6 @@ def on_boxes(place: tuple, boxes: list) -> bool:
     return any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in boxes)
 
 
-def other_end(resistor: tuple, node: str) -> str:
-    return resistor[1] if resistor[0] == node else resistor[0]
-
-
 def other_class(name: str) -> str:
     for label, pattern in CLASSES:
         if pattern.match(name):
@@ -205,16 +201,13 @@ def met2_run(record: dict, res_ext: nets.ResExt, boxes: list) -> tuple[str, str]
 
 
 def resistance(run: Path, record: dict, boxes: list, tech: Path) -> list:
-    """Return the report lines of the resistance check."""
-    work = run / "nets/work" / legal_name(record["net"])
-    res_ext = nets.read_res_ext(work / "rc/band.res.ext")
-    netlist = nets.read_netlist(work / "rc/band_rc.spice")
-    label = record["label"]
-    resistors = [(first, second, ohms) for first, second, ohms in netlist.resistors
-                 if nets.on_net(first, label) or nets.on_net(second, label)]
+    """Return the report lines of the resistance check, on the network that the nets step wrote."""
+    name = legal_name(record["net"])
+    res_ext = nets.read_res_ext(run / "nets/work" / name / "rc/band.res.ext")
+    resistors = nets.read_netlist(run / "nets" / f"{name}.spice").resistors
     if len(resistors) != record["resistors"]:
-        raise FlowError(f"{work / 'rc/band_rc.spice'} holds {len(resistors)} resistors of the net, "
-                        f"{record['net']}.json {record['resistors']}")
+        raise FlowError(f"{run / 'nets' / (name + '.spice')} holds {len(resistors)} resistors, "
+                        f"{name}.json {record['resistors']}")
     drivers = [pin["node"] for pin in record["pins"] if pin["role"] == "driver"]
     sinks = [pin["node"] for pin in record["pins"] if pin["role"] == "sink"]
 
@@ -232,25 +225,11 @@ def resistance(run: Path, record: dict, boxes: list, tech: Path) -> list:
     widths = sorted({round(width, 3) for _, _, width in pieces})
     by_width = {width: sum(right - left for left, right, piece_width in pieces if round(piece_width, 3) == width)
                 for width in widths}
-
-    # Look at the labelled node and the sinks
-    places = res_ext.places
-    x_label, y_label = places[label]
-    along = [resistor for resistor in resistors
-             if label in resistor[:2] and on_boxes(places[other_end(resistor, label)], boxes)]
-    if not along:
-        raise FlowError(f"net {record['net']}: node {label} has no resistor to another node on met2")
-    ends = [places[other_end(resistor, label)] for resistor in along]
-    reach = [abs(x - x_label) + abs(y - y_label) for x, y in ends]
     sink_ohms = sorted(nets.far_resistance(resistors, drivers, [sink])[0] for sink in sinks)
     loops = len(resistors) - len({node for first, second, _ in resistors for node in (first, second)}) + 1
-
-    # Magic's extresist can join the labelled node straight to met2 nodes far down the line as well as along
-    # it, so measure the run again with only the shortest of those resistors to see the line by itself
-    shortest = min(along, key=lambda resistor: resistor[2])
-    trimmed = [resistor for resistor in resistors if resistor not in along] + [shortest]
-    trimmed_ohms, _ = nets.far_resistance(trimmed, [near], [far])
-    trimmed_sink = max(nets.far_resistance(trimmed, drivers, [sink])[0] for sink in sinks)
+    dropped = "; ".join(f"{hub['dropped']} resistors from {hub['hub']} dropped as duplicate paths, up to "
+                        f"{hub['worst_mismatch']:.1%} off the path that replaces them"
+                        for hub in record.get("duplicate_paths", [])) or "none dropped"
 
     return ["Resistance",
             f"  sheet resistance      {ohms_per_square:.3f} ohm/sq, {tech.name} line {number}: "
@@ -269,10 +248,8 @@ def resistance(run: Path, record: dict, boxes: list, tech: Path) -> list:
             f"  network, pin to far   {whole:.2f} ohm (stub plus met2 run {stub + run_ohms:.2f} ohm)",
             f"  sinks                 {len(sinks)}, {sink_ohms[0]:.1f} to {sink_ohms[-1]:.1f} ohm from the pin "
             f"(far_ohms {record['far_ohms']:.1f})",
-            f"  network shape         {loops} loops; {label} has {len(along)} resistors straight to met2 nodes "
-            f"{min(reach):.3f} to {max(reach):.3f} um away",
-            f"  without all but the shortest of them: met2 run {trimmed_ohms:.2f} ohm "
-            f"({(trimmed_ohms - sheet) / sheet:+.1%}), farthest sink {trimmed_sink:.1f} ohm"]
+            f"  network shape         {record['resistors']} of the {record.get('resistors_written', '?')} resistors "
+            f"that extresist wrote, {loops} loops; {dropped}"]
 
 
 # Capacitance

@@ -9,9 +9,9 @@ from farad_window.kit import Kit
 from farad_window.runs import net_kind, read_net_list
 from farad_window.timing.band import check_band
 from farad_window.timing.nets import (ROUND_OFF, TOTAL_LIMIT, Netlist, ResExt, c_only_capacitors, check_devices,
-                                      check_found, check_total, ext_scale, extract_net, far_resistance,
-                                      node_weights, plan_lengths, read_netlist, read_res_ext, run_magic, spread,
-                                      whole_instance)
+                                      check_found, check_total, drop_duplicate_paths, ext_scale, extract_net,
+                                      far_resistance, node_weights, plan_lengths, read_netlist, read_res_ext,
+                                      run_magic, spread, whole_instance)
 
 FF = 1e-15
 NET = "bl_0_35"
@@ -457,3 +457,42 @@ def test_unknown_res_ext_line_fails(tmp_path):
         read_res_ext(path)
     print(f"nets: unknown line -> {caught.value}")
     assert f"{path}:3: unknown line" in str(caught.value)
+
+
+# Duplicate paths
+
+def star_and_chain(count=6, legit=False):
+    """Return a line of count segments of 1 ohm from root, with extresist's star from root to every node."""
+    chain = [("root" if k == 0 else f"n{k - 1}", f"n{k}", 1.0) for k in range(count)]
+    star = [("root", f"n{k}", 1.0 * (k + 1) * 0.8) for k in range(1, count)]
+    branch = [("root", "stub", 350.0), ("stub", "drv", 600.0)] if legit else []
+    return chain + star + branch
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_star_beside_a_chain_is_dropped(order):
+    resistors = star_and_chain(legit=True)
+    if order == "reversed":
+        resistors = [(second, first, ohms) for first, second, ohms in reversed(resistors)]
+    kept, hubs = drop_duplicate_paths(resistors)
+    ohms, sink = far_resistance(kept, ["drv"], ["n5"])
+    print(f"nets: star beside a chain ({order}) -> kept {len(kept)} of {len(resistors)}, hubs {hubs}, "
+          f"{ohms:.3f} ohm to {sink}, expected 956 ohm through the stub and the chain")
+    assert len(kept) == 8 and hubs[0][:2] == ("root", 5)
+    assert ohms == pytest.approx(956.0, rel=1e-12, abs=0)
+    assert hubs[0][2] == pytest.approx(0.25, rel=1e-12, abs=0)
+
+
+def test_junction_of_branches_is_kept():
+    resistors = [("hub", f"leaf{k}", 10.0 + k) for k in range(6)]
+    kept, hubs = drop_duplicate_paths(resistors)
+    print(f"nets: junction of six branches -> kept {len(kept)}, hubs {hubs}")
+    assert kept == resistors and hubs == []
+
+
+def test_hub_with_two_branches_and_a_star_is_kept():
+    # Two branches without another path make the pattern something other than extresist's star
+    resistors = star_and_chain() + [("root", "a", 5.0), ("root", "b", 6.0)]
+    kept, hubs = drop_duplicate_paths(resistors)
+    print(f"nets: star with two lone branches -> kept {len(kept)} of {len(resistors)}, hubs {hubs}")
+    assert kept == resistors and hubs == []

@@ -658,8 +658,9 @@ Rows, columns and bits whose index is a multiple of 5 are held out for the reduc
 1. **Band copy.** The net is found in the macro's connectivity (`RUN/macro.l2n`) and its shapes give its box. Every instance of a cell that draws diffusion or tap itself (the bit cells, the drivers' transistors, the sense amplifier) that touches the box grown by the margin is copied whole, never clipped, and the wiring of every other cell is clipped to that box. The copy is flat and holds no text of the macro, so none of the bit cell's datatype-16 labels, which crash `extresist`. The step then labels the copy itself: the net at a point of its own shapes (a sense output at the macro's pin), and every other conductor that the macro labels after its macro net. The copy goes to `band.gds`, and `band_c.gds` is the same copy with its p-taps and their contacts cut. A copy that still holds a datatype-16 text is refused before Magic runs.
 2. **RC run.** Magic extracts `band.gds` with `extract do unique`, `extract all`, `ext2sim labels on`, `ext2sim`, `extresist tolerance 10`, `extresist include NET` and `extresist all`, then writes it with `ext2spice lvs`, `hierarchy off`, `cthresh 0` and `extresist on` (`magic/extract_net.tcl`). The step keeps the net's resistors and nodes and the device terminals on it, and stops when the net is not in the netlist, naming the place and layer of its label.
 3. **C-only run.** Magic extracts `band_c.gds` with capacitance and coupling and no resistance, as it does the windows (`magic/extract_net_c.tcl`). Without the p-taps Magic no longer joins `gnd` (`vssd1` in the macro) to the substrate, so the net's capacitance to the substrate and to the ground wiring come out apart. The total is the same as with the taps (107.135 fF against 107.136 fF on `wl_0_60`).
-4. **Spread.** Each capacitor of the C-only run, to the substrate or to another net, is spread over the network's nodes in proportion to each node's weight, so the network carries exactly the C-only total. The weights are the capacitances that `extresist` gives each node (its `rnode` lines). On every word line, Magic 8.3.629 gives the net's root node a large negative capacitance (−1207 fF on `wl_0_60`) and piles the rest onto nodes down the line, so there the weights are half the plan length of the resistors that meet at each node instead, and the net's record says why. On the bit lines, where both are defined, the two weights give the same Elmore delay within 1.3% at every sink, and within 7% on the three-resistor sense outputs (`scripts/nets_weights.py`, run of 2026-12-22 on the default run).
-5. **Checks.** Every device on the net must have both diffusion terminals and lie inside a whole-copied cell, and the written network's total must equal the C-only total within 0.1%. Either failure stops the step with the net (and the device and its place) named, and so does a Magic crash, an error line in Magic's log, an empty or garbled `extresist` result, a network node that no resistor joins to the driver, or a net without a driver or a sink.
+4. **Duplicate paths.** On every word line, Magic 8.3.629's `extresist` joins the net's root straight to every node along the met2 line (136 resistors on `wl_0_60`), beside the chain of resistors along the same wire, so the line measures 7.37 Ω where the drawn met2 gives 106.24 Ω. At a node with five resistors or more, the step drops each resistor but the lowest whose far end the rest of the network reaches, when all but one of them are such; a junction, whose branches have no other path, is kept. The record gives each hub, the resistors dropped and how far they lay from the path that replaces them (up to 24.9% on `wl_0_60`). The bit lines and sense outputs have no such hub.
+5. **Spread.** Each capacitor of the C-only run, to the substrate or to another net, is spread over the network's nodes in proportion to each node's weight, so the network carries exactly the C-only total. The weights are the capacitances that `extresist` gives each node (its `rnode` lines). On every word line, Magic 8.3.629 gives the net's root node a large negative capacitance (−1207 fF on `wl_0_60`) and piles the rest onto nodes down the line, so there the weights are half the plan length of the resistors that meet at each node instead, and the net's record says why. On the bit lines, where both are defined, the two weights give the same Elmore delay within 1.3% at every sink, and within 7% on the three-resistor sense outputs (`scripts/nets_weights.py`, run of 2026-12-22 on the default run).
+6. **Checks.** Every device on the net must have both diffusion terminals and lie inside a whole-copied cell, and the written network's total must equal the C-only total within 0.1%. Either failure stops the step with the net (and the device and its place) named, and so does a Magic crash, an error line in Magic's log, an empty or garbled `extresist` result, a network node that no resistor joins to the driver, or a net without a driver or a sink.
 
 Each net gives:
 
@@ -671,32 +672,34 @@ Each net gives:
 
 The capacitance of node i to net O is C_O × w_i / Σw, so a later step can scale each capacitor by its own ratio and spread it again. A sink is a bit cell's access transistor, on a word line its gate and on a bit line its drain or source, where its gate is a word line. The bit cell's dummy transistors on the same net are loads. A sense output's sink is the macro's pin. R far is the resistance from the driver pin (its terminals joined) to the farthest sink, through the poly and contacts of the sink's own cell.
 
-The default study's nets, `farad-window nets build/runs/default` (run of 2026-12-22, Magic 8.3.629, 6 jobs on this 8-core machine, 48 s with 20 s of band copies):
+The default study's nets, `farad-window nets build/runs/default` (run of 2026-12-22, Magic 8.3.629, 3 jobs on 3 cores of this machine while other runs shared it, 98 s with 21 s of band copies):
 
-| net | kind | held out | resistors | nodes | sinks | R far (Ω) | C-only (fF) | Magic's RC (fF) | RC against C-only | weights | time (s) |
+| net | kind | held out | resistors (of Magic's) | nodes | sinks | R far (Ω) | C-only (fF) | Magic's RC (fF) | RC against C-only | weights | time (s) |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---:|
-| `wl_0_3` | word line |  | 667 | 467 | 132 | 1188.2 | 107.179 | 1343.036 | +1153.1% | plan length | 9.2 |
-| `wl_1_27` | word line |  | 668 | 468 | 132 | 1190.9 | 107.685 | 622.576 | +478.1% | plan length | 7.8 |
-| `wl_0_44` | word line |  | 667 | 467 | 132 | 1188.2 | 107.183 | 1343.036 | +1153.0% | plan length | 8.3 |
-| `wl_0_60` | word line | yes | 667 | 467 | 132 | 1188.2 | 107.136 | 1343.037 | +1153.6% | plan length | 9.0 |
-| `wl_1_71` | word line |  | 668 | 468 | 132 | 1190.9 | 107.715 | 622.576 | +478.0% | plan length | 6.8 |
-| `wl_1_95` | word line | yes | 668 | 468 | 132 | 1190.9 | 107.695 | 622.576 | +478.1% | plan length | 6.8 |
-| `wl_0_102` | word line |  | 667 | 467 | 132 | 1188.2 | 107.135 | 1343.035 | +1153.6% | plan length | 9.6 |
-| `wl_1_126` | word line |  | 668 | 468 | 132 | 1190.9 | 107.729 | 622.577 | +477.9% | plan length | 7.5 |
-| `bl_0_2` | bit line |  | 264 | 265 | 128 | 633.3 | 88.695 | 142.031 | +60.1% | extresist | 12.3 |
-| `br_0_13` | bit line |  | 264 | 265 | 128 | 643.2 | 105.045 | 200.973 | +91.3% | extresist | 11.8 |
-| `bl_1_20` | bit line | yes | 525 | 526 | 128 | 697.9 | 130.906 | 231.348 | +76.7% | extresist | 12.7 |
-| `br_1_31` | bit line |  | 525 | 526 | 128 | 580.9 | 92.423 | 158.327 | +71.3% | extresist | 11.8 |
-| `bl_0_35` | bit line | yes | 264 | 265 | 128 | 633.3 | 88.682 | 142.005 | +60.1% | extresist | 11.1 |
-| `bl_1_47` | bit line |  | 525 | 526 | 128 | 697.9 | 130.921 | 231.379 | +76.7% | extresist | 11.8 |
-| `br_0_58` | bit line |  | 264 | 265 | 128 | 643.2 | 105.046 | 200.973 | +91.3% | extresist | 11.9 |
-| `br_1_63` | bit line |  | 525 | 526 | 128 | 580.9 | 92.415 | 158.310 | +71.3% | extresist | 12.5 |
-| `dout0[3]` | sense output |  | 3 | 4 | 1 | 128.1 | 9.600 | 17.523 | +82.5% | extresist | 1.2 |
-| `dout0[10]` | sense output | yes | 3 | 4 | 1 | 128.1 | 8.451 | 14.842 | +75.6% | extresist | 0.8 |
-| `dout0[26]` | sense output |  | 3 | 4 | 1 | 128.1 | 7.021 | 11.738 | +67.2% | extresist | 1.2 |
-| `dout1[17]` | sense output |  | 3 | 4 | 1 | 124.7 | 3.729 | 5.848 | +56.8% | extresist | 0.8 |
+| `wl_0_3` | word line |  | 531 (667) | 467 | 132 | 1285.8 | 107.179 | 1343.036 | +1153.1% | plan length | 16.9 |
+| `wl_1_27` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.685 | 622.576 | +478.1% | plan length | 13.0 |
+| `wl_0_44` | word line |  | 531 (667) | 467 | 132 | 1285.7 | 107.183 | 1343.036 | +1153.0% | plan length | 16.3 |
+| `wl_0_60` | word line | yes | 531 (667) | 467 | 132 | 1285.7 | 107.136 | 1343.037 | +1153.6% | plan length | 9.3 |
+| `wl_1_71` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.715 | 622.576 | +478.0% | plan length | 7.4 |
+| `wl_1_95` | word line | yes | 532 (668) | 468 | 132 | 1285.1 | 107.695 | 622.576 | +478.1% | plan length | 8.1 |
+| `wl_0_102` | word line |  | 531 (667) | 467 | 132 | 1285.7 | 107.135 | 1343.036 | +1153.6% | plan length | 11.3 |
+| `wl_1_126` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.729 | 622.576 | +477.9% | plan length | 7.1 |
+| `bl_0_2` | bit line |  | 264 | 265 | 128 | 633.3 | 88.695 | 142.031 | +60.1% | extresist | 14.7 |
+| `br_0_13` | bit line |  | 264 | 265 | 128 | 643.2 | 105.045 | 200.973 | +91.3% | extresist | 12.9 |
+| `bl_1_20` | bit line | yes | 525 | 526 | 128 | 697.9 | 130.906 | 231.348 | +76.7% | extresist | 14.0 |
+| `br_1_31` | bit line |  | 525 | 526 | 128 | 580.9 | 92.423 | 158.327 | +71.3% | extresist | 13.6 |
+| `bl_0_35` | bit line | yes | 264 | 265 | 128 | 633.3 | 88.682 | 142.005 | +60.1% | extresist | 13.2 |
+| `bl_1_47` | bit line |  | 525 | 526 | 128 | 697.9 | 130.921 | 231.379 | +76.7% | extresist | 17.2 |
+| `br_0_58` | bit line |  | 264 | 265 | 128 | 643.2 | 105.046 | 200.973 | +91.3% | extresist | 29.6 |
+| `br_1_63` | bit line |  | 525 | 526 | 128 | 580.9 | 92.415 | 158.310 | +71.3% | extresist | 24.1 |
+| `dout0[3]` | sense output |  | 3 | 4 | 1 | 128.1 | 9.600 | 17.523 | +82.5% | extresist | 2.8 |
+| `dout0[10]` | sense output | yes | 3 | 4 | 1 | 128.1 | 8.451 | 14.842 | +75.6% | extresist | 3.6 |
+| `dout0[26]` | sense output |  | 3 | 4 | 1 | 128.1 | 7.021 | 11.738 | +67.2% | extresist | 2.8 |
+| `dout1[17]` | sense output |  | 3 | 4 | 1 | 124.7 | 3.729 | 5.848 | +56.8% | extresist | 2.6 |
 
 Magic's own RC netlist carries 1.6 to 12.5 times the capacitance of its C-only run. On the bit lines its total is the C-only total plus the net's couplings once more (`bl_0_35`: 88.68 fF and 53.32 fF of couplings make 142.00 fF), which `extresist` adds to its nodes as capacitance to the substrate while the coupling capacitors stay. On the word lines it also writes the piled-up node capacitances, and the root's negative one is not in the netlist. Timing built on Magic's RC netlist as written would be several times slow, so the networks take their capacitance from the C-only run only. The two ports' word lines differ: `wl_0` couples 37.7 fF to the next row's `wl_0`, while `wl_1` couples 66.9 fF to `vssd1`.
+
+`scripts/nets_hand_check.py RUN --net NET` checks one word line against figures worked out apart from the step. On `wl_0_60` of the default run (2026-12-22), the network's resistance along the met2 line, from the root at x = 133.685 µm to the last met2 node at x = 343.875 µm, is 105.84 Ω, against 106.24 Ω from the kit's met2 sheet resistance (`resist (allm2)/metal2 125` in `sky130A.tech`, 125 mΩ per square) times the 849.9 squares drawn between them (182.72 µm at 0.24 µm and 27.47 µm at 0.31 µm), −0.4%. The driver's stub (its li1 output, contacts and vias) adds 694.75 Ω, and the sinks lie 939.7 to 1285.7 Ω from the driver pin. The capacitance of Magic's windows along a word line of port 0 (86 lines in 24 array windows of the default study, 0.333 fF/µm) times the line's 213.7 µm of met2 in the array gives 71.2 fF, against the net's C-only total of 107.1 fF (+50.5%). The windows hold no poly or diffusion and not the driver's stub, and the difference lies mostly in the couplings to the other word lines (+13.9 fF), the bit cells' own nodes (+7.8 fF) and the substrate (+6.9 fF); the step's records carry no layers, so that part cannot be split further.
 
 A test runs Magic on the committed band of `dout1[17]` (`tests/cases/nets/`), checks that the band copy from the macro equals it byte for byte, and that a label moved off the net is not found. CI extracts the CI study's `wl_0_64` and `bl_1_35` and prints the table.
 
