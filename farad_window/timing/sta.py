@@ -47,9 +47,10 @@ def prelude(libraries, verilog: Path, top: str, spef: Path, nets) -> str:
 class LogReader:
     """Place every line of a read_spef log, or stop on the first that has no place."""
 
-    def __init__(self, log: Path, nets):
+    def __init__(self, log: Path, nets, ideal=()):
         self.log = log
         self.nets = list(nets)
+        self.ideal = set(ideal)
         self.section = None
         self.version = None
         self.farads = None
@@ -165,9 +166,10 @@ class LogReader:
         if set(self.counts) != {"whole", "partly"} or self.counts["whole"] != len(self.unannotated) \
                 or self.counts["partly"] != len(self.partly):
             raise FlowError(f"{self.log}: the annotation report does not list what it counts")
-        if self.unannotated:
-            raise FlowError(f"{self.log}: the SPEF leaves {len(self.unannotated)} driver(s) unannotated, "
-                            f"such as {self.unannotated[0]}")
+        unannotated = [driver for driver in self.unannotated if driver not in self.ideal]
+        if unannotated:
+            raise FlowError(f"{self.log}: the SPEF leaves {len(unannotated)} driver(s) unannotated, "
+                            f"such as {unannotated[0]}")
         if self.partly:
             driver, pins = next(iter(self.partly.items()))
             raise FlowError(f"{self.log}: the SPEF leaves {len(self.partly)} driver(s) partly unannotated, "
@@ -192,11 +194,13 @@ def first_alarm(log: Path) -> str:
 
 
 def read_spef(libraries: list[Path], verilog: Path, top: str, spef: Path, folder: Path, nets: list[str] = (),
-              executable: str = "sta", time_limit: float = TIME_LIMIT) -> dict:
+              executable: str = "sta", time_limit: float = TIME_LIMIT, ideal_drivers=()) -> dict:
     """Read one SPEF onto a linked design in OpenSTA; return the version, the log and each net's loads.
 
     Each named net gives its driver and the load at the driver in farads, by
     min or max and by the driver's edge, as the Cap column of a path through it.
+    The drivers named in ideal_drivers (input ports whose nets the SPEF leaves
+    out on purpose) may stay unannotated.
     """
     if shutil.which(executable) is None:
         raise FlowError(f"OpenSTA ({executable}) is not on PATH")
@@ -222,4 +226,4 @@ def read_spef(libraries: list[Path], verilog: Path, top: str, spef: Path, folder
     if result.returncode != 0:
         ending = f"signal {-result.returncode}" if result.returncode < 0 else f"exit {result.returncode}"
         raise FlowError(f"OpenSTA ended with {ending} on {spef}; see {log}: '{first_alarm(log)}'")
-    return LogReader(log, nets).read()
+    return LogReader(log, nets, ideal_drivers).read()
