@@ -30,23 +30,26 @@ def test_ground_plus_couplings_is_total():
     for name in matrix.names:
         total = matrix.ground(name) + sum(matrix.couplings(name).values())
         print(f"{name}: ground {matrix.ground(name) / FF:.2f} fF, total {matrix.total(name) / FF:.2f} fF")
-        assert total == pytest.approx(matrix.total(name), rel=1e-12)
-        assert matrix.ground(name) == pytest.approx(ground[name], rel=1e-12)
+        assert total == pytest.approx(matrix.total(name), rel=1e-12, abs=0)
+        assert matrix.ground(name) == pytest.approx(ground[name], rel=1e-12, abs=0)
 
 
 def test_couplings_read_the_same_in_both_orders():
     ground, coupling = three()
     matrix = CapMatrix.from_parts(["gnd", "bl", "wl"], ground, coupling)
-    assert matrix.coupling("wl", "gnd") == pytest.approx(1.9 * FF)
-    assert matrix.coupling("gnd", "wl") == pytest.approx(1.9 * FF)
+    print(f"wl-gnd {matrix.coupling('wl', 'gnd') / FF:.6f} fF, gnd-wl {matrix.coupling('gnd', 'wl') / FF:.6f} fF "
+          f"against 1.9 fF; bl {({other: round(value / FF, 9) for other, value in matrix.couplings('bl').items()})} fF")
+    assert matrix.coupling("wl", "gnd") == pytest.approx(1.9 * FF, rel=1e-6, abs=0)
+    assert matrix.coupling("gnd", "wl") == pytest.approx(1.9 * FF, rel=1e-6, abs=0)
     assert matrix.coupling("bl", "wl") != matrix.coupling("bl", "gnd")
-    assert matrix.couplings("bl") == pytest.approx({"wl": 0.7 * FF, "gnd": 0.2 * FF})
+    assert matrix.couplings("bl") == pytest.approx({"wl": 0.7 * FF, "gnd": 0.2 * FF}, rel=1e-6, abs=0)
 
 
 def test_pair_given_twice_adds_up():
     matrix = CapMatrix.from_parts(["a", "b"], {}, {("a", "b"): 1 * FF, ("b", "a"): 2 * FF})
-    assert matrix.coupling("a", "b") == pytest.approx(3 * FF)
-    assert matrix.total("a") == pytest.approx(3 * FF)
+    print(f"coupling {matrix.coupling('a', 'b') / FF:.6f} fF, total {matrix.total('a') / FF:.6f} fF against 3 fF")
+    assert matrix.coupling("a", "b") == pytest.approx(3 * FF, rel=1e-6, abs=0)
+    assert matrix.total("a") == pytest.approx(3 * FF, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("ground, coupling, message", [
@@ -92,8 +95,10 @@ def test_asymmetry_picks_the_worst_pair_in_either_order(order):
 
 def test_master_columns_read_ground_and_couplings():
     matrix = columns(["a", "b", "c"])
-    assert matrix.ground("b") == pytest.approx((5.0 - 1.0 - 2.1 - 0.3) * FF)
-    assert matrix.coupling("d", "c") == pytest.approx(0.4 * FF)
+    print(f"b ground {matrix.ground('b') / FF:.6f} fF against 1.6 fF, d-c {matrix.coupling('d', 'c') / FF:.6f} fF "
+          f"against 0.4 fF")
+    assert matrix.ground("b") == pytest.approx((5.0 - 1.0 - 2.1 - 0.3) * FF, rel=1e-6, abs=0)
+    assert matrix.coupling("d", "c") == pytest.approx(0.4 * FF, rel=1e-6, abs=0)
     with pytest.raises(FlowError, match="d is not a master"):
         matrix.total("d")
     with pytest.raises(FlowError, match="e is not a conductor"):

@@ -209,8 +209,11 @@ def test_sub_domain_over_the_whole_domain_gives_the_shared_domain_columns(stack)
     assert shared.total("c") > 1.03 * shared.total("a")
     # Each master's own fine zone differs from the shared one, so compare within the label error
     for master in ("a", "c"):
-        assert apart.total(master) == pytest.approx(shared.total(master), rel=0.005)
-        assert apart.coupling(master, "b") == pytest.approx(shared.coupling(master, "b"), rel=0.005)
+        print(f"{master} total {apart.total(master) * 1e15:.6f} apart, {shared.total(master) * 1e15:.6f} fF shared; "
+              f"coupling to b {apart.coupling(master, 'b') * 1e15:.6f} apart, "
+              f"{shared.coupling(master, 'b') * 1e15:.6f} fF shared")
+        assert apart.total(master) == pytest.approx(shared.total(master), rel=0.005, abs=0)
+        assert apart.coupling(master, "b") == pytest.approx(shared.coupling(master, "b"), rel=0.005, abs=0)
     assert len(domains) == 2 and [domain.masters for domain in domains] == [["a"], ["c"]]
 
 

@@ -102,7 +102,8 @@ def test_shared_grid_one_unknown_over_the_limit_is_solved_master_by_master(stack
     print("\n".join(line for line in lines if "alone" in line))
     assert [domain.masters for domain in over.domains] == [["a"], ["b"]]
     assert any(f"{shared} unknowns on G/2, over the limit of {shared - 1}" in line for line in lines)
-    assert over.matrix.total("a") == pytest.approx(at_limit.matrix.total("a"), rel=0.005)
+    print(f"a total {over.matrix.total('a') / FF:.5f} fF alone against {at_limit.matrix.total('a') / FF:.5f} fF shared")
+    assert over.matrix.total("a") == pytest.approx(at_limit.matrix.total("a"), rel=0.005, abs=0)
 
 
 def test_single_master_over_the_limit_is_refused_with_window_master_and_count(stack):
@@ -124,7 +125,7 @@ def test_label_file_keeps_the_g2_columns_and_the_step(tmp_path, stack):
     step, _ = read_label(path, "step")
     coarse_total = fine.total("a") - step.total("a")
     print(f"total G {coarse_total / FF:.5f}, G/2 {fine.total('a') / FF:.5f}, label {label.total('a') / FF:.5f} fF")
-    assert label.total("a") == pytest.approx(extrapolate(coarse_total, fine.total("a")), rel=1e-12)
+    assert label.total("a") == pytest.approx(extrapolate(coarse_total, fine.total("a")), rel=1e-12, abs=0)
     assert step.total("a") < 0 < label.total("a") < fine.total("a")
     with pytest.raises(FlowError, match="a label has no part coarse"):
         read_label(path, "coarse")
@@ -143,7 +144,8 @@ def test_reference_round_trip(tmp_path):
     case, matrix = reference_case(tmp_path)
     write_reference(case, matrix, {"written_by": "test"})
     again, record = read_reference(case)
-    assert again.total("a") == pytest.approx(2.0 * FF) and record["written_by"] == "test"
+    print(f"total {again.total('a') / FF:.6f} fF read back against 2 fF")
+    assert again.total("a") == pytest.approx(2.0 * FF, rel=1e-6, abs=0) and record["written_by"] == "test"
 
 
 def test_missing_reference_fails_naming_the_file(tmp_path):
@@ -269,7 +271,9 @@ def test_warm_start_gives_the_same_label_in_fewer_iterations(stack):
     lower = solve(problem, ["a"], grid=coarse, keep=True)
     cold = solve(problem, ["a"], grid=fine)
     warm = solve(problem, ["a"], grid=fine, start=lower.potentials)
-    print(f"G/2 iterations: {cold.iterations} cold, {warm.iterations} from G")
+    print(f"G/2 iterations: {cold.iterations} cold, {warm.iterations} from G; total {warm.matrix.total('a') / FF:.6f} "
+          f"and {cold.matrix.total('a') / FF:.6f} fF, coupling {warm.matrix.coupling('a', 'b') / FF:.6f} "
+          f"and {cold.matrix.coupling('a', 'b') / FF:.6f} fF")
     assert warm.iterations[0] < cold.iterations[0]
-    assert warm.matrix.total("a") == pytest.approx(cold.matrix.total("a"), rel=1e-6)
-    assert warm.matrix.coupling("a", "b") == pytest.approx(cold.matrix.coupling("a", "b"), rel=1e-5)
+    assert warm.matrix.total("a") == pytest.approx(cold.matrix.total("a"), rel=1e-6, abs=0)
+    assert warm.matrix.coupling("a", "b") == pytest.approx(cold.matrix.coupling("a", "b"), rel=1e-5, abs=0)

@@ -201,8 +201,8 @@ def test_netlist_sums_pairs_in_both_orders(tmp_path):
     nodes, ground, coupling = read_magic_spice(path)
     print(f"magic: {nodes}, {ground}, {coupling}")
     assert nodes == {"a", "b", SUBSTRATE}
-    assert coupling == {("a", "b"): pytest.approx(1.75e-15, rel=1e-12)}
-    assert ground == {"a": pytest.approx(2.5e-15, rel=1e-12), "b": pytest.approx(3e-15, rel=1e-12)}
+    assert coupling == {("a", "b"): pytest.approx(1.75e-15, rel=1e-12, abs=0)}
+    assert ground == {"a": pytest.approx(2.5e-15, rel=1e-12, abs=0), "b": pytest.approx(3e-15, rel=1e-12, abs=0)}
 
 
 @pytest.mark.parametrize("case", sorted(BAD_NETLISTS))

@@ -28,8 +28,8 @@ def test_crossing_interpolates_a_ramp():
     rising = crossing(time, wave, 0.9, True, 0.0, 3e-9, "ramp")
     falling = crossing(time, wave[::-1], 0.9, False, 0.0, 3e-9, "ramp")
     print(f"measure: ramp crosses 0.9 V at {rising:.4g} s rising, {falling:.4g} s falling")
-    assert rising == pytest.approx(1.4e-9, rel=1e-12)
-    assert falling == pytest.approx(1.6e-9, rel=1e-12)
+    assert rising == pytest.approx(1.4e-9, rel=1e-12, abs=0)
+    assert falling == pytest.approx(1.6e-9, rel=1e-12, abs=0)
 
 
 def test_crossing_outside_the_window_fails():
@@ -55,8 +55,8 @@ def test_edge_matches_first_order_response(out_rising):
                              -TAU, 12 * TAU, "first order")
     print(f"measure: {'rise' if out_rising else 'fall'} delay {delay * 1e12:.3f} ps, "
           f"transition {transition * 1e12:.3f} ps")
-    assert delay == pytest.approx(TAU * math.log(2), rel=0.005)
-    assert transition == pytest.approx(TAU * math.log(4), rel=0.005)
+    assert delay == pytest.approx(TAU * math.log(2), rel=0.005, abs=0)
+    assert transition == pytest.approx(TAU * math.log(4), rel=0.005, abs=0)
 
 
 @pytest.mark.parametrize("out_rising", [True, False], ids=["rise", "fall"])
@@ -95,7 +95,7 @@ def test_settle_time_of_first_order_response(out_rising):
     settle = settle_time(time, vout, VDD, out_rising, -TAU, 12 * TAU, "first order")
     print(f"measure: {'rise' if out_rising else 'fall'} settles {settle * 1e12:.3f} ps "
           f"after the start")
-    assert settle == pytest.approx(TAU - math.log(SETTLED) * TAU, rel=1e-4)
+    assert settle == pytest.approx(TAU - math.log(SETTLED) * TAU, rel=1e-4, abs=0)
     with pytest.raises(FlowError, match="not settled"):
         settle_time(time, vout, VDD, out_rising, -TAU, 3 * TAU, "first order")
 
@@ -121,7 +121,7 @@ def test_pin_capacitance_is_charge_over_vdd(rising):
     time, current = pulse(-charge / 1e-9 if rising else charge / 1e-9)
     value = pin_capacitance(time, current, VDD, rising, 0.0, 4e-9, "A")
     print(f"measure: {'rise' if rising else 'fall'} pin capacitance {value * 1e15:.4f} fF")
-    assert value == pytest.approx(charge / VDD, rel=1e-9)
+    assert value == pytest.approx(charge / VDD, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])

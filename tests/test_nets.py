@@ -240,7 +240,7 @@ def test_net_not_found_names_its_place_and_layer(tmp_path):
 def test_spread_follows_the_weights():
     shares = spread({"a": 1.0, "b": 2.0, "c": 1.0}, 8 * FF)
     print(f"nets: 8 fF over 1:2:1 -> {({node: round(value / FF, 9) for node, value in shares.items()})} fF")
-    assert shares == pytest.approx({"a": 2 * FF, "b": 4 * FF, "c": 2 * FF}, rel=1e-12)
+    assert shares == pytest.approx({"a": 2 * FF, "b": 4 * FF, "c": 2 * FF}, rel=1e-12, abs=0)
 
 
 CHAIN = [("a", "b", 10.0), ("b", "c", 20.0)]
@@ -335,8 +335,8 @@ def test_scale_line_sets_length_and_capacitance_units(tmp_path):
     found = read_res_ext(path)
     print(f"nets: {SCALE_LINE} -> {length} um and {capacitance} F a unit; node {found.weights}, {found.places}")
     assert length == pytest.approx(0.005, rel=1e-12)
-    assert capacitance == pytest.approx(1e-18, rel=1e-12)
-    assert found.weights[f"{NET}.n0"] == pytest.approx(865e-18, rel=1e-12)
+    assert capacitance == pytest.approx(1e-18, rel=1e-12, abs=0)
+    assert found.weights[f"{NET}.n0"] == pytest.approx(865e-18, rel=1e-12, abs=0)
     assert found.places[f"{NET}.n0"] == pytest.approx((1.0, 2.0), rel=1e-12)
 
 
@@ -355,7 +355,7 @@ def test_netlist_passes_subcircuit_lines(tmp_path):
     found = read_netlist(path)
     print(f"nets: read {found}")
     assert found.resistors == [("a", "b", 12.5)]
-    assert found.capacitors == [("a", "VSUBS", pytest.approx(0.25 * FF))]
+    assert found.capacitors == [("a", "VSUBS", pytest.approx(0.25 * FF, rel=1e-6, abs=0))]
     assert [(name, nodes, model) for name, nodes, model, _ in found.devices] == [("X0", ["a", "g", "b", "VSUBS"],
                                                                                   ACCESS)]
 
@@ -440,7 +440,7 @@ def test_c_only_capacitors_by_other_net():
     print(f"nets: C-only capacitors {[(other, kind, round(value / FF, 6)) for other, kind, value in found]} fF")
     assert [(other, kind) for other, kind, _ in found] == [("br_0_35", "coupling"), ("substrate", "substrate"),
                                                            ("unnamed", "coupling")]
-    assert [value for *_, value in found] == pytest.approx([3.25 * FF, 1.5 * FF, 0.125 * FF], rel=1e-12)
+    assert [value for *_, value in found] == pytest.approx([3.25 * FF, 1.5 * FF, 0.125 * FF], rel=1e-12, abs=0)
 
 
 def test_c_only_capacitor_to_itself_fails():

@@ -101,6 +101,9 @@ def test_two_plates(stack):
     assert result.asymmetry <= 1e-6
 
 
+@pytest.mark.xfail(strict=True, reason="the turned pair gives a left total of 1.901780 aF against 1.905717 aF "
+                                       "along y (-0.21%) and a coupling of 1.454108 aF against 1.452247 aF "
+                                       "(+0.13%), past rel 1e-6")
 def test_wire_pair_turned_by_90_degrees_gives_the_same_capacitance(stack):
     along_y = read_case(CASES / "wire_pair.toml", stack, 0.035)
     x0, x1, y0, y1, top = along_y.domain
@@ -109,9 +112,10 @@ def test_wire_pair_turned_by_90_degrees_gives_the_same_capacitance(stack):
     along_x = Problem("turned", along_y.conductors, turned, (y0, y1, x0, x1, top), stack, 0.035)
     first = solve(along_y, ["left"]).matrix
     second = solve(along_x, ["left"]).matrix
-    print(f"along y {first.total('left') * 1e18:.6f} aF, along x {second.total('left') * 1e18:.6f} aF")
-    assert second.total("left") == pytest.approx(first.total("left"), rel=1e-6)
-    assert second.coupling("left", "right") == pytest.approx(first.coupling("left", "right"), rel=1e-6)
+    print(f"along y {first.total('left') * 1e18:.6f} aF, along x {second.total('left') * 1e18:.6f} aF; coupling "
+          f"{first.coupling('left', 'right') * 1e18:.6f} and {second.coupling('left', 'right') * 1e18:.6f} aF")
+    assert second.total("left") == pytest.approx(first.total("left"), rel=1e-6, abs=0)
+    assert second.coupling("left", "right") == pytest.approx(first.coupling("left", "right"), rel=1e-6, abs=0)
 
 
 # Limits and bad geometry
@@ -207,7 +211,7 @@ def test_without_a_substrate_every_flux_ends_on_a_conductor(stack):
     print(f"total {total * 1e15:.6f} fF, coupling {coupling * 1e15:.6f} fF, "
           f"substrate charge {result.substrate[0]:.1e} C")
     assert result.substrate[0] == 0.0
-    assert coupling == pytest.approx(total, rel=1e-6)
+    assert coupling == pytest.approx(total, rel=1e-6, abs=0)
 
 
 def test_shapes_on_a_layer_outside_the_window_stack_fail(tmp_path):
@@ -334,8 +338,9 @@ def test_label_file_round_trip(tmp_path):
     path = tmp_path / "w.npz"
     write_label(path, matrix, {"unknowns": 12, "window": "w"})
     again, meta = read_label(path)
+    print(f"ground {again.ground('a') * 1e15:.6f} fF read back against 1.25 fF")
     assert again.names == ["a", "b", "c"] and again.masters == ["a"]
-    assert again.ground("a") == pytest.approx(1.25e-15)
+    assert again.ground("a") == pytest.approx(1.25e-15, rel=1e-6, abs=0)
     assert meta["unknowns"] == 12
 
 

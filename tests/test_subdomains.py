@@ -84,9 +84,10 @@ def test_snapping_moves_a_capacitance_little(stack):
     snapped = solve_domains(problem, ["m"], None, snap=(0.5, 0.1)).matrix
     change = abs(snapped.total("m") / drawn.total("m") - 1)
     print(f"total {drawn.total('m') * 1e15:.5f} drawn, {snapped.total('m') * 1e15:.5f} fF snapped, "
-          f"change {100 * change:.4f}%")
+          f"change {100 * change:.4f}%; coupling {drawn.coupling('m', 'n') * 1e15:.5f} drawn, "
+          f"{snapped.coupling('m', 'n') * 1e15:.5f} fF snapped")
     assert 0 < change < 0.00125
-    assert snapped.coupling("m", "n") == pytest.approx(drawn.coupling("m", "n"), rel=0.005)
+    assert snapped.coupling("m", "n") == pytest.approx(drawn.coupling("m", "n"), rel=0.005, abs=0)
 
 
 # Sub-domains

@@ -53,7 +53,7 @@ def test_interpolate_shape_mismatch_fails():
                          ids=["percent", "floor"])
 def test_allowed_error_edges(simulated, bound):
     print(f"tables: {simulated / PS:.0f} ps simulated allows {allowed_error(simulated) / PS:.3f} ps")
-    assert allowed_error(simulated) == pytest.approx(bound, rel=1e-12)
+    assert allowed_error(simulated) == pytest.approx(bound, rel=1e-12, abs=0)
 
     # Check errors either side of the bound, with the simulated value held
     past = Miss("cell_rise", 0.1, 0.01, "slew", 0, 0, simulated + 1.01 * bound, simulated)
