@@ -94,7 +94,7 @@ def test_comment_on_continuation_line_is_dropped(tmp_path):
 def test_parse_value_reads(text, value):
     result = parse_value(text, "here")
     print(f"spice: {text} -> {result!r}")
-    assert result == pytest.approx(value, rel=1e-12)
+    assert result == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["1.2.3", "5q"])
