@@ -82,6 +82,18 @@ def run_nets(args):
     nets_run(Path(args.run), open_kit(args.kit), jobs=args.jobs)
 
 
+def run_reduce(args):
+    from .timing.spef import reduce_run
+
+    reduce_run(Path(args.run), Path(args.lib), corners=tuple(args.corner or ("tt", "ss", "ff")))
+
+
+def run_spef(args):
+    from .timing.spef import spef_run
+
+    spef_run(Path(args.run), Path(args.lib), corners=tuple(args.corner or ("tt", "ss", "ff")))
+
+
 def run_study(args):
     one_thread()
     from .study import run_study
@@ -152,6 +164,18 @@ def main(argv=None):
     step.add_argument("run", help="run folder that holds nets.json")
     step.add_argument("--jobs", type=int, default=0, help="nets at once (default: cores)")
     step.set_defaults(action=run_nets)
+
+    step = steps.add_parser("reduce", help="moments, Elmore and pi models of the nets per corner into RUN/reduce/")
+    step.add_argument("run", help="run folder whose nets step has finished")
+    step.add_argument("--lib", default="build/lib", help="folder of sram_drivers_CORNER.lib with bitcell_load")
+    step.add_argument("--corner", action="append", help="tt, ss or ff (repeatable); default all")
+    step.set_defaults(action=run_reduce)
+
+    step = steps.add_parser("spef", help="RUN/spef/full.spef and reduced_CORNER.spef, checked and read in OpenSTA")
+    step.add_argument("run", help="run folder whose nets step has finished")
+    step.add_argument("--lib", default="build/lib", help="folder of sram_drivers_CORNER.lib with bitcell_load")
+    step.add_argument("--corner", action="append", help="tt, ss or ff (repeatable); default all")
+    step.set_defaults(action=run_spef)
 
     step = steps.add_parser("study", help="plan, cut, extract, label and compare a study and extract its nets, resuming a stopped run")
     step.add_argument("study", help="study file, such as studies/ci.toml")

@@ -169,7 +169,7 @@ def reduced_text(models: list, reduced: dict) -> str:
         if not model.driver_cell:
             continue
         found = reduced[model.name]
-        lines += [f"*R_NET {model.network.name} {femto(found.total)}"] + conn_lines(model)
+        lines += [f"*R_NET {model.network.name} {femto(found.total)}"]
         lines += [f"*DRIVER {model.driver}", f"*CELL {model.driver_cell}",
                   f"*C2_R1_C1 {femto(found.c_near)} {found.resistance:.6g} {femto(found.c_far)}", "*LOADS"]
         lines += [f"*RC {pin} {found.elmore[pin] * 1e12:.6g}" for pin in sorted(model.loads)]
@@ -374,12 +374,15 @@ def spef_run(run: Path, libraries: Path, corners=CORNERS, check_sta: bool = True
 
         for path, corner in zip(files, ("tt",) + tuple(corners)):
             library = Path(libraries) / f"sram_drivers_{corner}.lib"
-            sta_read([library], verilog, TOP, path, out / f"sta_{path.stem}", ideal_drivers=ideal_drivers(models))
+            ideal = ideal_drivers(models, reduced=path != full)
+            sta_read([library], verilog, TOP, path, out / f"sta_{path.stem}", ideal_drivers=ideal)
             log(f"spef: OpenSTA read {path} with {library.name}: no error or warning")
     log(f"spef: done in {time.monotonic() - start:.1f} s")
     return {"models": models, "reduced": reduced, "files": files}
 
 
-def ideal_drivers(models: list) -> list:
-    """Return the input ports of the word-line drivers, whose nets the SPEF leaves ideal."""
-    return [f"{model.network.name}_{pin.lower()}" for model in models if model.driver_cell for pin in DRIVER_INPUTS]
+def ideal_drivers(models: list, reduced: bool = False) -> list:
+    """Return the input ports whose nets a SPEF leaves out: the word-line drivers' inputs, and in a reduced
+    SPEF also the bit lines, whose drivers have no cell yet."""
+    ports = [f"{model.network.name}_{pin.lower()}" for model in models if model.driver_cell for pin in DRIVER_INPUTS]
+    return ports + ([model.driver for model in models if model.driver_cell is None] if reduced else [])
