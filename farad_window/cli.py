@@ -9,25 +9,27 @@ from . import FlowError
 
 
 def run_netlists(args):
-    from .timing.cells import pick_cells
+    from .timing.cells import DRIVERS, pick_set_cells
     from .kit import open_kit
     from .timing.netlists import write_netlists
 
     kit = open_kit(args.kit)
-    write_netlists(kit, pick_cells(args.cell), Path(args.out), schematic=args.schematic)
+    cells, loads = pick_set_cells(args.cell, DRIVERS)
+    write_netlists(kit, cells, Path(args.out), schematic=args.schematic, loads=loads)
 
 
 def run_characterise(args):
     from .timing.characterise import characterise
-    from .timing.cells import pick_cells, pick_corners, pick_set
+    from .timing.cells import pick_corners, pick_set, pick_set_cells
     from .kit import open_kit
 
     cell_set = pick_set(args.set)
     kit = open_kit(args.kit)
-    characterise(kit, pick_cells(args.cell, cell_set.cells), pick_corners(args.corner),
+    cells, loads = pick_set_cells(args.cell, cell_set)
+    characterise(kit, cells, pick_corners(args.corner),
                  netlists=Path(args.netlists or cell_set.netlists), work=Path(args.work),
                  lib_out=Path(args.lib), verilog_out=Path(args.verilog), jobs=args.jobs,
-                 rounds=args.rounds, cell_set=cell_set)
+                 rounds=args.rounds, cell_set=cell_set, loads=loads)
 
 
 def run_plan(args):

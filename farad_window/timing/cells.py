@@ -1,4 +1,4 @@
-"""Driver cells of the macro"""
+"""Driver and load cells of the macro"""
 
 from dataclasses import dataclass, field
 
@@ -60,6 +60,36 @@ CELLS = {
         loads_pf=WORDLINE_LOADS, slews_ns=SLEWS),
 }
 
+
+@dataclass(frozen=True)
+class LoadCell:
+    name: str
+    subckt: str           # subcircuit name in the macro's SPICE
+    layout: str           # cell name in the macro GDS
+    pins: tuple           # input pins, in the schematic's order
+    word_lines: tuple     # pins on the cell's gates; the others lie on its diffusion
+    power: str
+    ground: str
+    storage: dict         # internal net -> (gate pin, diffusion pin) of the device that reaches it
+    states: dict          # stored state -> internal net held at vdd
+    source: str = "macro"
+
+    @property
+    def inputs(self):
+        return self.pins
+
+
+# The bit cell as the load at the end of the word and bit lines
+LOADS = {
+    "bitcell_load": LoadCell(
+        name="bitcell_load", subckt="sky130_fd_bd_sram__openram_dp_cell",
+        layout="sky130_fd_bd_sram__openram_dp_cell",
+        pins=("bl0", "br0", "bl1", "br1", "wl0", "wl1"), word_lines=("wl0", "wl1"),
+        power="vdd", ground="gnd",
+        storage={"q": ("wl0", "bl0"), "q_bar": ("wl0", "br0")},
+        states={"q0": "q_bar", "q1": "q"}),
+}
+
 # Kit cells that calibrate the method against the kit's own tables. Their index is
 # the project's own: the slews span the drivers' range from 10 ps, and the loads
 # reach about fifty times each cell's input capacitance.
@@ -97,15 +127,16 @@ class CellSet:
     pending: str          # pending key prefix of a cell that is left out
     misses: str           # file of left-out rows beside the libraries
     verilog: bool
+    loads: dict = field(default_factory=dict)
 
 
 SETS = {
     "sram_drivers": CellSet(
         library="sram_drivers",
-        title="word-line driver cells of sky130_sram_1kbyte_1rw1r_32x256_8",
+        title="word-line driver cells and the bit-cell load of sky130_sram_1kbyte_1rw1r_32x256_8",
         cells=CELLS, netlists="build/netlists", netlist_file="{cell}.sp",
         netlist_step="farad-window netlists", pending="sram", misses="misses.txt",
-        verilog=True),
+        verilog=True, loads=LOADS),
     "kit_calibration": CellSet(
         library="kit_calibration",
         title="sky130_fd_sc_hd calibration cells from the kit's extracted layout",
@@ -139,6 +170,19 @@ def pick_cells(names, cells=CELLS):
     if unknown:
         raise FlowError(f"unknown cell {', '.join(unknown)}; known: {', '.join(cells)}")
     return [cells[name] for name in names]
+
+
+def pick_set_cells(names, cell_set):
+    """Return the set's driver cells and load cells asked for, all of both by default; stop on an unknown name."""
+    from .. import FlowError
+    if not names:
+        return list(cell_set.cells.values()), list(cell_set.loads.values())
+    known = {**cell_set.cells, **cell_set.loads}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise FlowError(f"unknown cell {', '.join(unknown)}; known: {', '.join(known)}")
+    return ([cell_set.cells[name] for name in names if name in cell_set.cells],
+            [cell_set.loads[name] for name in names if name in cell_set.loads])
 
 
 def pick_corners(names):

@@ -280,39 +280,52 @@ def run_job(kit: Kit, job: Job, netlists: Path, rounds: int, cell_set: CellSet):
 
 
 def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: Path,
-                 verilog_out: Path, jobs: int = 0, rounds: int = 4, cell_set: CellSet = DRIVERS):
-    """Characterise cells at corners, refine each index, and write Liberty and Verilog."""
+                 verilog_out: Path, jobs: int = 0, rounds: int = 4, cell_set: CellSet = DRIVERS,
+                 loads=()):
+    """Characterise cells at corners, refine each index, measure the load cells' pins, and write Liberty
+    and Verilog."""
     from .layout import cell_areas
     from .liberty import write_library
-    from .verilog import write_verilog
+    from .load import check_load_netlists, measure_load, summary_lines
+    from .verilog import write_load_verilog, write_verilog
 
     if rounds < 1:
         raise FlowError("rounds must be at least 1")
     workers = jobs or len(os.sched_getaffinity(0)) or 1
     check_netlists(cell_set, netlists, cells)
-    areas = cell_areas(kit, cells)
+    check_load_netlists(netlists, loads)
+    areas = cell_areas(kit, [*cells, *loads])
     todo = [Job(cell, corner, work / corner / cell.name, list(cell.slews_ns), list(cell.loads_pf))
             for corner in corners for cell in cells]
-    # Start the costliest runs first: more arcs and longer windows for heavier loads
+    # Start the costliest runs first: more arcs and longer windows for heavier loads, the load cells last
     order = sorted(todo, key=lambda job: -len(job.cell.arcs) * max(job.loads))
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_job, kit, job, netlists, rounds, cell_set) for job in order]
+        measured = [pool.submit(measure_load, kit, cell, corner, netlists, work / corner / cell.name)
+                    for corner in corners for cell in loads]
         try:
-            for future in futures:
+            for future in futures + measured:
                 future.result()
         except BaseException:
             # Drop the runs not started yet; the ones under way finish first
             pool.shutdown(wait=True, cancel_futures=True)
             raise
+    load_jobs = [future.result() for future in measured]
 
     print("characterise: ngspice processes and wall time per cell and corner", flush=True)
     for job in todo:
         print(f"  {job.key:32s} {job.processes} processes  {job.seconds:7.1f} s  "
               f"index {len(job.slews)}x{len(job.loads)}  settled within {job.settled:.0%} "
               f"of the windows", flush=True)
-    print(f"characterise: {sum(job.processes for job in todo)} processes, "
+    for job in load_jobs:
+        print(f"  {job.key:32s} 1 processes  {job.seconds:7.1f} s  pins by two methods within "
+              f"{job.worst:.3%}", flush=True)
+    print(f"characterise: {sum(job.processes for job in todo) + len(load_jobs)} processes, "
           f"{time.monotonic() - start:.1f} s wall", flush=True)
+    for job in load_jobs:
+        for line in summary_lines(job):
+            print(line, flush=True)
 
     lib_out.mkdir(parents=True, exist_ok=True)
     left_out = []
@@ -322,10 +335,12 @@ def characterise(kit: Kit, cells, corners, netlists: Path, work: Path, lib_out: 
             if job.corner == corner and not job.done:
                 left_out.append(f"{cell_set.pending}:liberty:{job.cell.name}/{corner}/present  "
                                 f"left out: {worst(job.misses).describe()}")
-        path = write_library(lib_out, corner, kept, areas, cell_set)
-        print(f"characterise: wrote {path} ({len(kept)} cells)", flush=True)
+        measured_here = [job for job in load_jobs if job.corner == corner]
+        path = write_library(lib_out, corner, kept, areas, cell_set, measured_here)
+        print(f"characterise: wrote {path} ({len(kept) + len(measured_here)} cells)", flush=True)
     if cell_set.verilog:
         write_verilog(verilog_out, cells, [job for job in todo if job.corner == "tt" and job.done])
+        write_load_verilog(verilog_out, loads)
     misses_file = lib_out / cell_set.misses
     misses_file.write_text("".join(line + "\n" for line in left_out))
     for line in left_out:

@@ -179,10 +179,10 @@ def final_results(lines: list) -> list:
     return found
 
 
-def run_netgen(extracted: Path, schematic: Path, name: str, kit: Kit, folder: Path,
-               netgen: str = "netgen") -> str:
-    """Compare the extracted netlist with the schematic in netgen; stop with its report unless the circuits
-    match uniquely. Return the final result line."""
+def netgen_results(extracted: Path, schematic: Path, name: str, kit: Kit, folder: Path,
+                   netgen: str = "netgen") -> tuple[list, list, Path, Path]:
+    """Compare the extracted netlist with the schematic in netgen; return its final results from the log and the
+    report, the log's lines, the report and the log. Stop when netgen fails or gives no final result."""
     if shutil.which(netgen) is None:
         raise FlowError(f"netgen ({netgen}) is not on PATH")
     setup = kit.root / kit.name / "libs.tech/netgen" / f"{kit.name}_setup.tcl"
@@ -200,6 +200,14 @@ def run_netgen(extracted: Path, schematic: Path, name: str, kit: Kit, folder: Pa
     if result.returncode != 0 or not finals:
         raise FlowError(f"{name}: netgen exited {result.returncode} without a final result; see {log}, which ends:\n"
                         f"{log_tail(log)}")
+    return finals, lines, report, log
+
+
+def run_netgen(extracted: Path, schematic: Path, name: str, kit: Kit, folder: Path,
+               netgen: str = "netgen") -> str:
+    """Compare the extracted netlist with the schematic in netgen; stop with its report unless the circuits
+    match uniquely. Return the final result line."""
+    finals, lines, report, _ = netgen_results(extracted, schematic, name, kit, folder, netgen)
     # Take a match only when every final result says nothing else, so property errors fail too
     if all(block == [NETGEN_MATCH] for block in finals):
         return NETGEN_MATCH

@@ -92,6 +92,28 @@ def cell_lines(job, area):
     return lines
 
 
+def load_lines(job, area):
+    """A load cell: input pins with their capacitance, and no function or timing."""
+    cell = job.cell
+    lines = [f"  cell ({cell.name}) {{",
+             f"    area : {number(area)};",
+             f"    pg_pin ({cell.power}) {{ pg_type : primary_power; voltage_name : VDD; }}",
+             f"    pg_pin ({cell.ground}) {{ pg_type : primary_ground; voltage_name : VSS; }}"]
+    taken = job.taken()
+    for pin in cell.pins:
+        rise, fall = taken[pin]["rise"], taken[pin]["fall"]
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : input;",
+                  f"      related_power_pin : {cell.power};",
+                  f"      related_ground_pin : {cell.ground};",
+                  f"      capacitance : {pf(0.5 * (rise + fall))};",
+                  f"      rise_capacitance : {pf(rise)};",
+                  f"      fall_capacitance : {pf(fall)};",
+                  "    }"]
+    lines.append("  }")
+    return lines
+
+
 def template_name(job):
     return f"delay_{job.cell.name}"
 
@@ -109,8 +131,8 @@ def templates(jobs):
     return lines
 
 
-def library_text(corner, jobs, areas, cell_set=DRIVERS):
-    """Return one corner's library for the given finished jobs."""
+def library_text(corner, jobs, areas, cell_set=DRIVERS, loads=()):
+    """Return one corner's library for the given finished jobs and measured load cells."""
     conditions = CORNERS[corner]
     vdd, temp = conditions["vdd"], conditions["temp"]
     name = library_name(corner, cell_set)
@@ -152,11 +174,13 @@ def library_text(corner, jobs, areas, cell_set=DRIVERS):
     lines += templates(jobs)
     for job in sorted(jobs, key=lambda job: job.cell.name):
         lines += cell_lines(job, areas[job.cell.name])
+    for job in sorted(loads, key=lambda job: job.cell.name):
+        lines += load_lines(job, areas[job.cell.name])
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write_library(folder: Path, corner, jobs, areas, cell_set=DRIVERS) -> Path:
+def write_library(folder: Path, corner, jobs, areas, cell_set=DRIVERS, loads=()) -> Path:
     path = folder / f"{library_name(corner, cell_set)}.lib"
-    path.write_text(library_text(corner, jobs, areas, cell_set))
+    path.write_text(library_text(corner, jobs, areas, cell_set, loads))
     return path

@@ -142,14 +142,16 @@ def extracted_netlist(kit: Kit, cell: Cell, path: Path, schematic_ports: list, v
     return {"text": "\n".join(lines), **numbers}
 
 
-def write_netlists(kit: Kit, cells: list[Cell], out: Path, schematic: bool = False) -> list[Path]:
+def write_netlists(kit: Kit, cells: list[Cell], out: Path, schematic: bool = False, loads: tuple = ()) -> list[Path]:
     """Write one subcircuit file per cell under out: extracted from the macro's layout by Magic and matched
     with the schematic by netgen, or the schematic itself; stop on the first missing piece or mismatch.
 
-    The schematic netlists always go to out/schematic/, for netgen and for comparison.
+    The schematic netlists always go to out/schematic/, for netgen and for comparison. Load cells are always
+    extracted, and only without schematic.
     """
     from ..extraction.magic import magic_version
     from .extracted import run_magic
+    from .load import load_netlist_paths
 
     sources = Sources(kit)
     out.mkdir(parents=True, exist_ok=True)
@@ -157,6 +159,9 @@ def write_netlists(kit: Kit, cells: list[Cell], out: Path, schematic: bool = Fal
     # Remove the netlists of an earlier run first, so a failed step leaves none to characterise
     for cell in cells:
         (out / f"{cell.name}.sp").unlink(missing_ok=True)
+    for cell in loads:
+        for path in load_netlist_paths(out, cell):
+            path.unlink(missing_ok=True)
     schematics = {}
     for cell in cells:
         path = out / "schematic" / f"{cell.name}.sp"
@@ -169,6 +174,13 @@ def write_netlists(kit: Kit, cells: list[Cell], out: Path, schematic: bool = Fal
             shutil.copyfile(schematics[cell.name], path)
             print(f"netlists: {cell.name} -> {path} (schematic)", flush=True)
             written.append(path)
+        for cell in loads:
+            print(f"netlists: {cell.name}: no schematic netlist; a load cell is characterised from its layout only",
+                  flush=True)
+        return written
+
+    written += write_load_netlists(kit, loads, out, sources)
+    if not cells:
         return written
 
     # Extract every cell in one Magic session, then match and write each
@@ -190,4 +202,32 @@ def write_netlists(kit: Kit, cells: list[Cell], out: Path, schematic: bool = Fal
               f"drains and sources {result['junction_area_um2']:.3f} um2 and {result['junction_perimeter_um']:.2f} um",
               flush=True)
         written.append(path)
+    return written
+
+
+def write_load_netlists(kit: Kit, loads, out: Path, sources: Sources) -> list[Path]:
+    """Extract each load cell on its own, match it with its schematic and write its netlists."""
+    from ..extraction.magic import magic_version
+    from .load import load_netlist, load_netlist_paths
+
+    written = []
+    version = magic_version() if loads else ""
+    for cell in loads:
+        print(f"netlists: extracting {cell.name} ({cell.layout}) from a copy of its cell in {kit.macro_gds}",
+              flush=True)
+        found = load_netlist(kit, cell, sources.macro, out, version)
+        pins = ", ".join(f"{pin} {value:.3f}" for pin, value in found["pin_fF"].items())
+        joins = ", ".join(f"{net} to {pin}" for net, pin in found["joins"].items())
+        print(f"netlists: {cell.name}: left out {len(found['texts_left_out'])} texts on datatype 16 "
+              f"({', '.join(found['texts_left_out'])}); Magic took {found['magic_s']:.1f} s", flush=True)
+        print(f"netlists: {cell.name}: netgen, the cell alone: {found['netgen_alone']}", flush=True)
+        print(f"netlists: {cell.name}: netgen, with the edge diffusions joined as in the array ({joins}): "
+              f"{found['netgen_joined']}", flush=True)
+        load, whole = load_netlist_paths(out, cell)
+        print(f"netlists: {cell.name} -> {whole}: {found['devices']} devices, {found['capacitors']} capacitors, "
+              f"{found['whole_fF']:.3f} fF in all (on {pins} fF)", flush=True)
+        print(f"netlists: {cell.name} -> {load}: the same devices, {found['kept']} capacitors of "
+              f"{found['kept_fF']:.3f} fF off the pins' nets; {found['left_out']} of {found['left_out_fF']:.3f} fF "
+              f"left out", flush=True)
+        written += [load, whole]
     return written

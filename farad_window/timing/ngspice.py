@@ -40,8 +40,9 @@ def run_deck(deck: Path, spinit: Path) -> float:
     return took
 
 
-def read_raw(path: Path, names: list[str]) -> dict:
-    """Read the named vectors (and time) from a binary raw file into NumPy arrays."""
+def read_raw(path: Path, names: list[str], axis: str | None = "time") -> dict:
+    """Read the named vectors and the axis (time by default, frequency of an AC run, none of an operating
+    point) from a binary raw file into NumPy arrays."""
     from spicelib import RawRead
 
     if not path.is_file():
@@ -52,7 +53,7 @@ def read_raw(path: Path, names: list[str]) -> dict:
         raise FlowError(f"cannot read raw file {path}: {error}") from error
     found = {name.lower(): name for name in raw.get_trace_names()}
     waves = {}
-    for name in ["time", *names]:
+    for name in [axis, *names] if axis else names:
         if name.lower() not in found:
             raise FlowError(f"raw file {path} has no vector {name}")
         wave = raw.get_trace(found[name.lower()]).get_wave()
