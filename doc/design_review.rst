@@ -66,7 +66,7 @@ This table keeps every finding of the first design review, which was made before
      - The word-line sinks are transistor gates, about 0.9 fF per cell or 60 fF over 64 cells against 37 fF of wire. Leaving them out makes the delay 60% short, and folding them into the SPEF breaks its totals check.
      - critical
      - The bit cell becomes the pins-only load cell ``bitcell_load`` with pin capacitances measured in ngspice, and Magic's device terminals are mapped onto its pins.
-     - not built yet: ``bitcell_load`` and SPEF (later issue, not filed); stands on signoff/pending as farad-window:review:R10
+     - ``bitcell_load`` is built, with its six pins measured in ngspice at tt, ss and ff (see T1 and the README, Load pins); the mapping of Magic's device terminals onto its pins comes with the reduction and SPEF (later issue, not filed), so the row stays on signoff/pending as farad-window:review:R10
    * - R11
      - Magic's coefficients come from the foundry's PEX models and not from the solver's stack. They differ by up to 9.7% (met4 over met3) and 9.3% (met2 over met1), so about −9% on a word line would be charged to Magic's geometry.
      - major
@@ -162,7 +162,7 @@ A third review read the changed parts of the architecture (the drivers extracted
      - The pins of ``bitcell_load``, measured on the whole extracted bit cell, count the word-line wire twice: the WL0 pin is 1.76 fF extracted against 0.41 fF for the gates alone, and the band copy already holds about 1.67 fF of wire per cell, so row 60's word line would load 220 fF instead of 133 fF. Both sides of the reduced-model gate carry the same loads, so it cannot see this.
      - critical
      - Pins are measured on the cell's devices alone, with their areas kept and the pin net's wiring capacitors removed.
-     - not built yet: ``bitcell_load`` (later issue); stands on signoff/pending as farad-window:review:T1
+     - ``farad-window characterise`` measures each pin of ``bitcell_load`` on the extracted cell with every capacitor of that pin's net left out, in both stored states, by charge over swing, and holds a small-signal sweep over the same swing to it within 2% (``farad_window/timing/load.py``; ``tests/test_load.py``: a plain 1 fF capacitor measures 1 fF within 0.5%, a doubled value and a swapped sign are caught, the 2% limit from both sides, damaged raw files). At tt ``wl0`` is 0.4611 fF on the devices alone against 1.8082 fF on the whole cell (``scripts/bitcell_whole.py``, run of 2026-12-22)
    * - T2
      - On a tensor grid every conductor edge is a line across the whole domain, so a large window's word line with a 6 µm margin would need 28 M unknowns with lines on all 423 x and 380 y edges, however coarse ``h_far`` is. Every large-class word and bit line would be refused.
      - critical

@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import shutil
 import string
 from collections import Counter
 from dataclasses import dataclass, field
@@ -13,7 +14,7 @@ import numpy as np
 from .. import FlowError
 from ..kit import Kit
 from ..spice import Subckt, format_subckt, read_subckts
-from .cells import CORNERS, LoadCell
+from .cells import CORNERS, LOADS, LoadCell
 from .measure import pin_capacitance
 from .ngspice import read_raw, run_deck
 
@@ -124,9 +125,10 @@ def read_ext_devices(path: Path) -> list:
 def edge_joins(ext: Path, floating: list, ports: list, cell: LoadCell) -> dict:
     """Return each floating diffusion -> the pin that it meets in the array.
 
-    The array places the row below each cell mirrored about the cell's bottom edge (y = 0), so a device drawn
-    across that edge is drawn in both cells. Each cell ties its own diffusion to its bit line and leaves the
-    neighbour's floating, and the device's mirror image carries the neighbour's connection.
+    The array places the row below each cell mirrored about the cell's bottom edge (y = 0), and the two overlap
+    there. An edge device of either row is drawn in both cells: the row that owns it ties its diffusion to the
+    bit line, and the other leaves it floating. So the floating device's mirror image across the edge is the
+    same device as its owner draws it, with the owner's connection.
     """
     devices = read_ext_devices(ext)
     joins = {}
@@ -351,8 +353,6 @@ def analysis_lines(cell: LoadCell, copies, vdd: float) -> str:
 
 def write_load_deck(kit: Kit, cell: LoadCell, corner: str, whole_path: Path, copies, folder: Path) -> Path:
     """Write the deck of one load cell at one corner into its run folder."""
-    import shutil
-
     if not DECK.is_file():
         raise FlowError(f"deck template {DECK} not found; run from the farad-window checkout")
     subckts = read_subckts(whole_path)
@@ -522,8 +522,6 @@ def block(text: str, start: int, what: str) -> str:
 def pin_capacitances(library: Path, cell: str = "bitcell_load") -> dict:
     """Return each pin of a load cell with its capacitance in farads, read from a written Liberty library; stop
     on a missing cell or pin, or a value that is not a positive number."""
-    from .cells import LOADS
-
     if cell not in LOADS:
         raise FlowError(f"unknown load cell {cell}; known: {', '.join(LOADS)}")
     try:

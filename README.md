@@ -1,6 +1,6 @@
 # farad-window
 
-farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists extracted from the macro's layout and matched with its schematic, and as NLDM Liberty and Verilog characterised in ngspice at three corners, with the method checked against the kit's own tables on two of its standard cells (see Kit calibration). At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic, and the default study's answer over the macro's four regions (see Magic on the macro). Between the two, the long nets of the study come out of the macro as resistor networks from Magic's `extresist` carrying the capacitance of Magic's capacitance-only run (see Long nets). Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
+farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists extracted from the macro's layout and matched with its schematic, and as NLDM Liberty and Verilog characterised in ngspice at three corners, and the bit cell as `bitcell_load`, a load cell whose pins carry only its devices' charge (see Bit-cell load), with the method checked against the kit's own tables on two of its standard cells (see Kit calibration). At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic, and the default study's answer over the macro's four regions (see Magic on the macro). Between the two, the long nets of the study come out of the macro as resistor networks from Magic's `extresist` carrying the capacitance of Magic's capacitance-only run (see Long nets). Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
 
 ## What you need
 
@@ -33,8 +33,8 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 
 | command | writes |
 |---|---|
-| `farad-window netlists [--cell NAME]` | `build/netlists/CELL.sp`, one subcircuit per cell |
-| `farad-window characterise [--cell NAME] [--corner tt]` | `build/lib/sram_drivers_CORNER.lib`, `build/verilog/CELL.v`, run folders in `build/char/` |
+| `farad-window netlists [--cell NAME]` | `build/netlists/CELL.sp`, one subcircuit per cell, and `build/netlists/bitcell_load_whole.sp` |
+| `farad-window characterise [--cell NAME] [--corner tt]` | `build/lib/sram_drivers_CORNER.lib`, `build/verilog/CELL.v`, run folders in `build/char/`, and `build/char/CORNER/bitcell_load/pins.json` |
 | `farad-window characterise --set kit_calibration` | `build/lib/kit_calibration_CORNER.lib` from the kit cells in `build/extracted/CELL.spice` (see Kit calibration) |
 | `farad-window plan STUDY [--run RUN]` | `RUN/windows.json`, the tiles and windows of a study (`RUN` defaults to `build/runs/STUDY`), and `RUN/nets.json`, its long nets |
 | `farad-window cut RUN` | `RUN/win/ID.gds` and `RUN/win/ID.json` for each window, and `RUN/macro.l2n`, the macro's connectivity |
@@ -707,6 +707,7 @@ A test runs Magic on the committed band of `dout1[17]` (`tests/cases/nets/`), ch
 | `wordline_driver` | Z = A & B | `openram_dp_nand2_dec` into `pinv_dec_0` | `sky130_sram_1kbyte_1rw1r_32x256_8_wordline_driver` |
 | `pinv_dec_0` | Z = !A | nfet and pfet, 7.0/0.15 µm | `sky130_sram_1kbyte_1rw1r_32x256_8_pinv_dec_0` |
 | `openram_dp_nand2_dec` | Z = !(A & B) | nfets 0.74/0.15, pfets 1.12/0.15 µm | `sky130_fd_bd_sram__openram_dp_nand2_dec` |
+| `bitcell_load` | none: six input pins with their capacitance | the bit cell's 16 devices | `sky130_fd_bd_sram__openram_dp_cell` |
 
 `netlists` extracts each cell from the macro's GDS with Magic and the kit's set-up, in one Magic session (`magic/extract_cell.tcl`): every label becomes a port, then `extract all` and `ext2spice` with `hierarchy off` and `cthresh 0`, so the flat netlist keeps each device's drain and source areas and perimeters and every wiring capacitor. It writes `build/netlists/CELL.sp` under the cell's name with the schematic's port order and spelling, after netgen (with the kit's `sky130A_setup.tcl`) has matched its devices with the schematic. The schematic comes from the macro's SPICE and goes to `build/netlists/schematic/CELL.sp`. A port of the schematic that the layout does not label, a label that is no port of the schematic, a netgen result other than "Circuits match uniquely", a negative capacitor or a line that does not parse stops the step with the cell, the port, the device class whose count differs or the line named. With `--schematic` the step writes the schematic netlists to `build/netlists/` instead, for comparison.
 
@@ -721,6 +722,22 @@ The extraction adds to the schematic (run of 2026-12-22, `farad-window netlists`
 | `wordline_driver` | 6 | 16 | 6.012 | 0.472 / 0.466 / 1.172 | 10.036 | 73.12 |
 
 Most of each cell's capacitance lies between its rails. The wiring on the pins is under 1.2 fF, but the 7 µm drains of the last stage carry 2.1 µm² of junction each, which the schematic netlist leaves out.
+
+### Bit-cell load
+
+The word and bit lines end on bit cells, `sky130_fd_bd_sram__openram_dp_cell`. A long net's own extraction already holds all the wiring inside them, so the load cell `bitcell_load` carries only the charge of the cell's devices (design review T1). `netlists` extracts it as it extracts the drivers, with `port makeall`, `extract all`, `hierarchy off` and `cthresh 0`, from a copy of the cell alone.
+
+The cell carries each pin text twice: `bl0`, `wl0` and the others on datatype 5, and upper-case copies (`BL0`, `WL0` and so on) on datatype 16. Under `port makeall` each copy becomes a port of its own, Magic warns that the two ports of every pin are electrically shorted, and its `.ext` names the nets after the upper-case copies. The copy therefore leaves out the nine texts on datatype 16, and the step stops when Magic still reports two shorted ports. The ports then come out as the layout's lower-case pins in the schematic's order, `bl0 br0 bl1 br1 wl0 wl1 vdd gnd`, and the two storage nets take the schematic's names, `q` and `q_bar`.
+
+netgen compares the extraction with the bit cell's subcircuit in the macro's SPICE, the copy that the macro's instances bind to. The copies in the leaf cell folder differ from it: `.spice` lists 12 devices with other models, and `.lvs.spice` has pass-type pfets of other sizes. The cell alone does not match, and netgen says "Netlists do not match." The rows of the array are mirrored in pairs and overlap at the cell's bottom edge. Each of `bl1` and `br1` has a dummy nfet there (gate and drain on `gnd`, 0.21/0.08 µm), and the cell also draws the mirrored row's dummy, whose diffusion is that row's bit line. In the cell alone that diffusion floats (`a_38_n79#` and `a_400_n79#`). The schematic ties both dummies to the bit line. The step therefore finds, for each floating diffusion, the mirror image of its device across the bottom edge, and joins the diffusion to the pin of that image for netgen only. netgen then says "Circuits match uniquely.", and anything else stops the step. A test places two rows as the array does and checks that Magic leaves no diffusion floating and puts two dummies on each of `bl1` and `br1`. The load netlists keep the floating diffusions as Magic wrote them, since the array's dummy drawn in two cells must load its bit line once.
+
+| file | holds |
+|---|---|
+| `build/netlists/bitcell_load.sp` | the 16 devices with their drain and source areas and perimeters, and the 8 capacitors that touch none of the six pins (1.437 fF); this is the netlist that sign-off simulates |
+| `build/netlists/bitcell_load_whole.sp` | the same devices with all 48 capacitors (7.395 fF), from which the measurement takes each pin's variant |
+| `build/netlists/schematic/bitcell_load.sp` | the macro's subcircuit of the bit cell, for netgen |
+
+Within the cell, the pins' nets carry 0.883 (`bl0`), 1.070 (`br0`), 1.164 (`bl1`), 0.851 (`br1`), 1.355 (`wl0`) and 1.685 fF (`wl1`) of wiring, which the nets' own extraction holds (run of 2026-12-22, Magic 8.3.629). Its area in the libraries, 6.162 µm², is its prBoundary box in the macro GDS, 3.12 by 1.975 µm, as for the drivers.
 
 ## Corners
 
@@ -804,6 +821,36 @@ The drivers are characterised from their extracted netlists. `scripts/netlist_ch
 | wordline_driver (A) | ff | heaviest 0.5 | 438.9 / 451.8 | +2.9% | 259.5 / 273.1 | +5.3% | 457.6 / 462.0 | +0.9% | 141.2 / 145.2 | +2.8% |
 
 The drains' junctions and the wiring slow every light load by 30 to 50% (the inverter's fall at ff moves from −4.0 to 1.0 ps, where a share means little). At a word line's load the complete driver is 6 to 8% slower in delay and 4 to 7% in slew, and at the heaviest load 1 to 6%.
+
+### Load pins
+
+`characterise` measures the pins of `bitcell_load` in one ngspice process per corner (`decks/bitcell_load.sp`), with the same models, voltage and temperature as the drivers. Each pin gets one copy of the cell for each stored state, `q0` (`q` low) and `q1` (`q` high), set by `.nodeset`. Each copy is the whole extracted cell with every capacitor of that pin's net left out and the other capacitors kept. While a word line is measured, the other word line is off and the four bit lines are held at vdd, as after precharge. While a bit line is measured, both word lines are off and the other bit lines are at vdd.
+
+Two methods measure each copy:
+
+| method | what | gives |
+|---|---|---|
+| charge over swing | the pin ramps from 0 to vdd in 200 ps, holds for 2 ns, falls back in 200 ps and holds for 2 ns; the source current is integrated over each edge and its hold, at a 1 ps step | `rise_capacitance`, `fall_capacitance` |
+| small-signal sweep | at 41 bias points from 0 to vdd, C = −Im(I) / (2π f V) at 1 MHz with 1 V of AC drive, integrated over the bias by the trapezoid rule and divided by vdd | the same mean capacitance over the swing, from the operating points alone |
+
+The library takes, on each edge, the larger of the two stored states, and `capacitance` is the mean of the two edges. Both methods must agree within 2% on every pin, state and edge; otherwise the step stops. The step also stops when a copy's stored state flips (the net held high must stay above vdd/2 and the other below it, through the transient and at every bias point), when a charge or a small-signal capacitance has the wrong sign, or when a raw file is missing, damaged or lacks a vector. The step writes both methods' values to `build/char/CORNER/bitcell_load/pins.json`, and `farad_window.timing.load.pin_capacitances(LIBRARY)` reads the six pins' capacitances in farads back from a written library.
+
+The pins of the run of 2026-12-22, in fF (capacitance, with the rise and fall values where they differ):
+
+| pin | tt | ss | ff |
+|---|---:|---:|---:|
+| `bl0` | 0.1388 | 0.1343 | 0.1415 |
+| `br0` | 0.1388 | 0.1343 | 0.1415 |
+| `bl1` | 0.2622 (0.2622 / 0.2623) | 0.2507 | 0.2700 |
+| `br1` | 0.2622 (0.2622 / 0.2623) | 0.2507 | 0.2700 |
+| `wl0` | 0.4611 | 0.3532 | 0.5450 |
+| `wl1` | 0.4611 | 0.3532 | 0.5450 |
+
+The two stored states differ on the word lines only. `wl0` takes 0.4289 fF with `q` low and 0.4611 fF with `q` high at tt (0.3433 and 0.3532 fF at ss, 0.4914 and 0.5450 fF at ff), because the drain-only pfet on its gate sits on `q` and is on while `q` is high: with that pfet left out of the netlist, both states give 0.3967 fF at tt. `wl1` is the same with the states swapped. The bit lines differ between the states by 0.0001 fF at most. `bl1` and `br1` are about twice `bl0` and `br0` because each carries an edge dummy besides its access transistor: with the dummy left out, `bl1` gives 0.1311 fF at tt.
+
+The small-signal sweep lies within 0.015% of the charge over swing at tt, 0.027% at ss and 0.010% at ff, so the 200 ps edge is quasi-static for these pins. One ngspice process took 9.6, 9.8 and 10.7 s at tt, ss and ff on three cores of this machine, beside the drivers' runs.
+
+For comparison, `scripts/bitcell_whole.py` measures the word line `wl0` at tt on the whole extracted cell, wiring kept, by both methods: 1.7781 fF with `q` low and 1.8082 fF with `q` high, against 0.4289 and 0.4611 fF on the devices alone. Loading a word line with the whole cell would count about 1.35 fF of wire per cell a second time.
 
 ## Results
 
@@ -898,7 +945,7 @@ In CI the calibration stage took 158 s for the extraction and characterisation a
 
 ## Sign-off and the pending list
 
-`signoff/sram.toml` configures `signoff` as kind `models` on kit `sky130`, with the three corners, the three cells, their netlists from `build/netlists/` and their Verilog views. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the design that is not built or not met yet, a key and its reason a line; `python -m farad_window.pending` prints it and fails when a row would hold an accuracy check open.
+`signoff/sram.toml` configures `signoff` as kind `models` on kit `sky130`, with the three corners, the four cells, their netlists from `build/netlists/` and their Verilog views. Sign-off reads `bitcell_load` in every corner's library, with OpenSTA and Yosys, and finds its pins equal to those of its netlist and Verilog view, and `rebuilt` compares its view and libraries with the build. It judges nothing else of the cell: the logic check prints "note: no output, so no logic to simulate: bitcell_load", and the arcs check prints "note: no Liberty arc to simulate: bitcell_load" and simulates none of its pin capacitances, since it measures a pin's capacitance only on an arc. The project's own comparison of the two methods (see Load pins) stands in for that. With the cell listed, `signoff run signoff/sram.toml` on 2026-12-22 (three cores, 95 s) ended with `SIGNOFF PASS sram: 5 passed; not applicable: lock, reference, spec, goals`, with 48 liberty, 18 logic, 141 arcs, 7 rebuilt and 10 faults items, the drivers' items the same as before. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the design that is not built or not met yet, a key and its reason a line; `python -m farad_window.pending` prints it and fails when a row would hold an accuracy check open.
 
 Ten planted faults go with this release, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, where the fault's command must fail:
 
