@@ -9,7 +9,7 @@ import pytest
 from farad_window import FlowError
 from farad_window.kit import open_kit
 from farad_window.spice import read_subckts
-from farad_window.timing.cells import DRIVERS, LOADS, LoadCell
+from farad_window.timing.cells import DRIVERS, LOADS, LoadCell, pick_set_cells
 from farad_window.timing.extracted import read_extracted, run_magic
 from farad_window.timing.liberty import library_text
 from farad_window.timing.load import (METHOD_LIMIT, LoadJob, cell_copies, charge_capacitances, check_methods,
@@ -125,6 +125,15 @@ def test_damaged_ngspice_output_fails(plain_run, tmp_path, damage):
     print(caught.value)
 
 
+def test_cells_picked_from_the_set():
+    cells, loads = pick_set_cells(["bitcell_load"], DRIVERS)
+    assert cells == [] and loads == [BITCELL]
+    cells, loads = pick_set_cells(None, DRIVERS)
+    assert len(cells) == 3 and loads == [BITCELL]
+    with pytest.raises(FlowError, match="unknown cell nocell"):
+        pick_set_cells(["bitcell_load", "nocell"], DRIVERS)
+
+
 # The two methods' limit
 
 @pytest.mark.parametrize("ratio, passes", [(1 + METHOD_LIMIT - 1e-4, True), (1 + METHOD_LIMIT + 1e-4, False),
@@ -201,6 +210,15 @@ def test_damaged_library_fails(tmp_path, damage, message):
     path.write_text(text)
     with pytest.raises(FlowError, match=message):
         pin_capacitances(path)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_library_reads_back(corner):
+    path = Path(__file__).resolve().parents[1] / "lib" / f"sram_drivers_{corner}.lib"
+    found = pin_capacitances(path)
+    print(f"{path.name}: " + ", ".join(f"{pin} {value * 1e15:.4f} fF" for pin, value in found.items()))
+    assert found["bl0"] == found["br0"] and found["bl1"] == found["br1"] and found["wl0"] == found["wl1"]
+    assert found["bl0"] < found["bl1"] < found["wl0"] < 1e-15
 
 
 def test_missing_library_fails(tmp_path):

@@ -709,7 +709,7 @@ A test runs Magic on the committed band of `dout1[17]` (`tests/cases/nets/`), ch
 | `openram_dp_nand2_dec` | Z = !(A & B) | nfets 0.74/0.15, pfets 1.12/0.15 µm | `sky130_fd_bd_sram__openram_dp_nand2_dec` |
 | `bitcell_load` | none: six input pins with their capacitance | the bit cell's 16 devices | `sky130_fd_bd_sram__openram_dp_cell` |
 
-`netlists` extracts each cell from the macro's GDS with Magic and the kit's set-up, in one Magic session (`magic/extract_cell.tcl`): every label becomes a port, then `extract all` and `ext2spice` with `hierarchy off` and `cthresh 0`, so the flat netlist keeps each device's drain and source areas and perimeters and every wiring capacitor. It writes `build/netlists/CELL.sp` under the cell's name with the schematic's port order and spelling, after netgen (with the kit's `sky130A_setup.tcl`) has matched its devices with the schematic. The schematic comes from the macro's SPICE and goes to `build/netlists/schematic/CELL.sp`. A port of the schematic that the layout does not label, a label that is no port of the schematic, a netgen result other than "Circuits match uniquely", a negative capacitor or a line that does not parse stops the step with the cell, the port, the device class whose count differs or the line named. With `--schematic` the step writes the schematic netlists to `build/netlists/` instead, for comparison.
+`netlists` extracts each cell from the macro's GDS with Magic and the kit's set-up, in one Magic session (`magic/extract_cell.tcl`): every label becomes a port, then `extract all` and `ext2spice` with `hierarchy off` and `cthresh 0`, so the flat netlist keeps each device's drain and source areas and perimeters and every wiring capacitor. It writes `build/netlists/CELL.sp` under the cell's name with the schematic's port order and spelling, after netgen (with the kit's `sky130A_setup.tcl`) has matched its devices with the schematic. The schematic comes from the macro's SPICE and goes to `build/netlists/schematic/CELL.sp`. A port of the schematic that the layout does not label, a label that is no port of the schematic, a netgen result other than "Circuits match uniquely", a negative capacitor or a line that does not parse stops the step with the cell, the port, the device class whose count differs or the line named. With `--schematic` the step writes the schematic netlists to `build/netlists/` instead, for comparison. A load cell has no schematic netlist to characterise, so give `characterise` a `--cell` for each driver when you characterise such a folder.
 
 The macro carries its own copy of the NAND with the port order that its instances use (A B Z VDD GND). The copy in `sky130_fd_bd_sram/cells/openram_dp_nand2_dec` lists the same devices with the ports as A B GND VDD Z, which would miswire the composite driver's schematic, so it is only compared with the macro's copy device by device, and the command stops if they differ. Magic reports 250 contacts that the macro's GDS places twice, in cells away from the drivers, and keeps one of each.
 
