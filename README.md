@@ -848,7 +848,7 @@ The pins of the run of 2026-12-22, in fF (capacitance, with the rise and fall va
 
 The two stored states differ on the word lines only. `wl0` takes 0.4289 fF with `q` low and 0.4611 fF with `q` high at tt (0.3433 and 0.3532 fF at ss, 0.4914 and 0.5450 fF at ff), because the drain-only pfet on its gate sits on `q` and is on while `q` is high: with that pfet left out of the netlist, both states give 0.3967 fF at tt. `wl1` is the same with the states swapped. The bit lines differ between the states by 0.0001 fF at most. `bl1` and `br1` are about twice `bl0` and `br0` because each carries an edge dummy besides its access transistor: with the dummy left out, `bl1` gives 0.1311 fF at tt.
 
-The small-signal sweep lies within 0.015% of the charge over swing at tt, 0.027% at ss and 0.010% at ff, so the 200 ps edge is quasi-static for these pins. One ngspice process took 9.6, 9.8 and 10.7 s at tt, ss and ff on three cores of this machine, beside the drivers' runs.
+The small-signal sweep lies within 0.015% of the charge over swing at tt, 0.027% at ss and 0.010% at ff, so the 200 ps edge is quasi-static for these pins. One ngspice process took 8.3, 7.9 and 8.2 s at tt, ss and ff, beside the drivers' runs, and the cells' build (`farad-window netlists` and `farad-window characterise --jobs 3`) took 105 s on three cores of this machine, with 27 ngspice processes.
 
 For comparison, `scripts/bitcell_whole.py` measures the word line `wl0` at tt on the whole extracted cell, wiring kept, by both methods: 1.7781 fF with `q` low and 1.8082 fF with `q` high, against 0.4289 and 0.4611 fF on the devices alone. Loading a word line with the whole cell would count about 1.35 fF of wire per cell a second time.
 
@@ -945,7 +945,7 @@ In CI the calibration stage took 158 s for the extraction and characterisation a
 
 ## Sign-off and the pending list
 
-`signoff/sram.toml` configures `signoff` as kind `models` on kit `sky130`, with the three corners, the four cells, their netlists from `build/netlists/` and their Verilog views. Sign-off reads `bitcell_load` in every corner's library, with OpenSTA and Yosys, and finds its pins equal to those of its netlist and Verilog view, and `rebuilt` compares its view and libraries with the build. It judges nothing else of the cell: the logic check prints "note: no output, so no logic to simulate: bitcell_load", and the arcs check prints "note: no Liberty arc to simulate: bitcell_load" and simulates none of its pin capacitances, since it measures a pin's capacitance only on an arc. The project's own comparison of the two methods (see Load pins) stands in for that. With the cell listed, `signoff run signoff/sram.toml` on 2026-12-22 (three cores, 95 s) ended with `SIGNOFF PASS sram: 5 passed; not applicable: lock, reference, spec, goals`, with 48 liberty, 18 logic, 141 arcs, 7 rebuilt and 10 faults items, the drivers' items the same as before. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the design that is not built or not met yet, a key and its reason a line; `python -m farad_window.pending` prints it and fails when a row would hold an accuracy check open.
+`signoff/sram.toml` configures `signoff` as kind `models` on kit `sky130`, with the three corners, the four cells, their netlists from `build/netlists/` and their Verilog views. Sign-off reads `bitcell_load` in every corner's library, with OpenSTA and Yosys, and finds its pins equal to those of its netlist and Verilog view, and `rebuilt` compares its view and libraries with the build. It judges nothing else of the cell: the logic check prints "note: no output, so no logic to simulate: bitcell_load", and the arcs check prints "note: no Liberty arc to simulate: bitcell_load" and simulates none of its pin capacitances, since it measures a pin's capacitance only on an arc. The project's own comparison of the two methods (see Load pins) stands in for that. With the cell listed, `signoff run signoff/sram.toml` on 2026-12-22 (three cores, 79 s) ended with `SIGNOFF PASS sram: 5 passed; not applicable: lock, reference, spec, goals`, with 48 liberty, 18 logic, 141 arcs, 7 rebuilt and 10 faults items, the drivers' items the same as before. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the design that is not built or not met yet, a key and its reason a line; `python -m farad_window.pending` prints it and fails when a row would hold an accuracy check open.
 
 Ten planted faults go with this release, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, where the fault's command must fail:
 
