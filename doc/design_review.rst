@@ -61,12 +61,12 @@ This table keeps every finding of the first design review, which was made before
      - A pi model with a negative element put its net on the pending list. C1 cannot be negative in a positive RC network, so the value is round-off or a broken network, and a parked net lets the accuracy gate pass without it.
      - major
      - A C1 within 1e-9 of y1 below zero is set to zero. A larger negative value, a NaN or an unconnected node fails the reduce step and CI.
-     - not built yet: reduction (later issue, not filed); stands on signoff/pending as farad-window:review:R9
+     - ``farad_window.timing.rc.pi_model``: ``tests/test_rc.py::test_near_capacitance_round_off`` (0.5e-9 of y1 below zero is set to zero, 2e-9 fails), ``test_broken_moments_fail`` (a NaN and moments of the wrong sign), ``test_floating_fragment_fails`` and ``test_empty_net_fails``; on the default study's 16 word and bit lines no near capacitance fell below zero (``farad-window spef``, run of 2026-12-22)
    * - R10
      - The word-line sinks are transistor gates, about 0.9 fF per cell or 60 fF over 64 cells against 37 fF of wire. Leaving them out makes the delay 60% short, and folding them into the SPEF breaks its totals check.
      - critical
      - The bit cell becomes the pins-only load cell ``bitcell_load`` with pin capacitances measured in ngspice, and Magic's device terminals are mapped onto its pins.
-     - ``bitcell_load`` is built, with its six pins measured in ngspice at tt, ss and ff (see T1 and the README, Load pins); the mapping of Magic's device terminals onto its pins comes with the reduction and SPEF (later issue, not filed), so the row stays on signoff/pending as farad-window:review:R10
+     - ``bitcell_load`` is built, with its six pins measured in ngspice at tt, ss and ff (see T1 and the README, Load pins); each bit cell on a net is one ``bitcell_load`` instance in ``RUN/spef/long_nets.v``, its pin sits on the first of its access-transistor terminals, and its pin capacitance is in the moments of each corner; the word lines of the default study carry 66 such loads and the bit lines 128 (``farad-window spef``, run of 2026-12-22), and OpenSTA reads the SPEF onto that netlist with no error or warning
    * - R11
      - Magic's coefficients come from the foundry's PEX models and not from the solver's stack. They differ by up to 9.7% (met4 over met3) and 9.3% (met2 over met1), so about −9% on a word line would be charged to Magic's geometry.
      - major
@@ -76,7 +76,7 @@ This table keeps every finding of the first design review, which was made before
      - The doubled-permittivity fault moves the plate-over-substrate case only if the doubled dielectric lies below met1. The SPEF totals check compared two values that both passed through ``capmatrix`` and could not see double-counted coupling.
      - major
      - The fault doubles PSG and field oxide. SPEF totals are compared with Magic's netlist read directly. The coupling fault is caught by the two-plate case.
-     - ``signoff run`` faults check: ``permittivity_doubled`` fails ``test_plate_over_substrate`` and ``coupling_into_ground_twice`` fails ``test_two_plates``; the SPEF totals check comes with the SPEF (later issue), so the row stays on signoff/pending as farad-window:review:R12
+     - ``signoff run`` faults check: ``permittivity_doubled`` fails ``test_plate_over_substrate`` and ``coupling_into_ground_twice`` fails ``test_two_plates``; ``farad-window spef`` compares each net's ``*D_NET`` total with the sum of the capacitors on the net in Magic's capacitance-only netlist, read from its lines without ``capmatrix`` (``tests/test_spef.py::test_total_check_at_its_limit``)
    * - R13
      - On wl0 of row 60 Magic's RC network carried 143.6 fF, all on one node, against 107.1 fF from its capacitance-only extraction (+34%), because ``extresist`` counts coupling twice. Every reduction built on it would be a third slow.
      - critical
@@ -108,12 +108,12 @@ A second review read the architecture and the specification and raised the cases
      - OpenSTA takes the pi model of an ``*R_NET`` as the whole load, pins included, but reduce and spef run before the pins are measured, and the totals gate demands the wire sum. A word line of 107.1 fF with 64 pins of 0.5 fF gets 107.1 fF instead of 139.1 fF, 23% short, and one SPEF cannot carry pin capacitances that differ by corner.
      - critical
      - Load pins are measured before reduce and included in the moments. One reduced SPEF is written per corner and its total is checked against Magic's sum plus the pins. The full SPEF stays wire-only.
-     - not built yet: reduction and SPEF (later issue, not filed); stands on signoff/pending as farad-window:review:S3
+     - ``farad-window reduce`` and ``spef`` put each corner's pin capacitances at their nodes and write one reduced SPEF per corner, each held within 0.1% of Magic's total plus that corner's pins; ``tests/test_sta_spef.py`` shows OpenSTA 3.1.0 adding the pin to a ``*D_NET`` (12.937 fF from 10 fF and a 2.937 fF pin) and taking a ``*R_NET``'s pi model as the whole load (10 fF), but for the rising edge of max delays only: a falling driver and min delays see the pin alone, so those three cases stay in as strict expected failures and on signoff/pending as farad-window:spef:r_net_edges
    * - S4
      - With y1, y2 and y3 the driving-point admittance moments, the far capacitor of the pi model is y2²/y3 and the near one is y1 minus that. SPEF's ``*C2_R1_C1`` puts C2 at the driver and C1 at the far end, so a swapped write puts 100 fF at the driver and 20 fF beyond the resistor on a uniform 120 fF line. OpenSTA reads it without a warning.
      - major
      - The kit writes the near capacitance, y1 − y2²/y3, in the C2 field and the far one, y2²/y3, in the C1 field. A test checks the written ``*R_NET`` fields on an asymmetric RC network with a known answer.
-     - not built yet: reduction and SPEF (later issue, not filed); stands on signoff/pending as farad-window:review:S4
+     - ``tests/test_spef.py::test_near_capacitance_goes_to_c2_and_far_to_c1`` on an asymmetric chain (C2 4.703 fF, C1 37.297 fF); the planted fault ``pi_fields_swapped`` writes them the other way round and that test catches it; ``tests/test_rc.py::test_uniform_line_against_the_distributed_closed_form`` holds the pi model to C/6, 12R/25 and 5C/6 within 0.03%
    * - S5
      - A word line across a large window needs a 6 µm margin run on about 24 by 12.3 µm, which holds 16 to 29 million unknowns against the 15 million limit. The run is refused, so the large class loses its word and bit lines, the nets that the study always selects.
      - major

@@ -369,16 +369,41 @@ def spef_run(run: Path, libraries: Path, corners=CORNERS, check_sta: bool = True
         files.append(path)
 
     # Read every file in OpenSTA, which must print no error or warning
+    pi_loads = {}
     if check_sta:
         from .sta import read_spef as sta_read
 
+        driven = [model for model in models if model.driver_cell]
         for path, corner in zip(files, ("tt",) + tuple(corners)):
             library = Path(libraries) / f"sram_drivers_{corner}.lib"
             ideal = ideal_drivers(models, reduced=path != full)
-            sta_read([library], verilog, TOP, path, out / f"sta_{path.stem}", ideal_drivers=ideal)
+            seen = sta_read([library], verilog, TOP, path, out / f"sta_{path.stem}",
+                            nets=[model.network.name for model in driven], ideal_drivers=ideal)["nets"]
             log(f"spef: OpenSTA read {path} with {library.name}: no error or warning")
+            pins = read_pins(library)
+            for model in driven:
+                load = seen[model.network.name]
+                whole = model.c_only + sum(pins[cell_pin] for cell_pin in model.loads.values())
+                if path == full:
+                    # Check that OpenSTA adds the load pins to the wire of a *D_NET at every edge
+                    for min_max in ("max", "min"):
+                        for edge in ("rise", "fall"):
+                            check_total(load[min_max][edge], whole, f"OpenSTA on {path}: net {model.name} "
+                                                                    f"{min_max} {edge} load")
+                else:
+                    # Check that OpenSTA takes the pi model as the whole load where it keeps one
+                    check_total(load["max"]["rise"], whole, f"OpenSTA on {path}: net {model.name} max rise load")
+                    pi_loads[(corner, model.name)] = load
+            if path == full:
+                log(f"spef: OpenSTA sees wire and pins at every edge of {len(driven)} word lines")
+            else:
+                model = driven[0]
+                load = pi_loads[(corner, model.name)]
+                log(f"spef: OpenSTA sees {model.name} at {corner} as {load['max']['rise'] * 1e15:.3f} fF for a rising "
+                    f"driver in max delays (the pi model), and {load['max']['fall'] * 1e15:.3f} fF falling and "
+                    f"{load['min']['rise'] * 1e15:.3f} / {load['min']['fall'] * 1e15:.3f} fF in min delays")
     log(f"spef: done in {time.monotonic() - start:.1f} s")
-    return {"models": models, "reduced": reduced, "files": files}
+    return {"models": models, "reduced": reduced, "files": files, "sta_pi_loads": pi_loads}
 
 
 def ideal_drivers(models: list, reduced: bool = False) -> list:
