@@ -1,6 +1,6 @@
 # farad-window
 
-farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists extracted from the macro's layout and matched with its schematic, and as NLDM Liberty and Verilog characterised in ngspice at three corners, and the bit cell as `bitcell_load`, a load cell whose pins carry only its devices' charge (see Bit-cell load), with the method checked against the kit's own tables on two of its standard cells (see Kit calibration). At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic, and the default study's answer over the macro's four regions (see Magic on the macro). Between the two, the long nets of the study come out of the macro as resistor networks from Magic's `extresist` carrying the capacitance of Magic's capacitance-only run (see Long nets). Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
+farad-window tells you how far Magic's capacitance extraction can be trusted on the sky130 SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8`, and what its error means for timing. The full kit cuts windows from the macro's GDS, extracts them with Magic, labels them with its own field solver, reduces the long nets (word lines, bit lines, sense-amplifier outputs) to Elmore and pi models, and times them in OpenSTA against ngspice. Two parts are built so far. At the timing end you get the macro's word-line driver and its two stages, as transistor netlists extracted from the macro's layout and matched with its schematic, and as NLDM Liberty and Verilog characterised in ngspice at three corners, and the bit cell as `bitcell_load`, a load cell whose pins carry only its devices' charge (see Bit-cell load), with the method checked against the kit's own tables on two of its standard cells (see Kit calibration). At the extraction end you get the first steps of the study: windows planned over the macro, cut from its GDS with KLayout, extracted with Magic, labelled by the kit's field solver and compared with Magic, and the default study's answer over the macro's four regions (see Magic on the macro). Between the two, the long nets of the study come out of the macro as resistor networks from Magic's `extresist` carrying the capacitance of Magic's capacitance-only run (see Long nets), and the word and bit lines are reduced to Elmore and pi models per corner and written as SPEF that OpenSTA reads (see Reduced models and SPEF). Each label is extrapolated from two nested grids and held to references within 0.5% (see Label accuracy). Medium and large windows are labelled master by master on sub-domains, and each size class carries an error budget that `compare` prints beside Magic's error (see Medium and large windows). Everything else stands on `signoff/pending`.
 
 ## What you need
 
@@ -8,7 +8,7 @@ farad-window tells you how far Magic's capacitance extraction can be trusted on 
 |---|---|---|
 | ngspice | characterisation, and sign-off's fresh runs | ngspice-45 |
 | Yosys | the mapping test, and sign-off's Liberty read | 0.69 |
-| OpenSTA (`sta`) | sign-off's Liberty read | 3.1.0 |
+| OpenSTA (`sta`) | sign-off's Liberty read, and the SPEF read | 3.1.0 |
 | KLayout (Python module `klayout`) | cell areas, the macro's connectivity, the window cut and the nets' band copies | 0.30 |
 | Magic | window extraction, the drivers' netlists from their layout, and the long nets' RC networks | 8.3.629 |
 | netgen | the drivers' extracted netlists against their schematic | 1.5.321 |
@@ -27,7 +27,7 @@ The kit must lie under `$PDK_ROOT` (`sky130A` and `sky130_fd_bd_sram`). Python p
 
 `./build.sh` builds the cells in about 4 minutes on 2 cores (CI's build stage), then runs the default study, `farad-window study studies/default.toml`, whose report lands in `build/runs/default/report.md`. The study took 1 hour 40 minutes on this 8-core, 23 GB machine from a clean run folder (run of 2026-12-21, see Magic on the macro). If you stop it, run `./build.sh` again and the study goes on where it stopped. `./build.sh --cells` builds the cells only, as CI does.
 
-Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch`, `git`, `python3-petsc4py`, `python3-mpi4py` and `openmpi-bin` where they are missing (without their recommended packages). The set-up stops, naming the packages, when `.venv` still cannot import `petsc4py` and `mpi4py` or `mpirun` is not on the path. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, extracts the CI nets, makes a fresh build of the cells, runs the sign-off, builds and signs off the kit calibration (see Kit calibration) and prints `signoff/pending`.
+Both create `.venv` with Debian's Python and install the kit into it, and install the Debian packages `python3-venv`, `patch`, `git`, `python3-petsc4py`, `python3-mpi4py` and `openmpi-bin` where they are missing (without their recommended packages). The set-up stops, naming the packages, when `.venv` still cannot import `petsc4py` and `mpi4py` or `mpirun` is not on the path. Run them from anywhere; they work in the checkout. Then judge the build with `signoff run signoff/sram.toml`. CI (`.ci/run`) runs the tests, plans, cuts, extracts, labels and compares the CI windows, extracts the CI nets, makes a fresh build of the cells, reduces the CI nets and writes and reads their SPEF of the cells, runs the sign-off, builds and signs off the kit calibration (see Kit calibration) and prints `signoff/pending`.
 
 You can run the steps alone with the front end, which is installed in `.venv/bin/farad-window`:
 
@@ -42,6 +42,8 @@ You can run the steps alone with the front end, which is installed in `.venv/bin
 | `farad-window label RUN [--jobs N] [--window ID] [--hostfile FILE --ranks N]` | `RUN/label/ID.npz` for each window, or for one: the masters' extrapolated columns of the Maxwell matrix, their columns on G/2 and the step between the levels (see Ranks and cores) |
 | `farad-window compare RUN [--size CLASS]` | `RUN/compare.csv`, `RUN/compare_summary.csv`, `RUN/report.md` and `RUN/histograms/*.png`: Magic against the labels, with MAPE and MRSE, the plate offsets and each class's label error budget |
 | `farad-window nets RUN [--jobs N]` | `RUN/nets/NET.spice` and `NET.json` for each long net of the study, and `RUN/nets/summary.txt` (see Long nets) |
+| `farad-window reduce RUN [--lib DIR]` | `RUN/reduce/CORNER.json`: moments, pi model, Elmore and D2M of each net at each corner (see Reduced models and SPEF) |
+| `farad-window spef RUN [--lib DIR]` | `RUN/spef/full.spef`, `reduced_CORNER.spef` and `long_nets.v`, each checked and read in OpenSTA |
 | `farad-window study STUDY [--run RUN] [--jobs N]` | everything from `plan` to `compare`, then `nets` when the study names nets, in one run folder (see Study command) |
 
 Give `--kit` to use a kit folder other than `$PDK` (default `sky130A`). Run the commands from the checkout, which holds the deck templates in `decks/` and the Magic scripts in `magic/`.
@@ -995,13 +997,14 @@ In CI the calibration stage took 158 s for the extraction and characterisation a
 
 `signoff/sram.toml` configures `signoff` as kind `models` on kit `sky130`, with the three corners, the four cells, their netlists from `build/netlists/` and their Verilog views. Sign-off reads `bitcell_load` in every corner's library, with OpenSTA and Yosys, and finds its pins equal to those of its netlist and Verilog view, and `rebuilt` compares its view and libraries with the build. It judges nothing else of the cell: the logic check prints "note: no output, so no logic to simulate: bitcell_load", and the arcs check prints "note: no Liberty arc to simulate: bitcell_load" and simulates none of its pin capacitances, since it measures a pin's capacitance only on an arc. The project's own comparison of the two methods (see Load pins) stands in for that. With the cell listed, `signoff run signoff/sram.toml` on 2026-12-22 (three cores, 79 s) ended with `SIGNOFF PASS sram: 5 passed; not applicable: lock, reference, spec, goals`, with 48 liberty, 18 logic, 141 arcs, 7 rebuilt and 10 faults items, the drivers' items the same as before. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the design that is not built or not met yet, a key and its reason a line; `python -m farad_window.pending` prints it and fails when a row would hold an accuracy check open.
 
-Ten planted faults go with this release, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, where the fault's command must fail:
+Eleven planted faults go with this release, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, where the fault's command must fail:
 
 | patch | plants | must fail |
 |---|---|---|
 | `leaf_port_order.patch` | `netlists` instantiates the leaf cell folder's copy of the NAND, so the composite driver's schematic is miswired | netgen's comparison in `farad-window netlists --cell wordline_driver` |
 | `magic_port_order.patch` | `netlists` writes each extracted subcircuit in Magic's port order | `tests/test_extracted.py::test_extracted_netlists_keep_the_schematic_port_order_and_match` (sign-off's logic check binds pins by name and passes it; see the pending list) |
 | `couplings_left_off_the_network.patch` | `nets` spreads only the capacitance to the substrate over the network | the 0.1% total check, in `tests/test_nets_band.py::test_sense_output_from_its_band_copy` |
+| `pi_fields_swapped.patch` | `spef` writes the pi model's far capacitance in C2 and the near one in C1 | `tests/test_spef.py::test_near_capacitance_goes_to_c2_and_far_to_c1` |
 | `coupling_into_ground_twice.patch` | `capmatrix` adds each coupling into the ground capacitance a second time | `tests/test_solver.py::test_two_plates` |
 | `permittivity_doubled.patch` | the solver assembles twice the permittivity of the PSG and field oxide, which lie under met1 | `tests/test_solver.py::test_plate_over_substrate` |
 | `lateral_coefficient_doubled.patch` | the solver assembles twice the coefficient of every edge along x, which only a field along x can see | `tests/test_lateral.py::test_lateral_plates_along_x`, while the case along y and the vertical cases pass |
