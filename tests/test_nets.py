@@ -120,7 +120,7 @@ def test_total_gate_at_its_limit(offset, passes):
 
 @pytest.mark.parametrize("c_only", [0.0, -2 * FF])
 def test_total_gate_refuses_no_c_only_capacitance(c_only):
-    with pytest.raises(FlowError, match=r"capacitance-only total") as caught:
+    with pytest.raises(FlowError, match=r"total of the capacitance-only run") as caught:
         check_total(0.0, c_only, NET)
     print(f"nets: C-only {c_only / FF} fF -> {caught.value}")
 

@@ -193,15 +193,20 @@ def check_devices(devices: list, label: str, net: str, instances: list, ext: Pat
     return found
 
 
+def within_limit(written: float, reference: float, what: str, source: str, limit: float = TOTAL_LIMIT) -> float:
+    """Stop unless a capacitance equals its reference within the relative limit; return the relative error."""
+    if not reference > 0:
+        raise FlowError(f"{what}: the total of {source} is {reference!r} F")
+    error = (written - reference) / reference
+    if not abs(error) < limit - ROUND_OFF:
+        raise FlowError(f"{what} carries {written * 1e15:.4f} fF against {reference * 1e15:.4f} fF from {source} "
+                        f"({error:+.4%}, limit {limit:.1%})")
+    return error
+
+
 def check_total(spread: float, c_only: float, net: str) -> float:
     """Stop unless the spread capacitance equals the C-only total within the limit; return the relative error."""
-    if not c_only > 0:
-        raise FlowError(f"net {net}: the capacitance-only total is {c_only:.6g} F")
-    error = (spread - c_only) / c_only
-    if not abs(error) < TOTAL_LIMIT - ROUND_OFF:
-        raise FlowError(f"net {net}: the RC network carries {spread * 1e15:.4f} fF against {c_only * 1e15:.4f} fF "
-                        f"from the capacitance-only run ({error:+.4%}, limit {TOTAL_LIMIT:.1%})")
-    return error
+    return within_limit(spread, c_only, f"net {net}: the RC network", "the capacitance-only run")
 
 
 # Capacitance

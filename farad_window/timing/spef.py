@@ -9,12 +9,10 @@ from pathlib import Path
 from .. import FlowError, __version__
 from ..runs import write_atomic
 from .band import legal_name
-from .nets import read_netlist, read_plan
+from .nets import read_netlist, read_plan, within_limit
 from .rc import Network, Reduced, reduce_network
 
 CORNERS = ("tt", "ss", "ff")
-TOTAL_LIMIT = 1e-3          # each SPEF total against Magic's netlist read directly, relative
-ROUND_OFF = 1e-12
 LOAD_CELL = "bitcell_load"
 DRIVER_CELL = "wordline_driver"
 DRIVER_PIN = "Z"
@@ -115,13 +113,7 @@ def net_model(run: Path, entry: dict) -> NetModel:
 
 def check_total(written: float, expected: float, what: str) -> float:
     """Stop unless a SPEF total equals its reference within the limit; return the relative error."""
-    if not expected > 0:
-        raise FlowError(f"{what}: the reference total is {expected!r} F")
-    error = (written - expected) / expected
-    if not abs(error) < TOTAL_LIMIT - ROUND_OFF:
-        raise FlowError(f"{what}: the SPEF carries {written * 1e15:.4f} fF against {expected * 1e15:.4f} fF "
-                        f"({error:+.4%}, limit {TOTAL_LIMIT:.1%})")
-    return error
+    return within_limit(written, expected, what, "Magic's netlist and the pins")
 
 
 # Writing
@@ -343,7 +335,7 @@ def spef_run(run: Path, libraries: Path, corners=CORNERS, check_sta: bool = True
             raise FlowError(f"{full}: net {model.network.name} is missing")
         check_total(found.total, model.c_only, f"{full}: net {model.name} (*D_NET total)")
         check_total(found.caps, model.c_only, f"{full}: net {model.name} (*CAP lines)")
-    log(f"spef: {full}: {len(models)} nets, totals within {TOTAL_LIMIT:.1%} of Magic's netlist")
+    log(f"spef: {full}: {len(models)} nets, totals within 0.1% of Magic's netlist")
     files = [full]
 
     # Write one reduced model per corner and check it against Magic's netlist and that corner's pins
@@ -364,8 +356,8 @@ def spef_run(run: Path, libraries: Path, corners=CORNERS, check_sta: bool = True
             if set(found.loads) != set(model.loads):
                 raise FlowError(f"{path}: net {model.name} has *RC lines for {len(found.loads)} of "
                                 f"{len(model.loads)} loads")
-        log(f"spef: {path}: {sum(1 for model in models if model.driver_cell)} nets, totals within "
-            f"{TOTAL_LIMIT:.1%} of Magic's netlist and the {corner} pins")
+        log(f"spef: {path}: {sum(1 for model in models if model.driver_cell)} nets, totals within 0.1% of Magic's "
+            f"netlist and the {corner} pins")
         files.append(path)
 
     # Read every file in OpenSTA, which must print no error or warning
