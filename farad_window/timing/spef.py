@@ -101,7 +101,9 @@ def net_model(run: Path, entry: dict) -> NetModel:
         if node not in names:
             number += 1
             names[node] = f"{name}:{number}"
-    resistors = [(names[first], names[second], ohms) for first, second, ohms in netlist.resistors]
+    # Leave out a resistor between two driver terminals, which the joined pin shorts
+    resistors = [(names[first], names[second], ohms) for first, second, ohms in netlist.resistors
+                 if names[first] != names[second]]
     caps = {}
     for node, value in capacitance.items():
         caps[names[node]] = caps.get(names[node], 0.0) + value
