@@ -1,6 +1,7 @@
 """Long net checks"""
 
 import stat
+from pathlib import Path
 
 import pytest
 
@@ -496,3 +497,18 @@ def test_hub_with_two_branches_and_a_star_is_kept():
     kept, hubs = drop_duplicate_paths(resistors)
     print(f"nets: star with two lone branches -> kept {len(kept)} of {len(resistors)}, hubs {hubs}")
     assert kept == resistors and hubs == []
+
+
+@pytest.mark.parametrize("study", ["studies/ci.toml", "studies/default.toml"])
+def test_study_files_name_their_nets(study):
+    from farad_window.runs import read_study
+
+    nets = read_study(Path(study))["nets"]["nets"]
+    kinds = {kind: sum(net["kind"] == kind for net in nets) for kind in ("word line", "bit line", "sense output")}
+    held = [net["name"] for net in nets if net["held_out"]]
+    print(f"{study}: {kinds}, held out {held}")
+    assert all(net["index"] % 5 == 0 for net in nets if net["held_out"])
+    if study.endswith("ci.toml"):
+        assert kinds == {"word line": 1, "bit line": 1, "sense output": 0}
+    else:
+        assert kinds["word line"] >= 6 and kinds["bit line"] >= 6 and kinds["sense output"] >= 4
