@@ -904,32 +904,32 @@ For comparison, `scripts/bitcell_whole.py` measures the word line `wl0` at tt on
 
 ## Results
 
-These figures come from the sign-off of the CI run of commit ef07315 on a clean clone, pinned to 2 cores.
+These figures come from the sign-off of the CI run of commit e9d4c9e on a clean clone, pinned to 2 cores.
 
 | check | result |
 |---|---|
-| liberty (OpenSTA and Yosys read, views agree) | pass, 42 items |
-| logic (extracted transistors against Verilog and Liberty) | pass, 18 items |
-| arcs (delay, slew and pin capacitance against fresh ngspice runs of the extracted netlists, on and between grid points) | pass, 141 items |
+| liberty (OpenSTA and Yosys read, views agree) | pass, 48 items |
+| logic (extracted transistors against Verilog and Liberty) | pass, 18 items; `bitcell_load` has no output to simulate |
+| arcs (delay, slew and pin capacitance against fresh ngspice runs of the extracted netlists, on and between grid points) | pass, 141 items; `bitcell_load` has no arc, so its pins are not judged here (`farad-window:cell:bitcell_load_pins` on the pending list; the small-signal sweep of Load pins stands in) |
 | reference (kit median) | not applicable: the kit ships no table for these cells at any corner; the method is judged on the kit's own cells instead (see Kit calibration: tt 8.14%, ss 8.69%, ff 20.28% and left out) |
-| rebuilt (committed `lib/` and `verilog/` against the build) | pass, 6 items |
-| faults (nine patches planted in a copy) | pass: `leaf_port_order` caught by netgen in `farad-window netlists --cell wordline_driver`; `magic_port_order` caught by `test_extracted_netlists_keep_the_schematic_port_order_and_match`, since sign-off's logic check binds pins by name and does not see it (`farad-window:fault:magic_port_order` on the pending list); `coupling_into_ground_twice`, `permittivity_doubled`, `lateral_coefficient_doubled`, `extrapolation_levels_swapped`, `snapped_shapes_left_touching`, `ghost_plane_dropped` and `walls_at_window_margin` caught by `test_two_plates`, `test_plate_over_substrate`, `test_lateral_plates_along_x`, `test_wire_pair_label_within_half_a_percent`, `test_far_shape_that_would_touch_another_conductor_keeps_its_edges`, `test_same_labels_on_one_two_and_three_ranks[array]` and `test_wire_pair_label_within_half_a_percent` again |
+| rebuilt (committed `lib/` and `verilog/` against the build) | pass, 7 items |
+| faults (eleven patches planted in a copy) | pass, 11 items: `leaf_port_order` caught by netgen in `farad-window netlists --cell wordline_driver`; `magic_port_order` caught by `test_extracted_netlists_keep_the_schematic_port_order_and_match`, since sign-off's logic check binds pins by name and does not see it (`farad-window:fault:magic_port_order` on the pending list); `couplings_left_off_the_network` by `test_sense_output_from_its_band_copy`; `pi_fields_swapped` by `test_near_capacitance_goes_to_c2_and_far_to_c1`; `coupling_into_ground_twice`, `permittivity_doubled`, `lateral_coefficient_doubled`, `extrapolation_levels_swapped`, `snapped_shapes_left_touching`, `ghost_plane_dropped` and `walls_at_window_margin` caught by `test_two_plates`, `test_plate_over_substrate`, `test_lateral_plates_along_x`, `test_wire_pair_label_within_half_a_percent`, `test_far_shape_that_would_touch_another_conductor_keeps_its_edges`, `test_same_labels_on_one_two_and_three_ranks[array]` and `test_wire_pair_label_within_half_a_percent` again |
 | mapping (Yosys maps a 2-to-4 predecode to each library) | project test, pass; ABC's classic `map` is used because its default `&nf` mapper crashed on these libraries, which have no buffer cell |
 
-`.ci/run` on a clean clone of commit ef07315, pinned to 2 cores with an empty `HOME`, took 1196 s and printed the time of each stage. The budget is the architecture's; stages that are not built yet have no time.
+`.ci/run` on a clean clone of commit e9d4c9e, pinned to 2 cores with an empty `HOME`, took 1156 s and printed the time of each stage. The budget is the architecture's; stages that are not built yet have no time.
 
 | stage | work | budget on 2 cores | measured on 2 cores |
 |---|---|---|---|
-| set-up and unit tests | venv, pip install, 569 tests and 2 listed misses, with the closed-form, lateral, wire-pair, crop, rank, open-space, extraction and window cases | 5 min and 5 min | 577 s |
-| windows | plan, cut and Magic extraction of 3 small windows, their labels from G and G/2 in open space, and compare | 12 min | 185 s |
-| nets | 1 word line and 1 bit line, extraction, reduction, SPEF | 8 min | not built |
-| cells | Magic extraction and netgen match of the three drivers, their characterisation at three corners | 10 min | 180 s |
+| set-up and unit tests | venv, pip install, 700 tests and 6 listed misses, with the closed-form, lateral, wire-pair, crop, rank, open-space, extraction, window, net and SPEF cases | 5 min and 5 min | 560 s |
+| windows | plan, cut and Magic extraction of 3 small windows, their labels from G and G/2 in open space, and compare | 12 min | 174 s |
+| nets | `wl_0_64` and `bl_1_35`: band copies, Magic's RC and C-only runs, spread and checks; after the cells, their reduction at three corners, SPEF and OpenSTA's reads | 8 min | 13 s and 1 s |
+| cells | Magic extraction and netgen match of the three drivers and the bit cell, their characterisation at three corners | 10 min | 166 s |
 | benches and paths | reduced-model benches and timed paths (the Yosys map runs among the unit tests) | 5 min | not built |
-| sign-off | `signoff run signoff/sram.toml` with its nine faults | 5 min | 112 s |
-| calibration | `signoff extract` and characterisation of the two kit cells at three corners, and `signoff run signoff/kit_calibration.toml` | none set | 142 s |
-| total | | 50 min | 1196 s |
+| sign-off | `signoff run signoff/sram.toml` with its eleven faults | 5 min | 116 s |
+| calibration | `signoff extract` and characterisation of the two kit cells at three corners, and `signoff run signoff/kit_calibration.toml` | none set | 127 s |
+| total | | 50 min | 1156 s |
 
-The unit tests took about 100 s more than in the run of 1ce7c66 (476 s), most of it the extraction tests, which run Magic and netgen, and the characterisation tests with their settle probe. The cells stage fell from 257 to 180 s with the sized windows, although the netlists now carry their junctions and wiring. The whole run stays within the 60 minutes that CI allows.
+The whole run stays within the 60 minutes that CI allows. The CI nets gave `wl_0_64` 531 resistors (of Magic's 667), 467 nodes, 107.334 fF and 1285.7 Ω to its farthest sink, and `bl_1_35` 525 resistors, 526 nodes, 130.911 fF and 697.9 Ω, the same as the default study's nets of the same kind.
 
 The 8-core build of commit ef07315 (`farad-window netlists` and `farad-window characterise --jobs 8`, run of 2026-12-22) ran 24 ngspice processes, a settle probe and one to two rounds for each cell and corner, in 65.9 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
 
