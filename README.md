@@ -929,7 +929,7 @@ These figures come from the sign-off of the CI run of commit e9d4c9e on a clean 
 | calibration | `signoff extract` and characterisation of the two kit cells at three corners, and `signoff run signoff/kit_calibration.toml` | none set | 127 s |
 | total | | 50 min | 1156 s |
 
-The whole run stays within the 60 minutes that CI allows. The CI nets gave `wl_0_64` 531 resistors (of Magic's 667), 467 nodes, 107.334 fF and 1285.7 Ω to its farthest sink, and `bl_1_35` 525 resistors, 526 nodes, 130.911 fF and 697.9 Ω, the same as the default study's nets of the same kind.
+The whole run stays within the 60 minutes that CI allows. The CI nets gave `wl_0_64` 531 resistors (of Magic's 667), 467 nodes, 107.334 fF and 1285.7 Ω to its farthest sink, and `bl_1_35` 525 resistors, 526 nodes, 130.911 fF and 697.9 Ω, within 0.2% of the default study's nets of the same kind.
 
 The 8-core build of commit ef07315 (`farad-window netlists` and `farad-window characterise --jobs 8`, run of 2026-12-22) ran 24 ngspice processes, a settle probe and one to two rounds for each cell and corner, in 65.9 s of wall time. Each cell's index grew from its starting grid until every check point lay within 80% of the bound:
 
