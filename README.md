@@ -655,7 +655,7 @@ sense_outputs = ["dout0[10]"]
 held_out = ["wl_0_60", "bl_1_35", "dout0[10]"]
 ```
 
-Rows, columns and bits whose index is a multiple of 5 are held out for the reduced-model benches, and the study file must mark exactly those in `held_out`; `plan` stops on a net that is marked wrongly, named twice or of the wrong kind, and writes the list to `RUN/nets.json`. `farad-window nets RUN [--jobs N]` then works on each net in its own folder, `RUN/nets/work/NET/`:
+Rows, columns and bits whose index is a multiple of 5 are reserved as held-out points for the reduced-model benches, which are not built yet, and the study file must mark exactly those in `held_out`; `plan` stops on a net that is marked wrongly, named twice or of the wrong kind, and writes the list to `RUN/nets.json`. `farad-window nets RUN [--jobs N]` then works on each net in its own folder, `RUN/nets/work/NET/`:
 
 1. **Band copy.** The net is found in the macro's connectivity (`RUN/macro.l2n`) and its shapes give its box. Every instance of a cell that draws diffusion or tap itself (the bit cells, the drivers' transistors, the sense amplifier) that touches the box grown by the margin is copied whole, never clipped, and the wiring of every other cell is clipped to that box. The copy is flat and holds no text of the macro, so none of the bit cell's datatype-16 labels, which crash `extresist`. The step then labels the copy itself: the net at a point of its own shapes (a sense output at the macro's pin), and every other conductor that the macro labels after its macro net. The copy goes to `band.gds`, and `band_c.gds` is the same copy with its p-taps and their contacts cut. A copy that still holds a datatype-16 text is refused before Magic runs.
 2. **RC run.** Magic extracts `band.gds` with `extract do unique`, `extract all`, `ext2sim labels on`, `ext2sim`, `extresist tolerance 10`, `extresist include NET` and `extresist all`, then writes it with `ext2spice lvs`, `hierarchy off`, `cthresh 0` and `extresist on` (`magic/extract_net.tcl`). The step keeps the net's resistors and nodes and the device terminals on it, and stops when the net is not in the netlist, naming the place and layer of its label.
