@@ -664,6 +664,8 @@ Rows, columns and bits whose index is a multiple of 5 are reserved as held-out p
 5. **Spread.** Each capacitor of the C-only run, to the substrate or to another net, is spread over the network's nodes in proportion to each node's weight, so the network carries exactly the C-only total. The weights are the capacitances that `extresist` gives each node (its `rnode` lines). On every word line, Magic 8.3.629 gives the net's root node a large negative capacitance (−1207 fF on `wl_0_60`) and piles the rest onto nodes down the line, so there the weights are half the plan length of the resistors that meet at each node instead, and the net's record says why. On the bit lines, where both are defined, the two weights give the same Elmore delay within 1.3% at every sink, and within 7% on the three-resistor sense outputs (`scripts/nets_weights.py`, run of 2026-12-22 on the default run).
 6. **Checks.** Every device on the net must have both diffusion terminals and lie inside a whole-copied cell, and the written network's total must equal the C-only total within 0.1%. Either failure stops the step with the net (and the device and its place) named, and so does a Magic crash, an error line in Magic's log, an empty or garbled `extresist` result, a network node that no resistor joins to the driver, or a net without a driver or a sink.
 
+A net whose result was made from the same band copies, Magic, scripts and kit files is skipped when the step runs again, as the windows are.
+
 Each net gives:
 
 | file | holds |
