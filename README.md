@@ -676,30 +676,30 @@ Each net gives:
 
 The capacitance of node i to net O is C_O × w_i / Σw, so a later step can scale each capacitor by its own ratio and spread it again. A sink is a bit cell's access transistor, on a word line its gate and on a bit line its drain or source, where its gate is a word line. The bit cell's dummy transistors on the same net are loads. A sense output's sink is the macro's pin. R far is the resistance from the driver pin (its terminals joined) to the farthest sink, through the poly and contacts of the sink's own cell.
 
-The default study's nets, `farad-window nets build/runs/default` (run of 2026-12-22, Magic 8.3.629, 3 jobs on 3 cores of this machine while other runs shared it, 98 s with 21 s of band copies):
+The default study's nets, `farad-window nets build/runs/default --jobs 6` (run of 2026-12-22, Magic 8.3.629, on 6 cores of this machine while CI ran on the other two, 42 s with 17 s of band copies; the time of a net is its band copy, both Magic runs and the checks):
 
 | net | kind | held out | resistors (of Magic's) | nodes | sinks | R far (Ω) | C-only (fF) | Magic's RC (fF) | RC against C-only | weights | time (s) |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---:|
-| `wl_0_3` | word line |  | 531 (667) | 467 | 132 | 1285.8 | 107.179 | 1343.036 | +1153.1% | plan length | 16.9 |
-| `wl_1_27` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.685 | 622.576 | +478.1% | plan length | 13.0 |
-| `wl_0_44` | word line |  | 531 (667) | 467 | 132 | 1285.7 | 107.183 | 1343.036 | +1153.0% | plan length | 16.3 |
-| `wl_0_60` | word line | yes | 531 (667) | 467 | 132 | 1285.7 | 107.136 | 1343.037 | +1153.6% | plan length | 9.3 |
-| `wl_1_71` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.715 | 622.576 | +478.0% | plan length | 7.4 |
-| `wl_1_95` | word line | yes | 532 (668) | 468 | 132 | 1285.1 | 107.695 | 622.576 | +478.1% | plan length | 8.1 |
-| `wl_0_102` | word line |  | 531 (667) | 467 | 132 | 1285.7 | 107.135 | 1343.036 | +1153.6% | plan length | 11.3 |
-| `wl_1_126` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.729 | 622.576 | +477.9% | plan length | 7.1 |
-| `bl_0_2` | bit line |  | 264 | 265 | 128 | 633.3 | 88.695 | 142.031 | +60.1% | extresist | 14.7 |
-| `br_0_13` | bit line |  | 264 | 265 | 128 | 643.2 | 105.045 | 200.973 | +91.3% | extresist | 12.9 |
-| `bl_1_20` | bit line | yes | 525 | 526 | 128 | 697.9 | 130.906 | 231.348 | +76.7% | extresist | 14.0 |
-| `br_1_31` | bit line |  | 525 | 526 | 128 | 580.9 | 92.423 | 158.327 | +71.3% | extresist | 13.6 |
-| `bl_0_35` | bit line | yes | 264 | 265 | 128 | 633.3 | 88.682 | 142.005 | +60.1% | extresist | 13.2 |
-| `bl_1_47` | bit line |  | 525 | 526 | 128 | 697.9 | 130.921 | 231.379 | +76.7% | extresist | 17.2 |
-| `br_0_58` | bit line |  | 264 | 265 | 128 | 643.2 | 105.046 | 200.973 | +91.3% | extresist | 29.6 |
-| `br_1_63` | bit line |  | 525 | 526 | 128 | 580.9 | 92.415 | 158.310 | +71.3% | extresist | 24.1 |
-| `dout0[3]` | sense output |  | 3 | 4 | 1 | 128.1 | 9.600 | 17.523 | +82.5% | extresist | 2.8 |
-| `dout0[10]` | sense output | yes | 3 | 4 | 1 | 128.1 | 8.451 | 14.842 | +75.6% | extresist | 3.6 |
-| `dout0[26]` | sense output |  | 3 | 4 | 1 | 128.1 | 7.021 | 11.738 | +67.2% | extresist | 2.8 |
-| `dout1[17]` | sense output |  | 3 | 4 | 1 | 124.7 | 3.729 | 5.848 | +56.8% | extresist | 2.6 |
+| `wl_0_3` | word line |  | 531 (667) | 467 | 132 | 1285.8 | 107.179 | 1343.036 | +1153.1% | plan length | 7.5 |
+| `wl_1_27` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.685 | 622.577 | +478.1% | plan length | 6.3 |
+| `wl_0_44` | word line |  | 531 (667) | 467 | 132 | 1285.7 | 107.183 | 1343.036 | +1153.0% | plan length | 8.4 |
+| `wl_0_60` | word line | yes | 531 (667) | 467 | 132 | 1285.7 | 107.136 | 1343.036 | +1153.6% | plan length | 8.1 |
+| `wl_1_71` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.715 | 622.576 | +478.0% | plan length | 6.3 |
+| `wl_1_95` | word line | yes | 532 (668) | 468 | 132 | 1285.1 | 107.695 | 622.576 | +478.1% | plan length | 5.9 |
+| `wl_0_102` | word line |  | 531 (667) | 467 | 132 | 1285.7 | 107.135 | 1343.035 | +1153.6% | plan length | 8.1 |
+| `wl_1_126` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.729 | 622.576 | +477.9% | plan length | 6.0 |
+| `bl_0_2` | bit line |  | 264 | 265 | 128 | 633.3 | 88.695 | 142.031 | +60.1% | extresist | 10.2 |
+| `br_0_13` | bit line |  | 264 | 265 | 128 | 643.2 | 105.045 | 200.973 | +91.3% | extresist | 10.5 |
+| `bl_1_20` | bit line | yes | 525 | 526 | 128 | 697.9 | 130.906 | 231.347 | +76.7% | extresist | 11.0 |
+| `br_1_31` | bit line |  | 525 | 526 | 128 | 580.9 | 92.423 | 158.327 | +71.3% | extresist | 11.1 |
+| `bl_0_35` | bit line | yes | 264 | 265 | 128 | 633.3 | 88.682 | 142.005 | +60.1% | extresist | 9.9 |
+| `bl_1_47` | bit line |  | 525 | 526 | 128 | 697.9 | 130.921 | 231.379 | +76.7% | extresist | 10.2 |
+| `br_0_58` | bit line |  | 264 | 265 | 128 | 643.2 | 105.046 | 200.973 | +91.3% | extresist | 11.0 |
+| `br_1_63` | bit line |  | 525 | 526 | 128 | 580.9 | 92.415 | 158.310 | +71.3% | extresist | 10.3 |
+| `dout0[3]` | sense output |  | 3 | 4 | 1 | 128.1 | 9.600 | 17.523 | +82.5% | extresist | 0.8 |
+| `dout0[10]` | sense output | yes | 3 | 4 | 1 | 128.1 | 8.451 | 14.842 | +75.6% | extresist | 0.9 |
+| `dout0[26]` | sense output |  | 3 | 4 | 1 | 128.1 | 7.021 | 11.738 | +67.2% | extresist | 0.7 |
+| `dout1[17]` | sense output |  | 3 | 4 | 1 | 124.7 | 3.729 | 5.848 | +56.8% | extresist | 0.7 |
 
 Magic's own RC netlist carries 1.6 to 12.5 times the capacitance of its C-only run. On the bit lines its total is the C-only total plus the net's couplings once more (`bl_0_35`: 88.68 fF and 53.32 fF of couplings make 142.00 fF), which `extresist` adds to its nodes as capacitance to the substrate while the coupling capacitors stay. On the word lines it also writes the piled-up node capacitances, and the root's negative one is not in the netlist. Timing built on Magic's RC netlist as written would be several times slow, so the networks take their capacitance from the C-only run only. The two ports' word lines differ: `wl_0` couples 37.7 fF to the next row's `wl_0`, while `wl_1` couples 66.9 fF to `vssd1`.
 
