@@ -182,7 +182,7 @@ A third review read the changed parts of the architecture (the drivers extracted
      - The ``effect`` step needs ratios per kind of capacitance and per layer pair, but ``compare`` kept totals and couplings by the master's layer only. Magic also shorts the bit cell's ``gnd`` to the substrate, so half a word line's ground capacitance would be scaled by a substrate ratio, and about a quarter (poly and diffusion) would have no ratio at all.
      - major
      - ``compare.csv`` keeps every capacitance with both conductors' nets and layers; nets keep the substrate apart from ``gnd``; ``effect`` reports the share it leaves unscaled.
-     - ``compare.csv`` already has a row per total, ground and coupling with both conductors' nets and main layers (``tests/test_metrics.py``); the nets' capacitance-only run cuts the p-taps, so each net's capacitors to the substrate and to ``vssd1`` stand apart (``wl_0_60``: 9.41 fF to the substrate and 30.01 fF to ``vssd1``, against 39.18 fF to Magic's joined substrate with the taps, run of 2026-12-22; ``tests/test_nets_band.py::test_sense_output_from_its_band_copy``); the unscaled share comes with ``effect`` in a later issue, so the row stands on signoff/pending as farad-window:review:T5
+     - ``compare.csv`` already has a row per total, ground and coupling with both conductors' nets and main layers (``tests/test_metrics.py``); the nets' capacitance-only run cuts the p-taps, so each net's capacitors to the substrate and to ``vssd1`` stand apart (``wl_0_60``: 9.41 fF to the substrate and 30.01 fF to ``vssd1``, against 39.42 fF to Magic's joined substrate with the taps and a total that moves from 107.137 to 107.136 fF, run of 2026-12-22; ``tests/test_nets_band.py::test_sense_output_from_its_band_copy``); the unscaled share comes with ``effect`` in a later issue, so the row stands on signoff/pending as farad-window:review:T5
 
 The review of the extrapolated labels found five more cases, each with a run or a count on this machine. Its fixes are built in this release.
 

@@ -659,7 +659,7 @@ Rows, columns and bits whose index is a multiple of 5 are reserved as held-out p
 
 1. **Band copy.** The net is found in the macro's connectivity (`RUN/macro.l2n`) and its shapes give its box. Every instance of a cell that draws diffusion or tap itself (the bit cells, the drivers' transistors, the sense amplifier) that touches the box grown by the margin is copied whole, never clipped, and the wiring of every other cell is clipped to that box. The copy is flat and holds no text of the macro, so none of the bit cell's datatype-16 labels, which crash `extresist`. The step then labels the copy itself: the net at a point of its own shapes (a sense output at the macro's pin), and every other conductor that the macro labels after its macro net. The copy goes to `band.gds`, and `band_c.gds` is the same copy with its p-taps and their contacts cut. A copy that still holds a datatype-16 text is refused before Magic runs.
 2. **RC run.** Magic extracts `band.gds` with `extract do unique`, `extract all`, `ext2sim labels on`, `ext2sim`, `extresist tolerance 10`, `extresist include NET` and `extresist all`, then writes it with `ext2spice lvs`, `hierarchy off`, `cthresh 0` and `extresist on` (`magic/extract_net.tcl`). The step keeps the net's resistors and nodes and the device terminals on it, and stops when the net is not in the netlist, naming the place and layer of its label.
-3. **C-only run.** Magic extracts `band_c.gds` with capacitance and coupling and no resistance, as it does the windows (`magic/extract_net_c.tcl`). Without the p-taps Magic no longer joins `gnd` (`vssd1` in the macro) to the substrate, so the net's capacitance to the substrate and to the ground wiring come out apart. The total is the same as with the taps (107.135 fF against 107.136 fF on `wl_0_60`).
+3. **C-only run.** Magic extracts `band_c.gds` with capacitance and coupling and no resistance, as it does the windows (`magic/extract_net_c.tcl`). Without the p-taps Magic no longer joins `gnd` (`vssd1` in the macro) to the substrate, so the net's capacitance to the substrate and to the ground wiring come out apart. The total is the same as with the taps (107.136 fF against 107.137 fF on `wl_0_60`, whose 39.42 fF to Magic's joined substrate split into 9.41 fF to the substrate and 30.01 fF to `vssd1`).
 4. **Duplicate paths.** On every word line, Magic 8.3.629's `extresist` joins the net's root straight to every node along the met2 line (136 resistors on `wl_0_60`), beside the chain of resistors along the same wire, so the line measures 7.37 Ω where the drawn met2 gives 106.24 Ω. At a node with five resistors or more, the step drops each resistor but the lowest whose far end the rest of the network reaches, when all but one of them are such; a junction, whose branches have no other path, is kept. The record gives each hub, the resistors dropped and how far they lay from the path that replaces them (up to 24.9% on `wl_0_60`). The bit lines and sense outputs have no such hub.
 5. **Spread.** Each capacitor of the C-only run, to the substrate or to another net, is spread over the network's nodes in proportion to each node's weight, so the network carries exactly the C-only total. The weights are the capacitances that `extresist` gives each node (its `rnode` lines). On every word line, Magic 8.3.629 gives the net's root node a large negative capacitance (−1207 fF on `wl_0_60`) and piles the rest onto nodes down the line, so there the weights are half the plan length of the resistors that meet at each node instead, and the net's record says why. On the bit lines, where both are defined, the two weights give the same Elmore delay within 1.3% at every sink, and within 7% on the three-resistor sense outputs (`scripts/nets_weights.py`, run of 2026-12-22 on the default run).
 6. **Checks.** Every device on the net must have both diffusion terminals and lie inside a whole-copied cell, and the written network's total must equal the C-only total within 0.1%. Either failure stops the step with the net (and the device and its place) named, and so does a Magic crash, an error line in Magic's log, an empty or garbled `extresist` result, a network node that no resistor joins to the driver, or a net without a driver or a sink.
