@@ -51,7 +51,7 @@ This table keeps every finding of the first design review, which was made before
      - A band copy of 324 whole leaf instances around row 60, datatype-16 labels left out, still crashed ``extresist`` when every net was extracted.
      - critical
      - One net is extracted at a time with ``extresist include NET`` and ``extresist all`` (wl0 of row 60 took 9 s and gave 597 resistors). Names need ``extract do unique``.
-     - ``magic/extract_net.tcl`` with ``extract do unique``; the net is labelled by the step at a point of its own shapes and a net that Magic's netlist does not hold stops the step with that place (``tests/test_nets_band.py::test_label_off_its_net_is_not_found``); ``wl_0_60`` took 3.6 s in the RC run and gave 667 resistors on 467 nodes from a band of 279 whole instances (run of 2026-12-22); a Magic crash or an empty ``extresist`` result stops the step with Magic's log (``tests/test_nets.py``)
+     - ``magic/extract_net.tcl`` with ``extract do unique``; the net is labelled by the step at a point of its own shapes and a net that Magic's netlist does not hold stops the step with that place (``tests/test_nets_band.py::test_label_off_its_net_is_not_found``); ``wl_0_60`` took 3.5 s in the RC run and gave 667 resistors on 467 nodes (531 kept, see N4) from a band of 279 whole instances (run of 2026-12-22, 6 jobs); a Magic crash or an empty ``extresist`` result stops the step with Magic's log (``tests/test_nets.py``)
    * - R8
      - The write driver reaches its bit line only through a 2.88/0.15 µm column-mux nfet. A bench without it is not the macro's circuit, and a path through the mux has no Liberty cell.
      - major
