@@ -137,7 +137,7 @@ def net_kind(name: str) -> tuple[str, int]:
 
 
 def read_net_list(section: dict, where: str) -> dict:
-    """Check a study's [nets] table and return it with its nets in order and their held-out marks."""
+    """Check a study's [nets] table and return it with its nets in order, each with its place in held_out."""
     known = {"margin", "word_lines", "bit_lines", "sense_outputs", "held_out"}
     unknown = sorted(set(section) - known)
     if unknown:
@@ -171,7 +171,7 @@ def read_net_list(section: dict, where: str) -> dict:
         if index % 5 == 0 and name not in held_out:
             raise FlowError(f"{where}: {name} has index {index}, a multiple of 5, so nets.held_out must mark it")
         if index % 5 and name in held_out:
-            raise FlowError(f"{where}: {name} is marked held out, but its index {index} is no multiple of 5")
+            raise FlowError(f"{where}: {name} is listed in nets.held_out, but its index {index} is no multiple of 5")
     return {"margin": float(margin),
             "nets": [{"name": name, "kind": kind, "index": index, "held_out": name in held_out}
                      for name, kind, index in nets]}

@@ -5,43 +5,19 @@ import json
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from farad_window import FlowError  # noqa: E402
 from farad_window.timing.band import legal_name  # noqa: E402
 from farad_window.timing.nets import plan_lengths, read_netlist, read_res_ext, spread  # noqa: E402
+from farad_window.timing.rc import Network, reduce_network  # noqa: E402
 
 
 def elmore(resistors: list, capacitance: dict, drivers: list) -> dict:
     """Return the Elmore delay of every node from the driver pin (its terminals joined)."""
-    import scipy.sparse as sparse
-    from scipy.sparse.linalg import spsolve
-
-    pin = "<driver>"
-
-    def node(name):
-        return pin if name in drivers else name
-
-    nodes = sorted({node(name) for first, second, _ in resistors for name in (first, second)} | {pin})
-    index = {name: number for number, name in enumerate(nodes)}
-    rows, columns, values = [], [], []
-    for first, second, ohms in resistors:
-        a, b = index[node(first)], index[node(second)]
-        if a != b:
-            rows += [a, b, a, b]
-            columns += [a, b, b, a]
-            values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
-    matrix = sparse.csc_matrix((values, (rows, columns)), shape=(len(nodes),) * 2)
-    keep = [number for number in range(len(nodes)) if number != index[pin]]
-    load = np.zeros(len(nodes))
-    for name, farads in capacitance.items():
-        load[index[node(name)]] += farads
-    delay = np.zeros(len(nodes))
-    delay[keep] = spsolve(matrix[keep][:, keep].tocsc(), load[keep])
-    return {name: delay[index[node(name)]] for name in {first for first, _, _ in resistors}
-            | {second for _, second, _ in resistors}}
+    nodes = {first for first, _, _ in resistors} | {second for _, second, _ in resistors}
+    network = Network("weights", resistors, capacitance, drivers, {node: node for node in nodes})
+    return reduce_network(network, {node: 0.0 for node in nodes}).elmore
 
 
 def compare(run: Path, net: str) -> dict:

@@ -389,7 +389,7 @@ def test_good_net_list_round_trips():
     ({"word_lines": ["wl_0_10", "wl_1_3", "wl_1_0"]}, r"wl_1_0 has index 0, a multiple of 5"),
     ({"bit_lines": ["bl_0_35", "br_1_20"]}, r"br_1_20 has index 20, a multiple of 5"),
     ({"sense_outputs": ["dout0[15]", "dout1[5]"]}, r"dout1\[5\] has index 5, a multiple of 5"),
-    ({"held_out": ["wl_0_10", "bl_0_35", "dout0[15]", "wl_1_3"]}, r"wl_1_3 is marked held out, but its index 3"),
+    ({"held_out": ["wl_0_10", "bl_0_35", "dout0[15]", "wl_1_3"]}, r"wl_1_3 is listed in nets.held_out, but its index 3"),
     ({"held_out": ["wl_0_10", "bl_0_35", "dout0[15]", "bl_0_40"]}, r"held_out names bl_0_40, which no list"),
     ({"word_lines": ["wl_0_10", "wl_1_3", "br_1_4"]}, r"br_1_4 in nets.word_lines is a bit line"),
     ({"bit_lines": ["bl_0_35", "br_1_4", "bl_0_35"]}, r"nets lists bl_0_35 twice"),

@@ -478,7 +478,8 @@ def measure_load(kit: Kit, cell: LoadCell, corner: str, netlists: Path, folder: 
         job.pins.setdefault(copy.pin, {})[copy.state] = found[copy.tag]
     job.worst = check_methods(job)
     (folder / RESULT_FILE).write_text(json.dumps({
-        "generator": "farad-window characterise (farad_window.timing.load)", "cell": cell.name, "corner": corner, "vdd": CORNERS[corner]["vdd"], "ramp_s": RAMP_S, "hold_s": HOLD_S,
+        "generator": "farad-window characterise (farad_window.timing.load)", "cell": cell.name, "corner": corner,
+        "vdd": CORNERS[corner]["vdd"], "ramp_s": RAMP_S, "hold_s": HOLD_S,
         "bias_points": BIAS_POINTS, "ac_hz": AC_HZ, "pins": job.pins, "taken": job.taken(),
         "worst_difference": job.worst, "ngspice_s": job.seconds}, indent=1) + "\n")
     print(f"characterise: {job.key} done in {job.seconds:.1f} s; the methods agree within {job.worst:.3%}",

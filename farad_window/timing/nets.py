@@ -20,11 +20,12 @@ from ..kit import Kit
 from ..runs import digest, write_atomic
 from ..spice import logical_lines, parse_value
 from .band import NetSpec, check_band, legal_name
+from .rc import DRIVER, apart_from, conductance_matrix
 
 ROOT = Path(__file__).resolve().parents[2]
 RC_SCRIPT = ROOT / "magic/extract_net.tcl"
 C_SCRIPT = ROOT / "magic/extract_net_c.tcl"
-NETS_VERSION = 1        # bump when the result files change for the same inputs
+NETS_VERSION = 2        # bump when the result files change for the same inputs
 TOTAL_LIMIT = 1e-3      # the spread total against the C-only total, relative
 ROUND_OFF = 1e-12
 CELL = "band"
@@ -280,30 +281,18 @@ def spread(weights: dict, total: float) -> dict:
 
 def effective_resistances(resistors: list, ground: str, nodes: list) -> dict:
     """Return the resistance from one node to each of the others, or None where no path joins them."""
-    import scipy.sparse as sparse
-    from scipy.sparse.csgraph import connected_components
     from scipy.sparse.linalg import splu
 
-    names = sorted({name for first, second, _ in resistors for name in (first, second)} | {ground} | set(nodes))
-    index = {name: number for number, name in enumerate(names)}
-    rows, columns, values = [], [], []
-    for first, second, ohms in resistors:
-        a, b = index[first], index[second]
-        if a != b:
-            rows += [a, b, a, b]
-            columns += [a, b, b, a]
-            values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
-    matrix = sparse.csc_matrix((values, (rows, columns)), shape=(len(names),) * 2)
-    _, parts = connected_components(matrix, directed=False)
-    joined = [number for number in range(len(names)) if parts[number] == parts[index[ground]]
-              and number != index[ground]]
+    matrix, names, index, _ = conductance_matrix(resistors, (), [ground, *nodes])
+    apart = set(apart_from(matrix, names, index, ground))
+    joined = [index[name] for name in names if name not in apart and name != ground]
     position = {number: place for place, number in enumerate(joined)}
     found = {node: None for node in nodes}
     if not joined:
         return found
     factor = splu(matrix[joined][:, joined].tocsc())
     for node in nodes:
-        if index[node] in position:
+        if node not in apart and node != ground:
             current = np.zeros(len(joined))
             current[position[index[node]]] = 1.0
             found[node] = float(factor.solve(current)[position[index[node]]])
@@ -349,58 +338,24 @@ def drop_duplicate_paths(resistors: list, hub_degree: int = HUB_DEGREE) -> tuple
 def far_resistance(resistors: list, drivers: list, sinks: list) -> tuple[float, str]:
     """Return the effective resistance from the driver pin (its terminals joined) to the farthest sink, and
     that sink."""
-    import scipy.sparse as sparse
-    from scipy.sparse.csgraph import connected_components
-    from scipy.sparse.linalg import splu
-
     if not drivers or not sinks:
         raise FlowError("a net needs a driver and a sink to measure its resistance")
-    pin = "<driver>"
     joined = set(drivers)
-
-    def node(name):
-        return pin if name in joined else name
-
-    nodes = sorted({node(name) for first, second, _ in resistors for name in (first, second)}
-                   | {node(name) for name in sinks} | {pin})
-    index = {name: number for number, name in enumerate(nodes)}
-    rows, columns, values = [], [], []
-    for first, second, ohms in resistors:
-        a, b = index[node(first)], index[node(second)]
-        if a == b:
-            continue
-        if not ohms > 0:
-            raise FlowError(f"resistor {first} to {second} of {ohms} ohm")
-        conductance = 1.0 / ohms
-        rows += [a, b, a, b]
-        columns += [a, b, b, a]
-        values += [conductance, conductance, -conductance, -conductance]
-    size = len(nodes)
-    matrix = sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
+    matrix, names, index, node = conductance_matrix(resistors, joined, sinks)
 
     # Stop on any node that no path of resistors joins to the driver pin
-    _, parts = connected_components(matrix, directed=False)
-    apart = [name for name in nodes if parts[index[name]] != parts[index[pin]]]
+    apart = apart_from(matrix, names, index, DRIVER)
     if apart:
         raise FlowError(f"{len(apart)} node(s) of the network, such as {apart[0]}, are not connected to the driver")
 
-    # Ground the driver pin and find each sink's voltage for one ampere into it
-    keep = [number for number in range(size) if number != index[pin]]
-    reduced = matrix[keep][:, keep].tocsc()
-    position = {number: place for place, number in enumerate(keep)}
-    try:
-        factor = splu(reduced)
-    except RuntimeError as error:
-        raise FlowError(f"cannot solve the network's conductance matrix ({error})") from error
+    # Take each sink's resistance with the driver pin grounded
+    pinned = [(node(first), node(second), ohms) for first, second, ohms in resistors]
+    through = effective_resistances([resistor for resistor in pinned if resistor[0] != resistor[1]], DRIVER,
+                                    sorted({node(sink) for sink in sinks} - {DRIVER}))
     worst = None
     for sink in sorted(set(sinks)):
-        if node(sink) == pin:
-            resistance = 0.0
-        else:
-            current = np.zeros(len(keep))
-            current[position[index[sink]]] = 1.0
-            resistance = float(factor.solve(current)[position[index[sink]]])
-        if not np.isfinite(resistance) or resistance < 0:
+        resistance = 0.0 if node(sink) == DRIVER else through[node(sink)]
+        if resistance is None or not np.isfinite(resistance) or resistance < 0:
             raise FlowError(f"sink {sink} is not connected to the driver")
         if worst is None or resistance > worst[0]:
             worst = (resistance, sink)

@@ -66,43 +66,60 @@ def pi_model(y1: float, y2: float, y3: float, net: str) -> tuple[float, float, f
     return c_near, resistance, c_far
 
 
-def reduce_network(network: Network, pins: dict | None = None) -> Reduced:
-    """Return the moments, pi model, Elmore delay and D2M of a net, with the load pins' capacitances (pin ->
-    farads) added at their nodes."""
+def conductance_matrix(resistors: list, joined=(), nodes=(), net: str = "net"):
+    """Return the conductance matrix of a resistor network, its node names and their index; the joined
+    nodes (a driver's terminals) become the one node DRIVER, and extra nodes may be named."""
     import scipy.sparse as sparse
-    from scipy.sparse.csgraph import connected_components
-    from scipy.sparse.linalg import splu
 
-    name = network.name
-    joined = set(network.drivers)
-    if not joined:
-        raise FlowError(f"net {name}: no driver")
+    together = set(joined)
 
     def node(label):
-        return DRIVER if label in joined else label
+        return DRIVER if label in together else label
 
-    names = ({node(first) for first, second, _ in network.resistors} | {node(second) for _, second, _ in
-             network.resistors} | {node(label) for label in network.capacitance} | {DRIVER}
-             | {node(label) for label in network.loads.values()})
-    if names == {DRIVER} and not any(value for value in network.capacitance.values()):
-        raise FlowError(f"net {name}: the network is empty")
-    order = sorted(names - {DRIVER})
-    index = {label: number for number, label in enumerate([DRIVER] + order)}
-    size = len(index)
-
-    # Build the conductance matrix and the node capacitances, the load pins included
+    names = sorted({node(label) for first, second, _ in resistors for label in (first, second)}
+                   | {node(label) for label in nodes} | ({DRIVER} if together else set()))
+    index = {label: number for number, label in enumerate(names)}
     rows, columns, values = [], [], []
-    for first, second, ohms in network.resistors:
-        a, b = index[node(first)], index[node(second)]
+    for first, second, ohms in resistors:
         if not (math.isfinite(ohms) and ohms > 0):
-            raise FlowError(f"net {name}: resistor {first} to {second} of {ohms!r} ohm")
+            raise FlowError(f"net {net}: resistor {first} to {second} of {ohms!r} ohm")
+        a, b = index[node(first)], index[node(second)]
         if a == b:
             continue
         rows += [a, b, a, b]
         columns += [a, b, b, a]
         values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
-    conductance = sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
-    capacitance = np.zeros(size)
+    matrix = sparse.csc_matrix((values, (rows, columns)), shape=(len(names),) * 2)
+    return matrix, names, index, node
+
+
+def apart_from(matrix, names: list, index: dict, root: str) -> list:
+    """Return the nodes that no path of resistors joins to the root."""
+    from scipy.sparse.csgraph import connected_components
+
+    _, parts = connected_components(matrix, directed=False)
+    return [label for label in names if parts[index[label]] != parts[index[root]]]
+
+
+def reduce_network(network: Network, pins: dict | None = None) -> Reduced:
+    """Return the moments, pi model, Elmore delay and D2M of a net, with the load pins' capacitances (pin ->
+    farads) added at their nodes."""
+    from scipy.sparse.linalg import splu
+
+    name = network.name
+    if not network.drivers:
+        raise FlowError(f"net {name}: no driver")
+    labels = set(network.capacitance) | set(network.loads.values())
+    if not network.resistors and not any(network.capacitance.values()):
+        raise FlowError(f"net {name}: the network is empty")
+    conductance, names, index, node = conductance_matrix(network.resistors, network.drivers, labels, name)
+    order = [label for label in names if label != DRIVER]
+
+    # Put the driving point first, then the node capacitances with the load pins
+    permutation = [index[DRIVER]] + [index[label] for label in order]
+    conductance = conductance[permutation][:, permutation]
+    index = {label: number for number, label in enumerate([DRIVER] + order)}
+    capacitance = np.zeros(len(index))
     for label, farads in network.capacitance.items():
         if not (math.isfinite(farads) and farads >= 0):
             raise FlowError(f"net {name}: capacitance {farads!r} at {label}")
@@ -115,8 +132,7 @@ def reduce_network(network: Network, pins: dict | None = None) -> Reduced:
         capacitance[index[node(label)]] += pins[pin]
 
     # Stop on a node that no resistor joins to the driver
-    _, parts = connected_components(conductance, directed=False)
-    apart = [label for label in order if parts[index[label]] != parts[0]]
+    apart = apart_from(conductance, [DRIVER] + order, index, DRIVER)
     if apart:
         raise FlowError(f"net {name}: {len(apart)} node(s), such as {apart[0]}, are not connected to the driver")
 
@@ -144,5 +160,10 @@ def reduce_network(network: Network, pins: dict | None = None) -> Reduced:
         m1 = first[position - 1] if position else 0.0
         m2 = second[position - 1] if position else 0.0
         elmore[pin] = -m1
-        d2m[pin] = math.log(2) * m1 * m1 / math.sqrt(m2) if m2 > 0 else 0.0
+        if m1 == 0:
+            d2m[pin] = 0.0
+        elif m2 > 0:
+            d2m[pin] = math.log(2) * m1 * m1 / math.sqrt(m2)
+        else:
+            raise FlowError(f"net {name}: load {pin} has a second moment of {m2!r} beside an Elmore delay of {-m1!r} s")
     return Reduced(name, y1, y2, y3, c_near, resistance, c_far, elmore, d2m)

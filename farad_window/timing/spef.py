@@ -267,37 +267,46 @@ def read_spef(path: Path) -> dict:
 
 # The steps
 
-def read_pins(library: Path) -> dict:
+def library(libraries: Path, corner: str) -> Path:
+    return Path(libraries) / f"sram_drivers_{corner}.lib"
+
+
+def read_pins(libraries: Path, corners) -> dict:
+    """Return bitcell_load's pin capacitances of each corner's library."""
     from .load import pin_capacitances
 
-    return pin_capacitances(library)
+    return {corner: pin_capacitances(library(libraries, corner)) for corner in corners}
 
 
-def reduce_run(run: Path, libraries: Path, corners=CORNERS, log=print) -> dict:
-    """Reduce every net of a run at each corner, the load pins of that corner's library included; write
-    RUN/reduce/CORNER.json and return {corner: {net: Reduced}}."""
-    run = Path(run)
+def read_models(run: Path, log=print) -> list:
+    """Return the models of a run's word and bit lines; the sense outputs wait for their driver's cell."""
     plan = read_plan(run)
-    out = run / "reduce"
-    out.mkdir(parents=True, exist_ok=True)
-    models = [net_model(run, entry) for entry in plan["nets"] if entry["kind"] != "sense output"]
     left = [entry["name"] for entry in plan["nets"] if entry["kind"] == "sense output"]
     if left:
         log(f"reduce: {len(left)} sense output(s) left out, their driver has no cell yet: {', '.join(left)}")
+    return [net_model(run, entry) for entry in plan["nets"] if entry["kind"] != "sense output"]
+
+
+def reduce_run(run: Path, libraries: Path, corners=CORNERS, log=print, models=None, pins=None) -> dict:
+    """Reduce every net of a run at each corner, the load pins of that corner's library included; write
+    RUN/reduce/CORNER.json and return {corner: {net: Reduced}}."""
+    run = Path(run)
+    out = run / "reduce"
+    out.mkdir(parents=True, exist_ok=True)
+    models = read_models(run, log) if models is None else models
+    pins = read_pins(libraries, corners) if pins is None else pins
     results = {}
     for corner in corners:
-        library = Path(libraries) / f"sram_drivers_{corner}.lib"
-        pins = read_pins(library)
         reduced = {}
         for model in models:
-            loads = {pin: pins[cell_pin] for pin, cell_pin in model.loads.items()}
+            loads = {pin: pins[corner][cell_pin] for pin, cell_pin in model.loads.items()}
             found = reduce_network(model.network, loads)
             check_total(found.y1, model.c_only + sum(loads.values()), f"net {model.name} at {corner}")
             reduced[model.name] = found
         results[corner] = reduced
         write_atomic(out / f"{corner}.json", json.dumps({
-            "corner": corner, "library": str(library),
-            "pins_fF": {pin: round(value * 1e15, 6) for pin, value in sorted(pins.items())},
+            "corner": corner, "library": str(library(libraries, corner)),
+            "pins_fF": {pin: round(value * 1e15, 6) for pin, value in sorted(pins[corner].items())},
             "nets": {name: record(found) for name, found in reduced.items()}}, indent=1) + "\n")
         worst = max(reduced.values(), key=lambda found: (max(found.elmore.values()), found.name))
         log(f"reduce: {corner}: {len(reduced)} nets, worst Elmore {max(worst.elmore.values()) * 1e12:.2f} ps on "
@@ -319,9 +328,9 @@ def spef_run(run: Path, libraries: Path, corners=CORNERS, check_sta: bool = True
     and check its totals; read each in OpenSTA."""
     run = Path(run)
     start = time.monotonic()
-    plan = read_plan(run)
-    models = [net_model(run, entry) for entry in plan["nets"] if entry["kind"] != "sense output"]
-    reduced = reduce_run(run, libraries, corners, log)
+    models = read_models(run, log)
+    pins = read_pins(libraries, corners)
+    reduced = reduce_run(run, libraries, corners, log, models, pins)
     out = run / "spef"
     out.mkdir(parents=True, exist_ok=True)
     verilog = out / f"{TOP}.v"
@@ -345,14 +354,13 @@ def spef_run(run: Path, libraries: Path, corners=CORNERS, check_sta: bool = True
         path = out / f"reduced_{corner}.spef"
         write_atomic(path, reduced_text(models, reduced[corner]))
         written = read_spef(path)
-        pins = read_pins(Path(libraries) / f"sram_drivers_{corner}.lib")
         for model in models:
             if not model.driver_cell:
                 continue
             found = written.get(model.network.name)
             if found is None or found.pi is None:
                 raise FlowError(f"{path}: net {model.network.name} or its pi model is missing")
-            expected = model.c_only + sum(pins[cell_pin] for cell_pin in model.loads.values())
+            expected = model.c_only + sum(pins[corner][cell_pin] for cell_pin in model.loads.values())
             check_total(found.total, expected, f"{path}: net {model.name} (*R_NET total)")
             check_total(found.pi[0] + found.pi[2], expected, f"{path}: net {model.name} (pi model)")
             if set(found.loads) != set(model.loads):
@@ -369,15 +377,13 @@ def spef_run(run: Path, libraries: Path, corners=CORNERS, check_sta: bool = True
 
         driven = [model for model in models if model.driver_cell]
         for path, corner in zip(files, ("tt",) + tuple(corners)):
-            library = Path(libraries) / f"sram_drivers_{corner}.lib"
             ideal = ideal_drivers(models, reduced=path != full)
-            seen = sta_read([library], verilog, TOP, path, out / f"sta_{path.stem}",
+            seen = sta_read([library(libraries, corner)], verilog, TOP, path, out / f"sta_{path.stem}",
                             nets=[model.network.name for model in driven], ideal_drivers=ideal)["nets"]
-            log(f"spef: OpenSTA read {path} with {library.name}: no error or warning")
-            pins = read_pins(library)
+            log(f"spef: OpenSTA read {path} with {library(libraries, corner).name}: no error or warning")
             for model in driven:
                 load = seen[model.network.name]
-                whole = model.c_only + sum(pins[cell_pin] for cell_pin in model.loads.values())
+                whole = model.c_only + sum(pins[corner][cell_pin] for cell_pin in model.loads.values())
                 if path == full:
                     # Check that OpenSTA adds the load pins to the wire of a *D_NET at every edge
                     for min_max in ("max", "min"):

@@ -678,7 +678,7 @@ The capacitance of node i to net O is C_O × w_i / Σw, so a later step can scal
 
 The default study's nets, `farad-window nets build/runs/default --jobs 6` (run of 2026-12-22, Magic 8.3.629, on 6 cores of this machine while CI ran on the other two, 42 s with 17 s of band copies; the time of a net is its band copy, both Magic runs and the checks):
 
-| net | kind | held out | resistors (of Magic's) | nodes | sinks | R far (Ω) | C-only (fF) | Magic's RC (fF) | RC against C-only | weights | time (s) |
+| net | kind | in `held_out` | resistors (of Magic's) | nodes | sinks | R far (Ω) | C-only (fF) | Magic's RC (fF) | RC against C-only | weights | time (s) |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---:|
 | `wl_0_3` | word line |  | 531 (667) | 467 | 132 | 1285.8 | 107.179 | 1343.036 | +1153.1% | plan length | 7.5 |
 | `wl_1_27` | word line |  | 532 (668) | 468 | 132 | 1285.1 | 107.685 | 622.577 | +478.1% | plan length | 6.3 |
