@@ -711,7 +711,7 @@ A test runs Magic on the committed band of `dout1[17]` (`tests/cases/nets/`), ch
 
 `farad-window reduce RUN [--lib DIR]` reduces each long net of a run at tt, ss and ff, and `farad-window spef RUN [--lib DIR]` does the same and writes the SPEF. Both read the nets step's networks (`RUN/nets/NET.spice` and `NET.json`) and the corner's library `DIR/sram_drivers_CORNER.lib` (default `build/lib`), whose `bitcell_load` gives the load pins (see Load pins).
 
-Each net is driven at its driver pin, the driver's terminals joined. A word line's driver is `wordline_driver` (`drv_NET/Z`). The bit lines' drivers, `precharge_0` and `write_column`, have no cell yet, so a bit line is driven from an input port of its own name, and the sense outputs wait for the sense amplifier's cell and are left out of both steps. Each bit cell on the net is one instance of `bitcell_load` named after its row and column (`bitcell_r60_c12`), whose pin (`wl0`, `wl1`, `bl0`, `br0`, `bl1` or `br1` by the net's name) sits on the first of the cell's access-transistor terminals; the cell's other terminals on the net stay inner nodes of the network.
+Each net is driven at its driver pin, the driver's terminals joined. A word line's driver is `wordline_driver` (`drv_NET/Z`). No edge sees the joined pin: a rising word line charges through the pfet's own stub while the nfet's hangs on as load, and a falling one discharges through the nfet's. So the joined pin fails the direct-run bound of 5% or 2 ps, whichever is larger: with the terminals apart, as extracted, the far cell's falling delay and both its transitions are longer than the reduced models give, by more than the bound (`farad-window:step:bench` on the pending list). The bit lines' drivers, `precharge_0` and `write_column`, have no cell yet, so a bit line is driven from an input port of its own name, and the sense outputs wait for the sense amplifier's cell and are left out of both steps. Each bit cell on the net is one instance of `bitcell_load` named after its row and column (`bitcell_r60_c12`), whose pin (`wl0`, `wl1`, `bl0`, `br0`, `bl1` or `br1` by the net's name) sits on the first of the cell's access-transistor terminals; the cell's other terminals on the net stay inner nodes of the network.
 
 `farad_window.timing.rc` adds the corner's pin capacitances at their nodes and solves the conductance matrix once (sparse LU) for the voltage moments m1 and m2 of every node with the driving point held at one volt. From them come the first three moments of the driving-point admittance, y1 (the total), y2 and y3, the Elmore delay −m1 and the D2M metric ln 2 · m1² / √m2 of each load, and the pi model of O'Brien and Savarino: `c_far` = y2²/y3, `c_near` = y1 − `c_far`, R = −y3²/y2³. A `c_near` below zero by no more than 1e-9 of y1 is round-off and is set to zero. A larger negative value, a moment that is not finite or has the wrong sign, a resistor of zero or less, a node that no resistor joins to the driver, an empty net or a load without its pin capacitance stops the step with the net named. Each net's y1 must equal its C-only total plus its load pins within 0.1%, which holds the pins to the devices' own charge (design review T1). `reduce` writes `RUN/reduce/CORNER.json` with every figure, load by load.
 
@@ -725,7 +725,9 @@ Each net is driven at its driver pin, the driver's terminals joined. A word line
 
 Each file is read back: a `*D_NET`'s total and its capacitors must equal the sum of the capacitors on the net in Magic's capacitance-only netlist, read directly from its lines, and a `*R_NET`'s total and its pi model that sum plus the corner's pins, each within 0.1%, with an `*RC` line for every load. A line that the reader does not know stops the step with the file and line. Then OpenSTA (`sta/read_spef.tcl` through `farad_window.timing.sta`) reads each file with the corner's library and the netlist, and must print no error or warning and leave no driver unannotated but the ports that the file leaves out (the word-line drivers' inputs, and in a reduced file the bit lines). The step also takes the load that OpenSTA's delay calculation sees at each word line's driver, the Cap column of `report_checks` through it: for `full.spef` it must equal the wire plus the pins at both edges in min and max, and for a reduced file the pi model's total for a rising driver in max delays.
 
-OpenSTA 3.1.0 keeps a `*R_NET`'s pi model for the rising edge of max delays only. A falling driver and min delays see the load pins alone, with no warning. On `wl_0_3` at tt, OpenSTA sees 137.612 fF for a rising driver in max delays and 30.433 fF (its 66 pins) otherwise, against 137.612 fF at every edge from `full.spef`. `tests/test_sta_spef.py` shows the same on one driver and one load: a `*D_NET` of 10 fF into a 2.937 fF pin gives 12.937 fF at every edge, and a `*R_NET` of 10 fF gives 10 fF for max rise and 2.937 fF for the three other cases, which stay in as listed misses. OpenSTA also drops a pi model smaller than the load's pin capacitance. Use `full.spef` for timing in OpenSTA until this is settled (`farad-window:spef:r_net_edges` on the pending list).
+OpenSTA 3.1.0 keeps a `*R_NET`'s pi model for the rising edge of max delays only. A falling driver and min delays see the load pins alone, with no warning. On `wl_0_3` at tt, OpenSTA sees 137.612 fF for a rising driver in max delays and 30.433 fF (its 66 pins) otherwise, against 137.612 fF at every edge from `full.spef`. `tests/test_sta_spef.py` shows the same on one driver and one load: a `*D_NET` of 10 fF into a 2.937 fF pin gives 12.937 fF at every edge, and a `*R_NET` of 10 fF gives 10 fF for max rise and 2.937 fF for the three other cases, which stay in as listed misses. OpenSTA also drops a pi model smaller than the load's pin capacitance. The miss is `farad-window:spef:r_net_edges` on the pending list.
+
+Neither SPEF times a word line in OpenSTA yet. Every word line in `full.spef` holds resistor loops, a segment of the line beside a path through the cells' gate terminals. OpenSTA 3.1.0 opens these loops instead of solving them, prints no warning, and times the far cell several times slow, far past the 10% path bound (`farad-window:step:time` on the pending list). The step's OpenSTA check takes only the load at the driver, which the loops leave unchanged, and compares no arrival at a sink.
 
 The default study's nets at tt (run of 2026-12-22, libraries of this release; the worst Elmore at tt, ss and ff; `spef` took 2.9 s):
 
@@ -748,7 +750,7 @@ The default study's nets at tt (run of 2026-12-22, libraries of this release; th
 | `br_0_58` | 122.82 | 4.257 | 196.6 | 118.56 | `bitcell_r127_c58:br0` | 26.67 / 26.54 / 26.75 | 19.64 |
 | `br_1_63` | 125.98 | 4.086 | 196.3 | 121.90 | `bitcell_r0_c63:br1` | 27.32 / 26.99 / 27.54 | 20.10 |
 
-The Elmore delay runs from the driver pin, so it leaves out the driver's own resistance. A word line takes about 102 ps at tt to its farthest cell, most of it because the whole 138 fF charges through the 695 Ω of the driver's li1 output, and a bit line 27 to 45 ps. Near the driver sits 1 to 4% of a net's capacitance.
+The Elmore delay runs from the joined driver pin and leaves out the driver's own resistance. From that pin a word line takes about 102 ps at tt to its farthest cell, most of it because the whole 138 fF charges through the 695 Ω of the driver's joined li1 output, and a bit line 27 to 45 ps. These figures hold at the joined pin only. From the device that drives the edge, whose stub alone is more than the two joined, a word line's Elmore delay is well above 102 ps, and a bit line's figure joins its drivers' terminals into one port, so from any one of them it is longer. Near the driver sits 1 to 4% of a net's capacitance.
 
 `tests/test_rc.py` holds the reduction to closed forms: a uniform line of 100 segments gives the distributed line's y1 = C, y2 = −RC²/3, y3 = 2R²C³/15, `c_near` = C/6, R = 12R/25, `c_far` = 5C/6 and the far-end Elmore delay RC/2 within 0.03%; a single RC gives `c_near` = 0; and an asymmetric chain gives the moments and delays worked out from its resistance matrix in both orders of its elements. `tests/test_spef.py` checks on that chain that the near capacitance lands in C2 and the far one in C1, which the planted fault `pi_fields_swapped` turns round.
 
